@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import characterise
+from spicerun import ROOT, Corner, SimulationError, run
+from measure import MeasurementError, crossings, read_wrdata
+from measure.timing import count_errors, lock_figures, pulse_balance, correction_ok
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+FRACTION_BITS = 20
+START_LIMIT_PCT = 0.05
+
+# d_cosim takes each vector MSB first
+CTRL_OUTPUTS = ["p4", "p3", "p2", "p1", "p0", "code5", "code4", "code3", "code2", "code1", "code0",
+                "gain5", "gain4", "gain3", "gain2", "gain1", "gain0", "range1", "range0",
+                "band2", "band1", "band0", "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail",
+                "mon_flag"]
+CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p")
+             and name not in ("lock", "cal_fail", "mon_flag")]
+
+
+def bits(value, width):
+    return ["one" if (value >> index) & 1 else "zero" for index in reversed(range(width))]
+
+
+def ctrl_inputs(fcw, band, trim_range, gain, code):
+    word = round(fcw * (1 << FRACTION_BITS))
+    live = ["ckref_d", "ckfb_d", "ckpre_d", "rst_d", "early_d", "in_window_d", "one"] + bits(word, 25)
+    codes = bits(band, 3) + bits(trim_range, 2) + bits(gain, 6) + bits(code, 6)
+    dsm = bits(0, 28)
+    return live + codes + dsm
+
+
+def wrap(nodes, per_line=12):
+    lines = [" ".join(nodes[index:index + per_line]) for index in range(0, len(nodes), per_line)]
+    return "\n+ ".join(lines)
+
+
+def logic_lines(fcw, band, trim_range, gain, code, release, whole):
+    outputs = [f"{name}_d" for name in CTRL_OUTPUTS]
+    analog = [name if name in CODE_NETS else f"{name}_a" for name in CTRL_OUTPUTS]
+    return f"""
+* logic, compiled by verilator
+vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})
+aclk [ckref ckfb {'ckpre' if whole else 'zero_a'} rst_src early in_window] [ckref_d ckfb_d {'ckpre_d' if whole else 'ckpre_unused'} rst_d early_d in_window_d] to_digital
+atie [vdd 0] [one zero] to_digital
+vzero zero_a 0 0
+actrl [ {wrap(ctrl_inputs(fcw, band, trim_range, gain, code))} ]
++ [ {wrap(outputs)} ] ctrl
+aout [ {wrap(outputs)} ]
++ [ {wrap(analog)} ] to_analog
+.model ctrl d_cosim simulation="{ROOT / 'build' / 'cosim' / 'pll_ctrl_cosim.so'}" delay=1e-12
++ irreversible=1
+.model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
+"""
+
+
+def reference_lines(first_edge):
+    return f"""
+* reference, 250 MHz through 100 ohm
+vref ref_src 0 pulse(0 {{vdd}} {first_edge - 10e-12:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
+rref ref_src ckref_in 100
+"""
+
+
+def split_deck(corner, setup, first_edge, release, stop, probes):
+    """Behavioural oscillator and dividers fitted at this corner, every other block on transistors."""
+    curve = setup["curve"]
+    volts = " ".join(f"{volt:.4f}" for volt, _ in curve)
+    freqs = " ".join(f"{freq:.6e}" for _, freq in curve)
+    return corner.preamble("closed loop, behavioural oscillator and dividers") + f"""
+vdd vdd 0 {{vdd}}
+{reference_lines(first_edge)}
+xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
++ code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
++ cp_en lf_preset bias_pd vdd 0 pll_analog
+{characterise.vco_bias_load()}
+
+* behavioural oscillator fitted to the vco bench at this corner
+aosc vctrl ckvco_d vco_fit
+.model vco_fit d_osc cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12
+
+* behavioural divider and prescaler
+adiv [ckvco_d p4_d p3_d p2_d p1_d p0_d] [ckdiv_d ckpre_d] divider
+.model divider d_cosim simulation="{ROOT / 'build' / 'cosim' / 'divider_cosim.so'}" delay=1e-12
++ irreversible=2
+avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
+rckdiv ckdiv_src ckdiv_in 100
+xckdiv 0 vdd ckdiv_in ckdiv BUFx2_ASAP7_75t_R
+{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
+.ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
+.options method=trap
+.control
+tran 1p {stop:.6e} 0 4p
+wrdata waves {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def whole_deck(corner, setup, first_edge, release, stop, probes):
+    """Every analog block on transistors."""
+    return corner.preamble("closed loop on transistors") + f"""
+vdd vdd 0 {{vdd}}
+{reference_lines(first_edge)}
+xcore ckref_in clkout ckref ckfb ckpre early in_window vctrl ckvco ckdiv
++ p0_a p1_a p2_a p3_a p4_a band0 band1 band2
++ code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
++ cp_en lf_preset bias_pd vdd 0 pll_core
+cload clkout 0 20f
+{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, True)}
+{characterise.vco_start_ic('xcore.xvco', setup['vlock'])}
+.ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
+.options method=trap
+.control
+tran 1p {stop:.6e} 0 4p
+wrdata waves {' '.join(probes)}
+.endc
+.end
+"""
+
+
+def probes_for(whole):
+    core = "xcore.xanalog" if whole else "xanalog"
+    return ["v(ref_src)", "v(ckref)", "v(ckfb)", "v(ckvco)", "v(ckdiv)", "v(vctrl)",
+            f"v({core}.up)", f"v({core}.dn)", "v(p4_a)", "v(p3_a)", "v(p2_a)", "v(p1_a)", "v(p0_a)",
+            "i(vdd)"]
+
+
+def edges(waves, time_axis, name, level, after=0.0):
+    found = crossings(time_axis, waves[name], level, "rise")
+    return found[found > after]
+
+
+def settle(corner, setup, whole, phase_error, cycles, name):
+    """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles."""
+    deck = whole_deck if whole else split_deck
+    probes = probes_for(whole)
+    level = corner.vdd / 2
+    release = setup["release"]
+
+    # find where ckfb falls with the pump still off: no reference edge reaches the logic
+    dry_stop = release + 3 * T_REF
+    figures, _ = run(corner, f"{name}_dry", deck(corner, setup, 1.0, release, dry_stop, probes))
+    time_axis, waves = read_wrdata(corner.folder / "waves", probes)
+    feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
+    if len(feedback) < 2:
+        raise SimulationError(f"{name}: ckfb did not run after reset ({len(feedback)} edges)")
+    buffer_delay = setup["ref_buffer_delay"]
+    first_edge = feedback[1] - phase_error - buffer_delay
+    while first_edge - T_REF > 0.5e-9:
+        first_edge -= T_REF
+
+    stop = feedback[1] + (cycles + 0.5) * T_REF
+    started = time.process_time()
+    child = os.times()
+    run(corner, name, deck(corner, setup, first_edge, release, stop, probes))
+    child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
+    time_axis, waves = read_wrdata(corner.folder / "waves", probes)
+    return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
+            "cpu_s": child_cpu + time.process_time() - started}
+
+
+def lock_run(corner, setup, whole):
+    cycles = 110
+    result = settle(corner, setup, whole, 20e-12, cycles, "loop_whole" if whole else "loop")
+    time_axis, waves, level = result["time"], result["waves"], result["level"]
+    reference = edges(waves, time_axis, "v(ref_src)", level, after=result["start"] - 0.5 * T_REF)
+    vco = edges(waves, time_axis, "v(ckvco)", level, after=reference[0] - T_REF)
+    figures = lock_figures(vco, reference, setup["fcw"], first_cycles=10, last_cycles=32)
+    print(f"start_freq_error_pct = {abs(figures.freq_error_pct):.5f}")
+    print(f"lock_tie_pp_ps = {figures.lock_tie_pp_ps:.3f}")
+    print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
+    if abs(figures.freq_error_pct) > START_LIMIT_PCT:
+        raise SimulationError(f"failed start: frequency error {figures.freq_error_pct:.4f} % over the "
+                              f"first 10 reference cycles, above {START_LIMIT_PCT} %")
+
+
+def ratio_of(waves, time_axis, level, instant):
+    value = 0
+    for bit in ("p4_a", "p3_a", "p2_a", "p1_a", "p0_a"):
+        value = value * 2 + int(waves[f"v({bit})"][time_axis.searchsorted(instant)] > level)
+    return value
+
+
+def top_run(corner, setup):
+    cycles = 10
+    result = settle(corner, setup, True, 10e-12, cycles, "top")
+    time_axis, waves, level = result["time"], result["waves"], result["level"]
+    start = result["start"]
+    divider = edges(waves, time_axis, "v(ckdiv)", level, after=start - 0.5 * T_REF)
+    vco = edges(waves, time_axis, "v(ckvco)", level, after=divider[0] - T_REF)
+    ratios = [ratio_of(waves, time_axis, level, instant + setup["ratio_sample_delay"])
+              for instant in divider[:-1]]
+    errors = count_errors(vco, divider, ratios)
+
+    # first pump pulses after the preset error
+    window_end = start + 1.5 * T_REF
+
+    def inside(values):
+        return values[(values > start - 0.5 * T_REF) & (values < window_end)]
+
+    balance = pulse_balance(
+        inside(crossings(time_axis, waves["v(xcore.xanalog.up)"], level, "rise")),
+        inside(crossings(time_axis, waves["v(xcore.xanalog.up)"], level, "fall")),
+        inside(crossings(time_axis, waves["v(xcore.xanalog.dn)"], level, "rise")),
+        inside(crossings(time_axis, waves["v(xcore.xanalog.dn)"], level, "fall")))
+    print(f"count_errors = {errors}")
+    print(f"correction_ok = {correction_ok(balance, 10e-12)}")
+    print(f"pump_balance_ps = {balance * 1e12:.3f}")
+    print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
+
+
+def power_run(corner, setup):
+    cycles = 8
+    result = settle(corner, setup, True, 0.0, cycles, "power")
+    time_axis, waves = result["time"], result["waves"]
+    reference = edges(waves, time_axis, "v(ref_src)", result["level"], after=result["start"] - 0.5 * T_REF)
+    if len(reference) < cycles:
+        raise SimulationError(f"power: only {len(reference)} reference cycles were run")
+    window = (time_axis >= reference[cycles - 4]) & (time_axis <= reference[cycles - 1])
+    current = np.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (
+        time_axis[window][-1] - time_axis[window][0])
+    print(f"power_mw = {-current * corner.vdd * 1e3:.3f}")
+    print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["loop", "wholeloop", "top", "power"])
+    args = parser.parse_args()
+    corner = Corner()
+    fcw = float(os.environ.get("LOOP_FCW", "20.4375"))
+    if args.mode == "power":
+        fcw = 20.0
+    setup = characterise.loop_setup(corner, fcw, whole=args.mode != "loop")
+    for key in ("band", "range", "gain", "vlock"):
+        print(f"preset_{key} = {setup[key]}")
+    if args.mode == "loop":
+        lock_run(corner, setup, whole=False)
+    elif args.mode == "wholeloop":
+        lock_run(corner, setup, whole=True)
+    elif args.mode == "top":
+        top_run(corner, setup)
+    else:
+        power_run(corner, setup)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError) as failure:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,76 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FATAL = ("error", "aborted", "timestep too small", "singular matrix", "no such", "could not find",
+         "unknown subckt", "cannot open", "fatal")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The signoff corner a command bench runs at."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"not run by signoff: {missing} is not set") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise SimulationError("PDK_ROOT is not set")
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\n"
+            "set ng_nomodcheck\n"
+            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+
+    def preamble(self, title):
+        return (f"{title}\n.include {self.header}\n.include {self.netlist}\n"
+                f".include {ROOT / 'spice' / 'pll_core.sp'}\n")
+
+
+def run(corner, name, deck, timeout=3600):
+    """Run one deck in the corner's folder; return its printed figures and log."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(deck)
+    with open(log, "w") as out:
+        try:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out,
+                                    stderr=subprocess.STDOUT, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}): "
+                              + " | ".join(bad[:5]) + f" (log {log})")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, text
+
+
+def need(figures, *names):
+    """Figures a deck must have printed."""
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SimulationError("not measured: " + ", ".join(missing))
+    return [figures[name] for name in names]

@@ -1,0 +1,2 @@
+* estimated wire loads at their nominal value
+.param wire=1

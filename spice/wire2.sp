@@ -1,0 +1,2 @@
+* estimated wire loads doubled
+.param wire=2
