@@ -5,7 +5,7 @@ SCALE ?= 2
 CONFIG := signoff/pll.toml
 COSIM := build/cosim
 
-.PHONY: all cosim check test signoff bench loop model budget wireload datasheet clean
+.PHONY: all cosim check test signoff bench loop settle top power model budget wireload datasheet clean
 
 all: cosim
 
@@ -48,7 +48,10 @@ bench: cosim
 	signoff sim $(CONFIG) $(BLOCK) --corner $(CORNER)
 
 loop: cosim
-	LOOP_FCW=$(FCW) signoff sim $(CONFIG) wholeloop --corner $(CORNER)
+	LOOP_MODE=wholeloop LOOP_FCW=$(FCW) signoff sim $(CONFIG) handloop --corner $(CORNER)
+
+settle top power: cosim
+	LOOP_MODE=$(subst settle,loop,$@) LOOP_FCW=$(FCW) signoff sim $(CONFIG) handloop --corner $(CORNER)
 
 model budget wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

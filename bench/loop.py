@@ -19,6 +19,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 FRACTION_BITS = 20
 START_LIMIT_PCT = 0.05
+PROBE_EDGE = 1e-9
 
 # d_cosim takes each vector MSB first
 CTRL_OUTPUTS = ["p4", "p3", "p2", "p1", "p0", "code5", "code4", "code3", "code2", "code1", "code0",
@@ -67,10 +68,16 @@ aout [ {wrap(outputs)} ]
 
 
 def reference_lines(first_edge):
+    """A 250 MHz reference from first_edge on, or one probe pulse during reset when first_edge is None."""
+    if first_edge is None:
+        wave = f"pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 20e-12:.4e} {{vdd}} {PROBE_EDGE + 1e-9:.4e} {{vdd}} " \
+               f"{PROBE_EDGE + 1.02e-9:.4e} 0)"
+    else:
+        wave = f"pulse(0 {{vdd}} {first_edge - 10e-12:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})"
     return f"""
-* reference, 250 MHz through 100 ohm
-vref ref_src 0 pulse(0 {{vdd}} {first_edge - 10e-12:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})
-rref ref_src ckref_in 100
+* reference through 1 kohm
+vref ref_src 0 {wave}
+rref ref_src ckref_in 1k
 """
 
 
@@ -97,11 +104,11 @@ adiv [ckvco_d p4_d p3_d p2_d p1_d p0_d] [ckdiv_d ckpre_d] divider
 .model divider d_cosim simulation="{ROOT / 'build' / 'cosim' / 'divider_cosim.so'}" delay=1e-12
 + irreversible=2
 avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
-rckdiv ckdiv_src ckdiv_in 100
+rckdiv ckdiv_src ckdiv_in 1k
 xckdiv 0 vdd ckdiv_in ckdiv BUFx2_ASAP7_75t_R
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
-.options method=trap
+.options method=trap abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p
 wrdata waves {' '.join(probes)}
@@ -123,7 +130,7 @@ cload clkout 0 20f
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, True)}
 {characterise.vco_start_ic('xcore.xvco', setup['vlock'])}
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
-.options method=trap
+.options method=trap abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p
 wrdata waves {' '.join(probes)}
@@ -151,17 +158,30 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     level = corner.vdd / 2
     release = setup["release"]
 
-    # find where ckfb falls with the pump still off: no reference edge reaches the logic
+    # find where ckfb falls with the pump still off: the one reference pulse comes during reset
     dry_stop = release + 3 * T_REF
-    figures, _ = run(corner, f"{name}_dry", deck(corner, setup, 1.0, release, dry_stop, probes))
+    run(corner, f"{name}_dry", deck(corner, setup, None, release, dry_stop, probes))
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
         raise SimulationError(f"{name}: ckfb did not run after reset ({len(feedback)} edges)")
-    buffer_delay = setup["ref_buffer_delay"]
-    first_edge = feedback[1] - phase_error - buffer_delay
+    probe = edges(waves, time_axis, "v(ref_src)", level)
+    buffered = edges(waves, time_axis, "v(ckref)", level)
+    if len(probe) != 1 or len(buffered) != 1:
+        raise SimulationError(f"{name}: the reference probe pulse was not seen once at ckref")
+    first_edge = feedback[1] - phase_error - (buffered[0] - probe[0])
     while first_edge - T_REF > 0.5e-9:
         first_edge -= T_REF
+
+    # The cycle ending at feedback[0] began in reset at the integer ratio, so its edge is off the
+    # reference grid. Where the grid edge before feedback[1] still precedes feedback[0], reset is
+    # released just after it, so that the pump turns on one cycle later and that edge is not pumped.
+    # ckfb does not move, because the modulators still start at feedback[0].
+    before = feedback[1] - phase_error - T_REF
+    previous = edges(waves, time_axis, "v(ckfb)", level)
+    previous = previous[previous <= release]
+    if before + 30e-12 < feedback[0] - 10e-12 and (len(previous) == 0 or before > previous[-1]):
+        release = max(release, before + 30e-12)
 
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
@@ -174,7 +194,7 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
 
 def lock_run(corner, setup, whole):
-    cycles = 110
+    cycles = 80
     result = settle(corner, setup, whole, 20e-12, cycles, "loop_whole" if whole else "loop")
     time_axis, waves, level = result["time"], result["waves"], result["level"]
     reference = edges(waves, time_axis, "v(ref_src)", level, after=result["start"] - 0.5 * T_REF)
@@ -239,8 +259,10 @@ def power_run(corner, setup):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["loop", "wholeloop", "top", "power"])
+    parser.add_argument("mode", choices=["loop", "wholeloop", "top", "power", "hand"])
     args = parser.parse_args()
+    if args.mode == "hand":
+        args.mode = os.environ.get("LOOP_MODE", "wholeloop")
     corner = Corner()
     fcw = float(os.environ.get("LOOP_FCW", "20.4375"))
     if args.mode == "power":

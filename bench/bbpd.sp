@@ -1,0 +1,241 @@
+bbpd decision offset against the pfd zero, phase window and power at 250 MHz
+vdd vdd 0 {vdd}
+vddbb vddbb 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* reference and divider edges through kit inverters, first rising edges at 0.2 ns, after the power-up settles
+* the clocks stay high for 0.3 ns here and 0.5 ns in the later runs, so that each run ends early,
+* and the power adds the leakage for the rest of the 4 ns cycle
+* the divider path copies the reference buffer inside the pfd
+vref srcref 0 pulse({vdd} 0 0.2n 15p 15p 0.3n 4n)
+vfb srcfb 0 pulse({vdd} 0 0.2n 15p 15p 0.3n 4n)
+xdrvref 0 vdrv srcref ckref_in INVx1_ASAP7_75t_R
+xdrvfb 0 vdrv srcfb fb1 INVx1_ASAP7_75t_R
+xdrvfb2 0 vdrv fb1 fb2 INVx1_ASAP7_75t_R
+xdrvfb3 0 vdrv fb2 ckfb INVx2_ASAP7_75t_R
+
+xpfd ckref_in ckfb up upb dn dnb ckref vdd 0 pfd
+xbbpd ckref ckfb early in_window vddbb 0 bbpd
+
+* pump steering switches on the pfd
+Nlup lv upb ls vdrv pmos_lvt l=20n nfin=4
+Nlupd lv up ls vdrv pmos_lvt l=20n nfin=4
+Nldn lv dn lz 0 nmos_lvt l=20n nfin=4
+Nldnd lv dnb lz 0 nmos_lvt l=20n nfin=4
+vlv lv 0 0.31
+vls ls 0 0.45
+vlz lz 0 0.15
+
+* logic inputs and wires on the clocks and the decisions
+xlref 0 vdrv ckref lref INVx1_ASAP7_75t_R
+xlfb 0 vdrv ckfb lfb INVx1_ASAP7_75t_R
+xlearly 0 vdrv early learly INVx1_ASAP7_75t_R
+xlwin 0 vdrv in_window lwin INVx1_ASAP7_75t_R
+clref ckref 0 1f
+clfb ckfb 0 1f
+clearly early 0 1f
+clwin in_window 0 1f
+
+.options method=trap
+
+.control
+* 2 ps steps are the most these kit cells take through an edge
+setplot const
+let nbad = 0
+let vsup = 0
+let vhalf = 0
+let zero = 0
+let pin0 = 0
+let dref = 0
+let dfb = 0
+let power = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let n = 0
+
+* pfd zero and bbpd power at nominal zero skew
+tran 1p 0.95n 0 2p uic
+if time[length(time)-1] < 0.94e-9
+  let const.nbad = const.nbad + 1
+end
+let const.vsup = v(vdd)[0]
+let const.vhalf = v(vdd)[0]/2
+let tref = -1e30
+let tfb = -1e30
+let tupf = -1e30
+let tupr = -1e30
+let tdnr = -1e30
+let tdnf = -1e30
+let ebb = -1e30
+let pleak = -1e30
+let trefs = -1e30
+let trefd = -1e30
+let tfbs = -1e30
+let tfbd = -1e30
+meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tupf when v(upb)=const.vhalf fall=1 from=0.15n to=0.5n > /dev/null
+meas tran tupr when v(upb)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tdnr when v(dn)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tdnf when v(dn)=const.vhalf fall=1 from=0.15n to=0.5n > /dev/null
+meas tran trefs when v(xbbpd.refs)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran trefd when v(xbbpd.refd)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tfbs when v(xbbpd.fbs)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+meas tran tfbd when v(xbbpd.fbd)=const.vhalf rise=1 from=0.15n to=0.5n > /dev/null
+let pbb = -i(vddbb)*v(vddbb)
+meas tran ebb integ pbb from=0.2n to=0.9n > /dev/null
+meas tran pleak avg pbb from=0.9n to=0.95n > /dev/null
+if tref < -1e29 | tfb < -1e29 | tupf < -1e29 | tupr < -1e29 | tdnr < -1e29 | tdnf < -1e29 | ebb < -1e29 | pleak < -1e29 | trefs < -1e29 | trefd < -1e29 | tfbs < -1e29 | tfbd < -1e29
+  let const.nbad = const.nbad + 1
+end
+if tupf < tref | tdnr < tfb
+  let const.nbad = const.nbad + 1
+end
+* pin offset (ckfb minus ckref) at which the up and dn pulses are equal
+let const.pin0 = (tfb - tref)*1e12
+let const.dref = (trefd - trefs)*1e12
+let const.dfb = (tfbd - tfbs)*1e12
+let const.zero = const.pin0 - ((tupr - tupf) - (tdnf - tdnr))*1e12
+* one 4 ns cycle: both edges plus leakage for the rest
+let const.power = (ebb + pleak*(4e-9 - 0.7e-9))/4e-9*1e6
+
+* decision flip, bisection on the divider skew in ps, 0.5 ps steps around the pfd zero
+setplot const
+let lo = zero - pin0 - 8
+let hi = zero - pin0 + 8
+let pinlo = 0
+let pinhi = 0
+let n = 0
+while n < 5
+  let const.mid = (const.lo + const.hi)/2
+  let tdref = 0.2e-9 - 1e-12*const.mid*(const.mid lt 0)
+  let tdfb = 0.2e-9 + 1e-12*const.mid*(const.mid gt 0)
+  let vs = const.vsup
+  alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+  alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+  tran 1p 0.45n 0 2p uic
+  if time[length(time)-1] < 0.44e-9
+    let const.nbad = const.nbad + 1
+  end
+  let tref = -1e30
+  let tfb = -1e30
+  meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+  meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+  if tref < -1e29 | tfb < -1e29
+    let const.nbad = const.nbad + 1
+  end
+  let pin = (tfb - tref)*1e12
+  if v(early)[length(v(early))-1] > const.vhalf
+    let const.hi = const.mid
+    let const.pinhi = pin
+  else
+    let const.lo = const.mid
+    let const.pinlo = pin
+  end
+  let const.n = const.n + 1
+end
+setplot const
+if pinlo = 0 | pinhi = 0
+  let nbad = nbad + 1
+end
+let flip = (pinlo + pinhi)/2
+
+* window edges from the two window flops, whose outputs are low inside the window
+* each search spans 48 ps next to the delay of its delayed clock, in 6 ps steps at 3 ps time steps
+setplot const
+let lo = zero - pin0 + dref - 44
+let hi = zero - pin0 + dref + 4
+let pinlo = 0
+let pinhi = 0
+let n = 0
+while n < 3
+  let const.mid = (const.lo + const.hi)/2
+  let tdref = 0.2e-9 - 1e-12*const.mid*(const.mid lt 0)
+  let tdfb = 0.2e-9 + 1e-12*const.mid*(const.mid gt 0)
+  let vs = const.vsup
+  alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+  alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+  tran 1p 0.6n 0 3p uic
+  if time[length(time)-1] < 0.59e-9
+    let const.nbad = const.nbad + 1
+  end
+  let tref = -1e30
+  let tfb = -1e30
+  meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+  meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+  if tref < -1e29 | tfb < -1e29
+    let const.nbad = const.nbad + 1
+  end
+  let pin = (tfb - tref)*1e12
+  if v(xbbpd.laten)[length(v(xbbpd.laten))-1] > const.vhalf
+    let const.hi = const.mid
+    let const.pinhi = pin
+  else
+    let const.lo = const.mid
+    let const.pinlo = pin
+  end
+  let const.n = const.n + 1
+end
+setplot const
+if pinlo = 0 | pinhi = 0
+  let nbad = nbad + 1
+end
+let wlate = (pinlo + pinhi)/2
+
+setplot const
+let lo = zero - pin0 - dfb - 20
+let hi = zero - pin0 - dfb + 28
+let pinlo = 0
+let pinhi = 0
+let n = 0
+while n < 3
+  let const.mid = (const.lo + const.hi)/2
+  let tdref = 0.2e-9 - 1e-12*const.mid*(const.mid lt 0)
+  let tdfb = 0.2e-9 + 1e-12*const.mid*(const.mid gt 0)
+  let vs = const.vsup
+  alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+  alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+  tran 1p 0.6n 0 3p uic
+  if time[length(time)-1] < 0.59e-9
+    let const.nbad = const.nbad + 1
+  end
+  let tref = -1e30
+  let tfb = -1e30
+  meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+  meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+  if tref < -1e29 | tfb < -1e29
+    let const.nbad = const.nbad + 1
+  end
+  let pin = (tfb - tref)*1e12
+  if v(xbbpd.soonn)[length(v(xbbpd.soonn))-1] > const.vhalf
+    let const.lo = const.mid
+    let const.pinlo = pin
+  else
+    let const.hi = const.mid
+    let const.pinhi = pin
+  end
+  let const.n = const.n + 1
+end
+setplot const
+if pinlo = 0 | pinhi = 0
+  let nbad = nbad + 1
+end
+let wsoon = (pinlo + pinhi)/2
+
+let offset_ps = flip - zero
+let window_ps = (wlate - wsoon)/2
+let window_late_ps = wlate - zero
+let window_soon_ps = zero - wsoon
+let power_uw = power
+if nbad > 0
+  echo "bbpd bench: an edge or a decision was not found, no figures printed"
+else
+  echo "offset_ps = $&offset_ps"
+  echo "window_ps = $&window_ps"
+  echo "window_late_ps = $&window_late_ps"
+  echo "window_soon_ps = $&window_soon_ps"
+  echo "power_uw = $&power_uw"
+end
+.endc
+.end

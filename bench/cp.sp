@@ -1,0 +1,88 @@
+charge pump up and down currents over the control window
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* bias cell on its own supply, so that power_uw is the pump alone
+vpdin pdin 0 {vdd}
+xdrvpd 0 vddb pdin pd INVx1_ASAP7_75t_R
+xbias pd ib_cp ib_dcdl ib_vco vmid vddb 0 bias
+Nrdcdl ib_dcdl ib_dcdl 0 0 nmos_lvt l=20n nfin=4
+Nrvco ib_vco ib_vco 0 0 nmos_lvt l=20n nfin=4
+
+* steering inputs from kit inverters
+* vsel 0 holds up on, vsel 1 holds down on, voff 1 holds both off
+vsel sel 0 0
+voff off 0 1
+eupin upin 0 vol='{vdd}*min(v(sel)+v(off),1)'
+ednin dnin 0 vol='{vdd}*min(1-v(sel)+v(off),1)'
+xdrvup 0 vddb upin up INVx1_ASAP7_75t_R
+xdrvupb 0 vddb up upb INVx1_ASAP7_75t_R
+xdrvdn 0 vddb dnin dn INVx1_ASAP7_75t_R
+xdrvdnb 0 vddb dn dnb INVx1_ASAP7_75t_R
+venin enin 0 0
+xdrven 0 vddb enin en INVx1_ASAP7_75t_R
+
+* vctrl held through a sense source
+vhold vset 0 0.31
+vsense vset vctrl 0
+
+xcp up upb dn dnb vctrl en ib_cp vdd 0 cp
+
+* the disabled pump leaves nodes that carry only pA, which converge poorly against the default 1 pA abstol
+.options abstol=1e-10
+
+.control
+setplot const
+let nbad = 0
+let pidle = -1e30
+let iup31 = -1e30
+let idn31 = -1e30
+let mis_max = -1e30
+let ioff = -1e30
+let vsup = 0
+
+* idle, both currents in the dummy branch
+op
+let const.pidle = -i(vdd)*v(vdd)*1e6
+let const.vsup = v(vdd)
+
+* up held on, then down held on, over vctrl 0.22 to 0.40 V
+alter voff dc=0
+dc vhold 0.22 0.40 0.01 vsel 0 1 1
+let isense = i(vsense)
+if length(isense) = 38 & vecmin(v(en)) > const.vsup/2
+  let iup = -isense[0,18]
+  let idn = isense[19,37]
+  let ratio = iup/idn
+  let mis = 100*abs(ratio - 1)
+  let const.mis_max = vecmax(mis)
+  let const.iup31 = iup[9]*1e6
+  let const.idn31 = idn[9]*1e6
+  if vecmin(idn) < 1e-6 | vecmin(iup) < 1e-6
+    let const.nbad = const.nbad + 1
+  end
+end
+
+* pump disabled, leakage into vctrl with either current held on
+let vs = const.vsup
+alter @venin[dc] = $&vs
+dc vhold 0.22 0.40 0.09 vsel 0 1 1
+if length(v(en)) = 6 & vecmax(v(en)) < const.vsup/2
+  let const.ioff = vecmax(abs(i(vsense)))*1e9
+end
+
+setplot const
+if pidle < -1e29 | iup31 < -1e29 | idn31 < -1e29 | mis_max < -1e29 | ioff < -1e29
+  let nbad = nbad + 1
+end
+if nbad > 0
+  echo "cp bench: a sweep did not converge or a current is missing, no figures printed"
+else
+  echo "iup_ua = $&iup31"
+  echo "idn_ua = $&idn31"
+  echo "mismatch_pct = $&mis_max"
+  echo "power_uw = $&pidle"
+  echo "off_leak_na = $&ioff"
+end
+.endc
+.end

@@ -1,0 +1,173 @@
+mmd: ratios 15 to 25 and a cycle-by-cycle ratio sequence at 6.25 GHz, power at 5 GHz
+.param tv=160p tw=0.75n e1=1 s0=1 s1=1 s2=1 s3=1 s4=0
+
+* supplies ramp up, since the dynamic flops have no unique operating point
+* the divider has its own source for its power
+vdd vdd 0 pwl(0 0 200p {vdd})
+vdut vdut 0 pwl(0 0 200p {vdd})
+vss vss 0 0
+
+* ckvco with real edges, loaded by the clock inputs of the retimer and the prescaler
+vin ckin 0 pulse(0 {vdd} 0 12p 12p {tv/2-12p} {tv})
+xdrv vss vdd ckin ckvco INVx2_ASAP7_75t_R
+Nckload1 ckload ckvco vss vss nmos_rvt l=20n nfin=8
+Nckload2 ckload ckvco vdd vdd pmos_rvt l=20n nfin=8
+cw_ckload ckload vss {1f*wire}
+cw_ckvco ckvco vss {1f*wire}
+
+* ratio bits, inverted by drivers of the size of a kit INVx1 logic output
+* Each value is written tw after a ckmod edge, starting at e1, and sets the length
+* of the cycle that begins at the following ckmod edge.
+vp0 pset0 0 pwl(0 {vdd*(1-s0)} {e1+tw} {vdd*(1-s0)}
++ {e1+tw+0*tv+20p} {vdd*1} {e1+tw+15*tv} {vdd*1} {e1+tw+15*tv+20p} {vdd*0} {e1+tw+31*tv} {vdd*0}
++ {e1+tw+31*tv+20p} {vdd*1} {e1+tw+48*tv} {vdd*1} {e1+tw+48*tv+20p} {vdd*0} {e1+tw+104*tv} {vdd*0}
++ {e1+tw+104*tv+20p} {vdd*1} {e1+tw+119*tv} {vdd*1} {e1+tw+119*tv+20p} {vdd*0} {e1+tw+137*tv} {vdd*0}
++ {e1+tw+137*tv+20p} {vdd*1} {e1+tw+156*tv} {vdd*1} {e1+tw+156*tv+20p} {vdd*0} {e1+tw+176*tv} {vdd*0}
++ {e1+tw+176*tv+20p} {vdd*1} {e1+tw+197*tv} {vdd*1} {e1+tw+197*tv+20p} {vdd*0} {e1+tw+219*tv} {vdd*0}
++ {e1+tw+219*tv+20p} {vdd*1})
+vp1 pset1 0 pwl(0 {vdd*(1-s1)} {e1+tw} {vdd*(1-s1)}
++ {e1+tw+0*tv+20p} {vdd*1} {e1+tw+48*tv} {vdd*1} {e1+tw+48*tv+20p} {vdd*0} {e1+tw+64*tv} {vdd*0}
++ {e1+tw+64*tv+20p} {vdd*1} {e1+tw+79*tv} {vdd*1} {e1+tw+79*tv+20p} {vdd*0} {e1+tw+137*tv} {vdd*0}
++ {e1+tw+137*tv+20p} {vdd*1} {e1+tw+176*tv} {vdd*1} {e1+tw+176*tv+20p} {vdd*0} {e1+tw+219*tv} {vdd*0}
++ {e1+tw+219*tv+20p} {vdd*1})
+vp2 pset2 0 pwl(0 {vdd*(1-s2)} {e1+tw} {vdd*(1-s2)}
++ {e1+tw+0*tv+20p} {vdd*1} {e1+tw+48*tv} {vdd*1} {e1+tw+48*tv+20p} {vdd*0} {e1+tw+64*tv} {vdd*0}
++ {e1+tw+64*tv+20p} {vdd*1} {e1+tw+79*tv} {vdd*1} {e1+tw+79*tv+20p} {vdd*0} {e1+tw+104*tv} {vdd*0}
++ {e1+tw+104*tv+20p} {vdd*1} {e1+tw+137*tv} {vdd*1} {e1+tw+137*tv+20p} {vdd*0} {e1+tw+219*tv} {vdd*0}
++ {e1+tw+219*tv+20p} {vdd*1})
+vp3 pset3 0 pwl(0 {vdd*(1-s3)} {e1+tw} {vdd*(1-s3)}
++ {e1+tw+0*tv+20p} {vdd*1} {e1+tw+48*tv} {vdd*1} {e1+tw+48*tv+20p} {vdd*0} {e1+tw+104*tv} {vdd*0}
++ {e1+tw+104*tv+20p} {vdd*1} {e1+tw+219*tv} {vdd*1} {e1+tw+219*tv+20p} {vdd*0})
+vp4 pset4 0 pwl(0 {vdd*(1-s4)} {e1+tw} {vdd*(1-s4)}
++ {e1+tw+0*tv+20p} {vdd*0} {e1+tw+48*tv} {vdd*0} {e1+tw+48*tv+20p} {vdd*1} {e1+tw+64*tv} {vdd*1}
++ {e1+tw+64*tv+20p} {vdd*0} {e1+tw+79*tv} {vdd*0} {e1+tw+79*tv+20p} {vdd*1} {e1+tw+104*tv} {vdd*1}
++ {e1+tw+104*tv+20p} {vdd*0})
+Npd0n p0 pset0 vss vss nmos_rvt l=20n nfin=3
+Npd0p p0 pset0 vdd vdd pmos_rvt l=20n nfin=3
+Npd1n p1 pset1 vss vss nmos_rvt l=20n nfin=3
+Npd1p p1 pset1 vdd vdd pmos_rvt l=20n nfin=3
+Npd2n p2 pset2 vss vss nmos_rvt l=20n nfin=3
+Npd2p p2 pset2 vdd vdd pmos_rvt l=20n nfin=3
+Npd3n p3 pset3 vss vss nmos_rvt l=20n nfin=3
+Npd3p p3 pset3 vdd vdd pmos_rvt l=20n nfin=3
+Npd4n p4 pset4 vss vss nmos_rvt l=20n nfin=3
+Npd4p p4 pset4 vdd vdd pmos_rvt l=20n nfin=3
+
+xdut ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdut vss mmd
+cw_p0 p0 vss {1f*wire}
+cw_p1 p1 vss {1f*wire}
+cw_p2 p2 vss {1f*wire}
+cw_p3 p3 vss {1f*wire}
+cw_p4 p4 vss {1f*wire}
+cw_ckmod ckmod vss {1f*wire}
+cw_ckmod_last ckmod_last vss {1f*wire}
+
+* retimer inputs
+Nmodload1 modload ckmod vss vss nmos_rvt l=20n nfin=2
+Nmodload2 modload ckmod vdd vdd pmos_rvt l=20n nfin=2
+Nlastload lastload ckmod_last vss vss nmos_rvt l=20n nfin=2
+cw_modload modload vss {1f*wire}
+cw_lastload lastload vss {1f*wire}
+
+* the finfet models need a looser current tolerance to converge on dynamic nodes
+.options method=trap klu abstol=1e-10
+
+.control
+set fail = 0
+
+* first ckmod edge with the ratio held at 15
+tran 3.2p 3.2n 0 3.2p
+let vh = vecmax(v(vdd))/2
+let e1 = -1
+meas tran e1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
+if e1 < 0
+  set fail = 1
+  let e1 = 1n
+end
+set e1 = "$&e1"
+
+* the sequence 15 16 17 16 15 25 15, then ratios 18 to 24, one cycle each
+alterparam e1 = $e1
+reset
+let tstop = $e1 + 268*160p
+tran 3.2p $&tstop 0 3.2p
+let vh = vecmax(v(vdd))/2
+compose expect values 15 16 17 16 15 25 15 18 19 20 21 22 23 24
+let ncyc = length(expect)
+let edges = vector(ncyc+1)
+let m = 0
+while m <= ncyc
+  let r = m+1
+  set r = "$&r"
+  let te = -1
+  meas tran te when v(ckmod)=$&vh rise=$r td=0.4n > /dev/null
+  let edges[m] = te
+  let m = m+1
+end
+let cerr = vector(ncyc)*0
+let sequence_errors = 0
+let m = 0
+while m < ncyc
+  if edges[m] <= 0 | edges[m+1] <= edges[m]
+    set fail = 1
+  end
+  if abs((edges[m+1]-edges[m])/160p-expect[m]) > 0.25
+    let cerr[m] = 1
+    if m < 7
+      let sequence_errors = sequence_errors+1
+    end
+  end
+  let m = m+1
+end
+let ratio_errors = 0
+let n = 15
+while n <= 25
+  let bad = 0
+  let m = 0
+  while m < ncyc
+    if expect[m] = n & cerr[m] > 0
+      let bad = 1
+    end
+    let m = m+1
+  end
+  let ratio_errors = ratio_errors+bad
+  let n = n+1
+end
+set ratio_errors = "$&ratio_errors"
+set sequence_errors = "$&sequence_errors"
+
+* power at 5 GHz, ratio 20, over one output period
+alterparam tv = 200p
+alterparam e1 = 1
+alterparam s0 = 0
+alterparam s1 = 0
+alterparam s2 = 1
+alterparam s3 = 0
+alterparam s4 = 1
+reset
+tran 4p 9n 0 4p
+let vh = vecmax(v(vdd))/2
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
+meas tran t2 when v(ckmod)=$&vh rise=2 td=0.4n > /dev/null
+let iavg = 0
+if t1 > 0 & abs((t2-t1)/200p-20) < 0.25
+  meas tran iavg avg i(vdut) from=$&t1 to=$&t2 > /dev/null
+end
+let power = -iavg*vecmax(v(vdut))*1e6
+if power > 0
+  set power_uw = "$&power"
+else
+  set fail = 1
+end
+
+if $fail = 0
+  echo ratio_errors = $ratio_errors
+  echo sequence_errors = $sequence_errors
+  echo power_uw = $power_uw
+else
+  echo mmd bench: a measurement was not found
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+.subckt cp up upb dn dnb vctrl en ib_cp vdd vss
+xbufen vss vdd en eni BUFx2_ASAP7_75t_R
+xinven vss vdd eni enb INVx1_ASAP7_75t_R
+
+* bias input and up sources
+Nin ib_cp ib_cp vss vss nmos_lvt l=40n nfin=8 $ receiver diode, 10 uA at about 0.3 V
+Nmp vbp ib_cp vss vss nmos_lvt l=40n nfin=8 $ 1:1 copy into the pmos diode
+Npd vbp vbp vdd vdd pmos_lvt l=40n nfin=16 $ half of nup
+Nup sp vbp vdd vdd pmos_lvt l=40n nfin=32 $ 20 uA, long and wide for matching and headroom at 0.40 V
+Nupr rp vbp vdd vdd pmos_lvt l=40n nfin=32 $ replica of nup
+
+* down sources
+* the replica amplifier adds or removes current in the ndd diode until the replica branch balances at vctrl
+Nm0 vbn2 vbp vdd vdd pmos_lvt l=40n nfin=16 $ 10 uA base current into ndd
+Ndd vbn2 vbn2 vss vss nmos_lvt l=40n nfin=16 $ half of ndn
+Ndn sn vbn2 vss vss nmos_lvt l=40n nfin=32 $ 20 uA, headroom at 0.22 V
+Ndnr rn vbn2 vss vss nmos_lvt l=40n nfin=32 $ replica of ndn
+
+* source gate decoupling
+* the drains of nup and ndn jump by up to 0.2 V while a switch pair crosses, and the caps keep that off the gates
+Ncvbp vdd vbp vdd vdd pmos_lvt l=200n nfin=40 $ about 20 fF
+Ncvbn2 vss vbn2 vss vss nmos_lvt l=200n nfin=40 $ about 10 fF at 0.26 V
+
+* steering switches
+* slvt, because the sources sit near vctrl and leave the switches little overdrive
+Nswup vctrl upb sp vdd pmos_slvt l=20n nfin=4 $ small gate load on the pfd
+Nswupd dum up sp vdd pmos_slvt l=20n nfin=4 $ matches nswup
+Nswdn vctrl dn sn vss nmos_slvt l=20n nfin=4 $ small gate load on the pfd
+Nswdnd dum dnb sn vss nmos_slvt l=20n nfin=4 $ matches nswdn
+
+* replica branch, switches held on
+Nrswup rep vss rp vdd pmos_slvt l=20n nfin=4 $ matches nswup
+Nrswdn rep vdd rn vss nmos_slvt l=20n nfin=4 $ matches nswdn
+Ncrep vdd rep vdd vdd pmos_slvt l=200n nfin=20 $ about 10 fF, makes rep the dominant pole
+
+* amplifier tail bias
+Nmt vbt ib_cp vss vss nmos_lvt l=40n nfin=8 $ 10 uA
+Ntd vbt vbt vdd vdd pmos_lvt l=40n nfin=8 $ unit tail device
+
+* replica amplifier
+Nt1 t1 vbt vdd vdd pmos_lvt l=40n nfin=8 $ 10 uA tail
+Na1 a1 rep t1 vdd pmos_slvt l=20n nfin=8 $ low vsg keeps the tail saturated at vctrl 0.40 V
+Nb1 vbn2 vctrl t1 vdd pmos_slvt l=20n nfin=8 $ matches na1
+Nla a1 a1 vss vss nmos_lvt l=40n nfin=4 $ turns na1 current around
+Nlb vbn2 a1 vss vss nmos_lvt l=40n nfin=4 $ matches nla
+
+* dummy buffer, unity gain
+Nt2 t2 vbt vdd vdd pmos_lvt l=40n nfin=26 $ 32 uA tail, above the 20 uA a one-sided pulse draws
+Na2 m2 vctrl t2 vdd pmos_slvt l=20n nfin=16 $ low vsg for the 0.40 V input
+Nb2 dum dum t2 vdd pmos_slvt l=20n nfin=16 $ matches na2
+Nl2a m2 m2 vss vss nmos_lvt l=40n nfin=12 $ mirror load
+Nl2b dum m2 vss vss nmos_lvt l=40n nfin=12 $ matches nl2a
+Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=20 $ about 10 fF, holds dum through switching
+
+* enable
+Nenp vbp eni vdd vdd pmos_rvt l=20n nfin=2 $ overrides nmp
+Nenn vbn2 enb vss vss nmos_rvt l=20n nfin=2 $ overrides nm0 and nb1
+Nent vbt eni vdd vdd pmos_rvt l=20n nfin=2 $ overrides nmt
+Nenin ib_cp enb vss vss nmos_rvt l=20n nfin=2 $ takes the bias current, so nup sees vsg = 0
+
+cw_eni eni vss {0.15f*wire}
+cw_enb enb vss {0.15f*wire}
+cw_vbp vbp vss {0.15f*wire}
+cw_vbn2 vbn2 vss {0.15f*wire}
+cw_vbt vbt vss {0.15f*wire}
+cw_sp sp vss {0.15f*wire}
+cw_sn sn vss {0.15f*wire}
+cw_rp rp vss {0.15f*wire}
+cw_rn rn vss {0.15f*wire}
+cw_rep rep vss {0.15f*wire}
+cw_dum dum vss {0.15f*wire}
+cw_t1 t1 vss {0.15f*wire}
+cw_a1 a1 vss {0.15f*wire}
+cw_t2 t2 vss {0.15f*wire}
+cw_m2 m2 vss {0.15f*wire}
+.ends cp
