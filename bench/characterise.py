@@ -10,9 +10,6 @@ CURVE_POINTS = 7
 # reset is released after the divider's first cycle, ahead of the edges that are measured
 RELEASE = 6e-9
 
-# the divider reads the ratio for a cycle this long after the ckdiv edge that starts it
-RATIO_SAMPLE_DELAY = 1.5e-9
-
 # ring node kicked at t = 0 so the oscillator starts at once from its bias point
 RING_KICK = "n1"
 
@@ -208,4 +205,4 @@ def loop_setup(corner, fcw, whole):
     trim_range, gain, full_scale = dcdl_trim(corner, 1 / target)
     return {"fcw": fcw, "band": band, "curve": curve, "vlock": lock_voltage(curve, target),
             "range": trim_range, "gain": gain, "full_scale": full_scale, "code": 0,
-            "release": RELEASE, "ratio_sample_delay": RATIO_SAMPLE_DELAY, "whole": whole}
+            "release": RELEASE, "whole": whole}

@@ -222,8 +222,10 @@ def top_run(corner, setup):
     start = result["start"]
     divider = edges(waves, time_axis, "v(ckdiv)", level, after=start - 0.5 * T_REF)
     vco = edges(waves, time_axis, "v(ckvco)", level, after=divider[0] - T_REF)
-    ratios = [ratio_of(waves, time_axis, level, instant + setup["ratio_sample_delay"])
-              for instant in divider[:-1]]
+    # the ratio of the cycle that starts at divider edge k is the one on the pins just before
+    # the logic rewrites them at ckfb edge k
+    feedback = edges(waves, time_axis, "v(ckfb)", level, after=divider[0])
+    ratios = [ratio_of(waves, time_axis, level, instant - 2e-12) for instant in feedback[:len(divider) - 1]]
     errors = count_errors(vco, divider, ratios)
 
     # first pump pulses after the preset error

@@ -29,7 +29,7 @@ First review
      - The transistor loop could preset only vctrl, so it started off frequency. Bias settling outlasted the run, and the ACC1 reset residue overwrote the preset DCDL code.
      - high
      - A preset path takes the sequencer from reset straight to acquisition, with band, range, gain, code, residue and modulator state loaded together. C1 and C2 start at the lock voltage measured at that corner.
-     - Benches ``loop`` and ``top`` print the frequency error over the first 10 reference cycles, and a start above 0.05 % fails. The logic's own test checks that the preset loads exactly.
+     - The closed-loop benches (``make settle``, ``make loop``, ``make top``) print the frequency error over the first 10 reference cycles, and a start above 0.05 % fails the run. The logic's own test checks that the preset loads exactly. The closed-loop benches are not in CI yet.
    * - 4
      - The BBPD decision for edge k is read at edge k+1, when the code register already holds the next residue. Pairing with that register turns the correlation negative at FCW 20.4375.
      - high
@@ -81,7 +81,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 2
      - At FCW 24 acquisition can start near 6.4 GHz and overshoot to about 6.9 GHz. A divider that misses edges there holds the VCO at the top of its range.
      - The MMD, retimer and prescaler are sized to count up to the highest frequency reachable in search and acquisition.
-     - Bench ``mmd`` and bench ``prescaler`` print the highest input frequency counted correctly at each corner.
+     - Not shown yet. Benches ``mmd`` and ``prescaler`` check the counts at 6.25 GHz only, and the case is listed as pending.
    * - 3
      - An FCW written after band search has started has no defined way to reach lock.
      - A commit bit must move the whole FCW into the ckfb domain by handshake and restart the sequencer at band search.
@@ -89,8 +89,8 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 4
      - Switching from divide-by-15 to 16 leaves the bypassed fourth cell half-way through its count, so the next cycle can end early, and the retimer's stretcher can lose an edge.
      - The fourth cell is held in a defined state while it is bypassed, and the stretcher is cleared from a cell that is active at every ratio.
-     - Bench ``mmd``: a 15, 16, 17 and 25 sequence on transistors at each corner.
+     - Bench ``mmd``: a 15, 16, 17, 16, 15, 25, 15 sequence switched cycle by cycle on transistors, printed as ``sequence_errors``.
    * - 5
      - The replica-bias loop of the VCO adds a pole inside the PLL that no stability check includes.
      - The VCO bench measures the bandwidth from vctrl to the ring rail, which must lie well above the loop bandwidth.
-     - Bench ``vco`` prints the control pole. Its inclusion in the model is listed as pending.
+     - Bench ``vco`` prints the control pole (``ctrl_pole_mhz``). The model and the behavioural oscillator do not include it yet, and that is listed as pending.

@@ -21,6 +21,45 @@ Ports wider than 32 bits
 Pump enabled while reset was held
    With the preset strap set, ``cp_en`` was high during reset, so a preset phase error was pumped before the run was released and the start depended on the reset length. The pump now turns on at the first reference edge after reset.
 
+Blocks
+------
+
+MOS gate unit capacitors in the delay line
+   The kit's corners change the oxide thickness, so gate capacitance ran from 0.08 to 0.14 fF a fin and the full scale differed by 2x between ss and ff. The unit capacitors are now ideal 0.5 fF scaled by ``cscale``, which leaves a spread of about 1.3x for the trim.
+
+Gain DAC compressed at ss
+   With the DAC on the diode side behind cascodes, the cascodes carried unequal currents and the span fell to x1.29 at ss. The DAC legs now sit on the mirror output at one drain voltage.
+
+Delay-line switches conducting below vss
+   NMOS bottom-plate switches to vss conducted when the falling ramp pushed open plates below vss, which gave 1.3 LSB of INL at ss and a 15 ps memory of the previous code. The switches are PMOS to vdd and stay off while the ramp falls.
+
+Second edge on ckfb
+   A code written while the ramp sat low kicked the ramp and could re-trip the sense inverter. An output latch holds ckfb until ckdiv falls, and a rearm PMOS restores the ramp right after the edge.
+
+TSPC output glitch
+   A TSPC output that stays high dips at each clock edge and could clock the next divider cell. The flop polarities were chosen so that cell outputs, modulus outputs, the retimer flop and the prescaler toggles never rest high.
+
+Floating divider cell outputs
+   Clock feedthrough drove floating cell outputs to -0.17 V and 0.8 V, and divide-by-17 alternated with divide-by-9. Every cell output now has a weak keeper (l = 80 nm), which also gives the dynamic flops a defined operating point.
+
+Ratio register too slow to simulate
+   Kit flip-flops and then TSPC flops as the ratio register cost over 10 minutes for 20 ns. Pulsed transmission-gate latches replaced them, with pulses long enough to overwrite the keepers.
+
+Down current of the pump at half value
+   The replica amplifier's fixed share was an NMOS sink that pulled current out of the down diode. It is now a PMOS source from the up bias.
+
+PFD reset overlap near 100 ps
+   The kit DFFASRHQNx1 takes about 70 ps from RESETN to QN, so the up and down pulses overlapped for about 100 ps. The outputs are now cut by a delayed AND through NOR gates, which gives 28 to 55 ps.
+
+BBPD offset of 4 to 9 ps
+   The kit flop's setup time moved the decision away from the PFD zero. A weaker clock buffer with a small gate load on the data side brings the flip within 1.3 ps of equal pump pulses at every corner.
+
+Shifted PFD zero in its testbench
+   Unequal clock loads moved the PFD zero by 4 ps in the testbench. The loads are balanced.
+
+Newton iterations on picoampere nodes
+   With the default 1 pA current tolerance, off switches and dynamic nodes took 12 to 30 Newton iterations a step. Benches and the loop decks use ``abstol`` of 1e-10 to 1e-11 A.
+
 Closed-loop benches
 -------------------
 
