@@ -50,8 +50,11 @@ bench: cosim
 loop: cosim
 	LOOP_MODE=wholeloop LOOP_FCW=$(FCW) signoff sim $(CONFIG) handloop --corner $(CORNER)
 
-settle top power: cosim
-	LOOP_MODE=$(subst settle,loop,$@) LOOP_FCW=$(FCW) signoff sim $(CONFIG) handloop --corner $(CORNER)
+settle: cosim
+	LOOP_FCW=$(FCW) signoff sim $(CONFIG) loop --corner $(CORNER)
+
+top power: cosim
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 model budget wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -1,21 +1,38 @@
+import re
+
 import numpy as np
 
-from spicerun import SimulationError, need, run
+from spicerun import ROOT, SimulationError, need, run, run_converged
 
 F_REF = 250e6
 VMID = 0.31
 WINDOW = (0.22, 0.40)
 CURVE_POINTS = 7
 
+# bench vco echoes each point as: band 3 vctrl 0.31: 5.12 GHz
+POINT = re.compile(r"^band (\d) vctrl ([0-9.]+): ([0-9.eE+-]+) GHz", re.MULTILINE)
+
 # reset is released after the divider's first cycle, ahead of the edges that are measured
 RELEASE = 6e-9
 
-# ring node kicked at t = 0 so the oscillator starts at once from its bias point
-RING_KICK = "n1"
+# the oscillator's start, as bench vco sets it: ring1 held high and the rail near its running
+# value, so the operating point converges at every corner and the first cycle runs at speed,
+# with nodesets near the running bias (quiet_vdd below vdd, since a nodeset above it converged falsely)
+# and ckvco held at its DC level near 0, so that it cannot toggle the next stages while the
+# operating point is found
+VCO_HOLD = {"ring1": 0.35, "rail": 0.36}
+VCO_NODESETS = {"tail_gate": "0.35", "casc_gate": "0.23", "tail_mid": "0.55", "replica": "0.3",
+                "amp_tail": "0.5", "amp_mirror": "0.25", "ring2": "0.02", "ring3": "0.4",
+                "amp_bias": "0.45", "quiet_vdd": "{vdd-0.005}"}
 
 
-def vco_start_ic(instance, vctrl):
-    return f".ic v(vctrl)={vctrl:.5f} v({instance}.{RING_KICK})=0"
+def vco_start(instance, vctrl=None):
+    """.ic and .nodeset lines that start the oscillator instance (and vctrl, where given)."""
+    held = ["v(ckvco)=0"] + [f"v({instance}.{node})={level}" for node, level in VCO_HOLD.items()]
+    if vctrl is not None:
+        held.insert(0, f"v(vctrl)={vctrl:.5f}")
+    nodesets = [f"v({instance}.{node})={level}" for node, level in VCO_NODESETS.items()]
+    return ".ic " + " ".join(held) + "\n.nodeset " + " ".join(nodesets)
 
 
 def vco_bias_load():
@@ -32,86 +49,43 @@ def stepped(points, hold, value_of, start=0.0):
     return "pwl(" + " ".join(f"{time:.4e} {level:.4f}" for time, level in corners) + ")"
 
 
-def vco_bench(corner, name, band_points):
-    """Frequency of the transistor oscillator, loaded by its real next stages, at each (band, vctrl).
+def vco_curves(corner):
+    """Tuning curves of every band, from bench vco run at this corner.
 
-    Each point is a transient from its own operating point, because the tail bias slews slowly on a
-    large step of band or vctrl.
+    The behavioural oscillator is fitted to the oscillator's own bench, which retries a point whose
+    operating point fails. With the real next stages in place of the bench's load the operating
+    point failed to converge in some bands.
     """
-    level = corner.vdd / 2
-    runs = ""
-    for index, (band, vctrl) in enumerate(band_points):
-        runs += "".join(f"alter vband{bit} dc={corner.vdd if (band >> bit) & 1 else 0}\n" for bit in range(3))
-        runs += (f"alter vtune dc={vctrl:.4f}\n"
-                 f"tran 1p 5.5n 0 3p\n"
-                 f"meas tran t_start when v(ckvco)={level} rise=5\n"
-                 f"meas tran t_stop when v(ckvco)={level} rise=17\n"
-                 f"let f_{index} = 12 / (t_stop - t_start)\n"
-                 f"echo f_{index} = $&f_{index}\n")
-    deck = corner.preamble(f"oscillator points for the loop at {corner.name}") + f"""
-vdd vdd 0 {{vdd}}
-vpd pd 0 0
-vband0 band0 0 0
-vband1 band1 0 0
-vband2 band2 0 0
-vtune tune 0 {VMID}
-rtune tune vctrl 10k
-ctune vctrl 0 2p
-xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
-Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ pump bias input
-Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=40n nfin=4 $ delay line bias input
-xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
-xoutbuf ckvco clkout vdd 0 outbuf
-cclkout clkout 0 20f
-vp4 p4 0 {{vdd}}
-vp3 p3 0 0
-vp2 p2 0 {{vdd}}
-vp1 p1 0 0
-vp0 p0 0 0
-xmmd ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdd 0 mmd
-xretime ckvco ckmod ckmod_last ckdiv vdd 0 retime
-xdivload 0 vdd ckdiv ckdiv_load INVx2_ASAP7_75t_R
-xprescaler ckvco ckpre vdd 0 prescaler
-cw_ckvco ckvco 0 {{1f*wire}}
-.ic v(xvco.{RING_KICK})=0
-.options method=trap abstol=1e-11 rshunt=1e9
-.control
-{runs}
-.endc
-.end
-"""
-    figures, _ = run(corner, name, deck)
-    return need(figures, *[f"f_{index}" for index in range(len(band_points))])
+    bench = (ROOT / "bench" / "vco.sp").read_text().split("\n", 1)[1]
+    _, log = run(corner, "vco_curves", corner.preamble(f"oscillator curves at {corner.name}") + bench,
+                 retries_inside=True)
+    curves = {}
+    for band, volt, freq in POINT.findall(log):
+        curves.setdefault(int(band), []).append((float(volt), float(freq) * 1e9))
+    for band in range(8):
+        volts = [volt for volt, _ in curves.get(band, [])]
+        if not np.allclose(volts, np.linspace(*WINDOW, CURVE_POINTS)):
+            raise SimulationError(f"bench vco gave no full curve for band {band}: {curves.get(band)}")
+        freqs = [freq for _, freq in curves[band]]
+        if np.any(np.diff(freqs) <= 0):
+            raise SimulationError(f"band {band} is not monotonic in vctrl: {freqs}")
+    return curves
 
 
-def choose_band(corner, target):
+def choose_band(curves, target):
     """The band nearest the target at vmid, found as band search finds it.
 
-    A band switch disturbs the ring for several ns, so each band is measured in a run of its own.
-    Three binary steps give the highest band below the target, a fourth measures the one above.
+    Three binary steps give the highest band below the target, a fourth compares the one above.
     """
-    measured = {}
-
     def frequency(band):
-        if band not in measured:
-            measured[band] = vco_bench(corner, f"vco_band{band}_vmid", [(band, VMID)])[0]
-        return measured[band]
+        return float(np.interp(VMID, *zip(*curves[band])))
 
     low = 0
     for step in (4, 2, 1):
         if low + step <= 7 and frequency(low + step) <= target:
             low += step
     candidates = [band for band in (low, low + 1) if band <= 7]
-    band = min(candidates, key=lambda band: abs(frequency(band) - target))
-    return band, measured
-
-
-def band_curve(corner, band):
-    volts = np.linspace(*WINDOW, CURVE_POINTS)
-    frequencies = vco_bench(corner, f"vco_band{band}", [(band, volt) for volt in volts])
-    if np.any(np.diff(frequencies) <= 0):
-        raise SimulationError(f"band {band} is not monotonic in vctrl: {frequencies}")
-    return list(zip(volts, frequencies))
+    return min(candidates, key=lambda band: abs(frequency(band) - target))
 
 
 def lock_voltage(curve, target):
@@ -126,9 +100,12 @@ def lock_voltage(curve, target):
 def dcdl_full_scale(corner, name, points):
     """Full scale (64 LSB) of the delay line at each (range, gain), loaded by the PFD and BBPD.
 
-    One transient steps through the settings, a ckdiv pulse for each setting and code.
+    One transient steps through the settings, a ckdiv pulse for each setting and code. The supply
+    ramps up first, because the operating point with the kit flops and the bias block powered
+    failed to converge at ff with either solver.
     """
     period = 2e-9
+    power_up = 2e-9
     settings = [(trim_range, gain, code) for trim_range, gain in points for code in (0, 63)]
     sources = ""
     for kind, width, pick in (("range", 2, 0), ("gain", 6, 1), ("code", 6, 2)):
@@ -136,18 +113,19 @@ def dcdl_full_scale(corner, name, points):
             # each setting is applied while ckdiv is low, 0.5 ns before its pulse
             sources += f"v{kind}{bit} {kind}{bit} 0 " + stepped(
                 settings, period, lambda setting: corner.vdd * ((setting[pick] >> bit) & 1),
-                start=-0.5e-9) + "\n"
+                start=power_up - 0.5e-9) + "\n"
     measures = "".join(
-        f"meas tran delay trig v(ckdiv) val={corner.vdd / 2} rise={index + 1} "
-        f"targ v(ckfb) val={corner.vdd / 2} rise={index + 1}\n"
+        f"meas tran delay trig v(ckdiv) val={corner.vdd / 2} rise={index + 1} td={power_up} "
+        f"targ v(ckfb) val={corner.vdd / 2} rise={index + 1} td={power_up}\n"
         f"echo d_{index} = $&delay\n" for index in range(len(settings)))
     deck = corner.preamble(f"delay line trim for the loop at {corner.name}") + f"""
-vdd vdd 0 {{vdd}}
+vdd vdd 0 pwl(0 0 200p {{vdd}})
 vpd pd 0 0
 {sources}
-vdiv div_src 0 pulse(0 {{vdd}} 0.2n 20p 20p 1n {period})
-rdiv div_src div_in 1k
-xdiv 0 vdd div_in ckdiv BUFx2_ASAP7_75t_R
+vdiv div_src 0 pulse(0 {{vdd}} {power_up + 0.2e-9} 20p 20p 1n {period})
+xdiv1 0 vdd div_src div_b INVx1_ASAP7_75t_R
+xdiv2 0 vdd div_b ckdiv INVx1_ASAP7_75t_R
+cw_div_b div_b 0 {{1f*wire}}
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
 Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ pump bias input
 Nvco_load ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=4 $ oscillator bias input
@@ -157,14 +135,14 @@ xpfd 0 ckfb up upb dn dnb ckref vdd 0 pfd
 xbbpd ckref ckfb early in_window vdd 0 bbpd
 cw_ckdiv ckdiv 0 {{1f*wire}}
 cw_ckfb ckfb 0 {{1f*wire}}
-.options method=trap abstol=1e-11 rshunt=1e9
+.options method=trap klu abstol=1e-11 rshunt=1e9
 .control
-tran 1p {len(settings) * period:.4e} 0 4p
+tran 1p {power_up + len(settings) * period:.4e} 0 4p
 {measures}
 .endc
 .end
 """
-    figures, _ = run(corner, name, deck)
+    figures, _, _ = run_converged(corner, name, deck)
     delays = need(figures, *[f"d_{index}" for index in range(len(settings))])
     return [(delays[2 * index + 1] - delays[2 * index]) * 64 / 63 for index in range(len(points))]
 
@@ -200,8 +178,9 @@ def dcdl_trim(corner, period):
 def loop_setup(corner, fcw, whole):
     """Preset codes and the behavioural oscillator's table for a closed-loop run at this corner."""
     target = fcw * F_REF
-    band, _ = choose_band(corner, target)
-    curve = band_curve(corner, band)
+    curves = vco_curves(corner)
+    band = choose_band(curves, target)
+    curve = curves[band]
     trim_range, gain, full_scale = dcdl_trim(corner, 1 / target)
     return {"fcw": fcw, "band": band, "curve": curve, "vlock": lock_voltage(curve, target),
             "range": trim_range, "gain": gain, "full_scale": full_scale, "code": 0,

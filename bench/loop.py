@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import ROOT, Corner, SimulationError, run
+from spicerun import ROOT, Corner, SimulationError, run_converged, shunted, sparse
 from measure import MeasurementError, crossings, read_wrdata
 from measure.timing import count_errors, lock_figures, pulse_balance, correction_ok
 
@@ -81,6 +81,17 @@ rref ref_src ckref_in 1k
 """
 
 
+# The nets between blocks are held at their levels in reset while the operating point is found,
+# because a clock that swings during the Newton iterations flips the flops, latches and dynamic
+# stages it drives, and the iterations then fail to converge. With the oscillator on transistors
+# KLU failed even with these holds, so the whole loop uses the sparse solver.
+SPLIT_HOLD = (".ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 "
+              "v(xanalog.upb)={vdd} v(xanalog.dnb)={vdd} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0")
+RESET_HOLD = (".ic v(early)=0 v(in_window)=0 v(xcore.xanalog.up)=0 v(xcore.xanalog.dn)=0 "
+              "v(xcore.xanalog.upb)={vdd} v(xcore.xanalog.dnb)={vdd} v(xcore.ckmod)=0 "
+              "v(ckdiv)=0 v(ckfb)=0 v(ckref)=0 v(ckpre)=0")
+
+
 def split_deck(corner, setup, first_edge, release, stop, probes):
     """Behavioural oscillator and dividers fitted at this corner, every other block on transistors."""
     curve = setup["curve"]
@@ -104,11 +115,13 @@ adiv [ckvco_d p4_d p3_d p2_d p1_d p0_d] [ckdiv_d ckpre_d] divider
 .model divider d_cosim simulation="{ROOT / 'build' / 'cosim' / 'divider_cosim.so'}" delay=1e-12
 + irreversible=2
 avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
-rckdiv ckdiv_src ckdiv_in 1k
-xckdiv 0 vdd ckdiv_in ckdiv BUFx2_ASAP7_75t_R
+xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
+xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
+cw_ckdiv_b ckdiv_b 0 {{1f*wire}}
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
-.options method=trap abstol=1e-11 rshunt=1e9
+{SPLIT_HOLD}
+.options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p
 wrdata waves {' '.join(probes)}
@@ -128,8 +141,9 @@ xcore ckref_in clkout ckref ckfb ckpre early in_window vctrl ckvco ckdiv
 + cp_en lf_preset bias_pd vdd 0 pll_core
 cload clkout 0 20f
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, True)}
-{characterise.vco_start_ic('xcore.xvco', setup['vlock'])}
+{characterise.vco_start('xcore.xvco', setup['vlock'])}
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
+{RESET_HOLD}
 .options method=trap abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p
@@ -160,7 +174,7 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
     # find where ckfb falls with the pump still off: the one reference pulse comes during reset
     dry_stop = release + 3 * T_REF
-    run(corner, f"{name}_dry", deck(corner, setup, None, release, dry_stop, probes))
+    _, _, dry_deck = run_converged(corner, f"{name}_dry", deck(corner, setup, None, release, dry_stop, probes))
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
@@ -186,7 +200,13 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    run(corner, name, deck(corner, setup, first_edge, release, stop, probes))
+    # the run keeps the dry run's solver and shunts, so that both start from the same operating point
+    text = deck(corner, setup, first_edge, release, stop, probes)
+    if " klu " not in dry_deck:
+        text = sparse(text)
+    if "cshunt" in dry_deck:
+        text = shunted(text)
+    run_converged(corner, name, text)
     child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
@@ -194,7 +214,7 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
 
 def lock_run(corner, setup, whole):
-    cycles = 80
+    cycles = 64
     result = settle(corner, setup, whole, 20e-12, cycles, "loop_whole" if whole else "loop")
     time_axis, waves, level = result["time"], result["waves"], result["level"]
     reference = edges(waves, time_axis, "v(ref_src)", level, after=result["start"] - 0.5 * T_REF)

@@ -1,5 +1,11 @@
-mmd: ratios 15 to 25 and a cycle-by-cycle ratio sequence at 6.25 GHz, power at 5 GHz
+mmd: ratios 15 to 25 and a cycle-by-cycle ratio sequence at 6.25 GHz and at the top frequency, power at 5 GHz
 .param tv=160p tw=0.75n e1=1 s0=1 s1=1 s2=1 s3=1 s4=0
+
+* top period, chosen from the supply of the corner
+* the values are the tops of band 7 at vctrl 0.40 V in bench vco, rounded up to
+* 6.7 GHz at ss, 8.0 GHz at tt and 9.5 GHz at ff.
+.param ttop = {vdd < 0.68 ? 1/6.7g : vdd > 0.72 ? 1/9.5g : 1/8.0g}
+.csparam ttop = {ttop}
 
 * supplies ramp up, since the dynamic flops have no unique operating point
 * the divider has its own source for its power
@@ -75,66 +81,86 @@ cw_lastload lastload vss {1f*wire}
 .control
 set fail = 0
 
+* 6.25 GHz, then the top period
+foreach run 1 2
+  if $run = 1
+    let tv = 160p
+  else
+    let tv = ttop
+  end
+  set tvs = "$&tv"
+  let tmax = tv/50
+  set tmax = "$&tmax"
+  alterparam tv = $tvs
+  alterparam e1 = 1
+
 * first ckmod edge with the ratio held at 15
-tran 3.2p 3.2n 0 3.2p
-let vh = vecmax(v(vdd))/2
-let e1 = -1
-meas tran e1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
-if e1 < 0
-  set fail = 1
-  let e1 = 1n
-end
-set e1 = "$&e1"
+  reset
+  tran $tmax 3.2n 0 $tmax
+  let vh = vecmax(v(vdd))/2
+  let e1 = -1
+  meas tran e1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
+  if e1 < 0
+    set fail = 1
+    let e1 = 1n
+  end
+  set e1 = "$&e1"
 
 * the sequence 15 16 17 16 15 25 15, then ratios 18 to 24, one cycle each
-alterparam e1 = $e1
-reset
-let tstop = $e1 + 268*160p
-tran 3.2p $&tstop 0 3.2p
-let vh = vecmax(v(vdd))/2
-compose expect values 15 16 17 16 15 25 15 18 19 20 21 22 23 24
-let ncyc = length(expect)
-let edges = vector(ncyc+1)
-let m = 0
-while m <= ncyc
-  let r = m+1
-  set r = "$&r"
-  let te = -1
-  meas tran te when v(ckmod)=$&vh rise=$r td=0.4n > /dev/null
-  let edges[m] = te
-  let m = m+1
-end
-let cerr = vector(ncyc)*0
-let sequence_errors = 0
-let m = 0
-while m < ncyc
-  if edges[m] <= 0 | edges[m+1] <= edges[m]
-    set fail = 1
+  alterparam e1 = $e1
+  reset
+  let tstop = $e1 + 268*tv
+  tran $tmax $&tstop 0 $tmax
+  let vh = vecmax(v(vdd))/2
+  compose expect values 15 16 17 16 15 25 15 18 19 20 21 22 23 24
+  let ncyc = length(expect)
+  let edges = vector(ncyc+1)
+  let m = 0
+  while m <= ncyc
+    let r = m+1
+    set r = "$&r"
+    let te = -1
+    meas tran te when v(ckmod)=$&vh rise=$r td=0.4n > /dev/null
+    let edges[m] = te
+    let m = m+1
   end
-  if abs((edges[m+1]-edges[m])/160p-expect[m]) > 0.25
-    let cerr[m] = 1
-    if m < 7
-      let sequence_errors = sequence_errors+1
-    end
-  end
-  let m = m+1
-end
-let ratio_errors = 0
-let n = 15
-while n <= 25
-  let bad = 0
+  let cerr = vector(ncyc)*0
+  let sequence_errors = 0
   let m = 0
   while m < ncyc
-    if expect[m] = n & cerr[m] > 0
-      let bad = 1
+    if edges[m] <= 0 | edges[m+1] <= edges[m]
+      set fail = 1
+    end
+    if abs((edges[m+1]-edges[m])/tv-expect[m]) > 0.25
+      let cerr[m] = 1
+      if m < 7
+        let sequence_errors = sequence_errors+1
+      end
     end
     let m = m+1
   end
-  let ratio_errors = ratio_errors+bad
-  let n = n+1
+  let ratio_errors = 0
+  let n = 15
+  while n <= 25
+    let bad = 0
+    let m = 0
+    while m < ncyc
+      if expect[m] = n & cerr[m] > 0
+        let bad = 1
+      end
+      let m = m+1
+    end
+    let ratio_errors = ratio_errors+bad
+    let n = n+1
+  end
+  if $run = 1
+    set ratio_errors = "$&ratio_errors"
+    set sequence_errors = "$&sequence_errors"
+  else
+    set top_ratio_errors = "$&ratio_errors"
+    set top_sequence_errors = "$&sequence_errors"
+  end
 end
-set ratio_errors = "$&ratio_errors"
-set sequence_errors = "$&sequence_errors"
 
 * power at 5 GHz, ratio 20, over one output period
 alterparam tv = 200p
@@ -166,6 +192,8 @@ if $fail = 0
   echo ratio_errors = $ratio_errors
   echo sequence_errors = $sequence_errors
   echo power_uw = $power_uw
+  echo top_ratio_errors = $top_ratio_errors
+  echo top_sequence_errors = $top_sequence_errors
 else
   echo mmd bench: a measurement was not found
 end

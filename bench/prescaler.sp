@@ -1,5 +1,11 @@
-prescaler: division ratio at 6.25 and 4 GHz, power at 5 GHz
+prescaler: division ratio at 6.25 and 4 GHz and at the top frequency, power at 5 GHz
 .param tv=160p
+
+* top period, chosen from the supply of the corner
+* the values are the tops of band 7 at vctrl 0.40 V in bench vco, rounded up to
+* 6.7 GHz at ss, 8.0 GHz at tt and 9.5 GHz at ff.
+.param ttop = {vdd < 0.68 ? 1/6.7g : vdd > 0.72 ? 1/9.5g : 1/8.0g}
+.csparam ttop = {ttop}
 
 * supplies ramp up, since the dynamic flops have no unique operating point
 * the prescaler has its own source for its power
@@ -62,6 +68,26 @@ else
   set fail = 1
 end
 
+* top frequency
+set tvs = "$&ttop"
+let tmax = ttop/50
+set tmax = "$&tmax"
+let tstop = 0.4n+45*ttop
+alterparam tv = $tvs
+reset
+tran $tmax $&tstop 0 $tmax
+let vhalf = vecmax(v(vdd))/2
+let t1 = -1
+let t2 = -1
+meas tran t1 when v(ckpre)=$&vhalf rise=2 > /dev/null
+meas tran t2 when v(ckpre)=$&vhalf rise=5 > /dev/null
+if t1 > 0 & t2 > t1
+  let ratio = (t2-t1)/3/ttop
+  set top_ratio = "$&ratio"
+else
+  set fail = 1
+end
+
 * power at 5 GHz over whole output periods
 alterparam tv = 200p
 reset
@@ -86,6 +112,7 @@ if $fail = 0
   echo ratio_6g25 = $ratio_6g25
   echo ratio_4g = $ratio_4g
   echo power_uw = $power_uw
+  echo top_ratio = $top_ratio
 else
   echo prescaler bench: a measurement was not found
 end

@@ -1,5 +1,11 @@
-retime: ckdiv width, flop setup slack and delay, divider at 6.25 GHz ratio 15 and 4 GHz ratio 25
+retime: ckdiv width, flop setup slack and delay, divider at 6.25 GHz ratio 15 and 4 GHz ratio 25, ckdiv periods at the top frequency
 .param tv=160p s0=1 s1=1 s2=1 s3=1 s4=0
+
+* top period, chosen from the supply of the corner
+* the values are the tops of band 7 at vctrl 0.40 V in bench vco, rounded up to
+* 6.7 GHz at ss, 8.0 GHz at tt and 9.5 GHz at ff.
+.param ttop = {vdd < 0.68 ? 1/6.7g : vdd > 0.72 ? 1/9.5g : 1/8.0g}
+.csparam ttop = {ttop}
 
 * supplies ramp up, since the dynamic flops have no unique operating point
 vdd vdd 0 pwl(0 0 200p {vdd})
@@ -151,6 +157,55 @@ foreach run 1 2
   end
 end
 
+* top frequency, ratio 15, ten ckdiv periods against the ckmod periods
+alterparam s1 = 1
+alterparam s2 = 1
+alterparam s4 = 0
+set tvs = "$&ttop"
+let tmax = ttop/50
+set tmax = "$&tmax"
+let tstop = 2n+13*15*ttop
+alterparam tv = $tvs
+reset
+tran $tmax $&tstop 0 $tmax
+let vh = vecmax(v(vdd))/2
+let ncyc = 10
+let modedges = vector(ncyc+1)
+let divedges = vector(ncyc+1)
+let k = 0
+while k <= ncyc
+  let r = k+2
+  set r = "$&r"
+  let te = -1
+  meas tran te when v(ckmod)=$&vh rise=$r td=0.4n > /dev/null
+  let modedges[k] = te
+  let k = k+1
+end
+let tfirst = modedges[0]
+let k = 0
+while k <= ncyc
+  let r = k+1
+  set r = "$&r"
+  let te = -1
+  if tfirst > 0
+    meas tran te when v(ckdiv)=$&vh rise=$r td=$&tfirst > /dev/null
+  end
+  let divedges[k] = te
+  let k = k+1
+end
+let count_errors = 0
+let k = 0
+while k < ncyc
+  if modedges[k] <= 0 | modedges[k+1] <= modedges[k] | divedges[k] <= 0 | divedges[k+1] <= divedges[k]
+    set fail = 1
+  end
+  if abs((divedges[k+1]-divedges[k])-(modedges[k+1]-modedges[k])) > ttop/4
+    let count_errors = count_errors+1
+  end
+  let k = k+1
+end
+set top_count_errors = "$&count_errors"
+
 if $width = 1e3 | $slack = 1e3 | $delay < 0
   set fail = 1
 end
@@ -158,6 +213,7 @@ if $fail = 0
   echo ckdiv_width_ns = $width
   echo setup_margin_tvco = $slack
   echo retime_delay_ps = $delay
+  echo top_count_errors = $top_count_errors
 else
   echo retime bench: a measurement was not found
 end

@@ -43,8 +43,12 @@ class Corner:
                 f".include {ROOT / 'spice' / 'pll_core.sp'}\n")
 
 
-def run(corner, name, deck, timeout=3600):
-    """Run one deck in the corner's folder; return its printed figures and log."""
+def run(corner, name, deck, timeout=3600, retries_inside=False):
+    """Run one deck in the corner's folder; return its printed figures and log.
+
+    A deck that retries failed analyses itself (retries_inside) leaves error lines in its log, so
+    only its exit code is judged here and the caller checks every result it needs.
+    """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
@@ -57,6 +61,8 @@ def run(corner, name, deck, timeout=3600):
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]
+    if retries_inside:
+        bad = []
     if result.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed (exit {result.returncode}): "
                               + " | ".join(bad[:5]) + f" (log {log})")
@@ -66,6 +72,42 @@ def run(corner, name, deck, timeout=3600):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures, text
+
+
+OP_FAILED = "operating point could not be simulated"
+
+
+def sparse(deck):
+    return deck.replace(" klu ", " ")
+
+
+def shunted(deck):
+    return deck.replace(" rshunt=1e9", " rshunt=1e9 cshunt=1e-16")
+
+
+def run_converged(corner, name, deck, timeout=3600):
+    """run(), retried where ngspice's numerics rather than the circuit stopped it.
+
+    KLU cuts the cost of a transient by a quarter here, but its operating point of the kit cells
+    failed in some decks that the sparse solver solves. The kit cells' extracted networks hold
+    nodes with no capacitance behind resistors of a few milliohm, and at ff such a node stopped
+    some transients with a time step too small; a run that stops so is repeated with 0.1 fF from
+    every node to ground. Returns the figures, the log and the deck that ran.
+    """
+    attempt = 1
+    while True:
+        label = name if attempt == 1 else f"{name}_{attempt}"
+        try:
+            return (*run(corner, label, deck, timeout), deck)
+        except SimulationError:
+            log = (corner.folder / f"{label}.log").read_text(errors="replace")
+            if OP_FAILED in log and " klu " in deck:
+                deck = sparse(deck)
+            elif "timestep too small" in log.lower() and "cshunt" not in deck:
+                deck = shunted(deck)
+            else:
+                raise
+        attempt += 1
 
 
 def need(figures, *names):

@@ -33,7 +33,7 @@ cw_ckvco_b ckvco_b 0 {1f*wire}
 * ring1 is held high and the rail near its running value, so the operating point converges at every corner
 * and the first cycle already runs at speed, whereas holding a ring node low collapses the rail and fails at ff
 .ic v(xdut.ring1)=0.35 v(xdut.rail)=0.36
-.nodeset v(xdut.tail_gate)=0.35 v(xdut.casc_gate)=0.23 v(xdut.rail)=0.4 v(xdut.tail_mid)=0.55 v(xdut.replica)=0.3 v(xdut.amp_tail)=0.5 v(xdut.amp_mirror)=0.25 v(xdut.ring2)=0.02 v(xdut.ring3)=0.4
+.nodeset v(xdut.tail_gate)=0.35 v(xdut.casc_gate)=0.23 v(xdut.rail)=0.4 v(xdut.tail_mid)=0.55 v(xdut.replica)=0.3 v(xdut.amp_tail)=0.5 v(xdut.amp_mirror)=0.25 v(xdut.ring2)=0.02 v(xdut.ring3)=0.4 v(ib_ref)=0.35 v(ib_vco)=0.3 v(xdut.amp_bias)=0.45 v(xdut.quiet_vdd)={vdd-0.005}
 * a 1 GOhm shunt on every node lets the operating point converge at every corner
 .options method=trap rshunt=1e9
 
@@ -51,7 +51,10 @@ set period_band = 500e-12
 
 * each point starts from its own operating point with ring1 held high
 * the step is 50 a cycle, at most 5 ps, which reads the frequency about 0.1 % low against 1 ps steps
-* a point starts from a fresh circuit, and if its operating point fails it is reached from a neighbouring control voltage
+* a point starts from a fresh circuit, and if its operating point fails it is retried with more gmin steps,
+* then without the direct iteration, then from a neighbouring control voltage
+* an operating point that leaves quiet_vdd 10 mV off or the replica 20 mV off vctrl counts as failed, since such a falsely converged op gives a wrong frequency
+* quiet_vdd dips about 3 mV as the ring starts and recovers over microseconds, so the frequencies read about 0.5 % low
 * a point that still fails voids every figure
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
@@ -72,15 +75,23 @@ foreach code 0 1 2 3 4 5 6 7
     set stop = "$&tstop"
     let const.attempt = 0
     let const.found = 0
-    while const.attempt < 3
+    while const.attempt < 4
       if const.found = 0
         reset
+        unset gminsteps
+        unset noopiter
         alter eband0 gain=$bit0
         alter eband1 gain=$bit1
         alter eband2 gain=$bit2
         if const.attempt > 0
           echo retry band $code vctrl $vc
-          let vnear = $vc + 0.01*(const.attempt - 1.5)
+          option gminsteps=50
+        end
+        if const.attempt = 2
+          option noopiter
+        end
+        if const.attempt = 3
+          let vnear = $vc - 0.005
           alter vctrl_src dc=$&vnear
           op
         end
@@ -94,49 +105,63 @@ foreach code 0 1 2 3 4 5 6 7
           meas tran ta when v(ckvco)=0.35 rise=3 > /dev/null
           meas tran tb when v(ckvco)=0.35 rise=6 > /dev/null
           if tb > 0
-            let const.found = 1
+            meas tran quiet_avg avg v(xdut.quiet_vdd) from=$&ta to=$&tb > /dev/null
+            let drift = abs(quiet_avg - v(xdut.quiet_vdd)[0])
+            let offset = abs(v(xdut.replica)[0] - v(vctrl)[0])
+            if drift < 10e-3
+              if offset < 0.02
+                let const.found = 1
+              end
+            end
           end
         end
       end
       let const.attempt = const.attempt + 1
     end
-    if const.found = 0
-      let const.ok = 0
-      let tb = 1
-      let ta = 0
-    end
-    meas tran isupply avg i(vmeas) from=$&ta to=$&tb > /dev/null
-    meas tran vsupply avg v(vdd) from=$&ta to=$&tb > /dev/null
-    let tcycle = (tb-ta)/3
-    set period = "$&tcycle"
-    if $first = 1
-      let tnext = 1.1*tcycle
-      set period_band = "$&tnext"
-      set first = 0
-    end
-    let fghz = 1e-9/tcycle
-    let const.fall[const.index] = fghz
-    if $code = 3
-      if $vc = 0.31
-        let const.pmw = isupply*vsupply*1e3
+    if const.found = 1
+      meas tran isupply avg i(vmeas) from=$&ta to=$&tb > /dev/null
+      meas tran vsupply avg v(vdd) from=$&ta to=$&tb > /dev/null
+      let tcycle = (tb-ta)/3
+      set period = "$&tcycle"
+      if $first = 1
+        let tnext = 1.1*tcycle
+        set period_band = "$&tnext"
+        set first = 0
       end
+      let fghz = 1e-9/tcycle
+      let const.fall[const.index] = fghz
+      if $code = 3
+        if $vc = 0.31
+          let const.pmw = isupply*vsupply*1e3
+        end
+      end
+      echo band $code vctrl $vc: $&fghz GHz
+    else
+      let const.ok = 0
+      echo band $code vctrl $vc: no valid run
     end
-    echo band $code vctrl $vc: $&fghz GHz
     let const.index = const.index + 1
   end
 end
 
 * control path bandwidth at band 3, mid-range
 let const.attempt = 0
-while const.attempt < 3
+while const.attempt < 4
   if const.fpole < 0
     reset
+    unset gminsteps
+    unset noopiter
     alter eband0 gain=1
     alter eband1 gain=1
     alter eband2 gain=0
     if const.attempt > 0
-      let vnear = 0.31 + 0.01*(const.attempt - 1.5)
-      alter vctrl_src dc=$&vnear
+      option gminsteps=50
+    end
+    if const.attempt = 2
+      option noopiter
+    end
+    if const.attempt = 3
+      alter vctrl_src dc=0.305
       op
     end
     alter vctrl_src dc=0.31

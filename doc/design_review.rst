@@ -80,8 +80,8 @@ These cases came from a second reading of the plan and the specification. Each w
      - The LMS is not built yet. Logic bench cases at FCW 20 and at a near-integer FCW are listed as pending.
    * - 2
      - At FCW 24 acquisition can start near 6.4 GHz and overshoot to about 6.9 GHz. A divider that misses edges there holds the VCO at the top of its range.
-     - The MMD, retimer and prescaler are sized to count up to the highest frequency reachable in search and acquisition.
-     - Not shown yet. Benches ``mmd`` and ``prescaler`` check the counts at 6.25 GHz only, and the case is listed as pending.
+     - The MMD, retimer and prescaler must count up to the highest frequency reachable in search and acquisition, taken as the top of band 7 at vctrl 0.40 V (8.0, 6.7 and 9.5 GHz at tt, ss and ff). The first-cut blocks already do, so no circuit changed.
+     - Benches ``mmd``, ``retime`` and ``prescaler`` repeat their counts at that frequency, under the project's rows mmd_top_ratios, mmd_top_sequence, retime_top and prescaler_top.
    * - 3
      - An FCW written after band search has started has no defined way to reach lock.
      - A commit bit must move the whole FCW into the ckfb domain by handshake and restart the sequencer at band search.
@@ -89,7 +89,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 4
      - Switching from divide-by-15 to 16 leaves the bypassed fourth cell half-way through its count, so the next cycle can end early, and the retimer's stretcher can lose an edge.
      - The fourth cell is held in a defined state while it is bypassed, and the stretcher is cleared from a cell that is active at every ratio.
-     - Bench ``mmd``: a 15, 16, 17, 16, 15, 25, 15 sequence switched cycle by cycle on transistors, printed as ``sequence_errors``.
+     - Bench ``mmd``: a 15, 16, 17, 16, 15, 25, 15 sequence switched cycle by cycle on transistors, under the project's row mmd_sequence, and again at the top of band 7 (mmd_top_sequence).
    * - 5
      - The replica-bias loop of the VCO adds a pole inside the PLL that no stability check includes.
      - The VCO bench measures the bandwidth from vctrl to the ring rail, which must lie well above the loop bandwidth.

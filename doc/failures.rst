@@ -57,6 +57,30 @@ BBPD offset of 4 to 9 ps
 Shifted PFD zero in its testbench
    Unequal clock loads moved the PFD zero by 4 ps in the testbench. The loads are balanced.
 
+Oscillator gain of 6 to 8 /V
+   A first ring whose supply rail followed vctrl through the replica amplifier gave Kvco/f of 6 to 8 /V, because the ring's speed rose with the square of its supply. The ring is now fed from a cascoded PMOS tail current set by the replica loop, with a triode replica load, which gives 0.89 to 1.02 /V at band 3 mid-range.
+
+Band capacitors returned to vdd
+   Band capacitors returned to vdd put the supply ripple straight onto the ring nodes, about 21 ps of TIE at ckvco. They return to quiet_vdd, which an RC filter takes from vdd.
+
+quiet_vdd low at ss
+   At 125 C the leakage of the slvt filter capacitor and band switches pulled quiet_vdd tens of millivolts low. The filter capacitor and the switches are rvt.
+
+Replica 30 mV above vctrl
+   At ss and vctrl 0.22 V the replica amplifier's tail ran out of headroom and the replica sat 30 mV above vctrl. The tail is rvt, which leaves it in saturation.
+
+Time step too small at the unloaded output
+   The kit inverter on the oscillator output, unloaded, gave a node with a sub-picosecond time constant and a time step too small. The output net carries its wire load.
+
+Operating point lost with a ring node held low
+   Holding a ring node low for the start collapsed the rail and the operating point failed to converge at ff. The start holds ring1 high and the rail near its running value, with nodesets near the running bias and a 1 GOhm shunt on every node; the closed-loop decks start the oscillator the same way.
+
+False operating point from a nodeset above vdd
+   A nodeset of quiet_vdd above vdd converged to a false point with quiet_vdd high, which read as a wrong frequency. The nodeset is vdd - 5 mV, and bench vco rejects a point whose quiet_vdd drifts 10 mV or whose replica sits 20 mV off vctrl and retries it.
+
+Measure printouts read as figures
+   ngspice prints every ``meas`` result as name = value, so signoff read intermediate times and averages of bench vco as figures. Those printouts go to /dev/null and only the named figures are echoed.
+
 Newton iterations on picoampere nodes
    With the default 1 pA current tolerance, off switches and dynamic nodes took 12 to 30 Newton iterations a step. Benches and the loop decks use ``abstol`` of 1e-10 to 1e-11 A.
 
@@ -74,3 +98,18 @@ Oscillator characterised in one stepped transient
 
 Kit buffer input driven through 100 ohm
    A pulse source through 100 ohm into a kit buffer input gives a node with a sub-picosecond time constant, and the transient stopped with a time step too small on that node. Clock sources now drive kit inputs through 1 kohm, which still gives edges of a few ps.
+
+Steps of 5 ps and more in the closed loop
+   With a maximum step of 6, 8, 10, 20 or 50 ps the split loop stopped with a time step too small at the first divider, feedback or reference edge after a long step, with no device named as the cause. Gear integration, a looser truncation tolerance (``xtrtol``), a tighter ``reltol``, more Newton iterations and reversible logic models all stopped the same way. The loop decks keep a 4 ps maximum step and use KLU, which cuts a run's CPU time by about a quarter.
+
+KLU's operating point
+   With KLU the operating points of the delay-line trim deck and the split loop ended in NaN, where the sparse solver solved them slowly. Holding the clocks while the operating point is found (below) lets KLU converge there. The whole loop still fails with KLU and uses the sparse solver, and every deck that starts with KLU repeats a run with the sparse solver where KLU's operating point fails.
+
+Kit buffer input driven through 1 kohm at ff
+   The delay-line trim deck, with ckdiv driven through 1 kohm into a kit buffer, stopped at ff with a time step too small on the buffer's input, with or without a 1 fF wire load on it. ckdiv now comes through a pair of kit inverters driven straight from the source, as in bench dcdl, in the trim deck and in the split loop.
+
+Milliohm nodes of the kit cells at ff
+   The kit cells' extracted networks join each transistor drain to its wire through resistors of a few milliohm, with no capacitance on the drain node. At ff the delay-line trim deck stopped with a time step too small on such a node of a kit inverter, with trap or gear and with 2 or 4 ps maximum steps. A shunt of 0.01 fF from every node did not help and one of 0.1 fF did. The characterisation and loop decks repeat a run that stops so with the 0.1 fF shunt (``cshunt``), so only the runs that need it carry the extra load, and the supply of the trim deck ramps up from 0 so that its operating point converges at ff.
+
+Operating point with the clocks free
+   With the oscillator loaded by the outbuf, MMD, retimer and prescaler, and in the whole loop, the operating point failed to converge (NaN in the replica amplifier) in most bands and corners, with the bias block or an ideal mirror feeding the oscillator. During the Newton iterations ckvco swung between the rails and flipped the flops, latches and dynamic stages it drives, and ckref and ckfb did the same to the PFD, BBPD and logic bridges. The decks hold ckvco at 0, its DC level, and the whole loop holds every net between blocks at its level in reset while the operating point is found, with the sparse solver. The behavioural oscillator of the settling run is fitted to bench vco itself.

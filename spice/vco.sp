@@ -5,7 +5,7 @@ Nbias_diode ib_vco ib_vco vss vss nmos_lvt l=40n nfin=4 $ takes the 10 uA from t
 Nbias_amp amp_bias ib_vco vss vss nmos_lvt l=40n nfin=8 $ 20 uA for the amplifier tail
 Nbias_casc casc_gate ib_vco vss vss nmos_lvt l=40n nfin=4 $ 10 uA into the cascode gate diode
 Namp_bias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=8 $ mirrors 20 uA to the amplifier tail
-Ncasc_diode casc_gate casc_gate vdd vdd pmos_rvt l=40n nfin=3 $ dense rvt diode leaves the tail about 0.15 V
+Ncasc_diode casc_gate casc_gate vdd vdd pmos_rvt l=40n nfin=3 $ dense rvt diode leaves the tail about 0.13 V
 Ncasc_decap vdd casc_gate vdd vdd pmos_slvt l=40n nfin=40000 $ holds the cascode gate on vdd at 50 MHz
 
 * replica amplifier
@@ -29,7 +29,7 @@ Nfilter_res quiet_vdd vss vdd vdd pmos_rvt l=40n nfin=1 $ filter resistor, rvt f
 Nfilter_cap quiet_vdd vss quiet_vdd vdd pmos_rvt l=40n nfin=400000 $ rvt cap leaks least at 125 C
 
 * ring tail
-Ntail tail_mid tail_gate vdd vdd pmos_rvt l=40n nfin=1800 $ about 4.7 mA at vctrl 0.31 V
+Ntail tail_mid tail_gate vdd vdd pmos_rvt l=40n nfin=1800 $ about 4.5 mA at vctrl 0.31 V
 Ntail_casc rail casc_gate tail_mid vdd pmos_slvt l=40n nfin=1800 $ low vt keeps saturation at ss
 Nrail_decap vss rail vss vss nmos_slvt l=40n nfin=45000 $ supplies the ring edges
 
@@ -70,12 +70,12 @@ Nband_cap2_2 band_ret2 ring2 band_ret2 vdd pmos_slvt l=40n nfin=3600 $ four unit
 Nband_cap2_3 band_ret2 ring3 band_ret2 vdd pmos_slvt l=40n nfin=3600 $ four units
 
 * level restorer
-c_couple ring3 restore_in {10f*cscale}
+c_couple ring3 restore_in {10f*cscale} $ about 2 % of the ring node load
 Nrestore_p restore_out restore_in vdd vdd pmos_lvt l=20n nfin=3 $ small, it idles at its trip point
 Nrestore_n restore_out restore_in vss vss nmos_lvt l=20n nfin=2 $ trip point near vdd / 2
-Nrestore_fb restore_in vdd restore_out vss nmos_rvt l=40n nfin=1 $ weak feedback, megaohm range
-Ndrive1_p clock_mid restore_out vdd vdd pmos_lvt l=20n nfin=4 $ squares the restorer output
-Ndrive1_n clock_mid restore_out vss vss nmos_lvt l=20n nfin=3 $ squares the restorer output
+Nrestore_fb restore_in vdd restore_out vss nmos_rvt l=40n nfin=1 $ weak feedback, about 100 kOhm, biases the trip point
+Ndrive1_p clock_mid restore_out vdd vdd pmos_lvt l=20n nfin=8 $ high threshold brings the duty cycle from 58 to 54 %
+Ndrive1_n clock_mid restore_out vss vss nmos_lvt l=20n nfin=2 $ weak side of the skewed inverter
 Ndrive2_p ckvco clock_mid vdd vdd pmos_lvt l=20n nfin=10 $ drives outbuf, mmd and prescaler inputs
 Ndrive2_n ckvco clock_mid vss vss nmos_lvt l=20n nfin=8 $ drives outbuf, mmd and prescaler inputs
 
