@@ -113,3 +113,6 @@ Milliohm nodes of the kit cells at ff
 
 Operating point with the clocks free
    With the oscillator loaded by the outbuf, MMD, retimer and prescaler, and in the whole loop, the operating point failed to converge (NaN in the replica amplifier) in most bands and corners, with the bias block or an ideal mirror feeding the oscillator. During the Newton iterations ckvco swung between the rails and flipped the flops, latches and dynamic stages it drives, and ckref and ckfb did the same to the PFD, BBPD and logic bridges. The decks hold ckvco at 0, its DC level, and the whole loop holds every net between blocks at its level in reset while the operating point is found, with the sparse solver. The behavioural oscillator of the settling run is fitted to bench vco itself.
+
+Pump balance of bench top dominated by the start frequency
+   In the sign-off run of commit 55bfabc, bench top at ff printed correction_ok 0, with a pump balance of -0.69 ps over the first two comparisons after a +10 ps preset, where tt and ss gave +40 and +35 ps. The whole transistor loop started 0.68, 0.96 and 0.12 % slow at tt, ss and ff, because the lock voltage comes from bench vco's curve, with its ideal bias and lighter load. Over two comparisons that frequency error outweighs the preset, so the row is not yet a test of the preset's sign. Not fixed yet: the window should cover the first comparison alone, and the start voltage should come from the oscillator as the whole loop loads it.

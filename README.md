@@ -13,7 +13,7 @@ tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-
 
 ## Results
 
-Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The block figures come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db. The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason.
+Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. The block figures come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator are unchanged since. The oscillator, outbuf and divider-chain figures come from `signoff sim signoff/pll.toml NAME --corner X` on the sources of commit 55bfabc, and agree with the sign-off run of that commit in a clean clone.
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -27,25 +27,48 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | bbpd | decision offset against equal pump pulses, ps | -0.81 | -1.24 | -0.72 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
 | bias | vmid, V | 0.307 | 0.310 | 0.303 |
-| mmd | wrong ratios of 15 to 25 at 6.25 GHz, and wrong cycles in a 15-16-17-16-15-25-15 sequence | 0, 0 | 0, 0 | 0, 0 |
+| mmd | wrong ratios of 15 to 25 at 6.25 GHz, and wrong cycles in a 15-16-17-16-15-25-15 sequence (row mmd_sequence) | 0, 0 | 0, 0 | 0, 0 |
+| mmd | the same at the top of band 7: 8.0, 6.7, 9.5 GHz (rows mmd_top_ratios, mmd_top_sequence) | 0, 0 | 0, 0 | 0, 0 |
 | retime | setup margin, share of T_VCO | 0.656 | 0.503 | 0.718 |
-| prescaler | ratio at 6.25 GHz and at 4 GHz | 8, 8 | 8, 8 | 8, 8 |
-| outbuf | 20 to 80 % rise and fall into 20 fF, ps | not run | not run | 6.43, 6.51 |
+| retime | ckdiv periods off their ckmod periods at the top of band 7 (row retime_top) | 0 | 0 | 0 |
+| prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
+| outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump leaves a net up charge of 0.07 fC a cycle at equal pulse widths, so the loop would lock about 4 ps from the point where the BBPD flips, more than the 2 ps the LMS assumes. The pump's up/down ratio varies by 8.7 % (one sigma) under mismatch at tt, from a 30-seed hand run.
-
-The oscillator rows come from the sign-off run of commit 6c389db in a clean clone. At ff that run was stopped by signoff's 30-minute limit on one run while the machine was fully loaded, so the ff column is from `make bench BLOCK=vco CORNER=ff` on an earlier version of `spice/vco.sp`.
+The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump leaves a net up charge of 0.07 fC a cycle at equal pulse widths, and the settling run below locks with ckfb about 4.7 ps ahead of ckref at tt, more than the 2 ps the LMS assumes. The pump's up/down ratio varies by 8.7 % (one sigma) under mismatch at tt, from a 30-seed hand run. The outbuf at ff is from commit 6c389db.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | vco_low, lowest frequency, GHz | 4.0 or less | 3.43 | 3.08 | 3.64 |
-| vco_high, highest frequency, GHz | 6.0 or more | 7.92 | 6.58 | 9.37 |
-| vco_overlap, smallest band overlap, % | 15 or more | 29.2 | 37.3 | 27.4 |
-| Kvco / f at band 3 mid-range, 1/V | | 0.92 | 0.89 | 1.08 |
-| control pole from vctrl to the ring rail, MHz | | 337 | 260 | 334 |
-| oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.10 |
+| vco_high, highest frequency, GHz | 6.0 or more | 7.91 | 6.58 | 9.34 |
+| vco_overlap, smallest band overlap, % | 15 or more | 28.6 | 36.2 | 22.6 |
+| Kvco / f at band 3 mid-range, 1/V | | 0.92 | 0.89 | 1.02 |
+| control pole from vctrl to the ring rail, MHz | | 337 | 260 | 348 |
+| oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.19 |
 
-The closed loop has not yet completed a run. The settling run of the plan (behavioural oscillator, MMD and prescaler fitted at the corner, every other block on transistors, logic co-simulated) costs about 60 CPU seconds a reference cycle. A 12-cycle trial at tt with earlier drafts of the blocks and a provisional oscillator curve took the PFD phase error from the preset 20 ps to about 4 ps, which shows the sign and pipeline of the loop but is no lock figure. The runs cannot take steps above about 5 ps, because ngspice stops with a time step too small at the edges of kit cells. The closed-loop benches therefore run by hand (`make settle`, `make loop`, `make top`, `make power`) and not in CI yet, and their rows are pending.
+### Closed loop
+
+Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt (bench `top`), which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted to bench vco at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the preset band, range, gain and code, with both filter capacitors at the lock voltage of the fitted curve and the reference 20 ps ahead of ckfb, and runs 64 reference cycles. Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20. Each bench first characterises its corner (the oscillator's curves, band search, the delay line's trim), because benches share no results.
+
+The figures below come from the sign-off run of commit 55bfabc in a clean clone, where up to eight simulations shared the machine.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.169 | 0.253 | 1.261 |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.046 | 0.040 | 0.012 |
+| loop: CPU minutes of the settling run | | 35.2 | 35.5 | 38.0 |
+| loop: preset band, range, gain; lock voltage, V | | 4, 1, 20; 0.276 | 5, 1, 33; 0.342 | 3, 1, 36; 0.274 |
+| top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 | 0 | 0 |
+| top: pump balance over the first two comparisons, ps; correction flag (row loop_correction) | 1 | 40.1; 1 | 35.1; 1 | -0.69; 0 |
+| top: CPU minutes of 10 cycles | | 26.6 | 25.9 | 28.5 |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 | | |
+
+At tt the PFD phase error falls from the preset 20 ps through zero after about 14 cycles and holds at -4.7 +- 0.4 ps from cycle 28 on, which is the pump's static offset, while the output TIE stays under 0.2 ps because the delay line cancels the divider's quantization (plot below). The row loop_correction is not met at ff and stays pending: the whole transistor loop starts 0.68, 0.96 and 0.12 % slow at tt, ss and ff, because its lock voltage comes from bench vco's curve, and over two comparisons that frequency error outweighs the preset error. At ff, where the runs stopped with a time step too small, they were repeated with a 0.1 fF shunt on every node (see `doc/failures.rst`).
+
+![tuning curves](doc/plots/tuning.png)
+
+![settling at tt](doc/plots/lock.png)
+
+The plots are generated by `python3 doc/plots.py build/signoff/pll` from the sign-off run of commit 55bfabc.
 
 ## Layout of the project
 
@@ -68,6 +91,8 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 |---|---|
 | `make check` | the test command: pytest, then `signoff run signoff/pll.toml` |
 | `make loop CORNER=ss FCW=20.4375` | the whole closed loop on transistors, with the logic co-simulated through Verilator and d_cosim, from preset codes with a 20 ps phase error |
+| `make settle CORNER=tt` | bench `loop`, the settling run with the behavioural oscillator and dividers |
+| `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 8 cycles |
 | `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
 
