@@ -21,10 +21,11 @@ define vlnggen_link
 		$(2)_obj_dir/verilated_threads.o $(2)_obj_dir/Vlng__ALL.a -pthread -lpthread -o ../$(2).so
 endef
 
-$(COSIM)/pll_ctrl_cosim.so: rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv
+$(COSIM)/pll_ctrl_cosim.so: rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv rtl/pll_signs.svh
 	rm -rf $(COSIM)/ctrl && mkdir -p $(COSIM)/ctrl
 	cp rtl/pll_ctrl_cosim.sv $(COSIM)/ctrl/pll_ctrl_cosim.v
 	cp rtl/pll_ctrl.sv $(COSIM)/ctrl/pll_ctrl.v
+	cp rtl/pll_signs.svh $(COSIM)/ctrl/pll_signs.svh
 	cd $(COSIM)/ctrl && ngspice vlnggen -- --x-initial-edge -GRATIO_AHEAD=$(RATIO_AHEAD) \
 		--top-module pll_ctrl_cosim pll_ctrl_cosim.v pll_ctrl.v > vlnggen.log 2>&1
 	$(call vlnggen_link,ctrl,pll_ctrl_cosim)
@@ -53,10 +54,16 @@ loop: cosim
 settle: cosim
 	LOOP_FCW=$(FCW) signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# the model is built from source by its runner, at the typed tt parameters unless MODEL_PARAMS names others
+MODEL_PARAMS ?= tests/cases/model_tt.json
+TEST ?= all
+model:
+	python3 model/run.py --params $(MODEL_PARAMS) --test $(TEST) --out build/model/runs
+
 top power: cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-model budget wireload datasheet:
+budget wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -18,21 +18,23 @@ aclocks [ckref_in ckfb_in rst_in vss vdd] [ckref ckfb rst_n zero one] to_digital
 * ckpre, early and in_window held low
 aidle [vss vss vss] [ckpre early in_window] to_digital
 
-* straps: preset on, fcw 20.4375, band 6, range 1, gain 37, code 11,
+* straps: preset on, fcw 20.4375, band 6, range 1, gain 37, code 11, skew 21,
 * dsm state 0x0c35 and 0x1a0f
 actrl [ ckref ckfb ckpre rst_n early in_window one one zero one zero zero zero one one one zero zero
-+ zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one zero zero one one
-+ zero zero one zero one zero zero one zero one one zero zero one one zero zero zero zero one one
-+ zero one zero one zero one one zero one zero zero zero zero zero one one one one]
-+ [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 cp_en lf_preset bias_pd lock
-+ cal_fail mon_flag] ctrl
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one zero zero
++ one one zero zero one zero one zero zero one zero one one one zero one zero one
++ zero zero one one zero zero zero zero one one zero one zero one zero one one zero
++ one zero zero zero zero zero one one one one]
++ [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 s4 s3 s2 s1 s0 cp_en lf_preset
++ bias_pd lock cal_fail mon_flag spare] ctrl
 .model ctrl d_cosim simulation="build/cosim/pll_ctrl_cosim.so" delay=1e-12
 
 * digital to analog
 aouts [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 cp_en lf_preset bias_pd
-+ lock cal_fail mon_flag]
++ lock cal_fail mon_flag s4 s3 s2 s1 s0 spare]
 + [ p4_a p3_a p2_a p1_a p0_a c5_a c4_a c3_a c2_a c1_a c0_a g5_a g4_a g3_a g2_a g1_a g0_a r1_a r0_a
-+ b2_a b1_a b0_a cp_en_a lf_preset_a bias_pd_a lock_a cal_fail_a mon_flag_a] to_analog
++ b2_a b1_a b0_a cp_en_a lf_preset_a bias_pd_a lock_a cal_fail_a mon_flag_a s4_a s3_a s2_a s1_a s0_a
++ spare_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
 .control
@@ -52,6 +54,7 @@ if swing < level
 end
 
 * expected mmd_p and dcdl_code from an independent model of dsm2 and acc1
+* the first two samples lie in reset, where the pump waits for the first reference edge
 compose sample_index values 7 15 31 39 47 55 63 71 79 87 95 103 111 119 127 135 143 151 159 167 175
 + 183 191 199 207 215 223 231 239 247 255 263 271 279 287 295 303 311 319 327 335 343 351 359 367
 + 375 383 391 399 407 415 423 431 439 447 455 463 471 479 487 495 503 511 519 527 535
@@ -109,16 +112,22 @@ while k < length(sample_index)
   let mismatches = mismatches + abs((v(b2_a)[i] gt level) - 1)
   let mismatches = mismatches + abs((v(b1_a)[i] gt level) - 1)
   let mismatches = mismatches + abs((v(b0_a)[i] gt level) - 0)
-  let mismatches = mismatches + abs((v(cp_en_a)[i] gt level) - 1)
+  let mismatches = mismatches + abs((v(cp_en_a)[i] gt level) - (k gt 1))
   let mismatches = mismatches + abs((v(lf_preset_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(bias_pd_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(lock_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(cal_fail_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(mon_flag_a)[i] gt level) - 0)
+  let mismatches = mismatches + abs((v(s4_a)[i] gt level) - 1)
+  let mismatches = mismatches + abs((v(s3_a)[i] gt level) - 0)
+  let mismatches = mismatches + abs((v(s2_a)[i] gt level) - 1)
+  let mismatches = mismatches + abs((v(s1_a)[i] gt level) - 0)
+  let mismatches = mismatches + abs((v(s0_a)[i] gt level) - 1)
+  let mismatches = mismatches + abs((v(spare_a)[i] gt level) - 0)
   if k > 1
     let ratio_sum = ratio_sum + ratio
   end
-  let checked = checked + 28
+  let checked = checked + 34
   let k = k + 1
 end
 let mean_ratio = ratio_sum / (length(sample_index) - 2)

@@ -21,23 +21,26 @@ FRACTION_BITS = 20
 START_LIMIT_PCT = 0.05
 PROBE_EDGE = 1e-9
 
-# d_cosim takes each vector MSB first
+# d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
+# net with no load, as does the spare bit.
 CTRL_OUTPUTS = ["p4", "p3", "p2", "p1", "p0", "code5", "code4", "code3", "code2", "code1", "code0",
                 "gain5", "gain4", "gain3", "gain2", "gain1", "gain0", "range1", "range0",
-                "band2", "band1", "band0", "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail",
-                "mon_flag"]
-CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p")
+                "band2", "band1", "band0", "skew4", "skew3", "skew2", "skew1", "skew0",
+                "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail", "mon_flag", "spare"]
+UNBRIDGED = [name for name in CTRL_OUTPUTS if name.startswith("skew") or name == "spare"]
+CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p") and name not in UNBRIDGED
              and name not in ("lock", "cal_fail", "mon_flag")]
+SKEW_MID = 16
 
 
 def bits(value, width):
     return ["one" if (value >> index) & 1 else "zero" for index in reversed(range(width))]
 
 
-def ctrl_inputs(fcw, band, trim_range, gain, code):
+def ctrl_inputs(fcw, band, trim_range, gain, code, skew=SKEW_MID):
     word = round(fcw * (1 << FRACTION_BITS))
     live = ["ckref_d", "ckfb_d", "ckpre_d", "rst_d", "early_d", "in_window_d", "one"] + bits(word, 25)
-    codes = bits(band, 3) + bits(trim_range, 2) + bits(gain, 6) + bits(code, 6)
+    codes = bits(band, 3) + bits(trim_range, 2) + bits(gain, 6) + bits(code, 6) + bits(skew, 5)
     dsm = bits(0, 28)
     return live + codes + dsm
 
@@ -49,7 +52,8 @@ def wrap(nodes, per_line=12):
 
 def logic_lines(fcw, band, trim_range, gain, code, release, whole):
     outputs = [f"{name}_d" for name in CTRL_OUTPUTS]
-    analog = [name if name in CODE_NETS else f"{name}_a" for name in CTRL_OUTPUTS]
+    bridged = [f"{name}_d" for name in CTRL_OUTPUTS if name not in UNBRIDGED]
+    analog = [name if name in CODE_NETS else f"{name}_a" for name in CTRL_OUTPUTS if name not in UNBRIDGED]
     return f"""
 * logic, compiled by verilator
 vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})
@@ -58,7 +62,7 @@ atie [vdd 0] [one zero] to_digital
 vzero zero_a 0 0
 actrl [ {wrap(ctrl_inputs(fcw, band, trim_range, gain, code))} ]
 + [ {wrap(outputs)} ] ctrl
-aout [ {wrap(outputs)} ]
+aout [ {wrap(bridged)} ]
 + [ {wrap(analog)} ] to_analog
 .model ctrl d_cosim simulation="{ROOT / 'build' / 'cosim' / 'pll_ctrl_cosim.so'}" delay=1e-12
 + irreversible=1

@@ -12,11 +12,16 @@ from measure.timing import (
     cycle_counts,
     frequency,
     lock_figures,
+    model_error_pct,
+    peak_to_peak,
+    phase_errors,
     pulse_balance,
     tie,
     tie_pp,
     worst,
 )
+from measure.spectrum import fractional_spurs, spur_dbc, tone_amplitude, worst_spur
+from measure.response import bandwidth, closed_loop, frequency_response, impulse_response
 
 __all__ = [
     "MeasurementError",
@@ -28,8 +33,19 @@ __all__ = [
     "cycle_counts",
     "frequency",
     "lock_figures",
+    "model_error_pct",
+    "peak_to_peak",
+    "phase_errors",
     "pulse_balance",
     "tie",
     "tie_pp",
     "worst",
+    "fractional_spurs",
+    "spur_dbc",
+    "tone_amplitude",
+    "worst_spur",
+    "bandwidth",
+    "closed_loop",
+    "frequency_response",
+    "impulse_response",
 ]

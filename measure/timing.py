@@ -103,6 +103,58 @@ def lock_figures(vco_edges, ref_edges, fcw, first_cycles=10, last_cycles=32):
     return LockFigures(freq_error_pct, lock_tie_pp_ps)
 
 
+def phase_errors(ref_edges, fb_edges):
+    """ckfb time minus ckref time for each reference edge, in seconds.
+
+    Each reference edge is paired with the one ckfb edge within half a reference period of it.
+    A reference edge with none, or with two, has no error to give, so it fails here.
+    """
+    ref_edges = _edges(ref_edges, 2, "reference edges")
+    fb_edges = _edges(fb_edges, 1, "feedback edges")
+    half = 0.5 * float(np.diff(ref_edges).min())
+    errors = []
+    for edge in ref_edges:
+        near = fb_edges[np.abs(fb_edges - edge) < half]
+        if near.size != 1:
+            raise MeasurementError(f"{near.size} feedback edges within half a period of the reference "
+                                   f"edge at {edge:.6e} s")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def peak_to_peak(values, last):
+    """Peak-to-peak of the last entries of a sequence."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or last < 2 or values.size < last:
+        raise MeasurementError(f"{values.size} values, the window needs {last}")
+    window = values[-last:]
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError("non-finite value in the window")
+    return float(window.max() - window.min())
+
+
+def model_error_pct(transistor, model, first=40, settled=32):
+    """RMS difference of two settling sequences over the first cycles, in % of the transistor run's RMS.
+
+    Each sequence is taken less its own settled value, the mean of its last settled entries, so a
+    static offset that both runs settle to does not count and one that only one of them has does not
+    either.
+    """
+    runs = []
+    for name, values in (("transistor", transistor), ("model", model)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size < max(first, settled):
+            raise MeasurementError(f"{name} sequence holds {values.size} cycles, "
+                                   f"{max(first, settled)} are needed")
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"non-finite value in the {name} sequence")
+        runs.append(values[:first] - values[-settled:].mean())
+    scale = math.sqrt(float(np.mean(runs[0] ** 2)))
+    if scale == 0:
+        raise MeasurementError("the transistor run does not move, so there is nothing to compare")
+    return 100.0 * math.sqrt(float(np.mean((runs[1] - runs[0]) ** 2))) / scale
+
+
 def cycle_counts(vco_edges, div_edges):
     """VCO rising edges in each divider cycle (after one divider edge, up to the next)."""
     vco_edges = _edges(vco_edges, 1, "VCO edges")

@@ -25,6 +25,7 @@ module tb_pll_ctrl;
   logic [1:0]  strap_range = 2'd0;
   logic [5:0]  strap_gain = 6'd0;
   logic [5:0]  strap_code = 6'd0;
+  logic [4:0]  strap_skew = 5'd16;
   logic [13:0] strap_dsm1 = 14'd0;
   logic [13:0] strap_dsm2 = 14'd0;
 
@@ -33,6 +34,7 @@ module tb_pll_ctrl;
   logic [5:0]  dcdl_gain;
   logic [1:0]  dcdl_range;
   logic [2:0]  band;
+  logic [4:0]  skew;
   logic        cp_en;
   logic        lf_preset;
   logic        bias_pd;
@@ -46,9 +48,9 @@ module tb_pll_ctrl;
     .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata),
     .strap_preset(strap_preset), .strap_fcw(strap_fcw), .strap_band(strap_band),
     .strap_range(strap_range), .strap_gain(strap_gain), .strap_code(strap_code),
-    .strap_dsm1(strap_dsm1), .strap_dsm2(strap_dsm2),
+    .strap_skew(strap_skew), .strap_dsm1(strap_dsm1), .strap_dsm2(strap_dsm2),
     .mmd_p(mmd_p), .dcdl_code(dcdl_code), .dcdl_gain(dcdl_gain), .dcdl_range(dcdl_range),
-    .band(band), .cp_en(cp_en), .lf_preset(lf_preset), .bias_pd(bias_pd),
+    .band(band), .skew(skew), .cp_en(cp_en), .lf_preset(lf_preset), .bias_pd(bias_pd),
     .lock(lock), .cal_fail(cal_fail), .mon_flag(mon_flag)
   );
 
@@ -75,7 +77,7 @@ module tb_pll_ctrl;
   // Icarus misreads $isunknown of a concatenation, so an x anywhere is found
   // through the reduction xor
   function automatic bit outputs_known();
-    return (^{mmd_p, dcdl_code, dcdl_gain, dcdl_range, band, cp_en,
+    return (^{mmd_p, dcdl_code, dcdl_gain, dcdl_range, band, skew, cp_en,
               lf_preset, bias_pd, lock, cal_fail, mon_flag, cfg_rdata}) !== 1'bx;
   endfunction
 
@@ -124,6 +126,12 @@ module tb_pll_ctrl;
     model_r = r_next;
   endtask
 
+  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+    cfg_addr = address;
+    #1.0;
+    value = cfg_rdata;
+  endtask
+
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge ckref);
     cfg_addr = address;
@@ -145,6 +153,7 @@ module tb_pll_ctrl;
     strap_range = range_value;
     strap_gain = gain_value;
     strap_code = code_value;
+    strap_skew = 5'd19 ^ code_value[4:0];
     strap_dsm1 = dsm1_value;
     strap_dsm2 = dsm2_value;
     #1.0;
@@ -157,6 +166,7 @@ module tb_pll_ctrl;
     expect_true(dcdl_gain == strap_gain, {name, ": dcdl_gain loaded"});
     expect_true(dcdl_range == strap_range, {name, ": dcdl_range loaded"});
     expect_true(band == strap_band, {name, ": band loaded"});
+    expect_true(skew == strap_skew, {name, ": skew loaded"});
     expect_true(!cp_en, {name, ": pump off in reset"});
     expect_true(lf_preset == !strap_preset, {name, ": lf_preset in reset"});
     expect_true(bias_pd == !strap_preset, {name, ": bias_pd in reset"});
@@ -291,7 +301,8 @@ module tb_pll_ctrl;
 
     fork
       run_edges(name, CYCLES);
-      if (dither) write_register(4'd2, 16'd1);
+      // dither on with both calibration loops still held
+      if (dither) write_register(4'd2, 16'h0007);
     join
 
     if (dither)
@@ -300,7 +311,8 @@ module tb_pll_ctrl;
     else
       expect_true(dither_ones == 0, {name, ": no dither while disabled"});
     expect_true(cp_en && !lf_preset && !bias_pd, {name, ": acquisition enables"});
-    expect_true(dcdl_gain == 6'd41 && band == 3'd5 && dcdl_range == 2'd2, {name, ": gain, band and range hold"});
+    expect_true(dcdl_gain == 6'd41 && band == 3'd5 && dcdl_range == 2'd2 && skew == strap_skew,
+                {name, ": gain, band, range and skew hold"});
     check_sequence(name, CYCLES, fcw_value);
   endtask
 
@@ -313,6 +325,8 @@ module tb_pll_ctrl;
     logic [4:0] ratio_held;
     logic [5:0] code_held;
     logic [24:0] fcw_new;
+    logic [24:0] fcw_old;
+    logic [15:0] value;
 
     // reset test: outputs known from the start of reset
     rst_n = 1'b0;
@@ -331,28 +345,53 @@ module tb_pll_ctrl;
     preset_case("fcw 23.9 state preset", fcw_word(23.9), 1'b0, 6'd37, 14'h2a51, 14'h0c3e);
     preset_case("fcw 20.4375 state preset", fcw_word(20.4375), 1'b0, 6'd11, 14'h0c35, 14'h1a0f);
 
-    // fcw write while running
-    preset_case("fcw write start", fcw_word(20.4375), 1'b0, 6'd0, 14'd0, 14'd0);
+    // halves alone change nothing, a word above 24 is refused, a valid commit restarts band search
+    preset_case("fcw commit start", fcw_word(20.4375), 1'b0, 6'd0, 14'd0, 14'd0);
+    fcw_old = fcw_word(20.4375);
+    fcw_new = fcw_word(24.5);
+    write_register(4'd0, fcw_new[15:0]);
+    write_register(4'd1, {7'd0, fcw_new[24:16]});
+    read_register(4'd0, value);
+    expect_true(value == fcw_new[15:0], "fcw commit: low word reads back");
+    read_register(4'd1, value);
+    expect_true(value == {7'd0, fcw_new[24:16]}, "fcw commit: high word reads back");
+    expect_true(dut.fb_now.fcw == fcw_old, "fcw commit: halves alone do not commit");
+    read_register(4'd3, value);
+    expect_true((value & 16'h1fe0) == 16'h1580, "fcw commit: status reads track, band 5 and range 2");
+
+    write_register(4'd2, 16'h000e);
+    repeat (8) @(posedge ckref);
+    read_register(4'd3, value);
+    expect_true(value[3], "fcw commit: 24.5 refused");
+    read_register(4'd6, value);
+    expect_true(value == fcw_old[15:0], "fcw commit: running low word kept");
+    read_register(4'd7, value);
+    expect_true(value == {7'd0, fcw_old[24:16]}, "fcw commit: running high word kept");
+    expect_true(dut.fb_now.fcw == fcw_old && cp_en, "fcw commit: loop runs on after a refusal");
+    read_register(4'd2, value);
+    expect_true(value == 16'h0006, "fcw commit: commit bit reads 0, holds read back");
+
     fcw_new = fcw_word(20.0 + 1.0 / 64.0);
     write_register(4'd0, fcw_new[15:0]);
-    expect_true(dut.fb_now.fcw == fcw_word(20.4375), "fcw write: low word alone does not commit");
     write_register(4'd1, {7'd0, fcw_new[24:16]});
+    write_register(4'd2, 16'h000e);
+    read_register(4'd3, value);
+    expect_true(value[4], "fcw commit: pending right after the commit");
+    repeat (8) @(posedge ckref);
+    #1.0;
+    expect_true(dut.fb_now.fcw == fcw_new, "fcw commit: ckfb copy updated");
+    read_register(4'd3, value);
+    expect_true(!value[3] && !value[4], "fcw commit: accepted, nothing pending");
+    expect_true(value[7:5] == 3'd2, "fcw commit: sequencer back in band search");
+    read_register(4'd6, value);
+    expect_true(value == fcw_new[15:0], "fcw commit: running low word reads back");
+    read_register(4'd7, value);
+    expect_true(value == {7'd0, fcw_new[24:16]}, "fcw commit: running high word reads back");
+    expect_true(!cp_en && lf_preset, "fcw commit: pump off, vctrl preset");
+    expect_true(!dut.run && mmd_p == 5'd20, "fcw commit: modulators stopped at the integer ratio");
     cfg_addr = 4'd0;
-    #1.0;
-    expect_true(cfg_rdata == fcw_new[15:0], "fcw write: low word reads back");
-    cfg_addr = 4'd1;
-    #1.0;
-    expect_true(cfg_rdata == {7'd0, fcw_new[24:16]}, "fcw write: high word reads back");
-    cfg_addr = 4'd0;
-    repeat (4) @(posedge ckfb);
-    #1.0;
-    expect_true(dut.fb_now.fcw == fcw_new, "fcw write: ckfb copy updated within four edges");
-    model_load(int'(dut.fb_now.dsm_e1), int'(dut.fb_now.dsm_e2), int'(dut.fb_now.acc_r));
-    model_code_ahead = int'(dut.fb_now.code_ahead);
-    run_edges("fcw write", CYCLES);
-    check_sequence("fcw write", CYCLES, real'(fcw_new) / FRACTION);
 
-    // without preset: bias settling, then band search holds the loop open
+    // without preset: wait for a commit, settle the bias, then band search holds the loop open
     apply_straps(1'b0, fcw_word(21.3), 3'd2, 2'd1, 6'd32, 6'd21, 14'd0, 14'd0);
     check_preset_loaded("no preset");
     @(posedge ckfb);
@@ -360,18 +399,27 @@ module tb_pll_ctrl;
     rst_n = 1'b1;
     ratio_held = mmd_p;
     code_held = dcdl_code;
+    for (j = 0; j < 64; j++) begin
+      @(posedge ckref);
+      #1.0;
+      expect_true(bias_pd && lf_preset && !cp_en && dut.ref_now.seq == 3'd0,
+                  "no preset: bias off and sequencer idle until the first commit");
+    end
+    write_register(4'd2, 16'h0008);
     repeat (2) @(posedge ckref);
     #1.0;
-    expect_true(!bias_pd && lf_preset && !cp_en, "no preset: bias on, loop held open while settling");
-    for (j = 0; j < 300; j++) begin
+    expect_true(!bias_pd && dut.ref_now.seq == 3'd1, "no preset: commit starts bias settling");
+    for (j = 0; j < 700; j++) begin
       @(posedge ckref);
       #1.0;
       expect_true(lf_preset && !cp_en && !bias_pd, "no preset: pump off and vctrl preset");
       expect_true(!dut.run && mmd_p == ratio_held && dcdl_code == code_held,
                   "no preset: modulators idle");
       expect_true(outputs_known(), "no preset: outputs known");
+      if (j == 600)
+        expect_true(dut.ref_now.seq == 3'd1, "no preset: still settling after 600 cycles");
     end
-    expect_true(dut.ref_now.seq == 2'd1, "no preset: band search reached after 256 cycles");
+    expect_true(dut.ref_now.seq == 3'd2, "no preset: band search reached after 640 cycles");
     expect_true(ratio_held == 5'd21 && code_held == 6'd21, "no preset: N and code from the straps");
 
     // reset again mid-run returns every output to its strap

@@ -1,0 +1,26 @@
+// Signs of the calibration loops, shared by pll_ctrl and the real-number
+// model. Include this file inside a module body. It has no include guard,
+// because a guard would leave the second module of a compilation unit
+// without these names.
+//
+// | name                  | value | source                                                   |
+// |-----------------------|-------|----------------------------------------------------------|
+// | SIGN_EARLY_FB_LATE    | 1     | bench bbpd, decision sense: the flop samples ckref on     |
+// |                       |       | ckfb, so early = 1 when ckref rose first (ckfb late)      |
+// | SIGN_GAIN_LENGTHENS   | 1     | bench dcdl, full scale against gain code (fs_min_ps to    |
+// |                       |       | fs_max_ps): a gain leg conducts while its bit is low      |
+// | SIGN_RANGE_LENGTHENS  | 1     | bench dcdl, full scale against range code: a range leg    |
+// |                       |       | adds fins to the starving mirror's diode                  |
+// | SIGN_SKEW_RAISES_EARLY| 1     | not measured: the BBPD has no trim transistors yet, so    |
+// |                       |       | this is the plan's value (a higher code delays ckfb's     |
+// |                       |       | clock path and makes early = 1 more likely)               |
+// | SKEW_MID, SKEW_STEP_S | 16, 1 ps | not measured, the plan's mid-code and step             |
+
+/* verilator lint_off UNUSEDPARAM */
+localparam bit  SIGN_EARLY_FB_LATE     = 1'b1;
+localparam bit  SIGN_GAIN_LENGTHENS    = 1'b1;
+localparam bit  SIGN_RANGE_LENGTHENS   = 1'b1;
+localparam bit  SIGN_SKEW_RAISES_EARLY = 1'b1;
+localparam int  SKEW_MID               = 16;
+localparam real SKEW_STEP_S            = 1.0e-12;
+/* verilator lint_on UNUSEDPARAM */

@@ -1,0 +1,207 @@
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.response import bandwidth  # noqa: E402
+from measure.spectrum import spur_dbc  # noqa: E402
+from model import run  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "model_tt.json"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return run.load_params(CASE)
+
+
+def straight_bands(params):
+    """The same parameters with two-point band curves, so that Kvco is one number in each band."""
+    changed = copy.deepcopy(params)
+    changed["vco"]["bands"] = [[curve[0], curve[-1]] for curve in params["vco"]["bands"]]
+    return changed
+
+
+def settled_phase(params, folder, fcw=20.4375, cycles=600):
+    figures = run.run_case(params, "settle", folder, fcw=fcw, cycles=cycles, noise=0.0)
+    return figures
+
+
+# parameters
+
+@pytest.mark.parametrize("path, value", [
+    (("pump", "i_up_a"), None),
+    (("filter", "c1_f"), float("nan")),
+    (("vco", "pole_hz"), "337e6"),
+    (("dcdl", "inl_lsb"), [0.0] * 63),
+    (("jitter", "ref_edge_s"), None),
+    (("bbpd", "offset_s"), float("inf")),
+])
+def test_bad_parameters_fail_loudly(params, path, value):
+    broken = copy.deepcopy(params)
+    table = broken
+    for key in path[:-1]:
+        table = table[key]
+    if value is None:
+        del table[path[-1]]
+    else:
+        table[path[-1]] = value
+    with pytest.raises(run.ModelError):
+        run.check_params(broken)
+
+
+def test_band_curves_must_rise(params):
+    broken = copy.deepcopy(params)
+    broken["vco"]["bands"][3] = broken["vco"]["bands"][3][::-1]
+    with pytest.raises(run.ModelError):
+        run.check_params(broken)
+
+
+def test_parameter_rows_hold_every_value(params):
+    rows = {line.split()[0]: line.split()[1:] for line in run.parameter_text(params).splitlines()}
+    assert int(rows["dcdl_inl_lsb"][0]) == 64
+    assert int(rows["vco_band_7"][0]) == 2 * len(params["vco"]["bands"][7])
+    assert float(rows["filter_c1_f"][1]) == pytest.approx(params["filter"]["c1_f"])
+    full_scale, _ = run.line_tables(params)
+    entry = params["dcdl"]["ranges"][2]
+    assert full_scale[2][entry["gain"][3]] == pytest.approx(entry["full_scale_s"][3])
+    assert float(rows["jitter_ref_edge_s"][1]) == pytest.approx(params["jitter"]["ref_edge_s"])
+    assert float(run.parameter_text(params, noise=0.0).split("jitter_ref_edge_s 1 ")[1].split()[0]) == 0.0
+
+
+def test_ring_jitter_from_phase_noise():
+    # -85 dBc/Hz at 1 MHz from 5 GHz is sqrt(L df^2 / f0^3) = 0.16 ps a cycle
+    assert run.cycle_jitter(-85.0, 1e6, 5e9) == pytest.approx(0.159e-12, rel=0.01)
+
+
+# loop against its closed form and its known offsets
+
+def test_bandwidth_matches_the_closed_form(params, tmp_path):
+    # the closed form includes the replica-bias pole; leaving it out moves the bandwidth by about 1 %,
+    # since the pole sits 100 times above it
+    linear = straight_bands(params)
+    figures = run.run_case(linear, "bandwidth", tmp_path, spread=())
+    frequencies = np.geomspace(0.1e6, 60e6, 600)
+    bw, peaking = bandwidth(frequencies, run.closed_form(linear, 20.0, frequencies))
+    bare, _ = bandwidth(frequencies, run.closed_form(linear, 20.0, frequencies, pole=False))
+    assert abs(bare / bw - 1) < 0.02
+    assert figures["bw_mhz"] * 1e6 == pytest.approx(bw, rel=0.03)
+    assert figures["peaking_db"] == pytest.approx(peaking, abs=0.2)
+
+
+def test_bandwidth_follows_the_pump_current(params, tmp_path):
+    linear = straight_bands(params)
+    weak = copy.deepcopy(linear)
+    for key in ("i_up_a", "i_dn_a"):
+        weak["pump"][key] = [current / 2 for current in weak["pump"][key]]
+    strong = run.run_case(linear, "bandwidth", tmp_path / "strong", spread=())["bw_mhz"]
+    halved = run.run_case(weak, "bandwidth", tmp_path / "weak", spread=())["bw_mhz"]
+    assert 0.45 < halved / strong < 0.75
+
+
+def test_lock_phase_is_the_pump_offset(params, tmp_path):
+    figures = settled_phase(params, tmp_path / "up")
+    constants = run.loop_constants(params, 20.4375)
+    expected = -params["pump"]["q_zero_c"][1] / constants["icp"]
+    assert figures["first_error_ps"] == pytest.approx(20.0, abs=0.01)
+    assert figures["settled_error_ps"] * 1e-12 == pytest.approx(expected, abs=0.1e-12)
+
+    flipped = copy.deepcopy(params)
+    flipped["pump"]["q_zero_c"] = [-charge for charge in params["pump"]["q_zero_c"]]
+    figures = settled_phase(flipped, tmp_path / "down")
+    assert figures["settled_error_ps"] * 1e-12 == pytest.approx(-expected, abs=0.1e-12)
+
+
+def line_spur(params, folder, scale):
+    """Spur at 20.4375 with the calibration loops held at the trimmed gain and the line scaled."""
+    fcw = 20.4375
+    changed = copy.deepcopy(params)
+    changed["dcdl"]["inl_lsb"] = [0.0] * 64
+    period = 1 / (fcw * params["f_ref_hz"])
+    trim_range, gain = run.trim_line(params, period)
+    full_scale, _ = run.line_tables(params)
+    factor = scale * period / full_scale[trim_range][gain]
+    for entry in changed["dcdl"]["ranges"]:
+        entry["full_scale_s"] = [value * factor for value in entry["full_scale_s"]]
+    preset = run.preset_lines(changed, fcw, gain=gain, trim_range=trim_range)
+    first, release, _ = run.aligned_start(changed, preset, folder, 0.0, noise=0.0)
+    result = run.run_case(changed, "script", folder, noise=0.0, script=preset + [
+        f"reference {first:.6e}", f"release {release:.6e}", "cycles 4096", "finish"])["run"]
+    phase = run.output_phase(result, fcw, 4096 - 2048, 4096)
+    return spur_dbc(phase, params["f_ref_hz"], params["f_ref_hz"] / 16)
+
+
+def test_delay_line_cancels_the_divider(params, tmp_path):
+    exact = line_spur(params, tmp_path / "exact", 1.0)
+    long = line_spur(params, tmp_path / "long", 1.05)
+    assert exact < -70
+    assert long > exact + 20
+
+
+def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
+    def skew(offset):
+        changed = copy.deepcopy(params)
+        changed["bbpd"]["offset_s"] = offset
+        preset = run.preset_lines(changed, 20.4375, gain=None)
+        first, release, _ = run.aligned_start(changed, preset, tmp_path / f"{offset:.3g}", 0.0)
+        result = run.run_case(changed, "script", tmp_path / f"{offset:.3g}", script=preset + [
+            f"reference {first:.6e}", f"release {release:.6e}", "cycles 1024", "write 2 4",
+            "cycles 20000", "finish"])["run"]
+        return result.cycles["skew"][-4000:].mean()
+
+    # the threshold is offset - (skew - 16) x 1 ps, so 10 ps less offset needs 10 codes less skew
+    centre = skew(params["bbpd"]["offset_s"])
+    lower = skew(params["bbpd"]["offset_s"] - 10e-12)
+    assert centre - lower == pytest.approx(10.0, abs=1.5)
+
+
+# cases of the rows
+
+def test_cold_start_locks(params, tmp_path):
+    figures = run.run_case(params, "cold_start", tmp_path, fcws=[19.0])
+    assert 3 < figures["cold_start_us"] < 15
+
+
+def test_monitor_reads_the_oscillator(params, tmp_path):
+    figures = run.run_case(params, "monitor", tmp_path, fcws=(20.4375,))
+    assert figures["monitor_error_pct"] < 0.05
+
+
+def test_short_line_reports_cal_fail(params, tmp_path):
+    assert run.run_case(params, "cal_fail", tmp_path)["cal_fail"] == 1
+
+
+def test_unlocked_case_fails(params, tmp_path):
+    # the band curves far above every FCW leave band search nothing to lock to
+    fast = copy.deepcopy(params)
+    fast["vco"]["bands"] = [[[volt, 3 * freq] for volt, freq in curve] for curve in params["vco"]["bands"]]
+    with pytest.raises(run.ModelError):
+        run.run_case(fast, "cold_start", tmp_path, fcws=[20.0], limit_cycles=4000)
+
+
+def test_command_line(tmp_path):
+    command = [sys.executable, str(ROOT / "model" / "run.py"), "--params", str(CASE), "--out", str(tmp_path)]
+    result = subprocess.run(command + ["--test", "cold_start"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "cold_start_us = " in result.stdout
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(CASE.read_text()[:-40])
+    result = subprocess.run(command[:3] + [str(garbled), "--test", "cold_start"], capture_output=True, text=True)
+    assert result.returncode != 0
+    missing = tmp_path / "missing.json"
+    broken = json.loads(CASE.read_text())
+    del broken["vco"]["quiet_tau_s"]
+    missing.write_text(json.dumps(broken))
+    result = subprocess.run(command[:3] + [str(missing), "--test", "cold_start"], capture_output=True, text=True)
+    assert result.returncode != 0 and "quiet_tau_s" in result.stderr
+    result = subprocess.run(command + ["--test", "no_such_case"], capture_output=True, text=True)
+    assert result.returncode != 0
