@@ -1,8 +1,14 @@
 import re
+import sys
 
 import numpy as np
 
-from spicerun import ROOT, SimulationError, need, run, run_converged
+from spicerun import ROOT, SimulationError, need, run, run_converged, shunted
+
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from measure import crossings, read_wrdata  # noqa: E402
 
 F_REF = 250e6
 VMID = 0.31
@@ -11,6 +17,7 @@ CURVE_POINTS = 7
 
 # bench vco echoes each point as: band 3 vctrl 0.31: 5.12 GHz
 POINT = re.compile(r"^band (\d) vctrl ([0-9.]+): ([0-9.eE+-]+) GHz", re.MULTILINE)
+POLE = re.compile(r"^ctrl_pole_mhz = ([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 # reset is released after the divider's first cycle, ahead of the edges that are measured
 RELEASE = 6e-9
@@ -49,8 +56,8 @@ def stepped(points, hold, value_of, start=0.0):
     return "pwl(" + " ".join(f"{time:.4e} {level:.4f}" for time, level in corners) + ")"
 
 
-def vco_curves(corner):
-    """Tuning curves of every band, from bench vco run at this corner.
+def vco_sweep(corner):
+    """Tuning curves of every band and the control pole, from bench vco run at this corner.
 
     The behavioural oscillator is fitted to the oscillator's own bench, which retries a point whose
     operating point fails. With the real next stages in place of the bench's load the operating
@@ -69,17 +76,27 @@ def vco_curves(corner):
         freqs = [freq for _, freq in curves[band]]
         if np.any(np.diff(freqs) <= 0):
             raise SimulationError(f"band {band} is not monotonic in vctrl: {freqs}")
-    return curves
+    pole = POLE.findall(log)
+    if len(pole) != 1:
+        raise SimulationError("bench vco printed no control pole")
+    return curves, float(pole[0]) * 1e6
+
+
+def vco_curves(corner):
+    """Tuning curves of every band, from bench vco's whole sweep."""
+    return vco_sweep(corner)[0]
 
 
 def choose_band(curves, target):
-    """The band nearest the target at vmid, found as band search finds it.
+    """The band nearest the target at vmid, found as band search finds it."""
+    return search_band(lambda band: float(np.interp(VMID, *zip(*curves[band]))), target)
+
+
+def search_band(frequency, target):
+    """Band search on frequency(band) at vmid, asking only for the bands that the logic counts.
 
     Three binary steps give the highest band below the target, a fourth compares the one above.
     """
-    def frequency(band):
-        return float(np.interp(VMID, *zip(*curves[band])))
-
     low = 0
     for step in (4, 2, 1):
         if low + step <= 7 and frequency(low + step) <= target:
@@ -97,33 +114,51 @@ def lock_voltage(curve, target):
     return float(np.interp(target, freqs, volts))
 
 
-def dcdl_full_scale(corner, name, points):
-    """Full scale (64 LSB) of the delay line at each (range, gain), loaded by the PFD and BBPD.
+# The line's full scale is a ratio of capacitances below 1 fF, and the 0.1 fF shunt of
+# run_converged's retry shortens it by 15 % at ff. The line's decks therefore carry the shunt at
+# every corner, as the closed-loop decks must, and never switch.
+DCDL_SHUNT = True
+DCDL_POWER_UP = 1e-9
+DCDL_REPEAT = 0.3e-12
+DCDL_HOLD = 150e-12
+DCDL_REST = 200e-12
+DCDL_PULSE_LIMIT = 1.5e-9
+DCDL_SHIFTS = (0.0, 7e-12, 13e-12, 19e-12, 29e-12)
+DCDL_MAP_GAINS = (0, 32, 63)
+DCDL_FINE_RUNS = 5
+DCDL_CONTROLS = ["range0", "range1"] + [f"gain{bit}" for bit in range(6)] + [f"code{bit}" for bit in range(6)]
 
-    One transient steps through the settings, a ckdiv pulse for each setting and code. The supply
-    ramps up first, because the operating point with the kit flops and the bias block powered
-    failed to converge at ff with either solver.
-    """
-    period = 2e-9
-    power_up = 2e-9
-    settings = [(trim_range, gain, code) for trim_range, gain in points for code in (0, 63)]
-    sources = ""
-    for kind, width, pick in (("range", 2, 0), ("gain", 6, 1), ("code", 6, 2)):
-        for bit in range(width):
-            # each setting is applied while ckdiv is low, 0.5 ns before its pulse
-            sources += f"v{kind}{bit} {kind}{bit} 0 " + stepped(
-                settings, period, lambda setting: corner.vdd * ((setting[pick] >> bit) & 1),
-                start=power_up - 0.5e-9) + "\n"
+
+def dcdl_states(settings):
+    """d_state table that steps to the next (range, gain, code) at each ckfb edge, and raises
+    finished after the last one."""
+    lines = []
+    for index, (trim_range, gain, code) in enumerate(list(settings) + [settings[-1]]):
+        if not (0 <= trim_range <= 3 and 0 <= gain <= 63 and 0 <= code <= 63):
+            raise SimulationError(f"delay-line setting out of range: {trim_range, gain, code}")
+        word = trim_range | gain << 2 | code << 8 | int(index == len(settings)) << 14
+        levels = " ".join(f"{(word >> bit) & 1}s" for bit in range(len(DCDL_CONTROLS) + 1))
+        lines.append(f"{index} {levels} 0 -> {min(index + 1, len(settings))}")
+    return "\n".join(lines) + "\n"
+
+
+def dcdl_deck(corner, name, settings, power_up):
+    """The deck of dcdl_delays, whose supply ramps up over power_up."""
+    # the first pulse repeats the first setting and is dropped, because it ran 0.3 ps slow at ss
+    states = corner.folder / f"{name}.states"
+    states.write_text(dcdl_states(list(settings[:1]) + list(settings)))
+    half = corner.vdd / 2
     measures = "".join(
-        f"meas tran delay trig v(ckdiv) val={corner.vdd / 2} rise={index + 1} td={power_up} "
-        f"targ v(ckfb) val={corner.vdd / 2} rise={index + 1} td={power_up}\n"
+        f"let delay = -1\n"
+        f"meas tran delay trig v(ckdiv) val={half} rise={index + 2} td={power_up} "
+        f"targ v(ckfb) val={half} rise={index + 2} td={power_up}\n"
         f"echo d_{index} = $&delay\n" for index in range(len(settings)))
-    deck = corner.preamble(f"delay line trim for the loop at {corner.name}") + f"""
+    wires = "".join(f"cw_{net} {net} 0 {{1f*wire}}\n" for net in DCDL_CONTROLS)
+    digital = " ".join(f"{net}_d" for net in DCDL_CONTROLS)
+    return corner.preamble(f"delay line driven as in the loop at {corner.name}") + f"""
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vpd pd 0 0
-{sources}
-vdiv div_src 0 pulse(0 {{vdd}} {power_up + 0.2e-9} 20p 20p 1n {period})
-xdiv1 0 vdd div_src div_b INVx1_ASAP7_75t_R
+xdiv1 0 vdd ckdiv_src div_b INVx1_ASAP7_75t_R
 xdiv2 0 vdd div_b ckdiv INVx1_ASAP7_75t_R
 cw_div_b div_b 0 {{1f*wire}}
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
@@ -135,53 +170,779 @@ xpfd 0 ckfb up upb dn dnb ckref vdd 0 pfd
 xbbpd ckref ckfb early in_window vdd 0 bbpd
 cw_ckdiv ckdiv 0 {{1f*wire}}
 cw_ckfb ckfb 0 {{1f*wire}}
+cw_ib_dcdl ib_dcdl 0 {{1f*wire}}
+{wires}
+* ckdiv, timed from ckfb
+vhold hold 0 pwl(0 {{vdd}} {power_up:.4e} {{vdd}} {power_up + 20e-12:.4e} 0)
+aclock [ckfb hold] [ckfb_d hold_d] to_digital
+alate ckfb_d ckfb_late late
+.model late d_buffer rise_delay={DCDL_HOLD:.4e} fall_delay={DCDL_REST:.4e}
+astart [ckfb_late hold_d] ckdiv_d start
+.model start d_nor rise_delay=1e-12 fall_delay=1e-12
+
+* settings written after each ckfb edge
+atie [zero_a] [zero] to_digital
+vzero zero_a 0 0
+asequence [zero] ckfb_d zero [{digital} finished_d] sequence
+.model sequence d_state clk_delay=1e-12 reset_delay=1e-12 state_file="{states}" reset_state=0
+acontrol [ckdiv_d {digital} finished_d] [ckdiv_src {' '.join(DCDL_CONTROLS)} finished] to_analog
+.model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
-tran 1p {power_up + len(settings) * period:.4e} 0 4p
+stop when v(finished) > {half}
+tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 4p
 {measures}
 .endc
 .end
 """
-    figures, _, _ = run_converged(corner, name, deck)
-    delays = need(figures, *[f"d_{index}" for index in range(len(settings))])
-    return [(delays[2 * index + 1] - delays[2 * index]) * 64 / 63 for index in range(len(points))]
 
 
-def dcdl_trim(corner, period):
-    """Range and gain whose full scale is nearest one VCO period.
+def dcdl_delays(corner, name, settings, shunt=DCDL_SHUNT):
+    """Delay from ckdiv to ckfb for each (range, gain, code), one ckdiv pulse each, as the loop
+    drives the line.
 
-    The full scale goes as 1 / (a + gain) within a range, so the two ends of each range place the
-    gain, and one more run measures the codes around it.
+    ckdiv comes from a bridge with 10 ps edges through the loop's two kit inverters, and a state
+    machine stands in for the logic, writing the next setting about 1 ps after each ckfb edge while
+    the ramp is still low. Each ckdiv pulse ends DCDL_HOLD after its ckfb edge and the next begins
+    DCDL_REST after ckfb has cleared, which cuts the run to about a sixth of the loop's 4 ns cycles.
+    At ff the full scale so measured agreed within 0.02 ps with the one the line showed in the split
+    loop deck with the logic and divider co-simulated. The supply ramps up first, because the operating point with the kit flops and the bias block
+    powered failed to converge at ff.
     """
-    ends = dcdl_full_scale(corner, "dcdl_ranges", [(trim_range, gain) for trim_range in range(4)
-                                                   for gain in (0, 63)])
+    # a time step too small at ff was met with the shunt in place, and moving every edge by a few
+    # picoseconds ran through, so the run is repeated up to four times so moved before it fails
+    for attempt, shift in enumerate(DCDL_SHIFTS):
+        deck = dcdl_deck(corner, name, settings, DCDL_POWER_UP + shift)
+        if shunt:
+            deck = shunted(deck)
+        try:
+            figures, _, ran = run_converged(corner, name if attempt == 0 else f"{name}_moved{attempt}",
+                                            deck)
+            break
+        except SimulationError as failure:
+            if "timestep too small" not in str(failure).lower() or shift == DCDL_SHIFTS[-1]:
+                raise
+    if "cshunt" in ran and not shunt:
+        raise SimulationError(f"{name}: the delay line ran only with the shunt, which changes it")
+    delays = np.array(need(figures, *[f"d_{index}" for index in range(len(settings))]))
+    wrong = [index for index, delay in enumerate(delays) if not 0 < delay < DCDL_PULSE_LIMIT]
+    if wrong:
+        raise SimulationError(f"{name}: no ckfb edge for the ckdiv pulses of settings "
+                              + ", ".join(str(settings[index]) for index in wrong))
+    return delays
+
+
+def dcdl_points(corner, name, points, shunt=DCDL_SHUNT):
+    """Full scale (64 LSB) and code-0 delay at each (range, gain), from codes 0 and 63.
+
+    Every setting runs at code 0 first and then at code 63, so that no unit is switched off while
+    the ramp is low, which shortened the next delays by up to 1.8 ps at ss.
+    """
+    delays = dcdl_delays(corner, name, [(trim_range, gain, code) for code in (0, 63)
+                                        for trim_range, gain in points], shunt)
+    starts, ends = delays[:len(points)], delays[len(points):]
+    return (ends - starts) * 64 / 63, starts
+
+
+def dcdl_full_scale(corner, name, points, shunt=DCDL_SHUNT):
+    """Full scale (64 LSB) of the delay line at each (range, gain), loaded by the PFD and BBPD."""
+    return list(dcdl_points(corner, name, points, shunt=shunt)[0])
+
+
+def dcdl_gain_for(gains, scales, period):
+    """Gain, as a real number, whose full scale is period.
+
+    The full scale goes as k / (a - gain) within a range, because a leg takes its current from the
+    starving mirror while its bit is low, so 1 / full scale is a straight line in gain.
+    """
+    gains = np.asarray(gains, dtype=float)
+    scales = np.asarray(scales, dtype=float)
+    if len(set(gains)) < 2 or not np.all(np.isfinite(scales)) or np.any(scales <= 0):
+        raise SimulationError(f"no gain law from gains {list(gains)} and full scales {list(scales)}")
+    slope, intercept = np.polyfit(gains, 1 / scales, 1)
+    if slope >= 0:
+        raise SimulationError(f"full scale does not grow with gain: {list(scales)}")
+    return (intercept - 1 / period) / -slope
+
+
+def dcdl_inl(delays):
+    """INL of each code in LSB against the line through codes 0 and 63."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (64,) or not np.all(np.isfinite(delays)):
+        raise SimulationError(f"INL needs 64 finite delays, got {delays.shape}")
+    lsb = (delays[63] - delays[0]) / 63
+    if lsb <= 0:
+        raise SimulationError("delay does not grow from code 0 to code 63")
+    return (delays - delays[0]) / lsb - np.arange(64)
+
+
+def dcdl_map(corner, period, shunt=DCDL_SHUNT):
+    """Full scale and code-0 delay over gain in every range, and the trim nearest one period.
+
+    The range that places the gain nearest mid-code leaves the LMS room both ways. The gain law
+    fitted to the range's map gives a guess, and the codes around it are measured.
+    """
+    # the first setting is measured twice, so that a line not settled from power-up is seen
+    gains = list(DCDL_MAP_GAINS)
+    points = [(trim_range, gain) for trim_range in range(4) for gain in gains]
+    scales, starts = dcdl_points(corner, "dcdl_map", points[:1] + points, shunt=shunt)
+    if abs(starts[1] - starts[0]) > DCDL_REPEAT or abs(scales[1] - scales[0]) > DCDL_REPEAT:
+        raise SimulationError(f"the delay line had not settled from power-up: code-0 delay "
+                              f"{starts[0] * 1e12:.2f} then {starts[1] * 1e12:.2f} ps, full scale "
+                              f"{scales[0] * 1e12:.2f} then {scales[1] * 1e12:.2f} ps")
+    scales, starts = scales[1:], starts[1:]
+    ranges = []
     candidates = []
     for trim_range in range(4):
-        low_gain, high_gain = ends[2 * trim_range], ends[2 * trim_range + 1]
-        if not min(low_gain, high_gain) <= period <= max(low_gain, high_gain):
+        picked = slice(len(gains) * trim_range, len(gains) * (trim_range + 1))
+        ranges.append({"gain": gains[:], "full_scale_s": list(scales[picked]),
+                       "delay0_s": list(starts[picked])})
+        if not min(scales[picked]) <= period <= max(scales[picked]):
             continue
-        offset = 63 / (low_gain / high_gain - 1)
-        gain = low_gain * offset / period - offset
-        candidates.append((abs(gain - 31.5), trim_range, int(round(gain))))
+        guess = dcdl_gain_for(gains, scales[picked], period)
+        candidates.append((abs(guess - 31.5), trim_range, int(round(guess))))
     if not candidates:
         raise SimulationError(f"no delay-line range covers {period * 1e12:.1f} ps: "
-                              + ", ".join(f"{span * 1e12:.1f}" for span in ends))
+                              + ", ".join(f"{scale * 1e12:.1f}" for scale in scales))
 
-    # the range that places the gain nearest mid-code leaves the LMS room both ways
+    # the gains around the guess, and further out while the nearest is the last one measured
     _, trim_range, guess = min(candidates)
-    gains = [gain for gain in range(guess - 2, guess + 3) if 0 <= gain <= 63]
-    scales = dcdl_full_scale(corner, "dcdl_fine", [(trim_range, gain) for gain in gains])
-    index = int(np.argmin([abs(scale - period) for scale in scales]))
-    return trim_range, gains[index], scales[index]
+    fine = {}
+    wanted = [gain for gain in range(guess - 1, guess + 2) if 0 <= gain <= 63]
+    for attempt in range(DCDL_FINE_RUNS):
+        fine_scales, fine_starts = dcdl_points(corner, f"dcdl_fine{attempt or ''}",
+                                               [(trim_range, gain) for gain in wanted], shunt=shunt)
+        fine.update({gain: (scale, start) for gain, scale, start in zip(wanted, fine_scales, fine_starts)})
+        best = min(fine, key=lambda gain: abs(fine[gain][0] - period))
+        beyond = best - 1 if best == min(fine) else best + 1 if best == max(fine) else best
+        if beyond == best or not 0 <= beyond <= 63:
+            break
+        wanted = [beyond]
+    else:
+        raise SimulationError(f"the trim gain was not bracketed after {DCDL_FINE_RUNS} runs: "
+                              + ", ".join(f"{gain}: {fine[gain][0] * 1e12:.2f} ps" for gain in sorted(fine)))
+
+    # the fine points join the range's map, replacing a gain measured twice
+    table = ranges[trim_range]
+    merged = {gain: (scale, start) for gain, scale, start in
+              zip(table["gain"], table["full_scale_s"], table["delay0_s"])}
+    merged.update(fine)
+    order = sorted(merged)
+    ranges[trim_range] = {"gain": order, "full_scale_s": [merged[gain][0] for gain in order],
+                          "delay0_s": [merged[gain][1] for gain in order]}
+    for table in ranges:
+        table["full_scale_s"] = [float(value) for value in table["full_scale_s"]]
+        table["delay0_s"] = [float(value) for value in table["delay0_s"]]
+    return {"ranges": ranges, "trim_range": trim_range, "trim_gain": best,
+            "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1])}
+
+
+def dcdl_trim(corner, period, shunt=DCDL_SHUNT):
+    """Range and gain whose full scale is nearest one VCO period, and that full scale."""
+    found = dcdl_map(corner, period, shunt)
+    return found["trim_range"], found["trim_gain"], found["full_scale_s"]
+
+
+def dcdl_model_table(corner, period, shunt=DCDL_SHUNT):
+    """The delay line for the real-number model, measured as the loop drives it.
+
+    The model's delay is delay0 + full scale x (code + INL[code]) / 64, interpolated in gain within
+    a range. The INL comes from every code in turn at the trimmed setting.
+    """
+    table = dcdl_map(corner, period, shunt)
+    delays = dcdl_delays(corner, "dcdl_codes", [(table["trim_range"], table["trim_gain"], code)
+                                                for code in range(64)], shunt)
+    table["inl_lsb"] = [float(value) for value in dcdl_inl(delays)]
+    table["code_full_scale_s"] = float((delays[63] - delays[0]) * 64 / 63)
+    return table
 
 
 def loop_setup(corner, fcw, whole):
-    """Preset codes and the behavioural oscillator's table for a closed-loop run at this corner."""
+    """Preset codes and the behavioural oscillator's table for a closed-loop run at this corner.
+
+    Only the bands that band search counts and the chosen band's curve are run, not bench vco's
+    whole sweep.
+    """
     target = fcw * F_REF
-    curves = vco_curves(corner)
-    band = choose_band(curves, target)
-    curve = curves[band]
-    trim_range, gain, full_scale = dcdl_trim(corner, 1 / target)
+    band, counts = band_search(corner, target)
+    curve = band_curve(corner, band, counts[band])
+    line = dcdl_map(corner, 1 / target)
     return {"fcw": fcw, "band": band, "curve": curve, "vlock": lock_voltage(curve, target),
-            "range": trim_range, "gain": gain, "full_scale": full_scale, "code": 0,
-            "release": RELEASE, "whole": whole}
+            "range": line["trim_range"], "gain": line["trim_gain"], "full_scale": line["full_scale_s"],
+            "line": line, "code": 0, "release": RELEASE, "whole": whole}
+
+
+# bench vco's procedure for each point, on a list of control voltages in one band
+VCO_POINTS = """
+.control
+let attempt = 0
+let found = 0
+set period = {period:.4e}
+foreach vc {volts}
+  let tstep = $period/50
+  if tstep > 5e-12
+    let tstep = 5e-12
+  end
+  let tstop = 6.3*$period + 30e-12
+  set step = "$&tstep"
+  set stop = "$&tstop"
+  let const.attempt = 0
+  let const.found = 0
+  while const.attempt < 4
+    if const.found = 0
+      reset
+      unset gminsteps
+      unset noopiter
+      alter eband0 gain={bit0}
+      alter eband1 gain={bit1}
+      alter eband2 gain={bit2}
+      if const.attempt > 0
+        echo retry band {band} vctrl $vc
+        option gminsteps=50
+      end
+      if const.attempt = 2
+        option noopiter
+      end
+      if const.attempt = 3
+        let vnear = $vc - 0.005
+        alter vctrl_src dc=$&vnear
+        op
+      end
+      alter vctrl_src dc=$vc
+      set before = $curplot
+      tran $step $stop 0 $step
+      strcmp same $curplot $before
+      if $same ne 0
+        let ta = -1
+        let tb = -1
+        meas tran ta when v(ckvco)=0.35 rise=3 > /dev/null
+        meas tran tb when v(ckvco)=0.35 rise=6 > /dev/null
+        if tb > 0
+          meas tran quiet_avg avg v(xdut.quiet_vdd) from=$&ta to=$&tb > /dev/null
+          let drift = abs(quiet_avg - v(xdut.quiet_vdd)[0])
+          let offset = abs(v(xdut.replica)[0] - v(vctrl)[0])
+          if drift < 10e-3
+            if offset < 0.02
+              let const.found = 1
+            end
+          end
+        end
+      end
+    end
+    let const.attempt = const.attempt + 1
+  end
+  if const.found = 1
+    let tcycle = (tb-ta)/3
+    set period = "$&tcycle"
+    let fghz = 1e-9/tcycle
+    echo band {band} vctrl $vc: $&fghz GHz
+  else
+    echo band {band} vctrl $vc: no valid run
+  end
+end
+.endc
+.end
+"""
+
+
+def bench_circuit(name):
+    """A block bench's deck without its title line and control section."""
+    text = (ROOT / "bench" / f"{name}.sp").read_text().split("\n", 1)[1]
+    if text.count("\n.control") != 1:
+        raise SimulationError(f"bench {name} has no single control section to replace")
+    return text.split("\n.control", 1)[0]
+
+
+def vco_points(corner, name, band, volts, period=500e-12, quiet=None):
+    """Frequencies of one band at each control voltage, from bench vco's circuit and procedure.
+
+    quiet, where given, starts the quiet supply at that voltage in place of its settled level.
+    """
+    circuit = bench_circuit("vco")
+    if quiet is not None:
+        circuit += f"\n.ic v(xdut.quiet_vdd)={quiet:.5f}"
+    control = VCO_POINTS.format(period=period, volts=" ".join(f"{volt:.4f}" for volt in volts), band=band,
+                                bit0=band & 1, bit1=(band >> 1) & 1, bit2=(band >> 2) & 1)
+    _, log = run(corner, name, corner.preamble(f"oscillator band {band} at {corner.name}") + circuit + control,
+                 retries_inside=True)
+    found = {round(float(volt), 4): float(freq) * 1e9
+             for point_band, volt, freq in POINT.findall(log) if int(point_band) == band}
+    missing = [volt for volt in volts if round(volt, 4) not in found]
+    if missing:
+        raise SimulationError(f"{name}: band {band} gave no valid run at vctrl {missing}")
+    return [found[round(volt, 4)] for volt in volts]
+
+
+def band_search(corner, target):
+    """The band that band search picks, and the frequencies at vmid of the bands it counted."""
+    counts = {}
+
+    def frequency(band):
+        if band not in counts:
+            counts[band] = vco_points(corner, f"vco_band{band}", band, [VMID])[0]
+        return counts[band]
+
+    return search_band(frequency, target), counts
+
+
+def band_curve(corner, band, vmid_frequency):
+    """The band's curve on bench vco's grid over the control window."""
+    volts = [round(float(volt), 4) for volt in np.linspace(*WINDOW, CURVE_POINTS)]
+    # the curve starts at its slow end, about a tenth below vmid
+    freqs = vco_points(corner, f"vco_curve{band}", band, volts, period=1.15 / vmid_frequency)
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"band {band} is not monotonic in vctrl: {freqs}")
+    return list(zip(volts, freqs))
+
+
+QUIET_TIMES = (1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6)
+QUIET_STOP = 3e-6
+
+
+def fit_settling(times, values):
+    """final, step and tau of values = final - step x exp(-times / tau), least squares."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(times) < 4 or len(times) != len(values) or not np.all(np.isfinite(values)):
+        raise SimulationError("a settling fit needs at least four finite points")
+
+    def solve(tau):
+        basis = np.column_stack([np.ones_like(times), -np.exp(-times / tau)])
+        weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return weights, float(np.sum((basis @ weights - values) ** 2))
+
+    span = times.max() - times.min()
+    grid = np.geomspace(span / 100, span * 100, 400)
+    best = int(np.argmin([solve(tau)[1] for tau in grid]))
+    if best in (0, len(grid) - 1):
+        raise SimulationError("the settling fit found no time constant inside its search range")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        if solve(first)[1] < solve(second)[1]:
+            high = second
+        else:
+            low = first
+    tau = (low + high) / 2
+    (final, step), _ = solve(tau)
+    return float(final), float(step), float(tau)
+
+
+def quiet_supply(corner, band):
+    """The quiet supply's settling after power-up, and the ring's frequency along it at vmid.
+
+    The quiet supply is an RC node that couples to the ring only through capacitors, so its voltage
+    is run for 3 us with the oscillator's bias off, where the ring stands still and the solver takes
+    nanosecond steps. The ring and its replica loop settle within nanoseconds, so the frequency at
+    each instant is that of a short run started at the quiet supply's voltage then. The instants
+    count from the supply reaching vdd, the earliest that the sequencer can turn the bias on.
+    """
+    bits = [corner.vdd * ((band >> bit) & 1) for bit in range(3)]
+    deck = corner.preamble(f"quiet supply from power-up at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+vctrl_src vctrl_drive 0 {VMID}
+rfilter vctrl_drive vctrl {{10k*rscale}}
+cfilter vctrl 0 {{2p*cscale}}
+cw_vctrl vctrl 0 {{1f*wire}}
+vband0 band0 0 {bits[0]:.4f}
+vband1 band1 0 {bits[1]:.4f}
+vband2 band2 0 {bits[2]:.4f}
+xdut vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
+cload ckvco 0 3f
+cw_ckvco ckvco 0 {{1f*wire}}
+xload 0 vdd ckvco ckvco_b INVx2_ASAP7_75t_R
+cw_ckvco_b ckvco_b 0 {{1f*wire}}
+* the supply steps up with the filter capacitor empty, as it stays through a ramp of tens of ns
+.ic v(xdut.quiet_vdd)=0
+.options method=trap rshunt=1e9
+.control
+tran 1n {QUIET_STOP:.4e} 0 1n
+wrdata quiet v(xdut.quiet_vdd) v(ckvco)
+.endc
+.end
+"""
+    run(corner, "quiet_supply", deck)
+    time_axis, waves = read_wrdata(corner.folder / "quiet", ["v(xdut.quiet_vdd)", "v(ckvco)"])
+    if time_axis[-1] < QUIET_STOP * 0.999:
+        raise SimulationError(f"quiet supply run stopped at {time_axis[-1]:.3e} s")
+    if waves["v(ckvco)"].max() > corner.vdd / 2:
+        raise SimulationError("the ring ran with its bias off, so the quiet supply run is not valid")
+    quiet = waves["v(xdut.quiet_vdd)"]
+    late = time_axis >= QUIET_TIMES[0]
+    final, _, tau = fit_settling(time_axis[late], quiet[late])
+
+    levels = [float(np.interp(instant, time_axis, quiet)) for instant in QUIET_TIMES]
+    freqs = [vco_points(corner, f"quiet_{index}", band, [VMID], quiet=level)[0]
+             for index, level in enumerate(levels)]
+    settled = vco_points(corner, "quiet_settled", band, [VMID])[0]
+
+    ring_tau, start = fit_start(QUIET_TIMES, np.array(freqs) / settled)
+    return {"band": band, "times_s": list(QUIET_TIMES), "quiet_v": levels, "frequency_hz": freqs,
+            "settled_hz": settled, "final_v": final, "quiet_tau_s": tau, "tau_s": ring_tau, "start": start,
+            "settle_cycles": int(np.ceil(5 * tau * F_REF))}
+
+
+QUIET_LEAST_START = 0.01
+
+
+def fit_start(times, ratios):
+    """tau and start of ratios = 1 - (1 - start) exp(-times / tau), least squares, start in [0.01, 1].
+
+    The ring hardly runs while the quiet supply is low, so the unconstrained start is often below
+    zero, and the clipped fit then reads the ring slower than it is late in the settling.
+    """
+    times = np.asarray(times, dtype=float)
+    shortfall = 1 - np.asarray(ratios, dtype=float)
+    if len(times) < 2 or len(times) != len(shortfall) or not np.all(np.isfinite(shortfall)):
+        raise SimulationError("a start fit needs two finite ratios at least")
+
+    def solve(tau):
+        decay = np.exp(-times / tau)
+        step = float(np.clip(shortfall @ decay / (decay @ decay), 0.0, 1 - QUIET_LEAST_START))
+        return step, float(np.sum((shortfall - step * decay) ** 2))
+
+    grid = np.geomspace(times.min() / 100, times.max() * 100, 2000)
+    tau = float(grid[int(np.argmin([solve(tau)[1] for tau in grid]))])
+    if tau in (grid[0], grid[-1]):
+        raise SimulationError("the start fit found no time constant inside its search range")
+    return tau, 1 - solve(tau)[0]
+
+
+FILTER_SWEEP = (10e3, 1e9, 20)
+FILTER_SPAN = 3.0
+FILTER_FIT_ERROR = 0.01
+FILTER_PASSES = 30
+
+
+def fit_filter(frequencies, impedance):
+    """R1, C1 and C2 of Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2))).
+
+    Z s (a + s b) - s c = 1 is linear in a = C1 + C2, b = R1 C1 C2 and c = R1 C1. Each pass weighs
+    a frequency by the last pass's 1 / |1 + s c|, so the passes converge on the least relative
+    error of Z. The sweep must reach a factor FILTER_SPAN below the zero and above the C2 pole.
+    Returns the values, the zero and pole (Hz) and the largest relative error of the fitted Z.
+    """
+    try:
+        frequencies = np.asarray(frequencies, dtype=float)
+        impedance = np.asarray(impedance, dtype=complex)
+    except (TypeError, ValueError):
+        raise SimulationError("the filter fit needs numbers") from None
+    if frequencies.ndim != 1 or frequencies.shape != impedance.shape or len(frequencies) < 6:
+        raise SimulationError(f"the filter fit needs six impedances at least, one a frequency, "
+                              f"not {impedance.shape} at {frequencies.shape}")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(impedance))):
+        raise SimulationError("the filter fit met a value that is not finite")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0) or np.any(impedance == 0):
+        raise SimulationError("the filter fit needs rising positive frequencies and nonzero impedances")
+
+    s = 2j * np.pi * frequencies
+    columns = np.column_stack([impedance * s, impedance * s ** 2, -s])
+    norms = np.linalg.norm(columns, axis=0)
+    weight = np.ones_like(frequencies)
+    solution = None
+    for _ in range(FILTER_PASSES):
+        rows = columns / norms * weight[:, None]
+        stacked = np.vstack([rows.real, rows.imag])
+        target = np.concatenate([weight, np.zeros_like(weight)])
+        scaled, *_ = np.linalg.lstsq(stacked, target, rcond=None)
+        found = scaled / norms
+        if solution is not None and np.allclose(found, solution, rtol=1e-12, atol=0):
+            break
+        solution = found
+        if not solution[2] > 0:
+            break
+        weight = 1 / np.abs(1 + s * solution[2])
+    total, product, time_constant = solution
+    if not (total > 0 and product > 0 and time_constant > 0):
+        raise SimulationError(f"the impedance is not an integrator with a zero and a pole "
+                              f"(C1 + C2 {total:.3e}, R1 C1 C2 {product:.3e}, R1 C1 {time_constant:.3e})")
+    c2 = product / time_constant
+    c1 = total - c2
+    if not c1 > 0:
+        raise SimulationError(f"the fitted C2 ({c2:.3e} F) is not below C1 + C2 ({total:.3e} F)")
+    r1 = time_constant / c1
+
+    fitted = (1 + s * r1 * c1) / (s * total * (1 + s * product / total))
+    error = float(np.max(np.abs(fitted / impedance - 1)))
+    zero = 1 / (2 * np.pi * r1 * c1)
+    pole = total / (2 * np.pi * product)
+    if error > FILTER_FIT_ERROR:
+        raise SimulationError(f"the impedance departs from the filter's form by {100 * error:.2f} %")
+    if not (frequencies[0] * FILTER_SPAN <= zero and pole * FILTER_SPAN <= frequencies[-1]):
+        raise SimulationError(f"the sweep {frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz does not show the "
+                              f"zero ({zero:.3g} Hz) and the pole ({pole:.3g} Hz) with room either side")
+    return {"r1_ohm": float(r1), "c1_f": float(c1), "c2_f": float(c2), "zero_hz": float(zero),
+            "pole_hz": float(pole), "fit_error": error}
+
+
+def loop_filter(corner):
+    """The lf cell's R1, C1 and C2 at this corner, fitted to its impedance at vctrl.
+
+    The preset is held off through a kit inverter and the lf cell's own buffers, vmid comes from
+    the bias cell, and an AC current into vctrl is swept over FILTER_SWEEP (Hz, points a decade).
+    """
+    start, stop, points = FILTER_SWEEP
+    deck = corner.preamble(f"loop filter impedance at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+vpd_in pd_in 0 {{vdd}}
+xdrv_pd 0 vdd pd_in pd INVx1_ASAP7_75t_R
+xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
+Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ the pump's bias input
+Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
+{vco_bias_load()}
+* preset low
+vpreset_in preset_in 0 {{vdd}}
+xdrv_preset 0 vdd preset_in preset INVx1_ASAP7_75t_R
+
+xlf vctrl vmid preset vdd 0 lf
+iac 0 vctrl dc 0 ac 1
+
+cw_vmid vmid 0 {{1f*wire}}
+cw_preset preset 0 {{1f*wire}}
+.options abstol=1e-11
+.control
+ac dec {points} {start:.4e} {stop:.4e}
+let zre = real(v(vctrl))
+let zim = imag(v(vctrl))
+wrdata loop_filter zre zim
+.endc
+.end
+"""
+    run(corner, "loop_filter", deck)
+    frequencies, waves = read_wrdata(corner.folder / "loop_filter", ["zre", "zim"])
+    if len(frequencies) != round(points * np.log10(stop / start)) + 1:
+        raise SimulationError(f"the loop filter sweep holds {len(frequencies)} points")
+    return fit_filter(frequencies, waves["zre"] + 1j * waves["zim"])
+
+
+PUMP_VOLTS = (0.22, 0.31, 0.40)
+PUMP_ERRORS = (0.0, 20e-12, -20e-12, 10e-12, -10e-12)
+PUMP_FIRST = 1e-9
+# 1 ps steps move the fitted currents and charges by under 0.2 %
+PUMP_STEP = 2e-12
+# the loop's 4 ns cycles cost twice as much and move the currents by about 1 % and the zero-error charge
+# by 0.004 fC (0.15 ps of lock phase) at tt
+PUMP_PERIOD = 2e-9
+
+
+def fit_pump(errors, charges):
+    """Up current, down current and the charge at zero error of q = q0 + i_up x e+ + i_dn x e-.
+
+    e is ckfb's edge less ckref's, so a positive e (ckref early) pumps up, and charges are into vctrl.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(errors) != len(charges) or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(charges)):
+        raise SimulationError("the pump fit needs one finite charge for each finite phase error")
+    if np.sum(errors > 1e-12) < 1 or np.sum(errors < -1e-12) < 1 or len(errors) < 4:
+        raise SimulationError("the pump fit needs phase errors of both signs and four points at least")
+    basis = np.column_stack([np.ones_like(errors), np.maximum(errors, 0), np.minimum(errors, 0)])
+    (zero, up, down), *_ = np.linalg.lstsq(basis, charges, rcond=None)
+    if up <= 0 or down <= 0:
+        raise SimulationError(f"the pump fit gave a current of the wrong sign: up {up:.3e} A, down {down:.3e} A")
+    return float(up), float(down), float(zero)
+
+
+def comparison_charges(time_axis, reference_wave, feedback_wave, current, level, begins, period):
+    """Phase error (ckfb less ckref) and charge of each comparison, one a cycle from each begin.
+
+    current flows into vctrl. Each cycle must hold exactly one rising edge of each clock.
+    """
+    time_axis = np.asarray(time_axis, dtype=float)
+    current = np.asarray(current, dtype=float)
+    reference = crossings(time_axis, reference_wave, level, "rise")
+    feedback = crossings(time_axis, feedback_wave, level, "rise")
+    if time_axis[0] > begins[0] or time_axis[-1] < begins[-1] + period:
+        raise SimulationError("the waves do not cover every cycle")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time_axis) * (current[1:] + current[:-1]) / 2)])
+    errors, charges = [], []
+    for begin in begins:
+        end = begin + period
+        inside_reference = reference[(reference >= begin) & (reference < end)]
+        inside_feedback = feedback[(feedback >= begin) & (feedback < end)]
+        if len(inside_reference) != 1 or len(inside_feedback) != 1:
+            raise SimulationError(f"the cycle from {begin:.4e} s holds {len(inside_reference)} ckref and "
+                                  f"{len(inside_feedback)} ckfb edges, not one of each")
+        errors.append(float(inside_feedback[0] - inside_reference[0]))
+        charges.append(float(np.interp(end, time_axis, charge) - np.interp(begin, time_axis, charge)))
+    return errors, charges
+
+
+def pump_charge(corner, shunt=False):
+    """Charge per comparison into a held vctrl at several phase errors, PFD, pump and bias on transistors.
+
+    Each comparison is integrated over its whole cycle, so the pump's leakage between pulses is
+    counted. The phase error is read at ckref and ckfb, where the BBPD also reads it.
+    Returns the fitted currents and zero-error charge at each control voltage, and vmid. It runs
+    without the 0.1 fF shunt unless told, because the shunt lands on every node of the kit cells'
+    extracted nets and slows them, which cuts the charge per comparison by a fifth at tt.
+    """
+    cycles = [0.0] + list(PUMP_ERRORS)
+    stop = PUMP_FIRST + len(cycles) * PUMP_PERIOD
+    feedback = [(0.0, corner.vdd)]
+    for index, error in enumerate(cycles):
+        edge = PUMP_FIRST + index * PUMP_PERIOD + error
+        feedback += [(edge - 10e-12, corner.vdd), (edge + 10e-12, 0.0),
+                     (edge + PUMP_PERIOD / 2 - 10e-12, 0.0), (edge + PUMP_PERIOD / 2 + 10e-12, corner.vdd)]
+    feedback_wave = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in feedback) + ")"
+    runs = "".join(f"alter vhold dc={volt}\ntran 1p {stop:.4e} 0 {PUMP_STEP}\n"
+                   f"wrdata pump{index} v(ckref) v(ckfb) i(vsense) v(vmid)\n" for index, volt in enumerate(PUMP_VOLTS))
+    deck = corner.preamble(f"charge per comparison at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+vpd_in pd_in 0 {{vdd}}
+xdrv_pd 0 vdd pd_in pd INVx1_ASAP7_75t_R
+xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
+Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
+{vco_bias_load()}
+ven_in en_in 0 0
+xdrv_en 0 vdd en_in en INVx1_ASAP7_75t_R
+
+* both clocks through kit inverters, the divider's through as many as the reference buffer in the pfd
+vref ref_src 0 pulse({{vdd}} 0 {PUMP_FIRST - 10e-12:.6e} 20p 20p {PUMP_PERIOD / 2 - 20e-12:.6e} {PUMP_PERIOD:.6e})
+xref 0 vdd ref_src ckref_in INVx1_ASAP7_75t_R
+vfb fb_src 0 {feedback_wave}
+xfb1 0 vdd fb_src fb1 INVx1_ASAP7_75t_R
+xfb2 0 vdd fb1 fb2 INVx1_ASAP7_75t_R
+xfb3 0 vdd fb2 ckfb INVx2_ASAP7_75t_R
+
+xpfd ckref_in ckfb up upb dn dnb ckref vdd 0 pfd
+xcp up upb dn dnb vctrl en ib_cp vdd 0 cp
+
+* the bbpd's input stages
+xbbpd_ref 0 vdd ckref bbpd_ref INVx1_ASAP7_75t_R
+xbbpd_fb 0 vdd ckfb bbpd_fb INVx1_ASAP7_75t_R
+
+* vctrl held through a current sense
+vhold vset 0 {PUMP_VOLTS[0]}
+vsense vset vctrl 0
+
+cw_ckref_in ckref_in 0 {{1f*wire}}
+cw_ckref ckref 0 {{1f*wire}}
+cw_ckfb ckfb 0 {{1f*wire}}
+cw_fb1 fb1 0 {{0.15f*wire}}
+cw_fb2 fb2 0 {{0.15f*wire}}
+cw_up up 0 {{1f*wire}}
+cw_upb upb 0 {{1f*wire}}
+cw_dn dn 0 {{1f*wire}}
+cw_dnb dnb 0 {{1f*wire}}
+cw_vctrl vctrl 0 {{1f*wire}}
+cw_vmid vmid 0 {{1f*wire}}
+cw_ib_cp ib_cp 0 {{1f*wire}}
+cw_en en 0 {{1f*wire}}
+.options method=trap klu abstol=1e-11 rshunt=1e9
+.control
+{runs}.endc
+.end
+"""
+    run(corner, "pump_charge", shunted(deck) if shunt else deck)
+    level = corner.vdd / 2
+    names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(vmid)"]
+    table = {"vctrl_v": list(PUMP_VOLTS), "i_up_a": [], "i_dn_a": [], "q_zero_c": [], "points": []}
+    vmid = []
+    for index, volt in enumerate(PUMP_VOLTS):
+        time_axis, waves = read_wrdata(corner.folder / f"pump{index}", names)
+        if time_axis[-1] < stop * 0.999:
+            raise SimulationError(f"pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
+        # the first cycle wakes the flops up and is not counted
+        begins = [PUMP_FIRST + (cycle - 0.25) * PUMP_PERIOD for cycle in range(len(cycles))]
+        try:
+            errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"],
+                                                 -waves["i(vsense)"], level, begins, PUMP_PERIOD)
+        except SimulationError as error:
+            raise SimulationError(f"pump run at vctrl {volt}: {error}") from None
+        errors, charges = errors[1:], charges[1:]
+        up, down, zero = fit_pump(errors, charges)
+        table["i_up_a"].append(up)
+        table["i_dn_a"].append(down)
+        table["q_zero_c"].append(zero)
+        table["points"].append({"vctrl_v": volt, "error_s": errors, "charge_c": charges})
+        vmid.append(float(np.mean(waves["v(vmid)"])))
+    table["vmid_v"] = float(np.mean(vmid))
+    return table
+
+
+# bench bbpd's search for the decision's flip alone, without its window and power runs, on bench
+# bbpd's circuit; with the 0.1 fF shunt the flops' clocks slew over 200 ps and the decision is not
+# seen within +-24 ps in 0.9 ns runs, so the search runs without it unless told
+BBPD_SEARCH = """
+.control
+let vhalf = {vdd}/2
+let nbad = 0
+let lo = -8
+let hi = 8
+let pinlo = 0
+let pinhi = 0
+let pin = 0
+let late = 0
+let mid = 0
+let n = 0
+while n < 7
+  if n = 0
+    let mid = 0
+  else
+    let mid = (lo + hi)/2
+  end
+  let tdref = 0.2e-9 - 1e-12*mid*(mid lt 0)
+  let tdfb = 0.2e-9 + 1e-12*mid*(mid gt 0)
+  let vs = {vdd}
+  alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+  alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+  tran 1p 0.45n 0 {step} uic
+  if time[length(time)-1] < 0.44e-9
+    let const.nbad = const.nbad + 1
+  end
+  let tref = -1e30
+  let tfb = -1e30
+  meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+  meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+  if tref < -1e29 | tfb < -1e29
+    let const.nbad = const.nbad + 1
+  end
+  let const.pin = (tfb - tref)*1e12
+  let const.late = v(early)[length(v(early))-1] gt const.vhalf
+  setplot const
+  echo search step $&n: skew $&mid ps, pin offset $&pin ps, early $&late
+  if n = 0
+    let lo = 0 - pin - 8
+    let hi = 0 - pin + 8
+  else
+    if late
+      let hi = mid
+      let pinhi = pin
+    else
+      let lo = mid
+      let pinlo = pin
+    end
+  end
+  let n = n + 1
+end
+if pinlo = 0 | pinhi = 0
+  let nbad = nbad + 1
+end
+let flip = (pinlo + pinhi)/2
+if nbad > 0
+  echo "bbpd search: an edge or a decision was not found"
+else
+  echo "flip_ps = $&flip"
+end
+.endc
+.end
+"""
+
+BBPD_STEP = "2p"
+
+
+def bbpd_offset(corner, shunt=False):
+    """ckfb's edge less ckref's at which the BBPD's decision flips, searched on bench bbpd's circuit."""
+    circuit = bench_circuit("bbpd")
+    if shunt:
+        options = ".options method=trap\n"
+        if circuit.count(options) != 1:
+            raise SimulationError("bench bbpd's options line is not the one that the shunt is added to")
+        circuit = circuit.replace(options, ".options method=trap rshunt=1e9 cshunt=1e-16\n")
+    deck = (corner.preamble(f"bbpd decision at {corner.name}") + circuit
+            + BBPD_SEARCH.format(vdd=corner.vdd, step=BBPD_STEP))
+    figures, _ = run(corner, "bbpd_offset", deck)
+    flip, = need(figures, "flip_ps")
+    return flip * 1e-12

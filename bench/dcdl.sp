@@ -34,8 +34,11 @@ xbbpd 0 vdd ckfb 0 bbpd_qn DFFHQNx1_ASAP7_75t_R
 xwindow 0 vdd ckfb 0 window_qn DFFHQNx1_ASAP7_75t_R
 
 * rshunt lets the operating point settle the kit flops, abstol keeps the
-* model's leakage currents from stalling every time step, noinit keeps the log short
-.options method=trap klu abstol=1e-11 rshunt=1e9 noinit
+* model's leakage currents from stalling every time step, noinit keeps the log short.
+* cshunt is the 0.1 fF that every closed-loop and trim deck carries at every corner,
+* because the kit flops stop some transients at ff without it and it shortens the
+* line by 15 %, so this bench trims the same line as the loop.
+.options method=trap klu abstol=1e-11 rshunt=1e9 cshunt=1e-16 noinit
 .csparam vsup = {vdd}
 
 .control

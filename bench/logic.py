@@ -206,7 +206,7 @@ def commit_locked_case(params, folder):
 def commit_search_case(params, folder):
     name = folder.name
     first, second = 20.4375, 18.7
-    run = cold_run(params, folder, first, ["cycles 900"] + commit_lines(second)
+    run = cold_run(params, folder, first, ["cycles 1220"] + commit_lines(second)
                    + [f"until lock {LOCK_LIMIT}", "cycles 4096", "finish"])
     commits = control_writes(run)
     check(len(commits) == 2, f"{name}: {len(commits)} commits logged")

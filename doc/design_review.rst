@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown on a concrete case, and the plan was changed before any block was drawn. No requirement or limit was eased. The last column names the test or run that covers the case, or the part that will cover it once it is built; parts not built yet stand in ``signoff/pending``.
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding below was shown on a concrete case, and the plan was changed before any block was drawn. No requirement or limit was eased. The last column names the test or run that covers the case. Parts not built yet stand in ``signoff/pending``.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - Band search kept the last band whose count at vmid was below FCW x 16. At FCW 21.2 this picks a band that tops out below the target, so vctrl pins at the rail. About three targets in eight fail.
      - high
      - Three binary steps find the bracketing bands, a fourth count measures the upper one, and the nearer band is kept. vmid is 0.31 V, so lock stays in the control window.
-     - Band search is not built yet. The model's cold start swept over FCW values between band centres will cover it.
+     - Bench ``model``: cold start from reset through band search to lock at FCW values between band centres, 19.0 to 19.3, 16.0 and 24.0 at each corner (row cold_start).
    * - 2
      - The LMS waited for lock, while lock waited for short runs of equal BBPD decisions, which a gain error lengthens at FCW 20+1/64. Neither could start.
      - high
      - The LMS starts after a settle count of 256 reference cycles. Lock is a phase window of ckfb within 100 ps of ckref held for 512 cycles.
-     - Lock detection and the LMS are not built yet. The logic bench case at 20+1/64 from mid-code gain and the model's spur_1_64 row will cover it.
+     - Logic bench: LMS convergence at 20+1/64 from mid-code gain and an FCW commit while locked. Bench ``model``: row spur_1_64.
    * - 3
      - The transistor loop could preset only vctrl, so it started off frequency. Bias settling outlasted the run, and the ACC1 reset residue overwrote the preset DCDL code.
      - high
@@ -34,12 +34,12 @@ First review
      - The BBPD decision for edge k is read at edge k+1, when the code register already holds the next residue. Pairing with that register turns the correlation negative at FCW 20.4375.
      - high
      - The residue is kept two registers deep and the decision is paired with the residue of its own edge. The flow's constraints give ``early`` and ``in_window`` an input delay on ckfb.
-     - The pairing registers are built and tested in the logic's own test. The LMS convergence cases at 20.4375 and 20+1/64 will cover the update when it is built.
+     - Logic bench: LMS convergence at 20.4375 and 20+1/64. The fault ``lms_pairing`` pairs the decision with the next edge's residue and the logic bench must fail. The input delay of the flow's constraints is not built yet.
    * - 5
      - With the C2 pole included, peaking reached 2.2 dB at the fast corner with -15 % passives.
      - high
      - C1 is 160 pF with Icp x Kvco = 100 uA GHz/V, giving 3.3 MHz and 0.66 dB at the typical corner, and both rows hold for a loop gain from 0.5 to 1.75 of nominal.
-     - The model's bandwidth and peaking rows at each corner, from the Kvco measured at the lock voltage. The model is not built yet.
+     - Bench ``model``: rows bandwidth and peaking at each corner, from the pump, oscillator and loop filter measured at that corner. The fault ``lf_r1_tenth`` must fail peaking.
    * - 6
      - A Kvco / f of 0.5 /V left eight bands covering only 1.93x against 2.4x needed.
      - high
@@ -49,7 +49,7 @@ First review
      - A 0.5 % error that starts half-way through a fixed 4,096-cycle window is flagged only 1.5 windows later.
      - medium
      - Eight sub-windows of 512 cycles, with the sum of the last eight compared after each one.
-     - The monitor is not built yet. The model's monitor_flag row with the error applied mid-window will cover it.
+     - Bench ``model``: row monitor_flag, with the error applied mid-window. Logic bench: case monitor_mid_window.
    * - 8
      - The whole transistor loop of 110 reference cycles was projected at about 55 minutes a corner, past the 30-minute aim of CI.
      - high
@@ -77,7 +77,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 1
      - At a whole-number FCW the residue is constant, so every LMS update has the same sign and a BBPD offset walks the gain to a rail and sets cal_fail on a healthy lock.
      - The LMS must correlate with the residue minus its running mean, and hold gain, range and rail detection while the residue does not move enough to calibrate.
-     - The LMS is not built yet. Logic bench cases at FCW 20 and at a near-integer FCW are listed as pending.
+     - Logic bench: cases whole_fcw_20 and fcw_20_plus_lsb, which must lock with the gain held and no cal_fail.
    * - 2
      - At FCW 24 acquisition can start near 6.4 GHz and overshoot to about 6.9 GHz. A divider that misses edges there holds the VCO at the top of its range.
      - The MMD, retimer and prescaler must count up to the highest frequency reachable in search and acquisition, taken as the top of band 7 at vctrl 0.40 V (8.0, 6.7 and 9.5 GHz at tt, ss and ff). The first-cut blocks already do, so no circuit changed.
@@ -85,7 +85,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 3
      - An FCW written after band search has started has no defined way to reach lock.
      - A commit bit must move the whole FCW into the ckfb domain by handshake and restart the sequencer at band search.
-     - The sequencer and register block are not built yet, and the case is listed as pending.
+     - Logic bench: cases commit_locked and commit_in_search, and refused_fcw for an FCW outside 16.0 to 24.0.
    * - 4
      - Switching from divide-by-15 to 16 leaves the bypassed fourth cell half-way through its count, so the next cycle can end early, and the retimer's stretcher can lose an edge.
      - The fourth cell is held in a defined state while it is bypassed, and the stretcher is cleared from a cell that is active at every ratio.
@@ -93,4 +93,69 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 5
      - The replica-bias loop of the VCO adds a pole inside the PLL that no stability check includes.
      - The VCO bench measures the bandwidth from vctrl to the ring rail, which must lie well above the loop bandwidth.
-     - Bench ``vco`` prints the control pole (``ctrl_pole_mhz``). The model and the behavioural oscillator do not include it yet, and that is listed as pending.
+     - Bench ``vco`` prints the control pole (``ctrl_pole_mhz``), and bench ``model`` measures it at each corner and puts it between vctrl and the model's ring, where it enters bandwidth and peaking. The behavioural oscillator of the settling run still follows vctrl at once, which ``vco_control_pole`` in ``signoff/pending`` records.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read at its landing, netlists, benches, logic, measurement code and sign-off figures, and its settling waveforms cycle by cycle at each corner. Findings 10 to 19 continue the numbering of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The loop locks with ckfb a few picoseconds off ckref from the pump's net charge, so every BBPD decision falls on one side and the gain LMS sees no gradient for gain errors below 2 to 4 %.
+     - high
+     - An offset loop integrates the decisions minus one half into a 5-bit skew trim of the BBPD, so the decision threshold follows the loop's lock phase.
+     - Logic bench: cases offset_plus_10ps and offset_minus_10ps (skew settles 10 codes either side and the gain still converges within 0.7 % at 20+1/64). The trim's transistors are not built yet, so the model uses the plan's 1 ps step and sign, and ``bbpd_skew_trim`` stands in ``signoff/pending``.
+   * - 11
+     - The LMS update had no stated direction, and a model written with the same assumption would pass while the logic walked the gain to a rail.
+     - high
+     - gain -= sign(e) x sign(r' - mean). The signs are one table, ``rtl/pll_signs.svh``, which ``pll_ctrl`` and the model both include, each row naming its bench.
+     - Logic bench: LMS cases from a gain 8 % high at 20.4375 and 20+1/64, whose gain must fall to the trim. ``tests/test_rtl.py`` runs the calibration loops with both signs swapped and expects failures. A settling run on transistors with the LMS free was not made, because the BBPD has no skew trim yet.
+   * - 12
+     - The model's pump offset came from hand runs, while bench cp is a DC sweep.
+     - high
+     - A transient deck of bias, PFD and pump measures the charge per comparison at vctrl 0.22, 0.31 and 0.40 V at every corner (``characterise.pump_charge``). model_error_pct compares each run less its own settled value.
+     - Bench ``model`` (pump figures at each corner) and bench ``loop`` (model_agreement).
+   * - 13
+     - The gain DAC's binary mirror runs in weak inversion, about 2.9 LSB sigma of step error at mid-code, and the range legs leave a gap on about 4 % of parts.
+     - high
+     - Unary upper bits, a mirror out of weak inversion and overlapping range legs.
+     - Not built yet: the 16-seed delay-line run is listed as ``pll:spec:dcdl_inl`` in ``signoff/pending``.
+   * - 14
+     - The oscillator's quiet supply settles with a time constant near 0.5 us, and band search started 256 reference cycles after reset, with the ring 5 to 15 % slow.
+     - high
+     - The bias-settling count is 960 reference cycles, five time constants of the quiet supply at ss (0.75 us), measured from a supply ramp.
+     - Bench ``model``: ring frequency at 1.0, 1.5, 2.0 and 2.5 us after power-up at each corner (``quiet_freq_*``), the settling in the model, and cold start at FCW 19.0 to 19.3.
+   * - 15
+     - Bench top starts 0.68, 0.96 and 0.12 % slow, and its two-comparison window measures the start, not the preset.
+     - high
+     - Lock voltage from the oscillator with its real next stages, the start error measured with the pump off.
+     - Not built yet: ``pll:spec:loop_correction`` in ``signoff/pending``.
+   * - 16
+     - A run that stopped with a time step too small was repeated with a 0.1 fF shunt on every node, so ff could trim one circuit and lock another.
+     - medium
+     - One shunt setting for every closed-loop and trim deck at every corner.
+     - Bench ``loop``, ``top`` and ``power`` decks and their trims share one setting (``characterise.DCDL_SHUNT``).
+   * - 17
+     - Band search reaches the top of band 7, where ckpre runs at 1.19 GHz and ckfb at about 1.8 ns.
+     - medium
+     - The ckpre counter is Gray coded and read through a synchroniser, and the flow's constraints take ckpre at 0.84 ns and ckfb at 1.7 ns.
+     - The model's cold starts at FCW 24.0 count band 7. The flow's setup slack is not built yet (``pll:spec:setup_slack``).
+   * - 18
+     - The sign-off run took 50 to 63 minutes, and each closed-loop bench repeated bench vco's whole sweep.
+     - medium
+     - The closed-loop benches count only the bands that band search visits and run a few points on the chosen band.
+     - CPU minutes of each bench at each corner, in the README.
+   * - 19
+     - In lock at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line in the loop had a full scale 13 % short of the trim deck's.
+     - high
+     - The settling run at ff had been repeated with the 0.1 fF shunt and the trim deck had not. The trim now runs with the loop's own shunt setting and drives the line as the loop does.
+     - Bench ``loop``: the project's row pfd_lock_pp at every corner.

@@ -661,8 +661,9 @@ def case_cold_start(params, folder, seed, fcws=None, limit_cycles=15000, noise=1
     failed = []
     for fcw in fcws:
         place = Path(folder) / f"cold_{fcw:g}"
-        run = simulate(params, cold_lines(fcw) + [f"until lock {limit_cycles}", f"cycles {CHECK_CYCLES}", "finish"],
-                       place, seed, noise)
+        # the row logged on the cycle that sets lock still reads it low, so one more cycle is run
+        run = simulate(params, cold_lines(fcw) + [f"until lock {limit_cycles}", f"cycles {CHECK_CYCLES + 1}",
+                                                  "finish"], place, seed, noise)
         cpu += run.cpu_s
         locked = run.first("lock")
         released = run.first("release")

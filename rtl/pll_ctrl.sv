@@ -61,9 +61,9 @@ module pll_ctrl #(
   localparam logic [24:0] FCW_LOWEST  = 25'd16 << 20;
   localparam logic [24:0] FCW_HIGHEST = 25'd24 << 20;
 
-  // The oscillator's quiet supply settles with a time constant near 0.5 us
-  // at ss, and 5 of them are 2.5 us, 625 reference cycles.
-  localparam int BIAS_SETTLE_CYCLES = 640;
+  // The oscillator's quiet supply settles with a time constant of 0.76 us
+  // at ss, and 5 of them are 3.8 us, 951 reference cycles.
+  localparam int BIAS_SETTLE_CYCLES = 960;
 
   // A band change reaches the ring through the band buffers within a few
   // ns, but a count taken at once would still hold up to 4 cycles of the old

@@ -59,9 +59,13 @@ Ndone vdd ckfb tail vss nmos_rvt l=20n nfin=5 $ same as the ramp path
 Nreset ramp ckdiv vdd vdd pmos_lvt l=20n nfin=3 $ holds the ramp at vdd in the low phase
 
 * rearm
-* the ramp is pulled back to vdd right after the edge, before the next code
-* arrives, because a unit switched while the ramp sits low would overshoot
-* its node above vdd at the reset and remember the old code.
+* the ramp is pulled back to vdd right after the edge. the logic writes the
+* next code about 10 ps after the edge, while the ramp is still low, so a
+* unit switched off then floats above vdd once the ramp returns and leaks
+* into the next ramps. at ss this shortens a code-0 delay after code 63 by
+* 0.23 ps in the loop's 4 ns cycle and by 1.8 ps when the next pulse follows
+* 0.4 ns later; at tt and ff it stays under 0.1 ps. latching the code in the
+* low phase removed it but raised the nominal INL from 0.07 to 0.22 LSB.
 Nrearm_n rearm_b ckfb vss vss nmos_rvt l=20n nfin=2 $ waits for the output latch
 Nrearm_p rearm_b ckfb vdd vdd pmos_rvt l=20n nfin=2 $ waits for the output latch
 Nrearm ramp rearm_b vdd vdd pmos_lvt l=20n nfin=8 $ 0.3 V back on 45 fF in about 60 ps
@@ -82,9 +86,10 @@ Ncode5_p code5_b code5_buf vdd vdd pmos_rvt l=20n nfin=2 $ two fins for 32 switc
 
 * unit cells
 * bit k switches 2^k unit cells, each with its own switch and node, so every
-* unit carries the same wiring load. the switch ties the bottom plate to vdd,
-* and an open switch is never forward biased while the ramp falls, so a unit
-* that was just switched off behaves like one that has been off for long.
+* unit carries the same wiring load. the switch ties the bottom plate to vdd.
+* an off unit still loads the ramp in series with the parasitic of its
+* bottom plate, about 0.2 fF, so 0.1 fF more on every unit node cuts the full
+* scale by 15 % at ff. the trim and the loop must see the same netlist.
 Nunit0_0 unit0_0 code0_b vdd vdd pmos_lvt l=20n nfin=1 $ full gate drive, ron times the unit well under 1 ps
 cunit0_0 ramp unit0_0 {0.5f*cscale}
 Nunit1_0 unit1_0 code1_b vdd vdd pmos_lvt l=20n nfin=1 $ full gate drive, ron times the unit well under 1 ps

@@ -72,7 +72,7 @@ def test_parameter_rows_hold_every_value(params):
     assert float(rows["filter_c1_f"][1]) == pytest.approx(params["filter"]["c1_f"])
     full_scale, _ = run.line_tables(params)
     entry = params["dcdl"]["ranges"][2]
-    assert full_scale[2][entry["gain"][3]] == pytest.approx(entry["full_scale_s"][3])
+    assert full_scale[2][entry["gain"][-1]] == pytest.approx(entry["full_scale_s"][-1])
     assert float(rows["jitter_ref_edge_s"][1]) == pytest.approx(params["jitter"]["ref_edge_s"])
     assert float(run.parameter_text(params, noise=0.0).split("jitter_ref_edge_s 1 ")[1].split()[0]) == 0.0
 
@@ -107,17 +107,29 @@ def test_bandwidth_follows_the_pump_current(params, tmp_path):
     assert 0.45 < halved / strong < 0.75
 
 
+def pump_offset(params, fcw=20.4375):
+    """ckfb - ckref at which the pump's net charge at the lock voltage is cancelled."""
+    target = fcw * params["f_ref_hz"]
+    band = run.choose_band(params, target)
+    volt = run.lock_voltage(params, band, target)
+    pump = params["pump"]
+    charge = np.interp(volt, pump["vctrl_v"], pump["q_zero_c"])
+    # a net up charge is cancelled by ckfb leading, where the down current flows
+    current = np.interp(volt, pump["vctrl_v"], pump["i_dn_a"] if charge > 0 else pump["i_up_a"])
+    return -charge / current
+
+
 def test_lock_phase_is_the_pump_offset(params, tmp_path):
     figures = settled_phase(params, tmp_path / "up")
-    constants = run.loop_constants(params, 20.4375)
-    expected = -params["pump"]["q_zero_c"][1] / constants["icp"]
+    expected = pump_offset(params)
     assert figures["first_error_ps"] == pytest.approx(20.0, abs=0.01)
     assert figures["settled_error_ps"] * 1e-12 == pytest.approx(expected, abs=0.1e-12)
 
     flipped = copy.deepcopy(params)
     flipped["pump"]["q_zero_c"] = [-charge for charge in params["pump"]["q_zero_c"]]
     figures = settled_phase(flipped, tmp_path / "down")
-    assert figures["settled_error_ps"] * 1e-12 == pytest.approx(-expected, abs=0.1e-12)
+    assert np.sign(pump_offset(flipped)) == -np.sign(expected)
+    assert figures["settled_error_ps"] * 1e-12 == pytest.approx(pump_offset(flipped), abs=0.1e-12)
 
 
 def line_spur(params, folder, scale):

@@ -149,7 +149,7 @@ module tb_ctrl_features;
     repeat (4) @(posedge ckref);
     fcw_value = value;
     commit(value);
-    wait_state(3'd2, 700, reached);
+    wait_state(3'd2, 1000, reached);
     expect_true(reached, {name, ": band search after bias settling"});
     wait_state(3'd3, 700, reached);
     expect_true(reached, {name, ": acquisition after band search"});

@@ -409,17 +409,17 @@ module tb_pll_ctrl;
     repeat (2) @(posedge ckref);
     #1.0;
     expect_true(!bias_pd && dut.ref_now.seq == 3'd1, "no preset: commit starts bias settling");
-    for (j = 0; j < 700; j++) begin
+    for (j = 0; j < 1020; j++) begin
       @(posedge ckref);
       #1.0;
       expect_true(lf_preset && !cp_en && !bias_pd, "no preset: pump off and vctrl preset");
       expect_true(!dut.run && mmd_p == ratio_held && dcdl_code == code_held,
                   "no preset: modulators idle");
       expect_true(outputs_known(), "no preset: outputs known");
-      if (j == 600)
-        expect_true(dut.ref_now.seq == 3'd1, "no preset: still settling after 600 cycles");
+      if (j == 940)
+        expect_true(dut.ref_now.seq == 3'd1, "no preset: still settling after 940 cycles");
     end
-    expect_true(dut.ref_now.seq == 3'd2, "no preset: band search reached after 640 cycles");
+    expect_true(dut.ref_now.seq == 3'd2, "no preset: band search reached after 960 cycles");
     expect_true(ratio_held == 5'd21 && code_held == 6'd21, "no preset: N and code from the straps");
 
     // reset again mid-run returns every output to its strap

@@ -1,0 +1,110 @@
+import importlib.util
+import json
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+sys.path.insert(0, str(ROOT / "bench"))
+
+import characterise  # noqa: E402
+
+TYPED = json.loads((ROOT / "tests" / "cases" / "model_tt.json").read_text())
+CORNER = SimpleNamespace(name="ss", vdd=0.665, temp=125)
+
+
+@pytest.fixture
+def measured(monkeypatch):
+    curves = {band: [tuple(point) for point in TYPED["vco"]["bands"][band]] for band in range(8)}
+    pump = {"vctrl_v": [0.22, 0.31, 0.40], "i_up_a": [26e-6, 27e-6, 26.5e-6], "i_dn_a": [25e-6, 26e-6, 25.5e-6],
+            "q_zero_c": [6e-17, 9e-17, 1.1e-16], "vmid_v": 0.31, "points": []}
+    quiet = {"band": 3, "times_s": [1e-6, 1.5e-6, 2e-6, 2.5e-6], "quiet_v": [0.49, 0.57, 0.61, 0.64],
+             "frequency_hz": [3.2e9, 3.9e9, 4.3e9, 4.4e9], "settled_hz": 4.5e9, "final_v": 0.66,
+             "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
+    loop_filter = {"r1_ohm": 4025.0, "c1_f": 136e-12, "c2_f": 1.72e-12, "zero_hz": 2.9e5, "pole_hz": 2.3e7,
+                   "fit_error": 2e-5}
+    table = dict(TYPED["dcdl"], full_scale_s=196e-12)
+    shunts = []
+
+    def pump_charge(corner, shunt):
+        shunts.append(("pump", shunt))
+        return pump
+
+    def bbpd_offset(corner, shunt):
+        shunts.append(("bbpd", shunt))
+        return -1.5e-12
+
+    def dcdl_model_table(corner, period, shunt):
+        shunts.append(("dcdl", shunt))
+        return table
+
+    monkeypatch.setattr(characterise, "vco_sweep", lambda corner: (curves, 3.1e8))
+    monkeypatch.setattr(characterise, "quiet_supply", lambda corner, band: quiet)
+    monkeypatch.setattr(characterise, "pump_charge", pump_charge)
+    monkeypatch.setattr(characterise, "bbpd_offset", bbpd_offset)
+    monkeypatch.setattr(characterise, "loop_filter", lambda corner: loop_filter)
+    monkeypatch.setattr(characterise, "dcdl_model_table", dcdl_model_table)
+    return {"pump": pump, "filter": loop_filter, "shunts": shunts}
+
+
+def test_parameters_take_the_measurements(measured):
+    params, figures, _ = bench.characterise_corner(CORNER)
+    bench.model.check_params(params)
+    pump = measured["pump"]
+    assert params["filter"] == {"r1_ohm": 4025.0, "c1_f": 136e-12, "c2_f": 1.72e-12, "vmid_v": 0.31}
+    assert params["pump"]["i_up_a"] == pump["i_up_a"]
+    assert params["pump"]["i_dn_a"] == pump["i_dn_a"]
+    assert params["pump"]["q_zero_c"] == pump["q_zero_c"]
+    assert params["bbpd"]["offset_s"] == -1.5e-12
+    assert params["vco"]["quiet_tau_s"] == 0.78e-6 and params["vco"]["quiet_start"] == 0.01
+    assert params["jitter"] == TYPED["jitter"]
+    assert figures["pump_up_ua"] == pytest.approx(27.0) and figures["pump_dn_ua"] == pytest.approx(26.0)
+    assert figures["lf_r1_kohm"] == pytest.approx(4.025) and figures["lf_c1_pf"] == pytest.approx(136.0)
+    assert figures["lf_c2_pf"] == pytest.approx(1.72)
+    assert figures["bias_settle_cycles"] == 951
+    assert figures["quiet_freq_10_pct"] == pytest.approx(100 * 3.2 / 4.5)
+
+
+def test_only_the_line_takes_the_loop_decks_shunt(measured):
+    params, _, _ = bench.characterise_corner(CORNER)
+    shunts = dict(measured["shunts"])
+    assert sorted(shunts) == ["bbpd", "dcdl", "pump"]
+    assert shunts["pump"] is False and shunts["bbpd"] is False
+    assert shunts["dcdl"] is bench.characterise.DCDL_SHUNT
+    assert "without the 0.1 fF shunt except the delay line's" in params["run"]
+    assert "at ss" in params["run"] and "impedance" in params["run"]
+
+
+def test_the_passive_scales_are_not_applied_twice(measured, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_RSCALE", "1.15")
+    monkeypatch.setenv("SIGNOFF_CSCALE", "0.85")
+    params, _, _ = bench.characterise_corner(CORNER)
+    assert params["filter"]["r1_ohm"] == 4025.0 and params["filter"]["c1_f"] == 136e-12
+
+
+def test_a_failed_filter_fit_stops_the_bench(measured, monkeypatch):
+    def garbled(corner):
+        raise characterise.SimulationError("the impedance departs from the filter's form")
+
+    monkeypatch.setattr(characterise, "loop_filter", garbled)
+    with pytest.raises(bench.SimulationError):
+        bench.characterise_corner(CORNER)
+
+
+@pytest.mark.parametrize("status, expected", [("", "commit abc1234"),
+                                              (" M spice/lf.sp", "commit abc1234 with uncommitted changes"),
+                                              (None, "commit abc1234 with uncommitted changes")])
+def test_the_run_names_its_commit(monkeypatch, status, expected):
+    answers = {"log": "abc1234", "status": status}
+    monkeypatch.setattr(bench, "git", lambda *words: answers[words[0]])
+    assert bench.commit() == expected
+
+
+def test_a_tree_without_history_is_named_so(monkeypatch):
+    monkeypatch.setattr(bench, "git", lambda *words: None)
+    assert bench.commit() == "an unknown commit"
