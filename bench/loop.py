@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import sys
 import time
@@ -13,7 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import characterise
 from spicerun import ROOT, Corner, SimulationError, run_converged, shunted, sparse
 from measure import MeasurementError, crossings, read_wrdata
-from measure.timing import count_errors, lock_figures, pulse_balance, correction_ok
+from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
+                            phase_errors, pulse_balance)
+from model import run as model
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -169,6 +172,11 @@ def edges(waves, time_axis, name, level, after=0.0):
     return found[found > after]
 
 
+def circuit(deck):
+    """The deck with the closed-loop decks' one shunt setting, which the line's trim shares."""
+    return shunted(deck) if characterise.DCDL_SHUNT else deck
+
+
 def settle(corner, setup, whole, phase_error, cycles, name):
     """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles."""
     deck = whole_deck if whole else split_deck
@@ -178,7 +186,8 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
     # find where ckfb falls with the pump still off: the one reference pulse comes during reset
     dry_stop = release + 3 * T_REF
-    _, _, dry_deck = run_converged(corner, f"{name}_dry", deck(corner, setup, None, release, dry_stop, probes))
+    _, _, dry_deck = run_converged(corner, f"{name}_dry", circuit(deck(corner, setup, None, release, dry_stop,
+                                                                          probes)))
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
@@ -204,17 +213,66 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    # the run keeps the dry run's solver and shunts, so that both start from the same operating point
-    text = deck(corner, setup, first_edge, release, stop, probes)
+    # the run keeps the dry run's solver, so that both start from the same operating point
+    text = circuit(deck(corner, setup, first_edge, release, stop, probes))
     if " klu " not in dry_deck:
         text = sparse(text)
-    if "cshunt" in dry_deck:
-        text = shunted(text)
     run_converged(corner, name, text)
     child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
             "cpu_s": child_cpu + time.process_time() - started}
+
+
+def model_params(corner, setup):
+    """The real-number model's parameters for the settling run's own circuit at this corner.
+
+    The pump is measured here. The oscillator, the line and the filter are the ones the settling run
+    holds: its fitted curve in the preset band, which every band slot carries because the run never
+    leaves it, and no control pole, because the behavioural oscillator follows vctrl at once. The
+    line's INL is not measured by this bench and is taken as zero.
+    """
+    pump = characterise.pump_charge(corner, characterise.DCDL_SHUNT)
+    jitter = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
+    line = setup["line"]
+    return {
+        "run": f"bench loop at {corner.name}: pump measured here, oscillator and line as preset in the settling run",
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
+        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c")},
+        "filter": {"r1_ohm": 3.5e3 * scale("rscale"), "c1_f": 160e-12 * scale("cscale"),
+                   "c2_f": 2e-12 * scale("cscale"), "vmid_v": pump["vmid_v"]},
+        "vco": {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
+                "quiet_tau_s": 1e-6, "quiet_start": 1.0},
+        "dcdl": {"ranges": line["ranges"], "inl_lsb": [0.0] * 64, "trim_range": setup["range"],
+                 "trim_gain": setup["gain"]},
+        "bbpd": {"offset_s": 0.0, "skew_step_s": 1e-12, "window_s": 100e-12},
+        "jitter": jitter,
+    }
+
+
+def scale(name):
+    try:
+        value = float(os.environ[f"SIGNOFF_{name.upper()}"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set to a number") from None
+    if not value > 0:
+        raise SimulationError(f"SIGNOFF_{name.upper()} must be positive, not {value}")
+    return value
+
+
+def model_comparison(corner, setup, transistor_errors):
+    """The model from the same preset and step, and its settling error against the transistor run's."""
+    params = model_params(corner, setup)
+    (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    outcome = model.run_case(params, "settle", corner.folder / "model", seed=1, noise=0.0,
+                             fcw=setup["fcw"], phase_error=20e-12, cycles=len(transistor_errors),
+                             band=setup["band"], trim_range=setup["range"], gain=setup["gain"],
+                             code=setup["code"])
+    errors = outcome["pfd_error_s"]
+    np.savetxt(corner.folder / "settling_errors.txt", np.column_stack([transistor_errors, errors]),
+               header="ckfb - ckref per reference cycle (s): transistors, model")
+    print(f"model_settled_ps = {errors[-32:].mean() * 1e12:.3f}")
+    print(f"model_error_pct = {model_error_pct(transistor_errors, errors):.3f}")
 
 
 def lock_run(corner, setup, whole):
@@ -226,10 +284,18 @@ def lock_run(corner, setup, whole):
     figures = lock_figures(vco, reference, setup["fcw"], first_cycles=10, last_cycles=32)
     print(f"start_freq_error_pct = {abs(figures.freq_error_pct):.5f}")
     print(f"lock_tie_pp_ps = {figures.lock_tie_pp_ps:.3f}")
+
+    # phase error at the pfd inputs, one a reference cycle
+    compared = edges(waves, time_axis, "v(ckref)", level, after=result["start"] - 0.5 * T_REF)
+    errors = phase_errors(compared[:cycles], edges(waves, time_axis, "v(ckfb)", level))
+    print(f"pfd_error_pp_ps = {peak_to_peak(errors, 32) * 1e12:.3f}")
+    print(f"pfd_settled_ps = {errors[-32:].mean() * 1e12:.3f}")
     print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
     if abs(figures.freq_error_pct) > START_LIMIT_PCT:
         raise SimulationError(f"failed start: frequency error {figures.freq_error_pct:.4f} % over the "
                               f"first 10 reference cycles, above {START_LIMIT_PCT} %")
+    if not whole:
+        model_comparison(corner, setup, errors)
 
 
 def ratio_of(waves, time_axis, level, instant):
@@ -310,6 +376,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasurementError) as failure:
+    except (SimulationError, MeasurementError, model.ModelError) as failure:
         print(f"loop bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -86,28 +86,20 @@ def shunted(deck):
 
 
 def run_converged(corner, name, deck, timeout=3600):
-    """run(), retried where ngspice's numerics rather than the circuit stopped it.
+    """run(), repeated with the sparse solver where KLU's operating point failed.
 
     KLU cuts the cost of a transient by a quarter here, but its operating point of the kit cells
-    failed in some decks that the sparse solver solves. The kit cells' extracted networks hold
-    nodes with no capacitance behind resistors of a few milliohm, and at ff such a node stopped
-    some transients with a time step too small; a run that stops so is repeated with 0.1 fF from
-    every node to ground. Returns the figures, the log and the deck that ran.
+    failed in some decks that the sparse solver solves. Nothing else is retried: a run that stops
+    with a time step too small fails. Returns the figures, the log and the deck that ran.
     """
-    attempt = 1
-    while True:
-        label = name if attempt == 1 else f"{name}_{attempt}"
-        try:
-            return (*run(corner, label, deck, timeout), deck)
-        except SimulationError:
-            log = (corner.folder / f"{label}.log").read_text(errors="replace")
-            if OP_FAILED in log and " klu " in deck:
-                deck = sparse(deck)
-            elif "timestep too small" in log.lower() and "cshunt" not in deck:
-                deck = shunted(deck)
-            else:
-                raise
-        attempt += 1
+    try:
+        return (*run(corner, name, deck, timeout), deck)
+    except SimulationError:
+        log = (corner.folder / f"{name}.log").read_text(errors="replace")
+        if OP_FAILED not in log or " klu " not in deck:
+            raise
+    deck = sparse(deck)
+    return (*run(corner, f"{name}_2", deck, timeout), deck)
 
 
 def need(figures, *names):
