@@ -1,27 +1,28 @@
 # tacit-stride
 
-tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-to-die link. It synthesises 4.0 to 6.0 GHz from a 250 MHz reference on the ASAP7 0.7 V FinFET predictive models, pre-layout. The fractional spur is removed by delta-sigma quantization-error cancellation. A second-order modulator truncates the 20-bit fraction to 1/64, a first-order accumulator requantizes that into a carry of -1, 0 or +1 for the multi-modulus divider, and the accumulator's 6-bit residue drives a digitally controlled delay line (DCDL) between the divider and the PFD. The line's full scale is one VCO period, so the divider's early edge is delayed by exactly the phase that the carry took away. An LMS loop will keep that gain right, and a counter on a divide-by-8 prescaler will monitor the output frequency.
+tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-to-die link. It synthesises 4.0 to 6.0 GHz from a 250 MHz reference on the ASAP7 0.7 V FinFET predictive models, pre-layout. The fractional spur is removed by delta-sigma quantization-error cancellation. A second-order modulator truncates the 20-bit fraction to 1/64, a first-order accumulator requantizes that into a carry of -1, 0 or +1 for the multi-modulus divider, and the accumulator's 6-bit residue drives a digitally controlled delay line (DCDL) between the divider and the PFD. The line's full scale is one VCO period, so the divider's early edge is delayed by exactly the phase that the carry took away. An LMS loop keeps that gain right, an offset loop keeps the BBPD's decision threshold on the loop's lock phase, and a counter on a divide-by-8 prescaler monitors the output frequency.
 
 ```
  ckref ─┬─► PFD ─up/dn─► CP ─► LF ─vctrl─► VCO ─ckvco─┬─► OUTBUF ─► clkout (20 fF)
         │    ▲                                         ├─► MMD ÷15..25 ─ckmod─► RETIME ─ckdiv─► DCDL ─┐
         │    └──────────────────── ckfb ◄──────────────┼───────────────────────────────────────────────┘
         └─► BBPD (ckref sampled by ckfb, phase window) └─► PRESCALER ÷8 ─ckpre─► logic
- logic (pll_ctrl): DSM2 ─► ACC1 ─► MMD ratio, DCDL code; band, range, gain, sequencer, registers
+ logic (pll_ctrl): DSM2 ─► ACC1 ─► MMD ratio, DCDL code; LMS ─► gain; offset loop ─► skew;
+                  band search, range, lock, monitor, sequencer, registers
  BIAS feeds CP, VCO, DCDL and the vctrl preset
 ```
 
 ## Results
 
-Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. The block figures come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator are unchanged since. The oscillator, outbuf and divider-chain figures come from `signoff sim signoff/pll.toml NAME --corner X` on the sources of commit 55bfabc, and agree with the sign-off run of that commit in a clean clone.
+Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit baa3951 in a clean clone (`.ci/run`), where up to eight simulations shared the machine. The block figures without a row come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator and the delay line's bench are unchanged since, and the outbuf, divider-chain and oscillator power figures from `signoff sim signoff/pll.toml NAME --corner X` on commit 55bfabc.
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | 0.090 | 0.132 | 0.054 |
-| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | 0.124 | 0.145 | 0.150 |
-| dcdl | INL of the nominal devices, LSB | 0.145 | 0.124 | 0.164 |
-| dcdl | full scale over gain and range, ps | 138 to 380 | 151 to 399 | 117 to 324 |
-| cp | up and down current at vctrl 0.31 V, uA | 21.35, 21.39 | 24.53, 24.68 | 19.76, 19.79 |
+| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | 0.097 | 0.084 | 0.166 |
+| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | 0.068 | 0.279 | 0.034 |
+| dcdl | INL of the nominal devices, LSB | 0.125 | 0.116 | 0.119 |
+| dcdl | full scale over gain and range, ps | 121 to 333 | 134 to 355 | 100 to 278 |
+| cp | up and down current at vctrl 0.31 V, DC, uA | 21.35, 21.39 | 24.53, 24.68 | 19.76, 19.79 |
 | cp | worst up/down mismatch over vctrl 0.22 to 0.40 V, % | 0.41 | 1.35 | 0.34 |
 | pfd | reset pulse, ps | 38.6 | 55.1 | 27.8 |
 | bbpd | decision offset against equal pump pulses, ps | -0.81 | -1.24 | -0.72 |
@@ -34,7 +35,7 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump leaves a net up charge of 0.07 fC a cycle at equal pulse widths, and the settling run below locks with ckfb about 4.7 ps ahead of ckref at tt, more than the 2 ps the LMS assumes. The pump's up/down ratio varies by 8.7 % (one sigma) under mismatch at tt, from a 30-seed hand run. The outbuf at ff is from commit 6c389db.
+Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varies by 8.7 % (one sigma) under mismatch at tt, from a 30-seed hand run.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -45,24 +46,59 @@ The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no de
 | control pole from vctrl to the ring rail, MHz | | 337 | 260 | 348 |
 | oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.19 |
 
+### Model rows
+
+Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit baa3951:
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 3.25 | 5.42 | 3.18 |
+| peaking, dB | 2 or less | 0.68 | 0.39 | 0.90 |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -44.6 | -44.8 | -44.6 |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -61.9 | -59.2 | -60.7 |
+| monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 | 0.0073 | 0.0073 |
+| monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 | 0.69 | 0.69 |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.96 | 10.44 | 9.46 |
+| converged gain and skew codes at 20+1/64 | | 47, 20 | 18, 20 | 25, 20 |
+| converged gain and skew codes at 20.4375 | | 44, 20 | 14, 20 | 21, 20 |
+| delay-line trim at FCW 20.4375, range and gain | | 1, 44 | 2, 15 | 2, 21 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 26.9, 26.0 | 32.0, 30.6 | 23.5, 23.2 |
+| pump, net charge at zero phase error, fC | | +0.089 | +0.099 | +0.080 |
+| BBPD flip point, ckfb minus ckref, ps | | 0.58 | 0.64 | 0.64 |
+| quiet supply time constant, us | | 0.51 | 0.75 | 0.40 |
+| ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 97 | 96, 99, 100, 100 |
+| R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
+
+The cold start misses its stretch target at ss, where the bias settling alone takes 3.84 us. The pump's effective current in the transient deck, the slope of its charge per comparison against phase error, is about a quarter above bench cp's DC current at every corner. Its cause has not been measured yet.
+
 ### Closed loop
 
-Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt (bench `top`), which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted to bench vco at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the preset band, range, gain and code, with both filter capacitors at the lock voltage of the fitted curve and the reference 20 ps ahead of ckfb, and runs 64 reference cycles. Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20. Each bench first characterises its corner (the oscillator's curves, band search, the delay line's trim), because benches share no results.
+Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
 
-The figures below come from the sign-off run of commit 55bfabc in a clean clone, where up to eight simulations shared the machine.
+Every closed-loop deck and the delay line's trim carry a 0.1 fF shunt on every node at every corner. Without it the ff decks stop with a time step too small, and a run with the shunt at one corner only trimmed one circuit and locked another (`doc/failures.rst`). The shunt slows the kit cells, so these benches run a slower circuit than the block benches.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.169 | 0.253 | 1.261 |
-| loop: frequency error over the first 10 cycles, % | 0.05 | 0.046 | 0.040 | 0.012 |
-| loop: CPU minutes of the settling run | | 35.2 | 35.5 | 38.0 |
-| loop: preset band, range, gain; lock voltage, V | | 4, 1, 20; 0.276 | 5, 1, 33; 0.342 | 3, 1, 36; 0.274 |
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.431 | 0.568 | 0.754 |
+| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.903 | 1.668 | 1.073 |
+| loop: settled PFD phase error, ckfb minus ckref, ps | | +4.0 | +11.2 | -0.8 |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.025 | 0.012 | 0.030 |
+| loop: model_error_pct (row model_agreement) | 20 | 33.5 | 64.1 | 35.8 |
+| loop: preset band, range, gain; lock voltage, V | | 4, 1, 44; 0.276 | 5, 2, 15; 0.342 | 3, 2, 21; 0.274 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 | 0 | 0 |
-| top: pump balance over the first two comparisons, ps; correction flag (row loop_correction) | 1 | 40.1; 1 | 35.1; 1 | -0.69; 0 |
-| top: CPU minutes of 10 cycles | | 26.6 | 25.9 | 28.5 |
-| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 | | |
+| top: pump balance over the first two comparisons, ps; correction flag (row loop_correction) | 1 | 10.1; 1 | 8.5; 1 | 11.1; 1 |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.87 | | |
 
-At tt the PFD phase error falls from the preset 20 ps through zero after about 14 cycles and holds at -4.7 +- 0.4 ps from cycle 28 on, which is the pump's static offset, while the output TIE stays under 0.2 ps because the delay line cancels the divider's quantization (plot below). The row loop_correction is not met at ff and stays pending: the whole transistor loop starts 0.68, 0.96 and 0.12 % slow at tt, ss and ff, because its lock voltage comes from bench vco's curve, and over two comparisons that frequency error outweighs the preset error. At ff, where the runs stopped with a time step too small, they were repeated with a 0.1 fF shunt on every node (see `doc/failures.rst`).
+The row model_agreement is not met. The model follows the transistor run's settling closely in shape, but it settles at the offset that the standalone pump deck measures, and the transistor run settles elsewhere (+4.0 against +0.05 ps at tt), so the 20 ps step counts as 16 ps in one and 20 ps in the other once each run is taken less its own settled value. The pump deck drives ckfb through kit inverters, where the loop drives it from the delay line.
+
+| bench | CPU minutes tt | ss | ff |
+|---|---|---|---|
+| loop, settling run only | 22.1 | 22.7 | 21.0 |
+| top, 10 cycles only | 15.5 | 12.8 | 17.6 |
+| power, 8 cycles only | 12.6 | | |
+| model, characterisation and model | 9.1 | 9.9 | 9.8 |
+
+The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -70,18 +106,74 @@ At tt the PFD phase error falls from the preset 20 ps through zero after about 1
 
 The plots are generated by `python3 doc/plots.py build/signoff/pll` from the sign-off run of commit 55bfabc.
 
+### Model
+
+The real-number model (`model/`) is SystemVerilog, one module a block, closed around the real `pll_ctrl` and built from source by Verilator (`--binary --timing`, 1 fs time unit) when its runner `model/run.py` first needs it. The PFD and pump give one charge per comparison from the up and down currents and the net charge at zero phase error, each interpolated in vctrl. The loop filter integrates its R1, C1, C2 equations exactly between charges, with the preset switch to vmid. The oscillator integrates phase over the band curves, behind the replica-bias pole, and runs slow after power-up as its quiet supply settles. The MMD, retimer and prescaler are the behavioural divider of the settling run. The delay line's delay is delay0 + full scale x (code + INL[code]) / 64, interpolated in gain within each range, and the BBPD decides against its measured flip point moved by the skew trim. Noise enters as seeded per-cycle jitter, each source sized so that its share of the output jitter from 1 to 125 MHz at FCW 20.4375 equals its line of the plan's budget (ring 0.31 ps a cycle, reference and feedback 5.1 ps an edge, pump 0.165 fC a comparison), until a noise budget replaces it.
+
+Bench `model` measures every parameter at its corner from short transistor decks, writes `model_params.json` in its run folder and runs the model's rows:
+
+| parameter | deck |
+|---|---|
+| band curves and replica-bias pole | bench vco's own sweep, 8 bands x 7 control voltages |
+| quiet-supply settling | the quiet supply run for 3 us from a supply ramp with the ring still, then the ring's frequency at the supply of 1.0, 1.5, 2.0 and 2.5 us |
+| pump currents and net charge at zero error | bias, PFD and pump with vctrl held at 0.22, 0.31 and 0.40 V, five comparisons of -20 to +20 ps each |
+| BBPD flip point | bench bbpd's bisection |
+| R1, C1, C2 | the lf cell's impedance from 10 kHz to 1 GHz, fitted |
+| delay-line tables and INL | the line driven as the loop drives it, ends and middle of every range, the gains around the trim, and all 64 codes at the trim |
+
+The oscillator, pump, BBPD and filter decks run without the 0.1 fF node shunt and the delay line's with it, as the closed-loop decks run it (`doc/failures.rst`). The model's bandwidth and peaking come from a 10 ps reference step at FCW 20 with the calibration loops held, read as the output phase over the reference phase. A pytest compares them with the closed-form loop equations at fixed parameters (within 3 % and 0.2 dB). The spurs are read from the output phase spectrum over the last 16,384 reference cycles after 81,920 cycles of LMS and offset-loop convergence.
+
+model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
+
+### Logic
+
+`pll_ctrl` (`rtl/pll_ctrl.sv`) runs on three clocks and one asynchronous reset. ckfb clocks the modulators, the residue pipeline, the offset loop and the gain LMS, ckref the register port, sequencer, band search, lock detection and monitor windows, and ckpre the Gray-coded counter of the monitor and band search, read through a synchroniser. After reset the sequencer waits for an FCW commit, lets the bias settle for 960 reference cycles (five time constants of the oscillator's quiet supply at ss), runs band search with vctrl held at vmid and the pump off, sets the delay line's range from N and the band, and acquires with the gain and skew at mid-code. After 256 reference cycles it tracks, with both calibration loops running. A preset strap takes it from reset straight to acquisition with every state loaded and both loops held, which the closed-loop benches use.
+
+Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 14-bit accumulator whose top 5 bits are the skew trim, so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC, by gain -= sign(e) x sign(r' - m), where r' is the residue of the decision's own edge and m its running mean. It holds while fewer than 32 of the last 256 residues lie 8 codes or more from the mean, as at a whole-number FCW. A DAC rail steps the range once toward it and recentres the gain, and a second rail sets cal_fail. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
+
+The signs of both loops are one table, `rtl/pll_signs.svh`, which `pll_ctrl` and the model both include:
+
+| sign | value | measured by |
+|---|---|---|
+| early = 1 means ckfb late | 1 | bench bbpd, decision sense |
+| full scale grows with the gain code | 1 | bench dcdl, full scale against gain |
+| full scale grows with the range code | 1 | bench dcdl, full scale against range |
+| a higher skew code makes early = 1 more likely | 1 | not measured: the BBPD's trim is not built, so this is the plan's value |
+
+| address | register | access | bits |
+|---|---|---|---|
+| 0 | FCW_LOW | rw | staged fcw[15:0] |
+| 1 | FCW_HIGH | rw | staged fcw[24:16] in [8:0] |
+| 2 | CONTROL | rw | [0] dither, [1] hold offset loop, [2] hold gain loop, [3] commit (write 1) |
+| 3 | STATUS | r | [0] lock, [1] cal_fail, [2] mon_flag, [3] FCW refused, [4] commit pending, [7:5] sequencer state, [10:8] band, [12:11] range |
+| 4 | CAL | r | [5:0] gain, [12:8] skew |
+| 5 | MONITOR | r | ckpre count over the last 4,096 reference cycles (FCW x 512 expected) |
+| 6, 7 | RUN_FCW_LOW, RUN_FCW_HIGH | r | the running FCW |
+| 8 | SEARCH | r | the last band-search count |
+
+A commit moves the whole FCW into the ckfb domain by handshake and restarts band search. An FCW outside 16.0 to 24.0 is refused, with STATUS[3] set and the running FCW kept. The sequencer states are 0 idle, 1 bias settling, 2 band search, 3 acquisition and 4 tracking.
+
+The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, and a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`).
+
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | `spice/` | one `.subckt` a block, and `pll_core.sp`, which connects them |
-| `bench/` | block testbenches (plain ngspice decks) and the closed-loop bench scripts |
-| `rtl/` | the control logic `pll_ctrl` and its co-simulation wrapper |
-| `model/` | the behavioural divider of the settling run |
-| `measure/` | edge, TIE, frequency and lock measurements |
-| `tests/` | pytest known-answer tests and the logic's own testbenches |
+| `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`) and `logic` |
+| `rtl/` | the control logic `pll_ctrl`, its signs table and its co-simulation wrapper |
+| `model/` | the real-number model of the loop, its runner, and the behavioural divider of the settling run |
+| `measure/` | edge, TIE, frequency, lock, phase-error, loop-response and spectrum measurements |
+| `tests/` | pytest known-answer tests, the logic's own testbenches, test inputs in `cases/` and the planted faults in `faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and design failures |
+
+The planted faults are patches that the sign-off run applies to a copy of the project, each caught by a row:
+
+| fault | slip | row that catches it |
+|---|---|---|
+| `lms_pairing` | the gain LMS pairs each decision with the residue of the next edge | logic_bench (cal_fail at FCW 20.4375) |
+| `lf_r1_tenth` | R1 of the loop filter drawn as 350 ohm | peaking, carried by the filter's fit into the model |
 
 ## Use
 
@@ -95,5 +187,6 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 | `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 8 cycles |
 | `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
+| `make model`, `make model TEST=cal_fail` | every model row, or one case, at the parameters of `tests/cases/model_tt.json` (`MODEL_PARAMS=FILE` for another, such as a bench model run's `model_params.json`) |
 
-`make model`, `make budget`, `make wireload` and `make datasheet` are not built yet and fail with a message. `signoff run signoff/pll.toml -D wire=2` already selects doubled wire loads.
+The model's cases are bandwidth, spur_1_64, spur_7_16, monitor, monitor_flag, cold_start, settle and cal_fail, where the delay line is scaled to 80 % of one period and calibration must set cal_fail. `make budget`, `make wireload` and `make datasheet` are not built yet and fail with a message. `signoff run signoff/pll.toml -D wire=2` already selects doubled wire loads.
