@@ -227,20 +227,21 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 def model_params(corner, setup):
     """The real-number model's parameters for the settling run's own circuit at this corner.
 
-    The pump is measured here. The oscillator, the line and the filter are the ones the settling run
-    holds: its fitted curve in the preset band, which every band slot carries because the run never
-    leaves it, and no control pole, because the behavioural oscillator follows vctrl at once. The
-    line's INL is not measured by this bench and is taken as zero.
+    The pump and the loop filter are measured here. The oscillator and the line are the ones the
+    settling run holds: its fitted curve in the preset band, which every band slot carries because
+    the run never leaves it, and no control pole, because the behavioural oscillator follows vctrl at
+    once. The line's INL is not measured by this bench and is taken as zero.
     """
     pump = characterise.pump_charge(corner, characterise.DCDL_SHUNT)
+    loop_filter = characterise.loop_filter(corner)
     jitter = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
     line = setup["line"]
     return {
         "run": f"bench loop at {corner.name}: pump measured here, oscillator and line as preset in the settling run",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
         "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c")},
-        "filter": {"r1_ohm": 3.5e3 * scale("rscale"), "c1_f": 160e-12 * scale("cscale"),
-                   "c2_f": 2e-12 * scale("cscale"), "vmid_v": pump["vmid_v"]},
+        "filter": {"r1_ohm": loop_filter["r1_ohm"], "c1_f": loop_filter["c1_f"], "c2_f": loop_filter["c2_f"],
+                   "vmid_v": pump["vmid_v"]},
         "vco": {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
                 "quiet_tau_s": 1e-6, "quiet_start": 1.0},
         "dcdl": {"ranges": line["ranges"], "inl_lsb": [0.0] * 64, "trim_range": setup["range"],
@@ -248,16 +249,6 @@ def model_params(corner, setup):
         "bbpd": {"offset_s": 0.0, "skew_step_s": 1e-12, "window_s": 100e-12},
         "jitter": jitter,
     }
-
-
-def scale(name):
-    try:
-        value = float(os.environ[f"SIGNOFF_{name.upper()}"])
-    except (KeyError, ValueError):
-        raise SimulationError(f"SIGNOFF_{name.upper()} is not set to a number") from None
-    if not value > 0:
-        raise SimulationError(f"SIGNOFF_{name.upper()} must be positive, not {value}")
-    return value
 
 
 def model_comparison(corner, setup, transistor_errors):
