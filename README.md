@@ -98,7 +98,7 @@ The row model_agreement is not met. The model follows the transistor run's settl
 | power, 8 cycles only | 12.6 | | |
 | model, characterisation and model | 9.1 | 9.9 | 9.8 |
 
-The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed.
+The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed. The sign-off run of commit edc32e1 in a clean clone, whose settling comparison takes the loop filter from the lf cell's fit, gave every closed-loop figure above at the precision shown (model_error_pct 33.5, 64.1 and 35.8 %) and ended SIGNOFF OPEN after 50 minutes of `.ci/run`.
 
 ![tuning curves](doc/plots/tuning.png)
 
