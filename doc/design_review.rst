@@ -132,7 +132,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 14
      - The oscillator's quiet supply settles with a time constant near 0.5 us, and band search started 256 reference cycles after reset, with the ring 5 to 15 % slow.
      - high
-     - The bias-settling count is 960 reference cycles, five time constants of the quiet supply at ss (0.75 us), measured from a supply ramp.
+     - The bias-settling count is 960 reference cycles, five time constants of the quiet supply at ss (0.75 us), measured from a supply ramp in bench model at ss (sign-off run of commit baa3951).
      - Bench ``model``: ring frequency at 1.0, 1.5, 2.0 and 2.5 us after power-up at each corner (``quiet_freq_*``), the settling in the model, and cold start at FCW 19.0 to 19.3.
    * - 15
      - Bench top starts 0.68, 0.96 and 0.12 % slow, and its two-comparison window measures the start, not the preset.

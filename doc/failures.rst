@@ -25,10 +25,10 @@ Delays lost in the model under Verilator
    Verilator dropped the delay of a nonblocking assignment and rounded real delays to whole time units, so the model's edges moved by up to a picosecond and ordered wrongly. The model runs with a 1 fs time unit and blocking delays.
 
 Cold start judged one cycle short
-   The model's cold start ran 256 cycles after lock and then checked lock and frequency over the last 256 logged rows, but the row of the cycle that set lock still read it low, so a locked run at FCW 18.53 failed the check. One more cycle is run after lock.
+   The model's cold start ran 256 cycles after lock and then checked lock and frequency over the last 256 logged rows, but the row of the cycle that set lock still read it low, so a locked run at FCW 18.53 failed the check (bench model at tt on the working tree of commit afa8f88). One more cycle is run after lock.
 
 Bias settling of 640 reference cycles
-   The oscillator's quiet supply settles with a time constant of 0.75 us at ss, measured from a supply ramp, so after 640 cycles the ring still ran 2.5 % slow when band search began. The count is 960 cycles, five time constants at ss.
+   The oscillator's quiet supply settles with a time constant of 0.75 us at ss, measured from a supply ramp (bench model at ss, sign-off run of commit baa3951), so after 640 cycles the ring still ran 2.5 % slow when band search began (hand run of characterise.quiet_supply at ss on the working tree of commit afa8f88). The count is 960 cycles, five time constants at ss.
 
 Blocks
 ------
@@ -127,17 +127,17 @@ Pump balance of bench top dominated by the start frequency
    In the sign-off run of commit 55bfabc, bench top at ff printed correction_ok 0, with a pump balance of -0.69 ps over the first two comparisons after a +10 ps preset, where tt and ss gave +40 and +35 ps. The whole transistor loop started 0.68, 0.96 and 0.12 % slow at tt, ss and ff, because the lock voltage comes from bench vco's curve, with its ideal bias and lighter load. Over two comparisons that frequency error outweighs the preset, so the row is not yet a test of the preset's sign. Not fixed yet: the window should cover the first comparison alone, and the start voltage should come from the oscillator as the whole loop loads it.
 
 The 0.1 fF shunt in the closed loop
-   In the settling run at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line's full scale in the loop was 13 % short of one period. The ff run had stopped with a time step too small and was repeated with ``cshunt`` of 0.1 fF on every node, while the trim deck ran without it. The line's full scale is a ratio of sub-femtofarad capacitances, and 0.1 fF on each unit's bottom plate cuts the switched capacitance by about 14 % (197.1 ps without, 169.5 ps with, at ff, range 1, gain 36). Driving the line as the loop does (ckdiv period and high time, codes written right after each ckfb edge through the bridges, the PFD and BBPD as load) changed nothing else by more than 0.1 ps. Every closed-loop deck and every deck of the delay line now runs with the shunt at every corner, so the trim and the loop are one circuit.
+   In the settling run at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line's full scale in the loop was 13 % short of one period. The ff run had stopped with a time step too small and was repeated with ``cshunt`` of 0.1 fF on every node, while the trim deck ran without it. The line's full scale is a ratio of sub-femtofarad capacitances, and 0.1 fF on each unit's bottom plate cuts the switched capacitance by about 14 % (197.1 ps without, 169.5 ps with, at ff, range 1, gain 36, hand runs of the trim deck of commit df5a533 at ff). Driving the line as the loop does (ckdiv period and high time, codes written right after each ckfb edge through the bridges, the PFD and BBPD as load) changed nothing else by more than 0.1 ps. Every closed-loop deck and every deck of the delay line now runs with the shunt at every corner, so the trim and the loop are one circuit.
 
 What the shunt does to the kit cells
-   The kit cells are extracted into many small sub-nodes, and 0.1 fF on each slows them badly. At tt the PFD's reference buffer output arrived 90 ps late, the pump's charge per comparison fell by 23 % (26.9 to 20.5 uA of effective current), and the BBPD's flop updated on the falling clock edge. Bench ``model`` therefore measures the oscillator, pump, BBPD and loop filter without the shunt, and only the delay line with it, as the closed-loop decks run it. The closed-loop benches hold both calibration loops, so the BBPD's decision does not act in them.
+   The kit cells are extracted into many small sub-nodes, and 0.1 fF on each slows them badly. In hand runs of the pump and BBPD decks at tt on the working tree of commit afa8f88, the PFD's reference buffer output arrived 90 ps late, the pump's charge per comparison fell by 23 % (26.9 to 20.5 uA of effective current), and the BBPD's flop updated on the falling clock edge. Bench ``model`` therefore measures the oscillator, pump, BBPD and loop filter without the shunt, and only the delay line with it, as the closed-loop decks run it. The closed-loop benches hold both calibration loops, so the BBPD's decision does not act in them.
 
 Time step too small at ff without the shunt
-   Without the shunt the split loop and the delay-line decks at ff stopped with a time step too small and no node named. At a fast internal edge a 4 ps step took Newton's iterates on a few kit-cell nodes of a few hundredths of a femtofarad to NaN, and the OSDI devices evaluate every shorter retry from those iterates. A ``chgtol`` of 1e-17 with the sparse solver ran every corner without the shunt, but took 2.6 times the CPU of KLU at tt, which the sign-off run cannot afford. The closed-loop decks keep KLU and the shunt, and the shunt retry is gone from ``run_converged``.
+   Without the shunt the split loop and the delay-line decks at ff stopped with a time step too small and no node named. At a fast internal edge a 4 ps step took Newton's iterates on a few kit-cell nodes of a few hundredths of a femtofarad to NaN, and the OSDI devices evaluate every shorter retry from those iterates. A ``chgtol`` of 1e-17 with the sparse solver ran every corner without the shunt, but took 2.2 to 2.6 times the CPU at tt and ss in hand runs of the split deck for 4.5 reference cycles on the working tree of commit baa3951, which the sign-off run cannot afford. The closed-loop decks keep KLU and the shunt, and the shunt retry is gone from ``run_converged``.
 
 Delay line without the shunt at ss
-   Without the shunt the delay-line map at ss read a full scale of 130.44 ps and then 129.47 ps for the same setting measured twice, over its 0.3 ps settling check, with power-up times of 1, 2 and 4 ns and with a second dropped pulse. The line's decks run with the shunt, where both readings agree.
+   In hand runs of characterise.dcdl_map at ss on the working tree of commit eeddf91, without the shunt the delay-line map read a full scale of 130.44 ps and then 129.47 ps for the same setting measured twice, over its 0.3 ps settling check, with power-up times of 1, 2 and 4 ns and with a second dropped pulse. The line's decks run with the shunt, where both readings agree.
 
 Pump offset of the standalone deck against the loop
-   Bench ``loop`` at tt, with the shunt, settled at +4.0 ps (ckfb late), while the model built from the standalone pump deck with the same shunt settled at +0.05 ps. model_error_pct compares each run less its own settled value, so the 20 ps step counts as 16 ps in one and 20 ps in the other, and the figure came to 33.5 % against 20. Not fixed yet. The next attempt measures the pump's offset with ckfb coming from the delay line, as the loop drives the PFD, since the edge rate at the PFD's flop is the largest difference between the two decks.
+   In the sign-off run of commit baa3951, bench ``loop`` at tt, with the shunt, settled at +4.0 ps (ckfb late), while the model built from the standalone pump deck with the same shunt settled at +0.05 ps. model_error_pct compares each run less its own settled value, so the 20 ps step counts as 16 ps in one and 20 ps in the other, and the figure came to 33.5 % against 20. Not fixed yet. The next attempt measures the pump's offset with ckfb coming from the delay line, as the loop drives the PFD, since the edge rate at the PFD's flop is the largest difference between the two decks.
 
