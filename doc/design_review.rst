@@ -155,7 +155,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
      - The closed-loop benches count only the bands that band search visits and run a few points on the chosen band.
      - CPU minutes of each bench at each corner, in the README.
    * - 19
-     - In lock at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line in the loop had a full scale 13 % short of the trim deck's.
+     - In lock at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line in the loop had a full scale 13 % short of the trim deck's (sign-off run of commit 55bfabc).
      - high
      - The settling run at ff had been repeated with the 0.1 fF shunt and the trim deck had not. The trim now runs with the loop's own shunt setting and drives the line as the loop does.
      - Bench ``loop``: the project's row pfd_lock_pp at every corner.
