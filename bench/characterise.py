@@ -719,11 +719,32 @@ wrdata loop_filter zre zim
 PUMP_VOLTS = (0.22, 0.31, 0.40)
 PUMP_ERRORS = (0.0, 20e-12, -20e-12, 10e-12, -10e-12)
 PUMP_FIRST = 1e-9
+# the comparison that turns the pump on, at the settling run's preset error
+PUMP_ENABLE_ERROR = 20e-12
 # 1 ps steps move the fitted currents and charges by under 0.2 %
 PUMP_STEP = 2e-12
 # the loop's 4 ns cycles cost twice as much and move the currents by about 1 % and the zero-error charge
 # by 0.004 fC (0.15 ps of lock phase) at tt
 PUMP_PERIOD = 2e-9
+
+
+def pump_enable_lines(edge, net):
+    """The pump's enable raised at the first ckref edge after edge, through the bridges and the 1 ps
+    delay that the logic's co-simulation gives cp_en in the closed-loop decks."""
+    return f"""* the pump turned on at a reference edge, as the logic turns it on
+venable enable_src 0 pwl(0 0 {edge:.6e} 0 {edge + 20e-12:.6e} {{vdd}})
+aenable_in [ckref enable_src] [ckref_d enable_d] to_digital
+aenable enable_d ckref_d null null enable_q enable_qb enable_flop
+aenable_out [enable_q] [{net}] to_analog
+.model enable_flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+.model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
+"""
+
+
+def enable_charge(error, charge, up, down, zero):
+    """Charge of the comparison that turns the pump on, beyond what the fit gives at its phase error."""
+    return float(charge - (zero + (up * error if error >= 0 else down * error)))
 
 
 def fit_pump(errors, charges):
@@ -774,11 +795,14 @@ def pump_charge(corner, shunt=False):
 
     Each comparison is integrated over its whole cycle, so the pump's leakage between pulses is
     counted. The phase error is read at ckref and ckfb, where the BBPD also reads it.
-    Returns the fitted currents and zero-error charge at each control voltage, and vmid. It runs
-    without the 0.1 fF shunt unless told, because the shunt lands on every node of the kit cells'
-    extracted nets and slows them, which cuts the charge per comparison by a fifth at tt.
+    The first cycle wakes the flops with the pump off; the pump turns on at the second cycle's
+    reference edge, as the logic turns it on, and the charge of that comparison beyond the fit is
+    the enable charge. Returns the fitted currents, the zero-error charge and the enable charge at
+    each control voltage, and vmid. It runs without the 0.1 fF shunt unless told, because the shunt
+    lands on every node of the kit cells' extracted nets and slows them, which cuts the charge per
+    comparison by a fifth at tt.
     """
-    cycles = [0.0] + list(PUMP_ERRORS)
+    cycles = [0.0, PUMP_ENABLE_ERROR] + list(PUMP_ERRORS)
     stop = PUMP_FIRST + len(cycles) * PUMP_PERIOD
     feedback = [(0.0, corner.vdd)]
     for index, error in enumerate(cycles):
@@ -795,9 +819,7 @@ xdrv_pd 0 vdd pd_in pd INVx1_ASAP7_75t_R
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
 Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
 {vco_bias_load()}
-ven_in en_in 0 0
-xdrv_en 0 vdd en_in en INVx1_ASAP7_75t_R
-
+{pump_enable_lines(PUMP_FIRST + PUMP_PERIOD / 2, "en")}
 * both clocks through kit inverters, the divider's through as many as the reference buffer in the pfd
 vref ref_src 0 pulse({{vdd}} 0 {PUMP_FIRST - 10e-12:.6e} 20p 20p {PUMP_PERIOD / 2 - 20e-12:.6e} {PUMP_PERIOD:.6e})
 xref 0 vdd ref_src ckref_in INVx1_ASAP7_75t_R
@@ -838,28 +860,111 @@ cw_en en 0 {{1f*wire}}
     run(corner, "pump_charge", shunted(deck) if shunt else deck)
     level = corner.vdd / 2
     names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(vmid)"]
-    table = {"vctrl_v": list(PUMP_VOLTS), "i_up_a": [], "i_dn_a": [], "q_zero_c": [], "points": []}
+    table = {"vctrl_v": list(PUMP_VOLTS), "i_up_a": [], "i_dn_a": [], "q_zero_c": [], "q_enable_c": [],
+             "points": []}
     vmid = []
     for index, volt in enumerate(PUMP_VOLTS):
         time_axis, waves = read_wrdata(corner.folder / f"pump{index}", names)
         if time_axis[-1] < stop * 0.999:
             raise SimulationError(f"pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
-        # the first cycle wakes the flops up and is not counted
         begins = [PUMP_FIRST + (cycle - 0.25) * PUMP_PERIOD for cycle in range(len(cycles))]
         try:
             errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"],
                                                  -waves["i(vsense)"], level, begins, PUMP_PERIOD)
         except SimulationError as error:
             raise SimulationError(f"pump run at vctrl {volt}: {error}") from None
-        errors, charges = errors[1:], charges[1:]
-        up, down, zero = fit_pump(errors, charges)
+        up, down, zero = fit_pump(errors[2:], charges[2:])
         table["i_up_a"].append(up)
         table["i_dn_a"].append(down)
         table["q_zero_c"].append(zero)
-        table["points"].append({"vctrl_v": volt, "error_s": errors, "charge_c": charges})
+        table["q_enable_c"].append(enable_charge(errors[1], charges[1], up, down, zero))
+        table["points"].append({"vctrl_v": volt, "error_s": errors[2:], "charge_c": charges[2:]})
         vmid.append(float(np.mean(waves["v(vmid)"])))
     table["vmid_v"] = float(np.mean(vmid))
     return table
+
+
+# the loop's reference period; the in-loop pump deck runs a wake cycle with the pump off, the
+# comparison that turns it on, and the standalone deck's fitted comparisons
+LOOP_PERIOD = 1 / F_REF
+LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
+LOOP_PUMP_FIRST = 2e-9
+# ckdiv's two kit inverters less the PFD's reference buffer behind the 1 kohm: about -10 ps at tt
+LOOP_PUMP_SKEW = -10e-12
+
+
+def pump_charge_in_loop(corner, setup):
+    """Charge per comparison at the lock voltage, the PFD and pump driven as the settling run drives them.
+
+    The whole pll_analog cell runs as in bench loop's split deck: the reference through 1 kohm,
+    ckdiv through the loop's two kit inverters into the delay line at the preset range, gain and
+    code, the BBPD on ckref and ckfb, 4 ns cycles, the loop's shunt and its 4 ps time step. Only vctrl
+    is held, at the lock voltage, through a current sense. ckdiv leads each reference edge by the
+    line's code-0 delay and LOOP_PUMP_SKEW, so the phase errors land a few picoseconds from the ones
+    asked for; the fit takes the errors measured at ckref and ckfb. The first cycle wakes the flops
+    with the pump off, and the pump turns on at the second, as in pump_charge. In hand runs on the
+    circuit of commit edc32e1, this deck's zero-error charge put the lock at +4.8, +11.3 and +0.4 ps
+    at tt, ss and ff, where bench model's pump deck at 4 ns puts it at +1.2 ps at tt; that commit's
+    sign-off settling runs locked at +4.0, +11.2 and -0.8 ps. The enable charge was +0.56, +0.19 and
+    +1.28 fC.
+    """
+    period = LOOP_PERIOD
+    first = LOOP_PUMP_FIRST
+    stop = first + len(LOOP_PUMP_ERRORS) * period
+    vdd = corner.vdd
+    lead = setup["line"]["delay0_s"] + LOOP_PUMP_SKEW
+    divider = [(0.0, 0.0)]
+    for index, error in enumerate(LOOP_PUMP_ERRORS):
+        edge = first + index * period + error - lead
+        divider += [(edge - 5e-12, 0.0), (edge + 5e-12, vdd), (edge + period / 2 - 5e-12, vdd),
+                    (edge + period / 2 + 5e-12, 0.0)]
+    divider_wave = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in divider) + ")"
+    word = setup["range"] | setup["gain"] << 2 | setup["code"] << 8
+    controls = "".join(f"v{net} {net} 0 {{{vdd * ((word >> bit) & 1):.4f}}}\n"
+                       for bit, net in enumerate(DCDL_CONTROLS))
+    vlock = setup["vlock"]
+    deck = corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+* reference through 1 kohm, as in the loop
+vref ref_src 0 pulse(0 {{vdd}} {first - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+rref ref_src ckref_in 1k
+xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
++ code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
++ cp_en lf_preset bias_pd vdd 0 pll_analog
+{vco_bias_load()}
+* ckdiv with the bridge's 10 ps edges through the loop's two kit inverters
+vdiv ckdiv_src 0 {divider_wave}
+xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
+xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
+cw_ckdiv_b ckdiv_b 0 {{1f*wire}}
+* the preset range, gain and code, the preset switch open, the bias powered
+{controls}vlf_preset lf_preset 0 0
+vbias_pd bias_pd 0 0
+{pump_enable_lines(first + period / 2, "cp_en")}* vctrl held at the lock voltage through a current sense
+vhold vset 0 {vlock:.5f}
+vsense vset vctrl 0
+.ic v(xanalog.xlf.vc1)={vlock:.5f}
+.ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 v(xanalog.upb)={{vdd}} v(xanalog.dnb)={{vdd}} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0
+.options method=trap klu abstol=1e-11 rshunt=1e9
+.control
+tran 1p {stop:.6e} 0 4p
+wrdata pump_loop v(ckref) v(ckfb) i(vsense) v(xanalog.vmid)
+.endc
+.end
+"""
+    run_converged(corner, "pump_loop", shunted(deck) if DCDL_SHUNT else deck)
+    names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
+    time_axis, waves = read_wrdata(corner.folder / "pump_loop", names)
+    if time_axis[-1] < stop * 0.999:
+        raise SimulationError(f"the in-loop pump run stopped at {time_axis[-1]:.3e} s")
+    begins = [first + (cycle - 0.25) * period for cycle in range(len(LOOP_PUMP_ERRORS))]
+    errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"], -waves["i(vsense)"],
+                                         vdd / 2, begins, period)
+    up, down, zero = fit_pump(errors[2:], charges[2:])
+    return {"vctrl_v": [vlock], "i_up_a": [up], "i_dn_a": [down], "q_zero_c": [zero],
+            "q_enable_c": [enable_charge(errors[1], charges[1], up, down, zero)],
+            "points": [{"vctrl_v": vlock, "error_s": errors[2:], "charge_c": charges[2:]}],
+            "vmid_v": float(np.mean(waves["v(xanalog.vmid)"]))}
 
 
 # bench bbpd's search for the decision's flip alone, without its window and power runs, on bench

@@ -227,19 +227,22 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 def model_params(corner, setup):
     """The real-number model's parameters for the settling run's own circuit at this corner.
 
-    The pump and the loop filter are measured here. The oscillator and the line are the ones the
-    settling run holds: its fitted curve in the preset band, which every band slot carries because
-    the run never leaves it, and no control pole, because the behavioural oscillator follows vctrl at
-    once. The line's INL is not measured by this bench and is taken as zero.
+    The pump and the loop filter are measured here, the pump at the lock voltage with the PFD driven
+    as the settling run drives it (characterise.pump_charge_in_loop), because bench model's pump deck
+    set the model 3 to 6 ps away from where the transistor runs settled. The oscillator and the line
+    are the ones the settling run holds: its fitted curve in the preset band, which every band slot
+    carries because the run never leaves it, and no control pole, because the behavioural oscillator
+    follows vctrl at once. The line's INL is not measured by this bench and is taken as zero.
     """
-    pump = characterise.pump_charge(corner, characterise.DCDL_SHUNT)
+    pump = characterise.pump_charge_in_loop(corner, setup)
     loop_filter = characterise.loop_filter(corner)
     jitter = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
     line = setup["line"]
     return {
-        "run": f"bench loop at {corner.name}: pump measured here, oscillator and line as preset in the settling run",
+        "run": f"bench loop at {corner.name}: pump at the lock voltage as the loop drives it, oscillator and "
+               f"line as preset in the settling run",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
-        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c")},
+        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c", "q_enable_c")},
         "filter": {"r1_ohm": loop_filter["r1_ohm"], "c1_f": loop_filter["c1_f"], "c2_f": loop_filter["c2_f"],
                    "vmid_v": pump["vmid_v"]},
         "vco": {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
@@ -255,6 +258,11 @@ def model_comparison(corner, setup, transistor_errors):
     """The model from the same preset and step, and its settling error against the transistor run's."""
     params = model_params(corner, setup)
     (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    pump = params["pump"]
+    print(f"pump_loop_up_ua = {pump['i_up_a'][0] * 1e6:.3f}")
+    print(f"pump_loop_dn_ua = {pump['i_dn_a'][0] * 1e6:.3f}")
+    print(f"pump_loop_offset_ps = {-pump['q_zero_c'][0] / pump['i_up_a'][0] * 1e12:.3f}")
+    print(f"pump_loop_enable_fc = {pump['q_enable_c'][0] * 1e15:.3f}")
     outcome = model.run_case(params, "settle", corner.folder / "model", seed=1, noise=0.0,
                              fcw=setup["fcw"], phase_error=20e-12, cycles=len(transistor_errors),
                              band=setup["band"], trim_range=setup["range"], gain=setup["gain"],

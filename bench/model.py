@@ -85,14 +85,14 @@ def characterise_corner(corner):
         "run": f"bench model at {corner.name}, {commit()}; every deck on the cells' transistors, "
                f"{'with' if SHUNT else 'without'} the 0.1 fF shunt except the delay line's "
                f"({'with' if characterise.DCDL_SHUNT else 'without'} it): oscillator curves and control pole from "
-               f"bench vco's sweep, quiet supply settling in band {quiet['band']}, pump currents and zero-error "
-               f"charge from PFD, pump and bias with vctrl held, BBPD offset from bench bbpd's search, R1, C1 and C2 "
+               f"bench vco's sweep, quiet supply settling in band {quiet['band']}, pump currents, zero-error "
+               f"charge and enable charge from PFD, pump and bias with vctrl held, BBPD offset from bench bbpd's search, R1, C1 and C2 "
                f"fitted to the lf cell's impedance from {start:.0e} to {stop:.0e} Hz (fit error "
                f"{100 * loop_filter['fit_error']:.3f} %), vmid from the bias cell in the pump deck, delay-line "
                f"tables and INL driven as in the loop at the trim for FCW {TRIM_FCW}; jitter copied from the "
                f"typed parameters' budget sizes, as no noise budget exists yet",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
-        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c")},
+        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c", "q_enable_c")},
         "filter": {"r1_ohm": loop_filter["r1_ohm"], "c1_f": loop_filter["c1_f"], "c2_f": loop_filter["c2_f"],
                    "vmid_v": pump["vmid_v"]},
         "vco": {"bands": [[list(point) for point in curves[band]] for band in range(8)], "pole_hz": pole,
@@ -106,6 +106,7 @@ def characterise_corner(corner):
         "pump_up_ua": pump["i_up_a"][middle] * 1e6,
         "pump_dn_ua": pump["i_dn_a"][middle] * 1e6,
         "pump_q_zero_fc": pump["q_zero_c"][middle] * 1e15,
+        "pump_q_enable_fc": pump["q_enable_c"][middle] * 1e15,
         "vmid_v": pump["vmid_v"],
         "ctrl_pole_mhz": pole / 1e6,
         "quiet_supply_tau_us": quiet["quiet_tau_s"] * 1e6,

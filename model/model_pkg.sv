@@ -30,6 +30,7 @@ package model_pkg;
   real pump_up    [0:PUMP_POINTS-1];
   real pump_down  [0:PUMP_POINTS-1];
   real pump_zero  [0:PUMP_POINTS-1];
+  real pump_enable[0:PUMP_POINTS-1];  // extra charge of the comparison that turns the pump on
 
   real r1, c1, c2, vmid;
 
@@ -110,6 +111,9 @@ package model_pkg;
     count = read_row(fd, "pump_q_zero_c");
     if (count != pump_points) fail("pump_q_zero_c length");
     for (int index = 0; index < pump_points; index++) pump_zero[index] = row[index];
+    count = read_row(fd, "pump_q_enable_c");
+    if (count != pump_points) fail("pump_q_enable_c length");
+    for (int index = 0; index < pump_points; index++) pump_enable[index] = row[index];
 
     // filter
     r1   = scalar_row(fd, "filter_r1_ohm");
@@ -205,6 +209,7 @@ package model_pkg;
     return curve_freq[band][index] + slope * (volt - curve_volt[band][index]);
   endfunction
 
+  // which: 0 up current, 1 down current, 2 zero-error charge, 3 enable charge
   function automatic real pump_table(input int which, input real volt);
     int index;
     real weight, low, high;
@@ -226,7 +231,8 @@ package model_pkg;
     case (which)
       0: begin low = pump_up[index];   high = pump_up[index + (pump_points > 1)]; end
       1: begin low = pump_down[index]; high = pump_down[index + (pump_points > 1)]; end
-      default: begin low = pump_zero[index]; high = pump_zero[index + (pump_points > 1)]; end
+      2: begin low = pump_zero[index]; high = pump_zero[index + (pump_points > 1)]; end
+      default: begin low = pump_enable[index]; high = pump_enable[index + (pump_points > 1)]; end
     endcase
     return low + weight * (high - low);
   endfunction

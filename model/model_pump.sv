@@ -4,6 +4,8 @@
 // ends a pulse hands its charge to the filter at that instant: up current
 // while ckref led, down current while ckfb led, and the pump's net charge at
 // zero phase error, each read from the measured table at the present vctrl.
+// The first comparison after the pump turns on also carries the measured
+// enable charge, which the pump's idle sources dump into vctrl.
 module model_pump (
   input  logic ckref,
   input  logic ckfb,
@@ -22,9 +24,11 @@ module model_pump (
   typedef enum logic [1:0] {IDLE, UP, DOWN} state_t;
   state_t state;
   real    started;
+  bit     was_active;
 
   initial begin
     state = IDLE;
+    was_active = 1'b0;
     charge = 0.0;
     charge_strobe = 1'b0;
   end
@@ -40,6 +44,9 @@ module model_pump (
       amount = pump_table(1, volt) * error;
     amount += pump_table(2, volt) + jitter_pump * gauss(SOURCE_PUMP);
     active = cp_en === 1'b1 && pump_on === 1'b1;
+    if (active && !was_active)
+      amount += pump_table(3, volt);
+    was_active = active;
     if (pfd_log != 0)
       $fwrite(pfd_log, "%.15e %.6e %.6e %0d %.6f\n", reference_time, error, active ? amount : 0.0,
               active, volt);

@@ -93,7 +93,7 @@ def check_params(params):
     pump = _key(params, "pump", "")
     volts = _numbers(_key(pump, "vctrl_v", "pump."), "pump.vctrl_v")
     _increasing(volts, "pump.vctrl_v")
-    for key in ("i_up_a", "i_dn_a", "q_zero_c"):
+    for key in ("i_up_a", "i_dn_a", "q_zero_c", "q_enable_c"):
         _numbers(_key(pump, key, "pump."), f"pump.{key}", len(volts))
     for key in ("i_up_a", "i_dn_a"):
         if min(pump[key]) <= 0:
@@ -174,6 +174,7 @@ def parameter_text(params, noise=1.0):
     rows = [row("vdd_v", params["vdd"]), row("f_ref_hz", params["f_ref_hz"]),
             row("pump_vctrl_v", pump["vctrl_v"]), row("pump_i_up_a", pump["i_up_a"]),
             row("pump_i_dn_a", pump["i_dn_a"]), row("pump_q_zero_c", pump["q_zero_c"]),
+            row("pump_q_enable_c", pump["q_enable_c"]),
             row("filter_r1_ohm", loop_filter["r1_ohm"]), row("filter_c1_f", loop_filter["c1_f"]),
             row("filter_c2_f", loop_filter["c2_f"]), row("filter_vmid_v", loop_filter["vmid_v"])]
     for band, curve in enumerate(vco["bands"]):

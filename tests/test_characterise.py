@@ -90,6 +90,11 @@ def test_pump_fit_fails_on_what_it_cannot_fit(errors, charges):
         characterise.fit_pump(errors, charges)
 
 
+def test_enable_charge_is_what_the_fit_leaves():
+    assert characterise.enable_charge(20e-12, 9e-16, 20e-6, 21e-6, -1e-16) == pytest.approx(6e-16, rel=1e-9)
+    assert characterise.enable_charge(-10e-12, -1e-16, 20e-6, 21e-6, -1e-16) == pytest.approx(2.1e-16, rel=1e-9)
+
+
 def clock_wave(time_axis, edges, width=1e-9, rise=20e-12):
     wave = np.zeros_like(time_axis)
     for edge in edges:

@@ -39,6 +39,8 @@ def settled_phase(params, folder, fcw=20.4375, cycles=600):
 
 @pytest.mark.parametrize("path, value", [
     (("pump", "i_up_a"), None),
+    (("pump", "q_enable_c"), None),
+    (("pump", "q_enable_c"), [1e-16]),
     (("filter", "c1_f"), float("nan")),
     (("vco", "pole_hz"), "337e6"),
     (("dcdl", "inl_lsb"), [0.0] * 63),
@@ -130,6 +132,21 @@ def test_lock_phase_is_the_pump_offset(params, tmp_path):
     figures = settled_phase(flipped, tmp_path / "down")
     assert np.sign(pump_offset(flipped)) == -np.sign(expected)
     assert figures["settled_error_ps"] * 1e-12 == pytest.approx(pump_offset(flipped), abs=0.1e-12)
+
+
+def test_enable_charge_moves_the_first_comparison(params, tmp_path):
+    """An up charge on the comparison that turns the pump on speeds the oscillator, so ckfb comes
+    earlier in the cycles after it; the settled phase does not move."""
+    runs = {}
+    for name, charge in (("none", 0.0), ("up", 1.5e-15), ("down", -1.5e-15)):
+        changed = copy.deepcopy(params)
+        changed["pump"]["q_enable_c"] = [charge] * len(params["pump"]["vctrl_v"])
+        runs[name] = run.run_case(changed, "settle", tmp_path / name, fcw=20.4375, cycles=300, noise=0.0)
+    first = {name: np.asarray(figures["pfd_error_s"]) for name, figures in runs.items()}
+    assert first["none"][0] == pytest.approx(first["up"][0], abs=1e-15)
+    assert first["up"][4] < first["none"][4] - 1e-12 < first["down"][4] - 2e-12
+    for name in ("up", "down"):
+        assert runs[name]["settled_error_ps"] == pytest.approx(runs["none"]["settled_error_ps"], abs=0.05)
 
 
 def line_spur(params, folder, scale):

@@ -22,7 +22,8 @@ CORNER = SimpleNamespace(name="ss", vdd=0.665, temp=125)
 def measured(monkeypatch):
     curves = {band: [tuple(point) for point in TYPED["vco"]["bands"][band]] for band in range(8)}
     pump = {"vctrl_v": [0.22, 0.31, 0.40], "i_up_a": [26e-6, 27e-6, 26.5e-6], "i_dn_a": [25e-6, 26e-6, 25.5e-6],
-            "q_zero_c": [6e-17, 9e-17, 1.1e-16], "vmid_v": 0.31, "points": []}
+            "q_zero_c": [6e-17, 9e-17, 1.1e-16], "q_enable_c": [4e-16, 5e-16, 6e-16], "vmid_v": 0.31,
+            "points": []}
     quiet = {"band": 3, "times_s": [1e-6, 1.5e-6, 2e-6, 2.5e-6], "quiet_v": [0.49, 0.57, 0.61, 0.64],
              "frequency_hz": [3.2e9, 3.9e9, 4.3e9, 4.4e9], "settled_hz": 4.5e9, "final_v": 0.66,
              "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
@@ -60,6 +61,7 @@ def test_parameters_take_the_measurements(measured):
     assert params["pump"]["i_up_a"] == pump["i_up_a"]
     assert params["pump"]["i_dn_a"] == pump["i_dn_a"]
     assert params["pump"]["q_zero_c"] == pump["q_zero_c"]
+    assert params["pump"]["q_enable_c"] == pump["q_enable_c"]
     assert params["bbpd"]["offset_s"] == -1.5e-12
     assert params["vco"]["quiet_tau_s"] == 0.78e-6 and params["vco"]["quiet_start"] == 0.01
     assert params["jitter"] == TYPED["jitter"]
