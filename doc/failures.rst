@@ -143,5 +143,5 @@ Pump offset of the standalone deck against the loop
 
    Second attempt: the pump measured in the loop's own circuit. A deck of the whole pll_analog cell, driven as the split deck drives it (reference through 1 kohm, ckdiv through the loop's two kit inverters into the delay line at the preset trim, the BBPD on the clocks, 4 ns cycles, the shunt, a 4 ps step) with only vctrl held, put the lock at +4.8, +11.3 and +0.4 ps at tt, ss and ff (hand runs on the circuit of commit edc32e1), against +4.0, +11.2 and -0.8 ps in that commit's sign-off settling runs. The standalone deck stayed at +1.1 to +1.2 ps at tt with 4 ns cycles, with a 4 ps step, or with the whole BBPD on the clocks. Leaving the lf cell out of the new deck moved it by 0.1 ps; with the PFD's ckfb taken from three kit inverters while the line ran into a dummy load, it came to about +2.3 ps (fitted from errors of 35 to 75 ps). So the line's drive of ckfb accounts for about half of the difference, and the rest was not pinned down. Replayed through the model against the transistor sequences of the edc32e1 sign-off run, model_error_pct came to 8.2, 8.8 and 23.0 %.
 
-   Third attempt: the comparison that turns the pump on. Reconstructing the charge per cycle of the edc32e1 settling runs from vctrl and the filter's R1 and C1 showed the first pumped comparison carrying 0.83 fC at tt and 1.67 fC at ff, two to four times its 20 ps of pump current. The likely path, read from the pump's netlist and not probed node by node: while the pump is off, its enable devices hold the sources' gates at the rails and turn off the dummy buffer's tail, so the sources' drains float, and the first pulse after ``cp_en`` rises shares their charge with vctrl. Both pump decks now turn the pump on at a reference edge through the logic's bridges, as the logic does, and report the charge of that comparison beyond the fit; the model adds it to the first comparison after the pump turns on. The in-loop deck gave +0.56, +0.19 and +1.28 fC at tt, ss and ff, and the replay came to 7.5, 8.7 and 6.7 %. The sign-off figures are in the README. The kick itself is a fault of the pump's enable, worth 8 to 68 ps of phase error on the first comparison (ss to ff); keeping the pump's sources biased while it is off would remove it, and that redesign is not done.
+   Third attempt: the comparison that turns the pump on. Reconstructing the charge per cycle of the edc32e1 settling runs from vctrl and the filter's R1 and C1 showed the first pumped comparison carrying 0.83 fC at tt and 1.67 fC at ff, two to four times its 20 ps of pump current. The likely path, read from the pump's netlist and not probed node by node: while the pump is off, its enable devices hold the sources' gates at the rails and turn off the dummy buffer's tail, so the sources' drains float, and the first pulse after ``cp_en`` rises shares their charge with vctrl. Both pump decks now turn the pump on at a reference edge through the logic's bridges, as the logic does, and report the charge of that comparison beyond the fit; the model adds it to the first comparison after the pump turns on. The in-loop deck gave +0.56, +0.19 and +1.28 fC at tt, ss and ff, and the replay came to 7.5, 8.7 and 6.7 %. The sign-off run of commit 244f96f gave the same 7.5, 8.7 and 6.7 %, and the row is met. The kick itself is a fault of the pump's enable, worth 8 to 68 ps of phase error on the first comparison (ss to ff); keeping the pump's sources biased while it is off would remove it, and that redesign is not done.
 

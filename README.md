@@ -48,28 +48,29 @@ Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every nod
 
 ### Model rows
 
-Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit baa3951:
+Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit 244f96f in a clean clone:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 3.25 | 5.42 | 3.18 |
 | peaking, dB | 2 or less | 0.68 | 0.39 | 0.90 |
 | spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -44.6 | -44.8 | -44.6 |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -61.9 | -59.2 | -60.7 |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -61.9 | -59.2 | -60.5 |
 | monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 | 0.0073 | 0.0073 |
 | monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 | 0.69 | 0.69 |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.96 | 10.44 | 9.46 |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 10.01 | 10.44 | 9.45 |
 | converged gain and skew codes at 20+1/64 | | 47, 20 | 18, 20 | 25, 20 |
 | converged gain and skew codes at 20.4375 | | 44, 20 | 14, 20 | 21, 20 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 44 | 2, 15 | 2, 21 |
-| pump, effective up and down current at vctrl 0.31 V, uA | | 26.9, 26.0 | 32.0, 30.6 | 23.5, 23.2 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 26.8, 26.0 | 32.0, 30.6 | 23.5, 23.2 |
 | pump, net charge at zero phase error, fC | | +0.089 | +0.099 | +0.080 |
+| pump, enable charge (the comparison that turns it on, beyond the fit) at 0.31 V, fC | | -0.57 | -0.04 | -0.65 |
 | BBPD flip point, ckfb minus ckref, ps | | 0.58 | 0.64 | 0.64 |
 | quiet supply time constant, us | | 0.51 | 0.75 | 0.40 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 97 | 96, 99, 100, 100 |
 | R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
-The cold start misses its stretch target at ss, where the bias settling alone takes 3.84 us. The pump's effective current in the transient deck, the slope of its charge per comparison against phase error, is about a quarter above bench cp's DC current at every corner. Its cause has not been measured yet.
+The cold start misses its stretch target at ss, where the bias settling alone takes 3.84 us, and now at tt by 7 ns: in the sign-off run of commit baa3951 it was 9.96 us at tt, before the model carried the pump's enable charge. The pump's effective current in the transient deck, the slope of its charge per comparison against phase error, is about a quarter above bench cp's DC current at every corner. Its cause has not been measured yet.
 
 ### Closed loop
 
@@ -77,28 +78,33 @@ Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in
 
 Every closed-loop deck and the delay line's trim carry a 0.1 fF shunt on every node at every corner. Without it the ff decks stop with a time step too small, and a run with the shunt at one corner only trimmed one circuit and locked another (`doc/failures.rst`). The shunt slows the kit cells, so these benches run a slower circuit than the block benches.
 
+The figures below are from the sign-off run of commit 244f96f in a clean clone, except power and the bench top rows, which that run printed unchanged from the run of commit baa3951.
+
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
 | loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.431 | 0.568 | 0.754 |
 | loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.903 | 1.668 | 1.073 |
 | loop: settled PFD phase error, ckfb minus ckref, ps | | +4.0 | +11.2 | -0.8 |
 | loop: frequency error over the first 10 cycles, % | 0.05 | 0.025 | 0.012 | 0.030 |
-| loop: model_error_pct (row model_agreement) | 20 | 33.5 | 64.1 | 35.8 |
+| loop: model_error_pct (row model_agreement) | 20 | 7.5 | 8.7 | 6.7 |
+| loop: the model's settled PFD phase error, ps | | +3.9 | +11.0 | -1.2 |
+| loop: pump in the analog cell at the lock voltage, up and down current, uA | | 20.6, 21.0 | 23.7, 23.7 | 18.8, 19.5 |
+| loop: the same pump's lock offset, ps; enable charge, fC | | +4.8; +0.56 | +11.3; +0.19 | +0.4; +1.28 |
 | loop: preset band, range, gain; lock voltage, V | | 4, 1, 44; 0.276 | 5, 2, 15; 0.342 | 3, 2, 21; 0.274 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 | 0 | 0 |
 | top: pump balance over the first two comparisons, ps; correction flag (row loop_correction) | 1 | 10.1; 1 | 8.5; 1 | 11.1; 1 |
 | power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.87 | | |
 
-The row model_agreement is not met. The model follows the transistor run's settling closely in shape, but it settles at the offset that the standalone pump deck measures, and the transistor run settles elsewhere (+4.0 against +0.05 ps at tt), so the 20 ps step counts as 16 ps in one and 20 ps in the other once each run is taken less its own settled value. The pump deck drives ckfb through kit inverters, where the loop drives it from the delay line.
+The row model_agreement is met at every corner at the third attempt. With the pump from the standalone deck the model settled 3 to 6 ps from the transistor runs and the figure was 33.5, 64.1 and 35.8 % (sign-off run of commit baa3951). Bench loop now measures the pump inside the whole analog cell as its settling run drives it, and the model carries the charge of the comparison that turns the pump on, which the transistor runs showed at two to four times a 20 ps comparison's charge at tt and ff (`doc/failures.rst`). The two pump decks disagree on that enable charge, -0.57 fC at tt in bench model's deck without the shunt and +0.56 fC in the analog cell with it: the shunt changes the pump, which is finding 16's work. The enable charge is itself a fault of the pump, worth 8 to 68 ps of phase error on the first comparison, and the pump is not redesigned yet.
 
 | bench | CPU minutes tt | ss | ff |
 |---|---|---|---|
-| loop, settling run only | 22.1 | 22.7 | 21.0 |
-| top, 10 cycles only | 15.5 | 12.8 | 17.6 |
-| power, 8 cycles only | 12.6 | | |
-| model, characterisation and model | 9.1 | 9.9 | 9.8 |
+| loop, settling run only | 20.4 | 21.3 | 19.8 |
+| top, 10 cycles only | 14.7 | 11.8 | 16.3 |
+| power, 8 cycles only | 11.8 | | |
+| model, characterisation and model | 8.2 | 9.3 | 9.1 |
 
-The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed. The sign-off run of commit edc32e1 in a clean clone, whose settling comparison takes the loop filter from the lf cell's fit, gave every closed-loop figure above at the precision shown (model_error_pct 33.5, 64.1 and 35.8 %) and ended SIGNOFF OPEN after 50 minutes of `.ci/run`.
+The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed. The sign-off run of commit edc32e1 in a clean clone, whose settling comparison takes the loop filter from the lf cell's fit, gave every closed-loop figure above at the precision shown (model_error_pct 33.5, 64.1 and 35.8 %) and ended SIGNOFF OPEN after 50 minutes of `.ci/run`. The sign-off run of commit 244f96f (the pump measured in the analog cell, the enable charge in the model) passed pytest (219 tests) and ended SIGNOFF OPEN, with only pending items failing, after 51 minutes of `.ci/run` in a clean clone with an empty HOME: 40 minutes for the rows and 9.8 minutes for the two faults. The CPU minutes above are from that run.
 
 ![tuning curves](doc/plots/tuning.png)
 
