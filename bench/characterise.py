@@ -891,6 +891,35 @@ LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9
 # ckdiv's two kit inverters less the PFD's reference buffer behind the 1 kohm: about -10 ps at tt
 LOOP_PUMP_SKEW = -10e-12
+# the reference's one probe pulse during reset, in the closed-loop dry runs
+PROBE_EDGE = 1e-9
+
+# ckdiv from its bridge through the loop's two kit inverters, in the split deck and the in-loop pump deck
+DIVIDER_DRIVE = """xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
+xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
+cw_ckdiv_b ckdiv_b 0 {1f*wire}
+"""
+
+# The nets between blocks are held at their levels in reset while the operating point is found,
+# because a clock that swings during the Newton iterations flips the flops, latches and dynamic
+# stages it drives, and the iterations then fail to converge.
+SPLIT_HOLD = (".ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 "
+              "v(xanalog.upb)={vdd} v(xanalog.dnb)={vdd} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0")
+
+
+def reference_lines(first_edge):
+    """The loop's 250 MHz reference through 1 kohm from first_edge on, or one probe pulse during reset
+    when first_edge is None."""
+    if first_edge is None:
+        wave = f"pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 20e-12:.4e} {{vdd}} {PROBE_EDGE + 1e-9:.4e} {{vdd}} " \
+               f"{PROBE_EDGE + 1.02e-9:.4e} 0)"
+    else:
+        wave = f"pulse(0 {{vdd}} {first_edge - 10e-12:.6e} 20p 20p {LOOP_PERIOD / 2 - 20e-12:.6e} {LOOP_PERIOD:.6e})"
+    return f"""
+* reference through 1 kohm
+vref ref_src 0 {wave}
+rref ref_src ckref_in 1k
+"""
 
 
 def pump_charge_in_loop(corner, setup):
@@ -925,26 +954,21 @@ def pump_charge_in_loop(corner, setup):
     vlock = setup["vlock"]
     deck = corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
-* reference through 1 kohm, as in the loop
-vref ref_src 0 pulse(0 {{vdd}} {first - 10e-12:.6e} 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
-rref ref_src ckref_in 1k
+{reference_lines(first)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + cp_en lf_preset bias_pd vdd 0 pll_analog
 {vco_bias_load()}
-* ckdiv with the bridge's 10 ps edges through the loop's two kit inverters
+* ckdiv with the bridge's 10 ps edges
 vdiv ckdiv_src 0 {divider_wave}
-xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
-xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
-cw_ckdiv_b ckdiv_b 0 {{1f*wire}}
-* the preset range, gain and code, the preset switch open, the bias powered
+{DIVIDER_DRIVE}* the preset range, gain and code, the preset switch open, the bias powered
 {controls}vlf_preset lf_preset 0 0
 vbias_pd bias_pd 0 0
 {pump_enable_lines(first + period / 2, "cp_en")}* vctrl held at the lock voltage through a current sense
 vhold vset 0 {vlock:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={vlock:.5f}
-.ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 v(xanalog.upb)={{vdd}} v(xanalog.dnb)={{vdd}} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0
+{SPLIT_HOLD}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p

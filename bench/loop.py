@@ -22,7 +22,6 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 FRACTION_BITS = 20
 START_LIMIT_PCT = 0.05
-PROBE_EDGE = 1e-9
 
 # d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
 # net with no load, as does the spare bit.
@@ -74,26 +73,8 @@ aout [ {wrap(bridged)} ]
 """
 
 
-def reference_lines(first_edge):
-    """A 250 MHz reference from first_edge on, or one probe pulse during reset when first_edge is None."""
-    if first_edge is None:
-        wave = f"pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 20e-12:.4e} {{vdd}} {PROBE_EDGE + 1e-9:.4e} {{vdd}} " \
-               f"{PROBE_EDGE + 1.02e-9:.4e} 0)"
-    else:
-        wave = f"pulse(0 {{vdd}} {first_edge - 10e-12:.6e} 20p 20p {T_REF / 2 - 20e-12:.6e} {T_REF:.6e})"
-    return f"""
-* reference through 1 kohm
-vref ref_src 0 {wave}
-rref ref_src ckref_in 1k
-"""
-
-
-# The nets between blocks are held at their levels in reset while the operating point is found,
-# because a clock that swings during the Newton iterations flips the flops, latches and dynamic
-# stages it drives, and the iterations then fail to converge. With the oscillator on transistors
-# KLU failed even with these holds, so the whole loop uses the sparse solver.
-SPLIT_HOLD = (".ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 "
-              "v(xanalog.upb)={vdd} v(xanalog.dnb)={vdd} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0")
+# The whole loop's nets are held in reset as the split deck's are (characterise.SPLIT_HOLD). With the
+# oscillator on transistors KLU failed even with these holds, so the whole loop uses the sparse solver.
 RESET_HOLD = (".ic v(early)=0 v(in_window)=0 v(xcore.xanalog.up)=0 v(xcore.xanalog.dn)=0 "
               "v(xcore.xanalog.upb)={vdd} v(xcore.xanalog.dnb)={vdd} v(xcore.ckmod)=0 "
               "v(ckdiv)=0 v(ckfb)=0 v(ckref)=0 v(ckpre)=0")
@@ -106,7 +87,7 @@ def split_deck(corner, setup, first_edge, release, stop, probes):
     freqs = " ".join(f"{freq:.6e}" for _, freq in curve)
     return corner.preamble("closed loop, behavioural oscillator and dividers") + f"""
 vdd vdd 0 {{vdd}}
-{reference_lines(first_edge)}
+{characterise.reference_lines(first_edge)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + cp_en lf_preset bias_pd vdd 0 pll_analog
@@ -122,12 +103,9 @@ adiv [ckvco_d p4_d p3_d p2_d p1_d p0_d] [ckdiv_d ckpre_d] divider
 .model divider d_cosim simulation="{ROOT / 'build' / 'cosim' / 'divider_cosim.so'}" delay=1e-12
 + irreversible=2
 avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
-xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
-xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
-cw_ckdiv_b ckdiv_b 0 {{1f*wire}}
-{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
+{characterise.DIVIDER_DRIVE}{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
-{SPLIT_HOLD}
+{characterise.SPLIT_HOLD}
 .options method=trap klu abstol=1e-11 rshunt=1e9
 .control
 tran 1p {stop:.6e} 0 4p
@@ -141,7 +119,7 @@ def whole_deck(corner, setup, first_edge, release, stop, probes):
     """Every analog block on transistors."""
     return corner.preamble("closed loop on transistors") + f"""
 vdd vdd 0 {{vdd}}
-{reference_lines(first_edge)}
+{characterise.reference_lines(first_edge)}
 xcore ckref_in clkout ckref ckfb ckpre early in_window vctrl ckvco ckdiv
 + p0_a p1_a p2_a p3_a p4_a band0 band1 band2
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
@@ -229,10 +207,10 @@ def model_params(corner, setup):
 
     The pump and the loop filter are measured here, the pump at the lock voltage with the PFD driven
     as the settling run drives it (characterise.pump_charge_in_loop), because bench model's pump deck
-    set the model 3 to 6 ps away from where the transistor runs settled. The oscillator and the line
-    are the ones the settling run holds: its fitted curve in the preset band, which every band slot
-    carries because the run never leaves it, and no control pole, because the behavioural oscillator
-    follows vctrl at once. The line's INL is not measured by this bench and is taken as zero.
+    set the model 3 to 6 ps away from where the transistor runs settled (sign-off run of baa3951). The
+    oscillator and the line are the ones the settling run holds: its fitted curve in the preset band,
+    which every band slot carries because the run never leaves it, and no control pole, because the
+    behavioural oscillator follows vctrl at once. The line's INL is not measured by this bench and is taken as zero.
     """
     pump = characterise.pump_charge_in_loop(corner, setup)
     loop_filter = characterise.loop_filter(corner)
@@ -261,7 +239,9 @@ def model_comparison(corner, setup, transistor_errors):
     pump = params["pump"]
     print(f"pump_loop_up_ua = {pump['i_up_a'][0] * 1e6:.3f}")
     print(f"pump_loop_dn_ua = {pump['i_dn_a'][0] * 1e6:.3f}")
-    print(f"pump_loop_offset_ps = {-pump['q_zero_c'][0] / pump['i_up_a'][0] * 1e12:.3f}")
+    # a net down charge is cancelled by ckfb late, where the up current flows, and a net up charge by ckfb early
+    zero = pump["q_zero_c"][0]
+    print(f"pump_loop_offset_ps = {-zero / pump['i_up_a' if zero < 0 else 'i_dn_a'][0] * 1e12:.3f}")
     print(f"pump_loop_enable_fc = {pump['q_enable_c'][0] * 1e15:.3f}")
     outcome = model.run_case(params, "settle", corner.folder / "model", seed=1, noise=0.0,
                              fcw=setup["fcw"], phase_error=20e-12, cycles=len(transistor_errors),

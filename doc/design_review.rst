@@ -122,7 +122,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 12
      - The model's pump offset came from hand runs, while bench cp is a DC sweep.
      - high
-     - A transient deck of bias, PFD and pump measures the charge per comparison at vctrl 0.22, 0.31 and 0.40 V at every corner (``characterise.pump_charge``), and the charge of the comparison that turns the pump on. Bench ``loop`` measures the pump again at the lock voltage inside the whole pll_analog cell, driven as its settling run drives it (``characterise.pump_charge_in_loop``), because the standalone deck's offset was 3 to 6 ps from where the transistor runs settled. model_error_pct compares each run less its own settled value.
+     - A transient deck of bias, PFD and pump measures the charge per comparison at vctrl 0.22, 0.31 and 0.40 V at every corner (``characterise.pump_charge``), and the charge of the comparison that turns the pump on. Bench ``loop`` measures the pump again at the lock voltage inside the whole pll_analog cell, driven as its settling run drives it (``characterise.pump_charge_in_loop``), because the standalone deck's offset was 3 to 6 ps from where the transistor runs settled (sign-off run of commit baa3951). model_error_pct compares each run less its own settled value.
      - Bench ``model`` (pump figures at each corner) and bench ``loop`` (model_agreement).
    * - 13
      - The gain DAC's binary mirror runs in weak inversion, about 2.9 LSB sigma of step error at mid-code, and the range legs leave a gap on about 4 % of parts.

@@ -129,7 +129,7 @@ Bench `model` measures every parameter at its corner from short transistor decks
 
 The oscillator, pump, BBPD and filter decks run without the 0.1 fF node shunt and the delay line's with it, as the closed-loop decks run it (`doc/failures.rst`). The model's bandwidth and peaking come from a 10 ps reference step at FCW 20 with the calibration loops held, read as the output phase over the reference phase. A pytest compares them with the closed-form loop equations at fixed parameters (within 3 % and 0.2 dB). The spurs are read from the output phase spectrum over the last 16,384 reference cycles after 81,920 cycles of LMS and offset-loop convergence.
 
-model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. For this comparison bench loop measures the pump again at the lock voltage inside the whole pll_analog cell, driven as the settling run drives it (reference through 1 kohm, ckdiv through the loop's inverters into the delay line at the preset trim, the 0.1 fF shunt), because the standalone deck's offset lay 3 to 6 ps from where the transistor runs settled (`doc/failures.rst`). Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
+model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. For this comparison bench loop measures the pump again at the lock voltage inside the whole pll_analog cell, driven as the settling run drives it (reference through 1 kohm, ckdiv through the loop's inverters into the delay line at the preset trim, the 0.1 fF shunt), because the standalone deck's offset lay 3 to 6 ps from where the transistor runs settled in the sign-off run of commit baa3951 (`doc/failures.rst`). Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
 
 ### Logic
 
