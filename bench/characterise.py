@@ -1,9 +1,11 @@
+import json
 import re
+import subprocess
 import sys
 
 import numpy as np
 
-from spicerun import ROOT, SimulationError, need, run, run_converged, shunted
+from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, saved, shunted
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -189,7 +191,7 @@ acontrol [ckdiv_d {digital} finished_d] [ckdiv_src {' '.join(DCDL_CONTROLS)} fin
 .model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 .options method=trap klu abstol=1e-11 rshunt=1e9
-.control
+{saved("v(ckdiv)", "v(ckfb)", "v(finished)")}.control
 stop when v(finished) > {half}
 tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 4p
 {measures}
@@ -358,8 +360,8 @@ def dcdl_model_table(corner, period, shunt=DCDL_SHUNT):
     return table
 
 
-def loop_setup(corner, fcw, whole):
-    """Preset codes and the behavioural oscillator's table for a closed-loop run at this corner.
+def oscillator_setup(corner, fcw):
+    """The band that band search picks for fcw, its curve and the lock voltage on it.
 
     Only the bands that band search counts and the chosen band's curve are run, not bench vco's
     whole sweep.
@@ -367,10 +369,20 @@ def loop_setup(corner, fcw, whole):
     target = fcw * F_REF
     band, counts = band_search(corner, target)
     curve = band_curve(corner, band, counts[band])
-    line = dcdl_map(corner, 1 / target)
-    return {"fcw": fcw, "band": band, "curve": curve, "vlock": lock_voltage(curve, target),
-            "range": line["trim_range"], "gain": line["trim_gain"], "full_scale": line["full_scale_s"],
-            "line": line, "code": 0, "release": RELEASE, "whole": whole}
+    return {"fcw": fcw, "band": band, "curve": curve, "vlock": lock_voltage(curve, target)}
+
+
+def loop_setup(corner, fcw, whole, oscillator=None, line=None):
+    """Preset codes and the behavioural oscillator's table for a closed-loop run at this corner.
+
+    oscillator and line, where given, are oscillator_setup's and the delay line's trim already
+    measured for fcw.
+    """
+    setup = dict(oscillator or oscillator_setup(corner, fcw))
+    line = line or dcdl_map(corner, 1 / (fcw * F_REF))
+    setup.update({"range": line["trim_range"], "gain": line["trim_gain"], "full_scale": line["full_scale_s"],
+                  "line": line, "code": 0, "release": RELEASE, "whole": whole})
+    return setup
 
 
 # bench vco's procedure for each point, on a list of control voltages in one band
@@ -556,7 +568,7 @@ cw_ckvco_b ckvco_b 0 {{1f*wire}}
 * the supply steps up with the filter capacitor empty, as it stays through a ramp of tens of ns
 .ic v(xdut.quiet_vdd)=0
 .options method=trap rshunt=1e9
-.control
+{saved("v(xdut.quiet_vdd)", "v(ckvco)")}.control
 tran 1n {QUIET_STOP:.4e} 0 1n
 wrdata quiet v(xdut.quiet_vdd) v(ckvco)
 .endc
@@ -701,7 +713,7 @@ iac 0 vctrl dc 0 ac 1
 cw_vmid vmid 0 {{1f*wire}}
 cw_preset preset 0 {{1f*wire}}
 .options abstol=1e-11
-.control
+{saved("v(vctrl)")}.control
 ac dec {points} {start:.4e} {stop:.4e}
 let zre = real(v(vctrl))
 let zim = imag(v(vctrl))
@@ -718,14 +730,8 @@ wrdata loop_filter zre zim
 
 PUMP_VOLTS = (0.22, 0.31, 0.40)
 PUMP_ERRORS = (0.0, 20e-12, -20e-12, 10e-12, -10e-12)
-PUMP_FIRST = 1e-9
 # the comparison that turns the pump on, at the settling run's preset error
 PUMP_ENABLE_ERROR = 20e-12
-# 1 ps steps move the fitted currents and charges by under 0.2 %
-PUMP_STEP = 2e-12
-# the loop's 4 ns cycles cost twice as much and move the currents by about 1 % and the zero-error charge
-# by 0.004 fC (0.15 ps of lock phase) at tt
-PUMP_PERIOD = 2e-9
 
 
 def pump_enable_lines(edge, net):
@@ -790,100 +796,6 @@ def comparison_charges(time_axis, reference_wave, feedback_wave, current, level,
     return errors, charges
 
 
-def pump_charge(corner, shunt=False):
-    """Charge per comparison into a held vctrl at several phase errors, PFD, pump and bias on transistors.
-
-    Each comparison is integrated over its whole cycle, so the pump's leakage between pulses is
-    counted. The phase error is read at ckref and ckfb, where the BBPD also reads it.
-    The first cycle wakes the flops with the pump off; the pump turns on at the second cycle's
-    reference edge, as the logic turns it on, and the charge of that comparison beyond the fit is
-    the enable charge. Returns the fitted currents, the zero-error charge and the enable charge at
-    each control voltage, and vmid. It runs without the 0.1 fF shunt unless told, because the shunt
-    lands on every node of the kit cells' extracted nets and slows them, which cuts the charge per
-    comparison by a fifth at tt.
-    """
-    cycles = [0.0, PUMP_ENABLE_ERROR] + list(PUMP_ERRORS)
-    stop = PUMP_FIRST + len(cycles) * PUMP_PERIOD
-    feedback = [(0.0, corner.vdd)]
-    for index, error in enumerate(cycles):
-        edge = PUMP_FIRST + index * PUMP_PERIOD + error
-        feedback += [(edge - 10e-12, corner.vdd), (edge + 10e-12, 0.0),
-                     (edge + PUMP_PERIOD / 2 - 10e-12, 0.0), (edge + PUMP_PERIOD / 2 + 10e-12, corner.vdd)]
-    feedback_wave = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in feedback) + ")"
-    runs = "".join(f"alter vhold dc={volt}\ntran 1p {stop:.4e} 0 {PUMP_STEP}\n"
-                   f"wrdata pump{index} v(ckref) v(ckfb) i(vsense) v(vmid)\n" for index, volt in enumerate(PUMP_VOLTS))
-    deck = corner.preamble(f"charge per comparison at {corner.name}") + f"""
-vdd vdd 0 {{vdd}}
-vpd_in pd_in 0 {{vdd}}
-xdrv_pd 0 vdd pd_in pd INVx1_ASAP7_75t_R
-xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
-Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
-{vco_bias_load()}
-{pump_enable_lines(PUMP_FIRST + PUMP_PERIOD / 2, "en")}
-* both clocks through kit inverters, the divider's through as many as the reference buffer in the pfd
-vref ref_src 0 pulse({{vdd}} 0 {PUMP_FIRST - 10e-12:.6e} 20p 20p {PUMP_PERIOD / 2 - 20e-12:.6e} {PUMP_PERIOD:.6e})
-xref 0 vdd ref_src ckref_in INVx1_ASAP7_75t_R
-vfb fb_src 0 {feedback_wave}
-xfb1 0 vdd fb_src fb1 INVx1_ASAP7_75t_R
-xfb2 0 vdd fb1 fb2 INVx1_ASAP7_75t_R
-xfb3 0 vdd fb2 ckfb INVx2_ASAP7_75t_R
-
-xpfd ckref_in ckfb up upb dn dnb ckref vdd 0 pfd
-xcp up upb dn dnb vctrl en ib_cp vdd 0 cp
-
-* the bbpd's input stages
-xbbpd_ref 0 vdd ckref bbpd_ref INVx1_ASAP7_75t_R
-xbbpd_fb 0 vdd ckfb bbpd_fb INVx1_ASAP7_75t_R
-
-* vctrl held through a current sense
-vhold vset 0 {PUMP_VOLTS[0]}
-vsense vset vctrl 0
-
-cw_ckref_in ckref_in 0 {{1f*wire}}
-cw_ckref ckref 0 {{1f*wire}}
-cw_ckfb ckfb 0 {{1f*wire}}
-cw_fb1 fb1 0 {{0.15f*wire}}
-cw_fb2 fb2 0 {{0.15f*wire}}
-cw_up up 0 {{1f*wire}}
-cw_upb upb 0 {{1f*wire}}
-cw_dn dn 0 {{1f*wire}}
-cw_dnb dnb 0 {{1f*wire}}
-cw_vctrl vctrl 0 {{1f*wire}}
-cw_vmid vmid 0 {{1f*wire}}
-cw_ib_cp ib_cp 0 {{1f*wire}}
-cw_en en 0 {{1f*wire}}
-.options method=trap klu abstol=1e-11 rshunt=1e9
-.control
-{runs}.endc
-.end
-"""
-    run(corner, "pump_charge", shunted(deck) if shunt else deck)
-    level = corner.vdd / 2
-    names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(vmid)"]
-    table = {"vctrl_v": list(PUMP_VOLTS), "i_up_a": [], "i_dn_a": [], "q_zero_c": [], "q_enable_c": [],
-             "points": []}
-    vmid = []
-    for index, volt in enumerate(PUMP_VOLTS):
-        time_axis, waves = read_wrdata(corner.folder / f"pump{index}", names)
-        if time_axis[-1] < stop * 0.999:
-            raise SimulationError(f"pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
-        begins = [PUMP_FIRST + (cycle - 0.25) * PUMP_PERIOD for cycle in range(len(cycles))]
-        try:
-            errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"],
-                                                 -waves["i(vsense)"], level, begins, PUMP_PERIOD)
-        except SimulationError as error:
-            raise SimulationError(f"pump run at vctrl {volt}: {error}") from None
-        up, down, zero = fit_pump(errors[2:], charges[2:])
-        table["i_up_a"].append(up)
-        table["i_dn_a"].append(down)
-        table["q_zero_c"].append(zero)
-        table["q_enable_c"].append(enable_charge(errors[1], charges[1], up, down, zero))
-        table["points"].append({"vctrl_v": volt, "error_s": errors[2:], "charge_c": charges[2:]})
-        vmid.append(float(np.mean(waves["v(vmid)"])))
-    table["vmid_v"] = float(np.mean(vmid))
-    return table
-
-
 # the loop's reference period; the in-loop pump deck runs a wake cycle with the pump off, the
 # comparison that turns it on, and the standalone deck's fitted comparisons
 LOOP_PERIOD = 1 / F_REF
@@ -922,37 +834,50 @@ rref ref_src ckref_in 1k
 """
 
 
-def pump_charge_in_loop(corner, setup):
-    """Charge per comparison at the lock voltage, the PFD and pump driven as the settling run drives them.
+def pump_voltages(vctrl):
+    """The two points of PUMP_VOLTS whose segment the model interpolates at vctrl.
+
+    The model interpolates the pump linearly between these points, so a deck run at them alone gives
+    the model exactly the pump that all three points give it at vctrl.
+    """
+    volts = list(PUMP_VOLTS)
+    index = int(np.clip(np.searchsorted(volts, vctrl) - 1, 0, len(volts) - 2))
+    return volts[index:index + 2]
+
+
+def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
+    """Charge per comparison at each vctrl of volts, the PFD and pump driven as the loop drives them.
 
     The whole pll_analog cell runs as in bench loop's split deck: the reference through 1 kohm,
-    ckdiv through the loop's two kit inverters into the delay line at the preset range, gain and
-    code, the BBPD on ckref and ckfb, 4 ns cycles, the loop's shunt and its 4 ps time step. Only vctrl
-    is held, at the lock voltage, through a current sense. ckdiv leads each reference edge by the
-    line's code-0 delay and LOOP_PUMP_SKEW, so the phase errors land a few picoseconds from the ones
-    asked for; the fit takes the errors measured at ckref and ckfb. The first cycle wakes the flops
-    with the pump off, and the pump turns on at the second, as in pump_charge. In hand runs on the
-    circuit of commit edc32e1, this deck's zero-error charge put the lock at +4.8, +11.3 and +0.4 ps
-    at tt, ss and ff, where bench model's pump deck at 4 ns puts it at +1.2 ps at tt; that commit's
-    sign-off settling runs locked at +4.0, +11.2 and -0.8 ps. The enable charge was +0.56, +0.19 and
-    +1.28 fC.
+    ckdiv through the loop's two kit inverters into the delay line at the trimmed range and gain of
+    line, the BBPD on ckref and ckfb, 4 ns cycles, the loop's shunt and its 4 ps time step. Only vctrl
+    is held, through a current sense, with C1 started at the same voltage. ckdiv leads each reference
+    edge by the line's code-0 delay and LOOP_PUMP_SKEW, so the phase errors land a few picoseconds
+    from the ones asked for; the fit takes the errors measured at ckref and ckfb. The first cycle wakes
+    the flops with the pump off, and the pump turns on at the second, as the logic turns it on. The
+    charge of that comparison beyond the fit is the enable charge. This is the one pump
+    characterisation that bench model and bench loop share.
     """
     period = LOOP_PERIOD
     first = LOOP_PUMP_FIRST
     stop = first + len(LOOP_PUMP_ERRORS) * period
     vdd = corner.vdd
-    lead = setup["line"]["delay0_s"] + LOOP_PUMP_SKEW
+    lead = line["delay0_s"] + LOOP_PUMP_SKEW
     divider = [(0.0, 0.0)]
     for index, error in enumerate(LOOP_PUMP_ERRORS):
         edge = first + index * period + error - lead
         divider += [(edge - 5e-12, 0.0), (edge + 5e-12, vdd), (edge + period / 2 - 5e-12, vdd),
                     (edge + period / 2 + 5e-12, 0.0)]
     divider_wave = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in divider) + ")"
-    word = setup["range"] | setup["gain"] << 2 | setup["code"] << 8
+    word = line["trim_range"] | line["trim_gain"] << 2 | code << 8
     controls = "".join(f"v{net} {net} 0 {{{vdd * ((word >> bit) & 1):.4f}}}\n"
                        for bit, net in enumerate(DCDL_CONTROLS))
-    vlock = setup["vlock"]
-    deck = corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
+    names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
+    table = {"vctrl_v": [float(volt) for volt in volts], "i_up_a": [], "i_dn_a": [], "q_zero_c": [],
+             "q_enable_c": [], "points": []}
+    vmid = []
+    for index, volt in enumerate(volts):
+        deck = corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {reference_lines(first)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
@@ -961,40 +886,47 @@ xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 {vco_bias_load()}
 * ckdiv with the bridge's 10 ps edges
 vdiv ckdiv_src 0 {divider_wave}
-{DIVIDER_DRIVE}* the preset range, gain and code, the preset switch open, the bias powered
+{DIVIDER_DRIVE}* the trimmed range and gain, the preset switch open, the bias powered
 {controls}vlf_preset lf_preset 0 0
 vbias_pd bias_pd 0 0
-{pump_enable_lines(first + period / 2, "cp_en")}* vctrl held at the lock voltage through a current sense
-vhold vset 0 {vlock:.5f}
+{pump_enable_lines(first + period / 2, "cp_en")}* vctrl held through a current sense
+vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
-.ic v(xanalog.xlf.vc1)={vlock:.5f}
+.ic v(xanalog.xlf.vc1)={volt:.5f}
 {SPLIT_HOLD}
 .options method=trap klu abstol=1e-11 rshunt=1e9
-.control
+{saved(*names)}.control
 tran 1p {stop:.6e} 0 4p
-wrdata pump_loop v(ckref) v(ckfb) i(vsense) v(xanalog.vmid)
+wrdata pump_loop{index} {' '.join(names)}
 .endc
 .end
 """
-    run_converged(corner, "pump_loop", shunted(deck) if DCDL_SHUNT else deck)
-    names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
-    time_axis, waves = read_wrdata(corner.folder / "pump_loop", names)
-    if time_axis[-1] < stop * 0.999:
-        raise SimulationError(f"the in-loop pump run stopped at {time_axis[-1]:.3e} s")
-    begins = [first + (cycle - 0.25) * period for cycle in range(len(LOOP_PUMP_ERRORS))]
-    errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"], -waves["i(vsense)"],
-                                         vdd / 2, begins, period)
-    up, down, zero = fit_pump(errors[2:], charges[2:])
-    return {"vctrl_v": [vlock], "i_up_a": [up], "i_dn_a": [down], "q_zero_c": [zero],
-            "q_enable_c": [enable_charge(errors[1], charges[1], up, down, zero)],
-            "points": [{"vctrl_v": vlock, "error_s": errors[2:], "charge_c": charges[2:]}],
-            "vmid_v": float(np.mean(waves["v(xanalog.vmid)"]))}
+        run_converged(corner, f"pump_loop{index}", shunted(deck) if DCDL_SHUNT else deck)
+        time_axis, waves = read_wrdata(corner.folder / f"pump_loop{index}", names)
+        if time_axis[-1] < stop * 0.999:
+            raise SimulationError(f"the in-loop pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
+        begins = [first + (cycle - 0.25) * period for cycle in range(len(LOOP_PUMP_ERRORS))]
+        try:
+            errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"],
+                                                 -waves["i(vsense)"], vdd / 2, begins, period)
+        except SimulationError as error:
+            raise SimulationError(f"in-loop pump run at vctrl {volt}: {error}") from None
+        up, down, zero = fit_pump(errors[2:], charges[2:])
+        table["i_up_a"].append(up)
+        table["i_dn_a"].append(down)
+        table["q_zero_c"].append(zero)
+        table["q_enable_c"].append(enable_charge(errors[1], charges[1], up, down, zero))
+        table["points"].append({"vctrl_v": volt, "error_s": errors[2:], "charge_c": charges[2:]})
+        vmid.append(float(np.mean(waves["v(xanalog.vmid)"])))
+    table["vmid_v"] = float(np.mean(vmid))
+    return table
 
 
 # bench bbpd's search for the decision's flip alone, without its window and power runs, on bench
 # bbpd's circuit; with the 0.1 fF shunt the flops' clocks slew over 200 ps and the decision is not
 # seen within +-24 ps in 0.9 ns runs, so the search runs without it unless told
 BBPD_SEARCH = """
+.save v(ckref) v(ckfb) v(early)
 .control
 let vhalf = {vdd}/2
 let nbad = 0
@@ -1075,3 +1007,119 @@ def bbpd_offset(corner, shunt=False):
     figures, _ = run(corner, "bbpd_offset", deck)
     flip, = need(figures, "flip_ps")
     return flip * 1e-12
+
+
+# the real-number model's parameters
+# the delay line is trimmed where both spur rows run, near 5.1 GHz
+TRIM_FCW = 20.4375
+# band search's hardest targets lie between band centres at FCW 19.0 to 19.3
+QUIET_FCW = 19.2
+# the plan's jitter budget, as the model's typed parameters size it, until the noise budget exists
+JITTER_SOURCE = ROOT / "tests" / "cases" / "model_tt.json"
+SKEW_STEP = 1e-12
+BBPD_WINDOW = 100e-12
+# The 0.1 fF shunt slows the kit cells' extracted nets, so the oscillator and BBPD are measured without
+# it. The delay line and the pump are measured as the closed-loop decks run them, with their shunt setting,
+# because without the shunt the line's decks stop at ff and fail their settling check at ss.
+SHUNT = False
+
+
+def git(*words):
+    try:
+        done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, timeout=30)
+    except (OSError, subprocess.TimeoutExpired):
+        return None
+    return done.stdout.strip() if done.returncode == 0 else None
+
+
+def commit():
+    head = git("log", "-1", "--format=%h")
+    if not head:
+        return "an unknown commit"
+    changes = git("status", "--porcelain")
+    return f"commit {head}" + ("" if changes == "" else " with uncommitted changes")
+
+
+def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=True):
+    """The model's parameters at this corner, and the figures worth printing beside the rows.
+
+    Bench loop calls this too, with oscillator False where its settling run holds a fitted
+    oscillator of its own, and with the pump run only at the two voltages around its lock voltage.
+    """
+    spent = {}
+
+    def timed(name, measure, *args):
+        started = cpu_seconds()
+        result = measure(*args)
+        spent[name] = cpu_seconds() - started
+        return result
+
+    if oscillator:
+        curves, pole = timed("vco", vco_sweep, corner)
+        quiet = timed("quiet", quiet_supply, corner,
+                      choose_band(curves, QUIET_FCW * F_REF))
+    table = timed("dcdl", dcdl_model_table, corner, 1 / (fcw * F_REF), DCDL_SHUNT)
+    pump = timed("pump", pump_charge_in_loop, corner, table, pump_volts)
+    offset = timed("bbpd", bbpd_offset, corner, SHUNT)
+    fitted = timed("filter", loop_filter, corner)
+    line = {key: table[key] for key in ("ranges", "inl_lsb", "trim_range", "trim_gain")}
+    try:
+        jitter = json.loads(JITTER_SOURCE.read_text())["jitter"]
+    except (OSError, ValueError, KeyError) as error:
+        raise SimulationError(f"no jitter budget in {JITTER_SOURCE.relative_to(ROOT)}: {error}") from None
+
+    start, stop, points = FILTER_SWEEP
+    params = {
+        "run": f"bench model at {corner.name}, {commit()}; every deck on the cells' transistors: "
+               + (f"oscillator curves and control pole from bench vco's sweep, quiet supply settling in band "
+                  f"{quiet['band']}, " if oscillator else "no oscillator, ")
+               + f"pump currents, zero-error charge and enable charge from the whole analog cell driven as in "
+               f"the loop at vctrl {', '.join(f'{volt:.2f}' for volt in pump_volts)} V, with the 0.1 fF shunt, "
+               f"BBPD offset from bench bbpd's search without it, R1, C1 and C2 fitted to the lf cell's impedance "
+               f"from {start:.0e} to {stop:.0e} Hz (fit error {100 * fitted['fit_error']:.3f} %), vmid from "
+               f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, with the shunt, "
+               f"at the trim for FCW {fcw}; jitter copied from the typed parameters' budget sizes, as no noise "
+               f"budget exists yet",
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
+        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c", "q_enable_c")},
+        "filter": {"r1_ohm": fitted["r1_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"],
+                   "vmid_v": pump["vmid_v"]},
+        "dcdl": line,
+        "bbpd": {"offset_s": offset, "skew_step_s": SKEW_STEP, "window_s": BBPD_WINDOW},
+        "jitter": jitter,
+    }
+    figures = {}
+    for index, volt in enumerate(pump["vctrl_v"]):
+        tag = f"{round(volt * 100):02d}"
+        figures[f"pump_up_ua_{tag}"] = pump["i_up_a"][index] * 1e6
+        figures[f"pump_dn_ua_{tag}"] = pump["i_dn_a"][index] * 1e6
+        figures[f"pump_q_zero_fc_{tag}"] = pump["q_zero_c"][index] * 1e15
+        figures[f"pump_q_enable_fc_{tag}"] = pump["q_enable_c"][index] * 1e15
+    figures["pump_enable_fc"] = max(abs(charge) for charge in pump["q_enable_c"]) * 1e15
+    figures.update({
+        "vmid_v": pump["vmid_v"],
+        "bbpd_flip_ps": offset * 1e12,
+        "lf_r1_kohm": fitted["r1_ohm"] / 1e3,
+        "lf_c1_pf": fitted["c1_f"] * 1e12,
+        "lf_c2_pf": fitted["c2_f"] * 1e12,
+        "lf_fit_error_pct": 100 * fitted["fit_error"],
+        "trim_range": line["trim_range"],
+        "trim_gain": line["trim_gain"],
+    })
+    details = {"pump": pump, "filter": fitted, "dcdl": table, "cpu_s": spent}
+    if oscillator:
+        params["vco"] = {"bands": [[list(point) for point in curves[band]] for band in range(8)], "pole_hz": pole,
+                         "quiet_tau_s": quiet["tau_s"], "quiet_start": quiet["start"]}
+        figures.update({
+            "ctrl_pole_mhz": pole / 1e6,
+            "quiet_supply_tau_us": quiet["quiet_tau_s"] * 1e6,
+            "ring_settle_tau_us": quiet["tau_s"] * 1e6,
+            "ring_settle_start": quiet["start"],
+            "bias_settle_cycles": quiet["settle_cycles"],
+        })
+        for instant, freq in zip(quiet["times_s"], quiet["frequency_hz"]):
+            figures[f"quiet_freq_{instant * 1e7:.0f}_pct"] = 100 * freq / quiet["settled_hz"]
+        details["quiet"] = quiet
+    for name, seconds in spent.items():
+        figures[f"cpu_{name}_s"] = seconds
+    return params, figures, details

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import ROOT, Corner, SimulationError, run_converged, shunted, sparse
+from spicerun import ROOT, Corner, SimulationError, cpu_seconds, run_converged, saved, shunted, sparse
 from measure import MeasurementError, crossings, read_wrdata
 from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
                             phase_errors, pulse_balance)
@@ -80,6 +80,22 @@ RESET_HOLD = (".ic v(early)=0 v(in_window)=0 v(xcore.xanalog.up)=0 v(xcore.xanal
               "v(ckdiv)=0 v(ckfb)=0 v(ckref)=0 v(ckpre)=0")
 
 
+# the dry run ends just after the second ckfb edge from reset, which is all that settle() reads of it
+DRY_STOP = """adry1 rst_d ckfb_d null null dry1 null dry_flop
+adry2 dry1 ckfb_d null null dry2 null dry_flop
+adry_out [dry2] [dry_done] to_analog
+.model dry_flop d_dff clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+"""
+
+
+def run_lines(corner, first_edge, stop, probes):
+    """The control section: the dry run (first_edge None) stops at its second ckfb edge from reset."""
+    dry = first_edge is None
+    return ((DRY_STOP if dry else "") + saved(*probes, *(["v(dry_done)"] if dry else [])) + ".control\n"
+            + (f"stop when v(dry_done) > {corner.vdd / 2:.4f}\n" if dry else "")
+            + f"tran 1p {stop:.6e} 0 4p\nwrdata waves {' '.join(probes)}\n.endc\n.end\n")
+
+
 def split_deck(corner, setup, first_edge, release, stop, probes):
     """Behavioural oscillator and dividers fitted at this corner, every other block on transistors."""
     curve = setup["curve"]
@@ -107,12 +123,7 @@ avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
 .options method=trap klu abstol=1e-11 rshunt=1e9
-.control
-tran 1p {stop:.6e} 0 4p
-wrdata waves {' '.join(probes)}
-.endc
-.end
-"""
+{run_lines(corner, first_edge, stop, probes)}"""
 
 
 def whole_deck(corner, setup, first_edge, release, stop, probes):
@@ -130,12 +141,7 @@ cload clkout 0 20f
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
 {RESET_HOLD}
 .options method=trap abstol=1e-11 rshunt=1e9
-.control
-tran 1p {stop:.6e} 0 4p
-wrdata waves {' '.join(probes)}
-.endc
-.end
-"""
+{run_lines(corner, first_edge, stop, probes)}"""
 
 
 def probes_for(whole):
@@ -202,47 +208,39 @@ def settle(corner, setup, whole, phase_error, cycles, name):
             "cpu_s": child_cpu + time.process_time() - started}
 
 
-def model_params(corner, setup):
-    """The real-number model's parameters for the settling run's own circuit at this corner.
+def comparison_params(params, setup):
+    """Bench model's parameters with what the settling run holds differently put in their place.
 
-    The pump and the loop filter are measured here, the pump at the lock voltage with the PFD driven
-    as the settling run drives it (characterise.pump_charge_in_loop), because bench model's pump deck
-    set the model 3 to 6 ps away from where the transistor runs settled (sign-off run of baa3951). The
-    oscillator and the line are the ones the settling run holds: its fitted curve in the preset band,
-    which every band slot carries because the run never leaves it, and no control pole, because the
-    behavioural oscillator follows vctrl at once. The line's INL is not measured by this bench and is taken as zero.
+    Each override is printed. The settling run's behavioural oscillator is its fitted curve in the
+    preset band, which every band slot carries because the run never leaves it. It follows vctrl at
+    once and starts settled, so the model gets no control pole and no quiet-supply settling
+    (vco_control_pole stays pending). The transistor run has no noise, so the model runs without it.
     """
-    pump = characterise.pump_charge_in_loop(corner, setup)
-    loop_filter = characterise.loop_filter(corner)
-    jitter = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
-    line = setup["line"]
-    return {
-        "run": f"bench loop at {corner.name}: pump at the lock voltage as the loop drives it, oscillator and "
-               f"line as preset in the settling run",
-        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
-        "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c", "q_enable_c")},
-        "filter": {"r1_ohm": loop_filter["r1_ohm"], "c1_f": loop_filter["c1_f"], "c2_f": loop_filter["c2_f"],
-                   "vmid_v": pump["vmid_v"]},
-        "vco": {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
-                "quiet_tau_s": 1e-6, "quiet_start": 1.0},
-        "dcdl": {"ranges": line["ranges"], "inl_lsb": [0.0] * 64, "trim_range": setup["range"],
-                 "trim_gain": setup["gain"]},
-        "bbpd": {"offset_s": 0.0, "skew_step_s": 1e-12, "window_s": 100e-12},
-        "jitter": jitter,
-    }
+    params = dict(params)
+    params["vco"] = {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
+                     "quiet_tau_s": 1e-6, "quiet_start": 1.0}
+    print(f"override: the oscillator is the settling run's fitted curve of band {setup['band']} in every band slot")
+    print("override: no control pole and no quiet-supply settling, as the behavioural oscillator follows vctrl at once")
+    print("override: no noise, as the transistor run has none")
+    return params
 
 
-def model_comparison(corner, setup, transistor_errors):
+def model_comparison(corner, setup, params, transistor_errors):
     """The model from the same preset and step, and its settling error against the transistor run's."""
-    params = model_params(corner, setup)
+    params = comparison_params(params, setup)
     (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
     pump = params["pump"]
-    print(f"pump_loop_up_ua = {pump['i_up_a'][0] * 1e6:.3f}")
-    print(f"pump_loop_dn_ua = {pump['i_dn_a'][0] * 1e6:.3f}")
+    volt = setup["vlock"]
+
+    def at_lock(key):
+        return float(np.interp(volt, pump["vctrl_v"], pump[key]))
+
+    up, down, zero = at_lock("i_up_a"), at_lock("i_dn_a"), at_lock("q_zero_c")
+    print(f"pump_loop_up_ua = {up * 1e6:.3f}")
+    print(f"pump_loop_dn_ua = {down * 1e6:.3f}")
     # a net down charge is cancelled by ckfb late, where the up current flows, and a net up charge by ckfb early
-    zero = pump["q_zero_c"][0]
-    print(f"pump_loop_offset_ps = {-zero / pump['i_up_a' if zero < 0 else 'i_dn_a'][0] * 1e12:.3f}")
-    print(f"pump_loop_enable_fc = {pump['q_enable_c'][0] * 1e15:.3f}")
+    print(f"pump_loop_offset_ps = {-zero / (up if zero < 0 else down) * 1e12:.3f}")
+    print(f"pump_loop_enable_fc = {at_lock('q_enable_c') * 1e15:.3f}")
     outcome = model.run_case(params, "settle", corner.folder / "model", seed=1, noise=0.0,
                              fcw=setup["fcw"], phase_error=20e-12, cycles=len(transistor_errors),
                              band=setup["band"], trim_range=setup["range"], gain=setup["gain"],
@@ -254,7 +252,7 @@ def model_comparison(corner, setup, transistor_errors):
     print(f"model_error_pct = {model_error_pct(transistor_errors, errors):.3f}")
 
 
-def lock_run(corner, setup, whole):
+def lock_run(corner, setup, whole, params=None):
     cycles = 64
     result = settle(corner, setup, whole, 20e-12, cycles, "loop_whole" if whole else "loop")
     time_axis, waves, level = result["time"], result["waves"], result["level"]
@@ -274,7 +272,7 @@ def lock_run(corner, setup, whole):
         raise SimulationError(f"failed start: frequency error {figures.freq_error_pct:.4f} % over the "
                               f"first 10 reference cycles, above {START_LIMIT_PCT} %")
     if not whole:
-        model_comparison(corner, setup, errors)
+        model_comparison(corner, setup, params, errors)
 
 
 def ratio_of(waves, time_axis, level, instant):
@@ -315,7 +313,8 @@ def top_run(corner, setup):
 
 
 def power_run(corner, setup):
-    cycles = 8
+    # three cycles in lock are averaged, after the comparison that turns the pump on
+    cycles = 5
     result = settle(corner, setup, True, 0.0, cycles, "power")
     time_axis, waves = result["time"], result["waves"]
     reference = edges(waves, time_axis, "v(ref_src)", result["level"], after=result["start"] - 0.5 * T_REF)
@@ -338,17 +337,28 @@ def main():
     fcw = float(os.environ.get("LOOP_FCW", "20.4375"))
     if args.mode == "power":
         fcw = 20.0
-    setup = characterise.loop_setup(corner, fcw, whole=args.mode != "loop")
+    params = None
+    if args.mode == "loop":
+        # bench model's own characterisation, the pump at the two voltages the model interpolates at lock
+        oscillator = characterise.oscillator_setup(corner, fcw)
+        params, figures, details = characterise.model_parameters(
+            corner, fcw, characterise.pump_voltages(oscillator["vlock"]), oscillator=False)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        setup = characterise.loop_setup(corner, fcw, whole=False, oscillator=oscillator, line=details["dcdl"])
+    else:
+        setup = characterise.loop_setup(corner, fcw, whole=True)
     for key in ("band", "range", "gain", "vlock"):
         print(f"preset_{key} = {setup[key]}")
     if args.mode == "loop":
-        lock_run(corner, setup, whole=False)
+        lock_run(corner, setup, whole=False, params=params)
     elif args.mode == "wholeloop":
         lock_run(corner, setup, whole=True)
     elif args.mode == "top":
         top_run(corner, setup)
     else:
         power_run(corner, setup)
+    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
     return 0
 
 

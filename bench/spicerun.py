@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -43,21 +44,38 @@ class Corner:
                 f".include {ROOT / 'spice' / 'pll_core.sp'}\n")
 
 
+def cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def saved(*probes):
+    """A .save line, so that ngspice keeps only the vectors a deck reads rather than every node."""
+    return ".save " + " ".join(probes) + "\n"
+
+
 def run(corner, name, deck, timeout=3600, retries_inside=False):
     """Run one deck in the corner's folder; return its printed figures and log.
 
     A deck that retries failed analyses itself (retries_inside) leaves error lines in its log, so
-    only its exit code is judged here and the caller checks every result it needs.
+    only its exit code is judged here and the caller checks every result it needs. Each run's CPU
+    time is added to cpu.txt in the corner's folder.
     """
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
         try:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out,
                                     stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    with open(corner.folder / "cpu.txt", "a") as account:
+        account.write(f"{name} {spent:.1f}\n")
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if any(word in line.lower() for word in FATAL) and "warning" not in line.lower()]

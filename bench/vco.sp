@@ -37,6 +37,9 @@ cw_ckvco_b ckvco_b 0 {1f*wire}
 * a 1 GOhm shunt on every node lets the operating point converge at every corner
 .options method=trap rshunt=1e9
 
+* only what the control section reads, to keep the run light
+.save v(ckvco) v(vctrl) v(vdd) i(vmeas) v(xdut.quiet_vdd) v(xdut.replica) v(xdut.rail)
+
 .control
 * frequency of each band and control voltage, band-major
 let fall = vector(56)*0

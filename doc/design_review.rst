@@ -122,7 +122,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 12
      - The model's pump offset came from hand runs, while bench cp is a DC sweep.
      - high
-     - A transient deck of bias, PFD and pump measures the charge per comparison at vctrl 0.22, 0.31 and 0.40 V at every corner (``characterise.pump_charge``), and the charge of the comparison that turns the pump on. Bench ``loop`` measures the pump again at the lock voltage inside the whole pll_analog cell, driven as its settling run drives it (``characterise.pump_charge_in_loop``), because the standalone deck's offset was 3 to 6 ps from where the transistor runs settled (sign-off run of commit baa3951). model_error_pct compares each run less its own settled value.
+     - A transient deck measures the charge per comparison at vctrl 0.22, 0.31 and 0.40 V at every corner, and the charge of the comparison that turns the pump on. It runs the whole pll_analog cell as the settling run drives it (``characterise.pump_charge_in_loop``), because a standalone deck of bias, PFD and pump had put the lock 3 to 6 ps from where the transistor runs settled (sign-off run of commit baa3951). model_error_pct compares each run less its own settled value.
      - Bench ``model`` (pump figures at each corner) and bench ``loop`` (model_agreement).
    * - 13
      - The gain DAC's binary mirror runs in weak inversion, about 2.9 LSB sigma of step error at mid-code, and the range legs leave a gap on about 4 % of parts.
@@ -143,7 +143,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
      - A run that stopped with a time step too small was repeated with a 0.1 fF shunt on every node, so ff could trim one circuit and lock another.
      - medium
      - One shunt setting for every closed-loop and trim deck at every corner.
-     - Bench ``loop``, ``top`` and ``power`` decks and their trims share one setting (``characterise.DCDL_SHUNT``).
+     - Bench ``loop``, ``top`` and ``power`` decks, their trims and the one pump deck share one shunt setting (``characterise.DCDL_SHUNT``) at every corner. The oscillator and BBPD decks of bench ``model`` still run without the shunt, and the whole-loop decks run the sparse solver where the others run KLU, falling back to the sparse solver only where KLU's operating point fails, so this finding is not closed.
    * - 17
      - Band search reaches the top of band 7, where ckpre runs at 1.19 GHz and ckfb at about 1.8 ns.
      - medium
@@ -153,9 +153,60 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
      - The sign-off run took 50 to 63 minutes, and each closed-loop bench repeated bench vco's whole sweep.
      - medium
      - The closed-loop benches count only the bands that band search visits and run a few points on the chosen band.
-     - CPU minutes of each bench at each corner, in the README.
+     - CPU minutes of each bench at each corner, in the README, which every command bench prints as ``bench_cpu_min``.
    * - 19
      - In lock at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line in the loop had a full scale 13 % short of the trim deck's (sign-off run of commit 55bfabc).
      - high
      - The settling run at ff had been repeated with the 0.1 fF shunt and the trim deck had not. The trim now runs with the loop's own shunt setting and drives the line as the loop does.
      - Bench ``loop``: the project's row pfd_lock_pp at every corner.
+
+Review of the logic and the model
+---------------------------------
+
+The logic, the model and their benches were read at their landing, with a clean-clone rerun of the sign-off run and model runs of cases that no bench runs. Findings 20 to 26 continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The model behind the rows and the model that model_agreement compared were built from different pump decks, 25 to 35 % apart in current, and the compared model carried zero INL and no BBPD offset.
+     - high
+     - One pump characterisation, the whole analog cell driven as in the loop with the loop's shunt, used by bench ``model`` and bench ``loop``. Bench ``loop`` builds its model with bench ``model``'s own characterisation (``characterise.model_parameters``) and overrides only the oscillator, which its settling run holds as a fitted curve, and the noise, printing each override. The standalone deck's extra quarter of current came from the PFD's runt pulses (``doc/failures.rst``).
+     - Bench ``loop``: model_agreement at every corner. Bench ``model``: bandwidth, peaking, spur_1_64 and spur_7_16 on the one pump.
+   * - 21
+     - Every FCW commit restarts band search, so a fine rate change drops lock for about 5 us.
+     - medium
+     - Not built yet.
+     - Not built yet.
+   * - 22
+     - The delay line's range rule was typed from tt and picks a range that cannot span one period at ss.
+     - high
+     - Not built yet.
+     - Not built yet.
+   * - 23
+     - The pump turned its sources off while disabled, so the comparison that turns it on carried 0.2 to 1.3 fC beyond its phase error.
+     - medium
+     - The sources stay biased while the pump is disabled and steer into the dummy branch.
+     - Bench ``model``: the project's row pump_enable_charge at every corner.
+   * - 24
+     - Near a whole-number FCW the gain loop does not converge, and nothing reports it.
+     - high
+     - Not built yet.
+     - Not built yet.
+   * - 25
+     - The model's skew trim spans 16 ps either side of mid, less than the loop's static phase plus mismatch.
+     - medium
+     - Not built yet.
+     - Not built yet.
+   * - 26
+     - A clean-clone ``.ci/run`` took 104 minutes and 482 CPU minutes on a slower 8-core machine, with bench loop at 37 to 39 CPU minutes a corner, and the circuit fault rerunning bench ``model`` at every corner.
+     - high
+     - The fault ``lf_r1_tenth`` is caught by the project's row lf_z_3mhz on bench ``lf``, a run of seconds. Every generated deck saves only the vectors it reads. Bench ``power`` averages three cycles in lock after the comparison that turns the pump on.
+     - The README's CPU table, with both clean-clone runs' wall and CPU time.
+

@@ -145,3 +145,6 @@ Pump offset of the standalone deck against the loop
 
    Third attempt: the comparison that turns the pump on. Reconstructing the charge per cycle of the edc32e1 settling runs from vctrl and the filter's R1 and C1 showed the first pumped comparison carrying 0.83 fC at tt and 1.67 fC at ff, two to four times its 20 ps of pump current. The likely path, read from the pump's netlist and not probed node by node: while the pump is off, its enable devices hold the sources' gates at the rails and turn off the dummy buffer's tail, so the sources' drains float, and the first pulse after ``cp_en`` rises shares their charge with vctrl. Both pump decks now turn the pump on at a reference edge through the logic's bridges, as the logic does, and report the charge of that comparison beyond the fit; the model adds it to the first comparison after the pump turns on. The in-loop deck gave +0.56, +0.19 and +1.28 fC at tt, ss and ff, and the replay came to 7.5, 8.7 and 6.7 %. The sign-off run of commit 244f96f gave the same 7.5, 8.7 and 6.7 %, and the row is met. The kick itself is a fault of the pump's enable, worth 8 to 68 ps of phase error on the first comparison (ss to ff); keeping the pump's sources biased while it is off would remove it, and that redesign is not done.
 
+
+Pump gain above its DC current
+   The standalone pump deck gave an effective current of 26.9 and 26.0 uA up and down at tt, against the 21.35 and 21.40 uA that the pump delivers when held on. Clean pulses from kit inverters gave the pump a slope of 20.7 and 21.0 uA per ps of pulse width, and each switch in the PFD-driven deck passed about its DC current per ps of its gate pulse, so the pump is not the cause. The PFD's reset leaves the later pulse about 41 ps long at the flop outputs, and up and dn leave the pass gates as runts of 0.53 to 0.65 V, so the width difference at the switch gates moves by 1.27 ps (up) and 1.21 ps (dn) for each ps of phase error (1.33 and 1.24 at ss, 1.21 and 1.16 at ff, read at vdd/2). The 0.1 fF shunt slows the kit flops until both pulses are about 200 ps long and reach the rails, which brings the pulse gain to 1.00 and the deck to 20.6 and 20.9 uA. The shunted closed-loop decks therefore run the PFD at a lower gain than the circuit has without the shunt. With three HB1 cells in place of one in the reset delay the pulses reached the rails and the deck gave 22.2 and 22.7 uA (hand runs at tt, ss and ff on the circuit of commit ecf2275, vctrl 0.31 V). Bench model and bench loop now take the pump from one deck, the whole analog cell driven as in the loop with the shunt, and the standalone deck is gone. The PFD's runt pulses are a fault of the PFD that remains open.

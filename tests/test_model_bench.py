@@ -32,9 +32,10 @@ def measured(monkeypatch):
     table = dict(TYPED["dcdl"], full_scale_s=196e-12)
     shunts = []
 
-    def pump_charge(corner, shunt):
-        shunts.append(("pump", shunt))
-        return pump
+    def pump_charge_in_loop(corner, line, volts):
+        shunts.append(("pump", characterise.DCDL_SHUNT))
+        assert line is table
+        return dict(pump, vctrl_v=list(volts))
 
     def bbpd_offset(corner, shunt):
         shunts.append(("bbpd", shunt))
@@ -46,7 +47,7 @@ def measured(monkeypatch):
 
     monkeypatch.setattr(characterise, "vco_sweep", lambda corner: (curves, 3.1e8))
     monkeypatch.setattr(characterise, "quiet_supply", lambda corner, band: quiet)
-    monkeypatch.setattr(characterise, "pump_charge", pump_charge)
+    monkeypatch.setattr(characterise, "pump_charge_in_loop", pump_charge_in_loop)
     monkeypatch.setattr(characterise, "bbpd_offset", bbpd_offset)
     monkeypatch.setattr(characterise, "loop_filter", lambda corner: loop_filter)
     monkeypatch.setattr(characterise, "dcdl_model_table", dcdl_model_table)
@@ -54,7 +55,7 @@ def measured(monkeypatch):
 
 
 def test_parameters_take_the_measurements(measured):
-    params, figures, _ = bench.characterise_corner(CORNER)
+    params, figures, _ = characterise.model_parameters(CORNER)
     bench.model.check_params(params)
     pump = measured["pump"]
     assert params["filter"] == {"r1_ohm": 4025.0, "c1_f": 136e-12, "c2_f": 1.72e-12, "vmid_v": 0.31}
@@ -65,27 +66,28 @@ def test_parameters_take_the_measurements(measured):
     assert params["bbpd"]["offset_s"] == -1.5e-12
     assert params["vco"]["quiet_tau_s"] == 0.78e-6 and params["vco"]["quiet_start"] == 0.01
     assert params["jitter"] == TYPED["jitter"]
-    assert figures["pump_up_ua"] == pytest.approx(27.0) and figures["pump_dn_ua"] == pytest.approx(26.0)
+    assert figures["pump_up_ua_31"] == pytest.approx(27.0) and figures["pump_dn_ua_31"] == pytest.approx(26.0)
+    assert figures["pump_enable_fc"] == pytest.approx(0.6)
     assert figures["lf_r1_kohm"] == pytest.approx(4.025) and figures["lf_c1_pf"] == pytest.approx(136.0)
     assert figures["lf_c2_pf"] == pytest.approx(1.72)
     assert figures["bias_settle_cycles"] == 951
     assert figures["quiet_freq_10_pct"] == pytest.approx(100 * 3.2 / 4.5)
 
 
-def test_only_the_line_takes_the_loop_decks_shunt(measured):
-    params, _, _ = bench.characterise_corner(CORNER)
+def test_the_line_and_the_pump_take_the_loop_decks_shunt(measured):
+    params, _, _ = characterise.model_parameters(CORNER)
     shunts = dict(measured["shunts"])
     assert sorted(shunts) == ["bbpd", "dcdl", "pump"]
-    assert shunts["pump"] is False and shunts["bbpd"] is False
-    assert shunts["dcdl"] is bench.characterise.DCDL_SHUNT
-    assert "without the 0.1 fF shunt except the delay line's" in params["run"]
+    assert shunts["bbpd"] is False
+    assert shunts["dcdl"] is characterise.DCDL_SHUNT and shunts["pump"] is characterise.DCDL_SHUNT
+    assert "driven as in the loop" in params["run"]
     assert "at ss" in params["run"] and "impedance" in params["run"]
 
 
 def test_the_passive_scales_are_not_applied_twice(measured, monkeypatch):
     monkeypatch.setenv("SIGNOFF_RSCALE", "1.15")
     monkeypatch.setenv("SIGNOFF_CSCALE", "0.85")
-    params, _, _ = bench.characterise_corner(CORNER)
+    params, _, _ = characterise.model_parameters(CORNER)
     assert params["filter"]["r1_ohm"] == 4025.0 and params["filter"]["c1_f"] == 136e-12
 
 
@@ -94,8 +96,8 @@ def test_a_failed_filter_fit_stops_the_bench(measured, monkeypatch):
         raise characterise.SimulationError("the impedance departs from the filter's form")
 
     monkeypatch.setattr(characterise, "loop_filter", garbled)
-    with pytest.raises(bench.SimulationError):
-        bench.characterise_corner(CORNER)
+    with pytest.raises(characterise.SimulationError):
+        characterise.model_parameters(CORNER)
 
 
 @pytest.mark.parametrize("status, expected", [("", "commit abc1234"),
@@ -103,10 +105,23 @@ def test_a_failed_filter_fit_stops_the_bench(measured, monkeypatch):
                                               (None, "commit abc1234 with uncommitted changes")])
 def test_the_run_names_its_commit(monkeypatch, status, expected):
     answers = {"log": "abc1234", "status": status}
-    monkeypatch.setattr(bench, "git", lambda *words: answers[words[0]])
-    assert bench.commit() == expected
+    monkeypatch.setattr(characterise, "git", lambda *words: answers[words[0]])
+    assert characterise.commit() == expected
 
 
 def test_a_tree_without_history_is_named_so(monkeypatch):
-    monkeypatch.setattr(bench, "git", lambda *words: None)
-    assert bench.commit() == "an unknown commit"
+    monkeypatch.setattr(characterise, "git", lambda *words: None)
+    assert characterise.commit() == "an unknown commit"
+
+
+def test_the_loop_runs_the_pump_where_the_model_reads_it(measured):
+    params, _, _ = characterise.model_parameters(CORNER, pump_volts=characterise.pump_voltages(0.276),
+                                                 oscillator=False)
+    assert params["pump"]["vctrl_v"] == [0.22, 0.31]
+    assert "vco" not in params
+
+
+@pytest.mark.parametrize("vctrl, expected", [(0.276, [0.22, 0.31]), (0.342, [0.31, 0.40]), (0.31, [0.22, 0.31]),
+                                             (0.20, [0.22, 0.31]), (0.45, [0.31, 0.40])])
+def test_the_pump_points_bracket_the_lock_voltage(vctrl, expected):
+    assert characterise.pump_voltages(vctrl) == expected
