@@ -28,8 +28,9 @@ vsense vset vctrl 0
 
 xcp up upb dn dnb vctrl en ib_cp vdd 0 cp
 
-* the disabled pump leaves nodes that carry only pA, which converge poorly against the default 1 pA abstol
-.options abstol=1e-10
+* the disabled pump leaves the stacked nodes of its kit gates floating, and at ff the operating point
+* converges only with a 100 Gohm shunt on every node. the shunt on vctrl adds under 4 pA to off_leak_na
+.options abstol=1e-10 rshunt=1e11
 
 .control
 setplot const

@@ -21,12 +21,22 @@ Ndnr rn vbn2 vss vss nmos_lvt l=40n nfin=32 $ replica of ndn
 Ncvbp vdd vbp vdd vdd pmos_lvt l=200n nfin=40 $ about 20 fF
 Ncvbn2 vss vbn2 vss vss nmos_lvt l=200n nfin=40 $ about 10 fF at 0.26 V
 
+* switch drive
+* with en low every gate holds its idle level, main switches off and dummies on, so enabling
+* switches nothing and the sources keep steering into dum while the pfd runs
+* the pfd edge enters the nand2 at a and the nor2 at b. with a on both the lock offset in the
+* loop rises from -0.9 ps to +5.7 ps at tt
+xgup vss vdd up eni up_main NAND2xp33_ASAP7_75t_R $ two series nmos fins, as the pmos of xgdn
+xgupd vss vdd enb upb up_dummy NOR2xp33_ASAP7_75t_R $ as xgdn
+xgdn vss vdd enb dnb dn_main NOR2xp33_ASAP7_75t_R $ two series pmos fins, as the nmos of xgup
+xgdnd vss vdd dn eni dn_dummy NAND2xp33_ASAP7_75t_R $ as xgup
+
 * steering switches
 * slvt, because the sources sit near vctrl and leave the switches little overdrive
-Nswup vctrl upb sp vdd pmos_slvt l=20n nfin=4 $ small gate load on the pfd
-Nswupd dum up sp vdd pmos_slvt l=20n nfin=4 $ matches nswup
-Nswdn vctrl dn sn vss nmos_slvt l=20n nfin=4 $ small gate load on the pfd
-Nswdnd dum dnb sn vss nmos_slvt l=20n nfin=4 $ matches nswdn
+Nswup vctrl up_main sp vdd pmos_slvt l=20n nfin=4 $ small load on the drive gate
+Nswupd dum up_dummy sp vdd pmos_slvt l=20n nfin=4 $ matches nswup
+Nswdn vctrl dn_main sn vss nmos_slvt l=20n nfin=4 $ small load on the drive gate
+Nswdnd dum dn_dummy sn vss nmos_slvt l=20n nfin=4 $ matches nswdn
 
 * replica branch, switches held on
 Nrswup rep vss rp vdd pmos_slvt l=20n nfin=4 $ matches nswup
@@ -52,14 +62,12 @@ Nl2a m2 m2 vss vss nmos_lvt l=40n nfin=12 $ mirror load
 Nl2b dum m2 vss vss nmos_lvt l=40n nfin=12 $ matches nl2a
 Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=20 $ about 10 fF, holds dum through switching
 
-* enable
-Nenp vbp eni vdd vdd pmos_rvt l=20n nfin=2 $ overrides nmp
-Nenn vbn2 enb vss vss nmos_rvt l=20n nfin=2 $ overrides nm0 and nb1
-Nent vbt eni vdd vdd pmos_rvt l=20n nfin=2 $ overrides nmt
-Nenin ib_cp enb vss vss nmos_rvt l=20n nfin=2 $ takes the bias current, so nup sees vsg = 0
-
 cw_eni eni vss {0.15f*wire}
 cw_enb enb vss {0.15f*wire}
+cw_up_main up_main vss {0.15f*wire}
+cw_up_dummy up_dummy vss {0.15f*wire}
+cw_dn_main dn_main vss {0.15f*wire}
+cw_dn_dummy dn_dummy vss {0.15f*wire}
 cw_vbp vbp vss {0.15f*wire}
 cw_vbn2 vbn2 vss {0.15f*wire}
 cw_vbt vbt vss {0.15f*wire}
