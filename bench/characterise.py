@@ -819,6 +819,12 @@ SPLIT_HOLD = (".ic v(early)=0 v(in_window)=0 v(xanalog.up)=0 v(xanalog.dn)=0 "
               "v(xanalog.upb)={vdd} v(xanalog.dnb)={vdd} v(ckdiv)=0 v(ckfb)=0 v(ckref)=0")
 
 
+def pump_nodeset(instance, volt):
+    """Start the pump's source drains and dummy at vctrl. With the pump disabled in reset, KLU's operating
+    point of the analog cell otherwise found a singular matrix at the down source's drain."""
+    return ".nodeset " + " ".join(f"v({instance}.xcp.{node})={volt:.5f}" for node in ("sn", "sp", "dum")) + "\n"
+
+
 def reference_lines(first_edge):
     """The loop's 250 MHz reference through 1 kohm from first_edge on, or one probe pulse during reset
     when first_edge is None."""
@@ -894,7 +900,7 @@ vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={volt:.5f}
 {SPLIT_HOLD}
-.options method=trap klu abstol=1e-11 rshunt=1e9
+{pump_nodeset("xanalog", volt)}.options method=trap klu abstol=1e-11 rshunt=1e9
 {saved(*names)}.control
 tran 1p {stop:.6e} 0 4p
 wrdata pump_loop{index} {' '.join(names)}

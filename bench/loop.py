@@ -122,7 +122,7 @@ avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 {characterise.DIVIDER_DRIVE}{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
-.options method=trap klu abstol=1e-11 rshunt=1e9
+{characterise.pump_nodeset('xanalog', setup['vlock'])}.options method=trap klu abstol=1e-11 rshunt=1e9
 {run_lines(corner, first_edge, stop, probes)}"""
 
 
