@@ -1076,7 +1076,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
 
     start, stop, points = FILTER_SWEEP
     params = {
-        "run": f"bench model at {corner.name}, {commit()}; every deck on the cells' transistors: "
+        "run": f"characterisation at {corner.name}, {commit()}; every deck on the cells' transistors: "
                + (f"oscillator curves and control pole from bench vco's sweep, quiet supply settling in band "
                   f"{quiet['band']}, " if oscillator else "no oscillator, ")
                + f"pump currents, zero-error charge and enable charge from the whole analog cell driven as in "

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import ROOT, Corner, SimulationError, cpu_seconds, run_converged, saved, shunted, sparse
+from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_converged, saved, shunted, sparse
 from measure import MeasurementError, crossings, read_wrdata
 from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
                             phase_errors, pulse_balance)
@@ -96,7 +96,7 @@ def run_lines(corner, first_edge, stop, probes):
             + f"tran 1p {stop:.6e} 0 4p\nwrdata waves {' '.join(probes)}\n.endc\n.end\n")
 
 
-def split_deck(corner, setup, first_edge, release, stop, probes):
+def split_deck(corner, setup, first_edge, release, stop, probes, start=0.0):
     """Behavioural oscillator and dividers fitted at this corner, every other block on transistors."""
     curve = setup["curve"]
     volts = " ".join(f"{volt:.4f}" for volt, _ in curve)
@@ -122,11 +122,11 @@ avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 {characterise.DIVIDER_DRIVE}{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
-{characterise.pump_nodeset('xanalog', setup['vlock'])}.options method=trap klu abstol=1e-11 rshunt=1e9
+{characterise.pump_nodeset('xanalog', setup['vlock'] + start)}.options method=trap klu abstol=1e-11 rshunt=1e9
 {run_lines(corner, first_edge, stop, probes)}"""
 
 
-def whole_deck(corner, setup, first_edge, release, stop, probes):
+def whole_deck(corner, setup, first_edge, release, stop, probes, start=0.0):
     """Every analog block on transistors."""
     return corner.preamble("closed loop on transistors") + f"""
 vdd vdd 0 {{vdd}}
@@ -140,8 +140,28 @@ cload clkout 0 20f
 {characterise.vco_start('xcore.xvco', setup['vlock'])}
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
 {RESET_HOLD}
-.options method=trap abstol=1e-11 rshunt=1e9
+{characterise.pump_nodeset('xcore.xanalog', setup['vlock'] + start)}.options method=trap abstol=1e-11 rshunt=1e9
 {run_lines(corner, first_edge, stop, probes)}"""
+
+
+# The whole loop's operating point at ff was found or lost by changes to the deck as small as two
+# added lines, so where it fails the run is repeated with the pump's drains started 10 mV either side.
+START_SHIFTS = (0.0, 0.01, -0.01)
+
+
+def run_started(corner, name, build, shifts=START_SHIFTS):
+    """run_converged on build(shift) for each shift in turn while the operating point fails.
+
+    Returns the deck that ran and its shift.
+    """
+    for index, shift in enumerate(shifts):
+        try:
+            _, _, ran = run_converged(corner, name if index == 0 else f"{name}_start{index}", build(shift))
+            return ran, shift
+        except SimulationError as failure:
+            if OP_FAILED not in str(failure) or index == len(shifts) - 1:
+                raise
+    raise SimulationError(f"{name}: no start was tried")
 
 
 def probes_for(whole):
@@ -170,8 +190,8 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
     # find where ckfb falls with the pump still off: the one reference pulse comes during reset
     dry_stop = release + 3 * T_REF
-    _, _, dry_deck = run_converged(corner, f"{name}_dry", circuit(deck(corner, setup, None, release, dry_stop,
-                                                                          probes)))
+    dry_deck, shift = run_started(corner, f"{name}_dry", lambda start: circuit(
+        deck(corner, setup, None, release, dry_stop, probes, start)))
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
@@ -197,11 +217,12 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    # the run keeps the dry run's solver, so that both start from the same operating point
-    text = circuit(deck(corner, setup, first_edge, release, stop, probes))
-    if " klu " not in dry_deck:
-        text = sparse(text)
-    run_converged(corner, name, text)
+    # the run keeps the dry run's solver and start, so that both begin from the same operating point
+    def main_deck(start):
+        text = circuit(deck(corner, setup, first_edge, release, stop, probes, start))
+        return text if " klu " in dry_deck else sparse(text)
+
+    run_started(corner, name, main_deck, [shift] + [other for other in START_SHIFTS if other != shift])
     child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
