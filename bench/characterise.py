@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, saved, shunted
+from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved, shunted
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -803,6 +803,8 @@ LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9
 # ckdiv's two kit inverters less the PFD's reference buffer behind the 1 kohm: about -10 ps at tt
 LOOP_PUMP_SKEW = -10e-12
+# starts of the pump's drains tried in turn where the operating point fails (spicerun.run_started)
+PUMP_STARTS = (0.0, 0.01, -0.01)
 # the reference's one probe pulse during reset, in the closed-loop dry runs
 PROBE_EDGE = 1e-9
 
@@ -883,7 +885,8 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
              "q_enable_c": [], "points": []}
     vmid = []
     for index, volt in enumerate(volts):
-        deck = corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
+        def deck(shift, volt=volt, index=index):
+            return corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {reference_lines(first)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
@@ -900,14 +903,15 @@ vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={volt:.5f}
 {SPLIT_HOLD}
-{pump_nodeset("xanalog", volt)}.options method=trap klu abstol=1e-11 rshunt=1e9
+{pump_nodeset("xanalog", volt + shift)}.options method=trap klu abstol=1e-11 rshunt=1e9
 {saved(*names)}.control
 tran 1p {stop:.6e} 0 4p
 wrdata pump_loop{index} {' '.join(names)}
 .endc
 .end
 """
-        run_converged(corner, f"pump_loop{index}", shunted(deck) if DCDL_SHUNT else deck)
+        run_started(corner, f"pump_loop{index}", lambda shift: shunted(deck(shift)) if DCDL_SHUNT else deck(shift),
+                    PUMP_STARTS)
         time_axis, waves = read_wrdata(corner.folder / f"pump_loop{index}", names)
         if time_axis[-1] < stop * 0.999:
             raise SimulationError(f"the in-loop pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_converged, saved, shunted, sparse
+from spicerun import ROOT, Corner, SimulationError, cpu_seconds, run_started, saved, shunted
 from measure import MeasurementError, crossings, read_wrdata
 from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
                             phase_errors, pulse_balance)
@@ -144,24 +144,9 @@ cload clkout 0 20f
 {run_lines(corner, first_edge, stop, probes)}"""
 
 
-# The whole loop's operating point at ff was found or lost by changes to the deck as small as two
-# added lines, so where it fails the run is repeated with the pump's drains started 10 mV either side.
+# The operating point at ff was found or lost by changes to the deck as small as two added lines, so
+# where it fails the run is repeated with the pump's drains started 10 mV either side.
 START_SHIFTS = (0.0, 0.01, -0.01)
-
-
-def run_started(corner, name, build, shifts=START_SHIFTS):
-    """run_converged on build(shift) for each shift in turn while the operating point fails.
-
-    Returns the deck that ran and its shift.
-    """
-    for index, shift in enumerate(shifts):
-        try:
-            _, _, ran = run_converged(corner, name if index == 0 else f"{name}_start{index}", build(shift))
-            return ran, shift
-        except SimulationError as failure:
-            if OP_FAILED not in str(failure) or index == len(shifts) - 1:
-                raise
-    raise SimulationError(f"{name}: no start was tried")
 
 
 def probes_for(whole):
@@ -190,8 +175,8 @@ def settle(corner, setup, whole, phase_error, cycles, name):
 
     # find where ckfb falls with the pump still off: the one reference pulse comes during reset
     dry_stop = release + 3 * T_REF
-    dry_deck, shift = run_started(corner, f"{name}_dry", lambda start: circuit(
-        deck(corner, setup, None, release, dry_stop, probes, start)))
+    _, _, dry_deck, shift = run_started(corner, f"{name}_dry", lambda start: circuit(
+        deck(corner, setup, None, release, dry_stop, probes, start)), START_SHIFTS)
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
@@ -217,12 +202,9 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    # the run keeps the dry run's solver and start, so that both begin from the same operating point
-    def main_deck(start):
-        text = circuit(deck(corner, setup, first_edge, release, stop, probes, start))
-        return text if " klu " in dry_deck else sparse(text)
-
-    run_started(corner, name, main_deck, [shift] + [other for other in START_SHIFTS if other != shift])
+    # the run tries the dry run's solver and start first
+    run_started(corner, name, lambda start: circuit(deck(corner, setup, first_edge, release, stop, probes, start)),
+                [shift] + [other for other in START_SHIFTS if other != shift], klu_first=" klu " in dry_deck)
     child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
     time_axis, waves = read_wrdata(corner.folder / "waves", probes)
     return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,

@@ -126,3 +126,29 @@ def need(figures, *names):
     if missing:
         raise SimulationError("not measured: " + ", ".join(missing))
     return [figures[name] for name in names]
+
+
+def run_started(corner, name, build, shifts, klu_first=True):
+    """Run build(shift) for each shift in turn while the operating point fails, with KLU first.
+
+    The analog cell's operating point with KLU failed or converged at ff on changes to the deck as
+    small as its stop time, so every start is tried with KLU, where the deck asks for it, before
+    each is tried again with the sparse solver. Returns the figures, the log, the deck that ran
+    and its shift.
+    """
+    first = build(shifts[0])
+    solvers = ([True, False] if klu_first else [False, True]) if " klu " in first else [False]
+    attempts = [(klu, shift) for klu in solvers for shift in shifts]
+    for index, (klu, shift) in enumerate(attempts):
+        deck = build(shift)
+        if not klu:
+            deck = sparse(deck)
+        label = name if index == 0 else f"{name}_{index + 1}"
+        try:
+            return (*run(corner, label, deck), deck, shift)
+        except SimulationError:
+            log = (corner.folder / f"{label}.log").read_text(errors="replace")
+            if OP_FAILED not in log or index == len(attempts) - 1:
+                raise
+    raise SimulationError(f"{name}: no start was tried")
+
