@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import ROOT, Corner, SimulationError, cpu_seconds, run_started, saved, shunted
+from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_started, saved, shunted
 from measure import MeasurementError, crossings, read_wrdata
 from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
                             phase_errors, pulse_balance)
@@ -147,6 +147,7 @@ cload clkout 0 20f
 # The operating point at ff was found or lost by changes to the deck as small as two added lines, so
 # where it fails the run is repeated with the pump's drains started 10 mV either side.
 START_SHIFTS = (0.0, 0.01, -0.01)
+START_TOLERANCE = 0.5e-12
 
 
 def probes_for(whole):
@@ -202,13 +203,34 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    # the run tries the dry run's solver and start first
-    run_started(corner, name, lambda start: circuit(deck(corner, setup, first_edge, release, stop, probes, start)),
-                [shift] + [other for other in START_SHIFTS if other != shift], klu_first=" klu " in dry_deck)
-    child_cpu = os.times().children_user - child.children_user + os.times().children_system - child.children_system
-    time_axis, waves = read_wrdata(corner.folder / "waves", probes)
-    return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
-            "cpu_s": child_cpu + time.process_time() - started}
+    # The kit cells' flops let the operating point settle in more than one state, and the run found
+    # another than its dry run at ss once, with ckfb 196 ps away. The run must reach the dry run's ckfb
+    # edge, which the reference was placed against, or it is repeated from the next start.
+    missed = []
+    for attempt, start in enumerate([shift] + [other for other in START_SHIFTS if other != shift]):
+        label = name if attempt == 0 else f"{name}_again{attempt}"
+        try:
+            run_started(corner, label, lambda offset: circuit(
+                deck(corner, setup, first_edge, release, stop, probes, offset)), [start],
+                klu_first=" klu " in dry_deck)
+        except SimulationError as failure:
+            if OP_FAILED not in str(failure):
+                raise
+            missed.append("no operating point")
+            continue
+        time_axis, waves = read_wrdata(corner.folder / "waves", probes)
+        reached = edges(waves, time_axis, "v(ckfb)", level)
+        if len(reached) == 0:
+            raise SimulationError(f"{name}: ckfb did not run")
+        shift_ps = float(reached[np.argmin(np.abs(reached - feedback[1]))] - feedback[1]) * 1e12
+        if abs(shift_ps) <= START_TOLERANCE * 1e12:
+            print(f"start_shift_ps = {shift_ps:.3f}")
+            child_cpu = (os.times().children_user - child.children_user + os.times().children_system
+                         - child.children_system)
+            return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
+                    "cpu_s": child_cpu + time.process_time() - started}
+        missed.append(f"ckfb {shift_ps:+.1f} ps from the dry run's edge")
+    raise SimulationError(f"{name}: the run did not start as its dry run did at any start: " + ", ".join(missed))
 
 
 def comparison_params(params, setup):

@@ -80,3 +80,60 @@ def test_the_dry_run_stops_after_two_feedback_edges_and_the_main_run_does_not():
     main = bench.run_lines(Corner, 1e-9, 60e-9, ["v(ckfb)"])
     assert "stop when v(dry_done) > 0.3500" in dry and "adry2 dry1 ckfb_d" in dry
     assert "dry" not in main and "tran 1p 6.000000e-08 0 4p" in main
+
+
+def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
+    import numpy as np
+
+    class Corner:
+        vdd = 0.7
+        folder = tmp_path
+
+    dry_edges = [6.5e-9, 10.5e-9]
+    runs = {"count": 0}
+
+    def fake_run_started(corner, name, build, shifts, klu_first=True):
+        runs["count"] += 1
+        deck = build(shifts[0])
+        runs.setdefault("names", []).append(name)
+        return {}, "", deck, shifts[0]
+
+    def waves_with(edges_at):
+        time_axis = np.linspace(0, 20e-9, 200001)
+        wave = np.zeros_like(time_axis)
+        for edge in edges_at:
+            wave[(time_axis >= edge) & (time_axis < edge + 1e-9)] = 0.7
+        return time_axis, wave
+
+    outcomes = [[6.5e-9, 10.5e-9], [2.3e-9, 6.7e-9, 10.7e-9], [6.5e-9, 10.5e-9]]
+
+    def fake_read(path, probes):
+        if runs["count"] == 0:
+            edges_at = dry_edges
+        else:
+            edges_at = outcomes[runs["count"]]
+        time_axis, wave = waves_with(edges_at)
+        waves = {probe: np.zeros_like(time_axis) for probe in probes}
+        waves["v(ckfb)"] = wave
+        if runs["count"] == 0:
+            waves["v(ref_src)"], waves["v(ckref)"] = waves_with([1e-9])[1], waves_with([1.02e-9])[1]
+        return time_axis, waves
+
+    def fake_dry(corner, name, build, shifts, klu_first=True):
+        return {}, "", build(shifts[0]), shifts[0]
+
+    calls = {"dry": True}
+
+    def dispatch(corner, name, build, shifts, klu_first=True):
+        if calls["dry"]:
+            calls["dry"] = False
+            return fake_dry(corner, name, build, shifts, klu_first)
+        return fake_run_started(corner, name, build, shifts, klu_first)
+
+    monkeypatch.setattr(bench, "run_started", dispatch)
+    monkeypatch.setattr(bench, "read_wrdata", fake_read)
+    monkeypatch.setattr(bench, "whole_deck", lambda *args: "deck klu")
+    setup = {"release": 6e-9}
+    result = bench.settle(Corner, setup, True, 10e-12, 2, "top")
+    assert runs["names"] == ["top", "top_again1"]
+    assert result["start"] == pytest.approx(10.5e-9 - 10e-12, abs=1e-13)
