@@ -80,7 +80,9 @@ RESET_HOLD = (".ic v(early)=0 v(in_window)=0 v(xcore.xanalog.up)=0 v(xcore.xanal
               "v(ckdiv)=0 v(ckfb)=0 v(ckref)=0 v(ckpre)=0")
 
 
-# the dry run ends just after the second ckfb edge from reset, which is all that settle() reads of it
+# The dry run ends just after the second ckfb edge from reset, which is all that settle() reads of it.
+# The main run holds the same flops, so that both decks solve one matrix for their operating point:
+# with them in the dry deck alone the main run settled in another state of the kit cells' flops.
 DRY_STOP = """adry1 rst_d ckfb_d null null dry1 null dry_flop
 adry2 dry1 ckfb_d null null dry2 null dry_flop
 adry_out [dry2] [dry_done] to_analog
@@ -91,7 +93,7 @@ adry_out [dry2] [dry_done] to_analog
 def run_lines(corner, first_edge, stop, probes):
     """The control section: the dry run (first_edge None) stops at its second ckfb edge from reset."""
     dry = first_edge is None
-    return ((DRY_STOP if dry else "") + saved(*probes, *(["v(dry_done)"] if dry else [])) + ".control\n"
+    return (DRY_STOP + saved(*probes, "v(dry_done)") + ".control\n"
             + (f"stop when v(dry_done) > {corner.vdd / 2:.4f}\n" if dry else "")
             + f"tran 1p {stop:.6e} 0 4p\nwrdata waves {' '.join(probes)}\n.endc\n.end\n")
 

@@ -72,14 +72,15 @@ def test_the_main_run_may_start_with_the_sparse_solver(corner, monkeypatch):
     assert ran == "opts 0.0"
 
 
-def test_the_dry_run_stops_after_two_feedback_edges_and_the_main_run_does_not():
+def test_the_dry_run_stops_after_two_feedback_edges_and_both_decks_hold_the_same_flops():
     class Corner:
         vdd = 0.7
 
     dry = bench.run_lines(Corner, None, 18e-9, ["v(ckfb)"])
     main = bench.run_lines(Corner, 1e-9, 60e-9, ["v(ckfb)"])
     assert "stop when v(dry_done) > 0.3500" in dry and "adry2 dry1 ckfb_d" in dry
-    assert "dry" not in main and "tran 1p 6.000000e-08 0 4p" in main
+    assert "stop when" not in main and "tran 1p 6.000000e-08 0 4p" in main
+    assert dry.split(".control")[0] == main.split(".control")[0]
 
 
 def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
