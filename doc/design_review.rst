@@ -138,7 +138,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
      - Bench top starts 0.68, 0.96 and 0.12 % slow, and its two-comparison window measures the start, not the preset.
      - high
      - Lock voltage from the oscillator with its real next stages, the start error measured with the pump off.
-     - Not built yet: ``pll:spec:loop_correction`` in ``signoff/pending``.
+     - Not built yet. Every closed-loop run checks only that it reaches its dry run's ckfb edge within 0.5 ps (``start_shift_ps``), not its start frequency.
    * - 16
      - A run that stopped with a time step too small was repeated with a 0.1 fF shunt on every node, so ff could trim one circuit and lock another.
      - medium

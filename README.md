@@ -14,7 +14,7 @@ tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-
 
 ## Results
 
-Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit baa3951 in a clean clone (`.ci/run`), where up to eight simulations shared the machine. The block figures without a row come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator and the delay line's bench are unchanged since, and the outbuf, divider-chain and oscillator power figures from `signoff sim signoff/pll.toml NAME --corner X` on commit 55bfabc.
+Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit f75634d in a clean clone (`.ci/run`), where up to eight simulations shared the machine. The block figures without a row come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator and the delay line's bench are unchanged since, and the outbuf, divider-chain and oscillator power figures from `signoff sim signoff/pll.toml NAME --corner X` on commit 55bfabc.
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -24,6 +24,8 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | dcdl | full scale over gain and range, ps | 121 to 333 | 134 to 355 | 100 to 278 |
 | cp | up and down current at vctrl 0.31 V, DC, uA | 21.35, 21.39 | 24.53, 24.68 | 19.76, 19.79 |
 | cp | worst up/down mismatch over vctrl 0.22 to 0.40 V, % | 0.41 | 1.35 | 0.34 |
+| cp | leakage into vctrl while disabled, nA; supply power while idle or disabled, uW | 0.012; 81.8 | 0.42; 89.4 | 0.014; 79.4 |
+| lf | impedance at vctrl at 3 MHz, ohm (row lf_z_3mhz, 2,600 to 4,500) | 3443 | 3927 | 2950 |
 | pfd | reset pulse, ps | 38.6 | 55.1 | 27.8 |
 | bbpd | decision offset against equal pump pulses, ps | -0.81 | -1.24 | -0.72 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
@@ -35,7 +37,7 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varies by 8.7 % (one sigma) under mismatch at tt, from a 30-seed hand run.
+Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since. The pump's figures of leakage and idle power are from bench cp on the redesigned pump (hand runs of `signoff sim` at each corner), and its DC currents and mismatch are unchanged by the redesign to the precision shown.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -48,63 +50,76 @@ Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every nod
 
 ### Model rows
 
-Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit 244f96f in a clean clone:
+Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit f75634d in a clean clone, with the sign-off run of commit ecf2275 (before the one pump) in brackets:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 3.25 | 5.42 | 3.18 |
-| peaking, dB | 2 or less | 0.68 | 0.39 | 0.90 |
-| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -44.6 | -44.8 | -44.6 |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -61.9 | -59.2 | -60.5 |
-| monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 | 0.0073 | 0.0073 |
-| monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 | 0.69 | 0.69 |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 10.01 | 10.44 | 9.45 |
-| converged gain and skew codes at 20+1/64 | | 47, 20 | 18, 20 | 25, 20 |
-| converged gain and skew codes at 20.4375 | | 44, 20 | 14, 20 | 21, 20 |
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.65 (3.25) | 4.16 (5.42) | 2.72 (3.18) |
+| peaking, dB | 2 or less | 0.80 (0.68) | 0.46 (0.39) | 1.04 (0.90) |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -44.4 (-44.6) | -44.4 (-44.8) | -44.5 (-44.6) |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -60.7 (-61.9) | -59.2 (-59.2) | -60.0 (-60.5) |
+| monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 (0.0073) | 0.0073 (0.0073) | 0.0073 (0.0073) |
+| monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 (0.69) | 0.69 (0.69) | 0.69 (0.69) |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.995 (10.01) | 10.563 (10.44) | 9.487 (9.45) |
+| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0032 (0.57) | 0.0084 (0.04) | 0.0049 (0.65) |
+| converged gain and skew codes at 20+1/64 | | 47, 19 | 18, 8 | 25, 25 |
+| converged gain and skew codes at 20.4375 | | 44, 17 | 14, 8 | 21, 23 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 44 | 2, 15 | 2, 21 |
-| pump, effective up and down current at vctrl 0.31 V, uA | | 26.8, 26.0 | 32.0, 30.6 | 23.5, 23.2 |
-| pump, net charge at zero phase error, fC | | +0.089 | +0.099 | +0.080 |
-| pump, enable charge (the comparison that turns it on, beyond the fit) at 0.31 V, fC | | -0.57 | -0.04 | -0.65 |
+| pump, effective up and down current at vctrl 0.22 V, uA | | 19.7, 21.0 | 23.8, 24.8 | 17.7, 19.4 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 20.6, 21.4 | 24.3, 24.8 | 18.6, 19.9 |
+| pump, effective up and down current at vctrl 0.40 V, uA | | 20.7, 21.1 | 23.8, 24.0 | 18.8, 19.5 |
+| pump, net charge at zero phase error at 0.31 V, fC | | +0.039 | -0.203 | +0.154 |
 | BBPD flip point, ckfb minus ckref, ps | | 0.58 | 0.64 | 0.64 |
 | quiet supply time constant, us | | 0.51 | 0.75 | 0.40 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 97 | 96, 99, 100, 100 |
-| R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
+| R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.03 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
-The cold start misses its stretch target at ss, where the bias settling alone takes 3.84 us, and now at tt by 7 ns: in the sign-off run of commit baa3951 it was 9.96 us at tt, before the model carried the pump's enable charge. The pump's effective current in the transient deck, the slope of its charge per comparison against phase error, is about a quarter above bench cp's DC current at every corner. Its cause has not been measured yet.
+Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop with the 0.1 fF shunt, in place of the standalone deck of bias, PFD and pump that bench model used before. That deck had read an effective current about a quarter above bench cp's DC current, 26.8 and 26.0 uA at tt, because the PFD's runt pulses move the pulse-width difference at the pump's switches by 1.2 to 1.3 ps for each ps of phase error (`doc/failures.rst`). With the shunt, as every closed-loop deck runs it, the PFD's pulses reach the rails and the pump reads near its DC current, so the rows now see a pump a fifth to a quarter weaker. Bandwidth fell by 18 % at tt, 23 % at ss and 15 % at ff, and peaking rose by 0.07 to 0.14 dB. The spurs moved by 1.2 dB at most, the monitor rows not at all at the precision shown, and the cold start at ff by 0.03 us. The pump's enable was redesigned at the same time (`doc/failures.rst`). Its enable charge fell to under 0.01 fC at every corner, from -0.57, -0.04 and -0.65 fC at 0.31 V in the standalone deck and up to 2.05 fC at tt in the one deck before the redesign, and the cold start at tt went from 10.007 to 9.995 us, inside its stretch target. At ss the cold start now takes 10.56 us against 10.44, where the bias settling alone takes 3.84 us. The ring frequencies after power-up and the fitted filter are unchanged from the run of commit ecf2275.
 
 ### Closed loop
 
-Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
+Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
 
-Every closed-loop deck and the delay line's trim carry a 0.1 fF shunt on every node at every corner. Without it the ff decks stop with a time step too small, and a run with the shunt at one corner only trimmed one circuit and locked another (`doc/failures.rst`). The shunt slows the kit cells, so these benches run a slower circuit than the block benches.
+Every closed-loop deck, the delay line's trim and the pump deck carry a 0.1 fF shunt on every node at every corner. Without it the ff decks stop with a time step too small, and a run with the shunt at one corner only trimmed one circuit and locked another (`doc/failures.rst`). The shunt slows the kit cells, so these benches run a slower circuit than the block benches. The whole loop's operating point at ff is found or lost by changes to the deck as small as two added lines, so a run whose operating point fails is repeated with the pump's drains started 10 mV either side of the lock voltage. The kit cells' flops also let the operating point settle in more than one state: in the sign-off run of commit 57374b6 the main run of bench top at ss found another state than its dry run, ckfb ran 196 ps from the dry run's edge, and the pump balance read 404.7 ps while the correction flag still read 1. The dry deck alone had held the flops that stop it, so the two decks solved different matrices. Both now hold them, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it.
 
-The figures below are from the sign-off run of commit 244f96f in a clean clone, except power and the bench top rows, which that run printed unchanged from the run of commit baa3951.
+The figures below are from the sign-off run of commit f75634d, with the sign-off run of commit ecf2275 in brackets.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.431 | 0.568 | 0.754 |
-| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.903 | 1.668 | 1.073 |
-| loop: settled PFD phase error, ckfb minus ckref, ps | | +4.0 | +11.2 | -0.8 |
-| loop: frequency error over the first 10 cycles, % | 0.05 | 0.025 | 0.012 | 0.030 |
-| loop: model_error_pct (row model_agreement) | 20 | 7.5 | 8.7 | 6.7 |
-| loop: the model's settled PFD phase error, ps | | +3.9 | +11.0 | -1.2 |
-| loop: pump in the analog cell at the lock voltage, up and down current, uA | | 20.6, 21.0 | 23.7, 23.7 | 18.8, 19.5 |
-| loop: the same pump's lock offset, ps; enable charge, fC | | +4.8; +0.56 | +11.3; +0.19 | +0.4; +1.28 |
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.609 (0.431) | 0.717 (0.568) | 1.506 (0.754) |
+| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 1.111 (0.903) | 1.727 (1.668) | 1.878 (1.073) |
+| loop: settled PFD phase error, ckfb minus ckref, ps | | -2.0 (+4.0) | +7.7 (+11.2) | -8.4 (-0.8) |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.033 (0.025) | 0.016 (0.012) | 0.040 (0.030) |
+| loop: model_error_pct (row model_agreement) | 20 | 3.5 (7.5) | 7.9 (8.7) | 3.9 (6.7) |
+| loop: the model's settled PFD phase error, ps | | -2.0 (+3.9) | +8.1 (+11.0) | -8.5 (-1.2) |
+| loop: pump at the lock voltage, up and down current, uA | | 20.2, 21.3 | 24.1, 24.5 | 18.2, 19.7 |
+| loop: the same pump's lock offset, ps | | -0.9 (+4.8) | +8.5 (+11.3) | -6.6 (+0.4) |
 | loop: preset band, range, gain; lock voltage, V | | 4, 1, 44; 0.276 | 5, 2, 15; 0.342 | 3, 2, 21; 0.274 |
-| top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 | 0 | 0 |
-| top: pump balance over the first two comparisons, ps; correction flag (row loop_correction) | 1 | 10.1; 1 | 8.5; 1 | 11.1; 1 |
-| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.87 | | |
+| top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
+| top: pump balance over the first two comparisons, ps (row loop_correction, whose flag is 1 at every corner) | | 11.2 (10.1) | 8.7 (8.5) | 10.8 (11.1) |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.87 (3.87) | | |
 
-The row model_agreement is met at every corner at the third attempt. With the pump from the standalone deck the model settled 3 to 6 ps from the transistor runs and the figure was 33.5, 64.1 and 35.8 % (sign-off run of commit baa3951). Bench loop now measures the pump inside the whole analog cell as its settling run drives it, and the model carries the charge of the comparison that turns the pump on, which the transistor runs showed at two to four times a 20 ps comparison's charge at tt and ff (`doc/failures.rst`). The two pump decks disagree on that enable charge, -0.57 fC at tt in bench model's deck without the shunt and +0.56 fC in the analog cell with it: the shunt changes the pump, which is finding 16's work. The enable charge is itself a fault of the pump, worth 8 to 68 ps of phase error on the first comparison, and the pump is not redesigned yet.
+model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
-| bench | CPU minutes tt | ss | ff |
-|---|---|---|---|
-| loop, settling run only | 20.4 | 21.3 | 19.8 |
-| top, 10 cycles only | 14.7 | 11.8 | 16.3 |
-| power, 8 cycles only | 11.8 | | |
-| model, characterisation and model | 8.2 | 9.3 | 9.1 |
+### Cost of the sign-off run
 
-The sign-off run of commit baa3951 took 45 minutes on 8 cores for the rows and 9.5 minutes for the two faults, which rerun the logic bench and bench model at every corner. It ended SIGNOFF FAIL on one item alone, the pending row of loop_correction, under which nothing failed any more, and that row has been removed. The sign-off run of commit edc32e1 in a clean clone, whose settling comparison takes the loop filter from the lf cell's fit, gave every closed-loop figure above at the precision shown (model_error_pct 33.5, 64.1 and 35.8 %) and ended SIGNOFF OPEN after 50 minutes of `.ci/run`. The sign-off run of commit 244f96f (the pump measured in the analog cell, the enable charge in the model) passed pytest (219 tests) and ended SIGNOFF OPEN, with only pending items failing, after 51 minutes of `.ci/run` in a clean clone with an empty HOME: 40 minutes for the rows and 9.8 minutes for the two faults. The CPU minutes above are from that run.
+The sign-off run of commit f75634d took 44.4 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 215.6 CPU minutes. The same run of commit ecf2275, before this work, took 57.8 minutes and 248.4 CPU minutes on the same machine, while other simulations (the hand runs of this work, at most two at a time) shared it for most of its length. The CPU minutes of the command benches are their own (`bench_cpu_min`, the bench and every simulation it ran). The deck benches run one ngspice process each, so their wall minutes, read from their run folders, bound their CPU minutes from above.
+
+| bench | tt | ss | ff | kind |
+|---|---|---|---|---|
+| dcdl | 2.7 | 2.6 | 2.4 | wall minutes, one process |
+| lf | 0.0 | 0.0 | 0.0 | wall minutes, one process |
+| logic | 0.3 |  |  | wall minutes |
+| loop | 27.3 | 28.0 | 28.8 | CPU minutes |
+| mmd | 2.4 | 2.6 | 2.6 | wall minutes, one process |
+| model | 12.9 | 11.2 | 16.7 | CPU minutes |
+| power | 12.6 |  |  | CPU minutes |
+| prescaler | 0.2 | 0.2 | 0.2 | wall minutes, one process |
+| retime | 1.7 | 1.9 | 1.7 | wall minutes, one process |
+| top | 20.3 | 12.9 | 19.1 | CPU minutes |
+| vco | 0.5 | 0.5 | 0.6 | wall minutes, one process |
+
+The run costs 13 % less CPU than before, not half. Bench loop is the longest. Its settling run of 64 reference cycles at a 4 ps step takes more than half of it, and the rest is bench model's characterisation less the oscillator (the delay-line tables and INL at the trim, the pump at the two control voltages around the lock voltage, the BBPD and the filter). Bench top's 10 whole-loop cycles, which its row names, take 57 to 68 % of it, and at tt two dry runs whose operating point failed took 3.4 minutes more. Where KLU's operating point fails (the pump deck at ff and at 0.40 V at tt), three starts are tried with KLU before the sparse solver, which costs about 45 s a deck. Bench lf joined the sign-off run with this work, for the row lf_z_3mhz, at under 0.1 CPU minutes a corner in hand runs of `signoff sim` on commit ecf2275.
 
 ![tuning curves](doc/plots/tuning.png)
 
