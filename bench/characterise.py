@@ -796,8 +796,8 @@ def comparison_charges(time_axis, reference_wave, feedback_wave, current, level,
     return errors, charges
 
 
-# the loop's reference period; the in-loop pump deck runs a wake cycle with the pump off, the
-# comparison that turns it on, and the standalone deck's fitted comparisons
+# the loop's reference period; the pump deck runs a wake cycle with the pump off, the comparison
+# that turns it on, and the comparisons that the fit takes
 LOOP_PERIOD = 1 / F_REF
 LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9

@@ -150,7 +150,7 @@ Pump gain above its DC current
    The standalone pump deck gave an effective current of 26.9 and 26.0 uA up and down at tt, against the 21.35 and 21.40 uA that the pump delivers when held on. Clean pulses from kit inverters gave the pump a slope of 20.7 and 21.0 uA per ps of pulse width, and each switch in the PFD-driven deck passed about its DC current per ps of its gate pulse, so the pump is not the cause. The PFD's reset leaves the later pulse about 41 ps long at the flop outputs, and up and dn leave the pass gates as runts of 0.53 to 0.65 V, so the width difference at the switch gates moves by 1.27 ps (up) and 1.21 ps (dn) for each ps of phase error (1.33 and 1.24 at ss, 1.21 and 1.16 at ff, read at vdd/2). The 0.1 fF shunt slows the kit flops until both pulses are about 200 ps long and reach the rails, which brings the pulse gain to 1.00 and the deck to 20.6 and 20.9 uA. The shunted closed-loop decks therefore run the PFD at a lower gain than the circuit has without the shunt. With three HB1 cells in place of one in the reset delay the pulses reached the rails and the deck gave 22.2 and 22.7 uA (hand runs at tt, ss and ff on the circuit of commit ecf2275, vctrl 0.31 V). Bench model and bench loop now take the pump from one deck, the whole analog cell driven as in the loop with the shunt, and the standalone deck is gone. The PFD's runt pulses are a fault of the PFD that remains open.
 
 Charge of the comparison that enables the pump
-   While the pump was disabled its enable devices pulled the sources' gates to the rails and turned off the dummy buffer's tail, so the sources' drains floated and the first comparison after ``cp_en`` rose shared their charge with vctrl. In the one pump deck this came to -0.03, +0.96 and +2.05 fC at vctrl 0.22, 0.31 and 0.40 V at tt (signoff sim of bench model on the working tree of commit 3ee77d5). The enable devices are gone. The bias, the replica amplifier and the dummy buffer stay on, and each steering switch is driven by one kit gate that combines the PFD output with en (NAND2 for the up main and down dummy switches, NOR2 for the others), so that with en low every switch holds its idle level and no PFD edge reaches a main switch. The same deck then gave +0.003, +0.001 and -0.001 fC at tt, and hand runs of it at the lock voltage gave +0.005 and -0.003 fC at ss and ff. Which input pin takes the PFD edge moved the lock offset in the loop deck at tt from -0.9 ps (NAND pin A, NOR pin B, kept) to +5.7, +6.5 and +13.6 ps for the other choices. The pump now draws its idle 80 uW while disabled. Two side effects remain open: the fitted up and down currents of the loop deck now differ by 5 % at tt and 7.6 % at ff (2 % before), although bench cp's DC match is unchanged, and the disabled pump's kit gates leave stacked nodes floating, so bench cp needs a 100 Gohm shunt to converge at ff and KLU's operating point of the analog cell found a singular matrix at the down source's drain until the pump's drains were given a nodeset at vctrl.
+   While the pump was disabled its enable devices pulled the sources' gates to the rails and turned off the dummy buffer's tail, so the sources' drains floated and the first comparison after ``cp_en`` rose shared their charge with vctrl. In the one pump deck this came to -0.03, +0.96 and +2.05 fC at vctrl 0.22, 0.31 and 0.40 V at tt (signoff sim of bench model on the working tree of commit 3ee77d5). The enable devices are gone. The bias, the replica amplifier and the dummy buffer stay on, and each steering switch is driven by one kit gate that combines the PFD output with en (NAND2 for the up main and down dummy switches, NOR2 for the others), so that with en low every switch holds its idle level and no PFD edge reaches a main switch. The same deck then gave +0.003, +0.001 and -0.001 fC at tt (signoff sim of bench model on the working tree of commit 67c5295), and hand runs of it at the lock voltage on the circuit of commit 3a3a29a gave +0.005 and -0.003 fC at ss and ff. Which input pin takes the PFD edge moved the lock offset in the loop deck at tt from -0.9 ps (NAND pin A, NOR pin B, kept) to +5.7, +6.5 and +13.6 ps for the other choices (hand runs at tt on working trees of commit ecf2275 with each choice). The pump now draws its idle 80 uW while disabled. Two side effects remain open: the fitted up and down currents of the loop deck now differ by 5 % at tt and 7.6 % at ff (2 % before, hand runs at the lock voltage on the circuits of commits ecf2275 and 3a3a29a), although bench cp's DC match is unchanged, and the disabled pump's kit gates leave stacked nodes floating, so bench cp needs a 100 Gohm shunt to converge at ff and KLU's operating point of the analog cell found a singular matrix at the down source's drain until the pump's drains were given a nodeset at vctrl.
 
 Operating point in another state than the dry run's
    In the sign-off run of commit 57374b6, bench top at ss placed its reference against the dry run's second ckfb edge after reset, but the main run's operating point had settled in another state of the kit cells' flops: ckfb ran 196 ps later than in the dry run, with an extra ckfb edge at 0.34 ns, and the pump balance over the first two comparisons read 404.7 ps where 8.7 ps was read in the run before. The correction flag still read 1, because the error only grew the right way. The two decks differ only in the reference source, which is 0 V at the operating point in both, so the operating point was found along another path and landed in another state. The dry deck alone held the flops that stop it after its second ckfb edge, so the two decks solved different matrices for their operating point. In the sign-off run of commit acf5c99 the main run missed its dry run's edge at ss and ff, and at ff no other start of the pump's drains reached it. Both decks now hold those flops and solve one matrix, and the dry deck alone stops on them. Every closed-loop run also checks that it reaches its dry run's ckfb edge within 0.5 ps and prints the shift, and a run that misses it is repeated from the next start, failing where none reaches it.

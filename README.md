@@ -37,7 +37,7 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since. The pump's figures of leakage and idle power are from bench cp on the redesigned pump (hand runs of `signoff sim` at each corner), and its DC currents and mismatch are unchanged by the redesign to the precision shown.
+Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since. The pump's figures of leakage and idle power are from bench cp on the redesigned pump (hand runs of `signoff sim` at each corner on the circuit of commit 3a3a29a), and its DC currents and mismatch are unchanged by the redesign to the precision shown.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
