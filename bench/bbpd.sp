@@ -3,18 +3,21 @@ vdd vdd 0 {vdd}
 vddbb vddbb 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* reference and divider edges through kit inverters, first rising edges at 0.2 ns, after the power-up settles
+* reference and divider edges through inverters, first rising edges at 0.2 ns, after the power-up settles
 * the clocks stay high for 0.3 ns here and 0.5 ns in the later runs, so that each run ends early,
 * and the power adds the leakage for the rest of the 4 ns cycle
 * the divider path copies the reference buffer inside the pfd
 vref srcref 0 pulse({vdd} 0 0.2n 15p 15p 0.3n 4n)
 vfb srcfb 0 pulse({vdd} 0 0.2n 15p 15p 0.3n 4n)
-xdrvref 0 vdrv srcref ckref_in INVx1_ASAP7_75t_R
-xdrvfb 0 vdrv srcfb fb1 INVx1_ASAP7_75t_R
-xdrvfb2 0 vdrv fb1 fb2 INVx1_ASAP7_75t_R
-xdrvfb3 0 vdrv fb2 ckfb INVx2_ASAP7_75t_R
+xdrvref srcref ckref_in vdrv 0 inverter
+xdrvfb srcfb fb1 vdrv 0 inverter
+xdrvfb2 fb1 fb2 vdrv 0 inverter
+xdrvfb3 fb2 ckfb vdrv 0 inverter nfn=8 nfp=8
+cw_ckref_in ckref_in 0 {0.15f*wire}
+cw_fb1 fb1 0 {0.15f*wire}
+cw_fb2 fb2 0 {0.15f*wire}
 
-xpfd ckref_in ckfb up upb dn dnb ckref vdd 0 pfd
+xpfd ckref_in ckfb vdrv up upb dn dnb ckref vdd 0 pfd
 xbbpd ckref ckfb early in_window vddbb 0 bbpd
 
 * pump steering switches on the pfd
@@ -27,19 +30,23 @@ vls ls 0 0.45
 vlz lz 0 0.15
 
 * logic inputs and wires on the clocks and the decisions
-xlref 0 vdrv ckref lref INVx1_ASAP7_75t_R
-xlfb 0 vdrv ckfb lfb INVx1_ASAP7_75t_R
-xlearly 0 vdrv early learly INVx1_ASAP7_75t_R
-xlwin 0 vdrv in_window lwin INVx1_ASAP7_75t_R
+xlref ckref lref vdrv 0 inverter
+xlfb ckfb lfb vdrv 0 inverter
+xlearly early learly vdrv 0 inverter
+xlwin in_window lwin vdrv 0 inverter
 clref ckref 0 1f
 clfb ckfb 0 1f
 clearly early 0 1f
 clwin in_window 0 1f
+cw_lref lref 0 {0.15f*wire}
+cw_lfb lfb 0 {0.15f*wire}
+cw_learly learly 0 {0.15f*wire}
+cw_lwin lwin 0 {0.15f*wire}
 
 .options method=trap
 
 .control
-* 2 ps steps are the most these kit cells take through an edge
+* 2 ps time steps through the clock edges
 setplot const
 let nbad = 0
 let vsup = 0
@@ -142,10 +149,10 @@ end
 let flip = (pinlo + pinhi)/2
 
 * window edges from the two window flops, whose outputs are low inside the window
-* each search spans 48 ps next to the delay of its delayed clock, in 6 ps steps at 3 ps time steps
+* each search spans 48 ps centred on the delay of its delayed clock, in 6 ps steps at 3 ps time steps
 setplot const
-let lo = zero - pin0 + dref - 44
-let hi = zero - pin0 + dref + 4
+let lo = zero - pin0 + dref - 24
+let hi = zero - pin0 + dref + 24
 let pinlo = 0
 let pinhi = 0
 let n = 0
@@ -184,8 +191,8 @@ end
 let wlate = (pinlo + pinhi)/2
 
 setplot const
-let lo = zero - pin0 - dfb - 20
-let hi = zero - pin0 - dfb + 28
+let lo = zero - pin0 - dfb - 24
+let hi = zero - pin0 - dfb + 24
 let pinlo = 0
 let pinhi = 0
 let n = 0

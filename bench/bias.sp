@@ -4,7 +4,7 @@ vdrv vdrv 0 pulse({vdd} {vdd} 0 1n 1n 1 2)
 
 * pd high from 5 to 15 ns
 vpdin pdin 0 pulse({vdd} 0 5n 20p 20p 10n 1 2)
-xdrvpd 0 vdrv pdin pd INVx1_ASAP7_75t_R
+xdrvpd pdin pd vdrv 0 inverter
 
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
 
@@ -79,7 +79,7 @@ set lvm = $&lvm
 set nbad = $&nbad
 
 * supply ramp from 0 V in 100 ns with pd low
-* the kit cells in the pd path need steps of 10 ps or less while they resolve on the ramp
+* the gates in the pd path need steps of 10 ps or less while they resolve on the ramp
 let vsup = v(vdd)[0]
 alter @vdd[pulse] = [ 0 $&vsup 0 100n 1 1 2 ]
 alter @vdrv[pulse] = [ 0 $&vsup 0 100n 1 1 2 ]

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved, shunted
+from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -116,10 +116,6 @@ def lock_voltage(curve, target):
     return float(np.interp(target, freqs, volts))
 
 
-# The line's full scale is a ratio of capacitances below 1 fF, and the 0.1 fF shunt of
-# run_converged's retry shortens it by 15 % at ff. The line's decks therefore carry the shunt at
-# every corner, as the closed-loop decks must, and never switch.
-DCDL_SHUNT = True
 DCDL_POWER_UP = 1e-9
 DCDL_REPEAT = 0.3e-12
 DCDL_HOLD = 150e-12
@@ -160,15 +156,15 @@ def dcdl_deck(corner, name, settings, power_up):
     return corner.preamble(f"delay line driven as in the loop at {corner.name}") + f"""
 vdd vdd 0 pwl(0 0 200p {{vdd}})
 vpd pd 0 0
-xdiv1 0 vdd ckdiv_src div_b INVx1_ASAP7_75t_R
-xdiv2 0 vdd div_b ckdiv INVx1_ASAP7_75t_R
+xdiv1 ckdiv_src div_b vdd 0 inverter
+xdiv2 div_b ckdiv vdd 0 inverter
 cw_div_b div_b 0 {{1f*wire}}
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
 Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ pump bias input
 Nvco_load ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=4 $ oscillator bias input
 xdcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + ckfb ib_dcdl vdd 0 dcdl
-xpfd 0 ckfb up upb dn dnb ckref vdd 0 pfd
+xpfd 0 ckfb vdd up upb dn dnb ckref vdd 0 pfd
 xbbpd ckref ckfb early in_window vdd 0 bbpd
 cw_ckdiv ckdiv 0 {{1f*wire}}
 cw_ckfb ckfb 0 {{1f*wire}}
@@ -200,7 +196,7 @@ tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 4p
 """
 
 
-def dcdl_delays(corner, name, settings, shunt=DCDL_SHUNT):
+def dcdl_delays(corner, name, settings):
     """Delay from ckdiv to ckfb for each (range, gain, code), one ckdiv pulse each, as the loop
     drives the line.
 
@@ -209,24 +205,20 @@ def dcdl_delays(corner, name, settings, shunt=DCDL_SHUNT):
     the ramp is still low. Each ckdiv pulse ends DCDL_HOLD after its ckfb edge and the next begins
     DCDL_REST after ckfb has cleared, which cuts the run to about a sixth of the loop's 4 ns cycles.
     At ff the full scale so measured agreed within 0.02 ps with the one the line showed in the split
-    loop deck with the logic and divider co-simulated. The supply ramps up first, because the operating point with the kit flops and the bias block
-    powered failed to converge at ff.
+    loop deck with the logic and divider co-simulated. The supply ramps up first, because the operating
+    point with the bias block powered failed to converge at ff.
     """
-    # a time step too small at ff was met with the shunt in place, and moving every edge by a few
+    # a time step too small at ff was met with the kit cells' drivers, and moving every edge by a few
     # picoseconds ran through, so the run is repeated up to four times so moved before it fails
     for attempt, shift in enumerate(DCDL_SHIFTS):
         deck = dcdl_deck(corner, name, settings, DCDL_POWER_UP + shift)
-        if shunt:
-            deck = shunted(deck)
         try:
-            figures, _, ran = run_converged(corner, name if attempt == 0 else f"{name}_moved{attempt}",
+            figures, _, _ = run_converged(corner, name if attempt == 0 else f"{name}_moved{attempt}",
                                             deck)
             break
         except SimulationError as failure:
             if "timestep too small" not in str(failure).lower() or shift == DCDL_SHIFTS[-1]:
                 raise
-    if "cshunt" in ran and not shunt:
-        raise SimulationError(f"{name}: the delay line ran only with the shunt, which changes it")
     delays = np.array(need(figures, *[f"d_{index}" for index in range(len(settings))]))
     wrong = [index for index, delay in enumerate(delays) if not 0 < delay < DCDL_PULSE_LIMIT]
     if wrong:
@@ -235,21 +227,21 @@ def dcdl_delays(corner, name, settings, shunt=DCDL_SHUNT):
     return delays
 
 
-def dcdl_points(corner, name, points, shunt=DCDL_SHUNT):
+def dcdl_points(corner, name, points):
     """Full scale (64 LSB) and code-0 delay at each (range, gain), from codes 0 and 63.
 
     Every setting runs at code 0 first and then at code 63, so that no unit is switched off while
     the ramp is low, which shortened the next delays by up to 1.8 ps at ss.
     """
     delays = dcdl_delays(corner, name, [(trim_range, gain, code) for code in (0, 63)
-                                        for trim_range, gain in points], shunt)
+                                        for trim_range, gain in points])
     starts, ends = delays[:len(points)], delays[len(points):]
     return (ends - starts) * 64 / 63, starts
 
 
-def dcdl_full_scale(corner, name, points, shunt=DCDL_SHUNT):
+def dcdl_full_scale(corner, name, points):
     """Full scale (64 LSB) of the delay line at each (range, gain), loaded by the PFD and BBPD."""
-    return list(dcdl_points(corner, name, points, shunt=shunt)[0])
+    return list(dcdl_points(corner, name, points)[0])
 
 
 def dcdl_gain_for(gains, scales, period):
@@ -279,7 +271,7 @@ def dcdl_inl(delays):
     return (delays - delays[0]) / lsb - np.arange(64)
 
 
-def dcdl_map(corner, period, shunt=DCDL_SHUNT):
+def dcdl_map(corner, period):
     """Full scale and code-0 delay over gain in every range, and the trim nearest one period.
 
     The range that places the gain nearest mid-code leaves the LMS room both ways. The gain law
@@ -288,7 +280,7 @@ def dcdl_map(corner, period, shunt=DCDL_SHUNT):
     # the first setting is measured twice, so that a line not settled from power-up is seen
     gains = list(DCDL_MAP_GAINS)
     points = [(trim_range, gain) for trim_range in range(4) for gain in gains]
-    scales, starts = dcdl_points(corner, "dcdl_map", points[:1] + points, shunt=shunt)
+    scales, starts = dcdl_points(corner, "dcdl_map", points[:1] + points)
     if abs(starts[1] - starts[0]) > DCDL_REPEAT or abs(scales[1] - scales[0]) > DCDL_REPEAT:
         raise SimulationError(f"the delay line had not settled from power-up: code-0 delay "
                               f"{starts[0] * 1e12:.2f} then {starts[1] * 1e12:.2f} ps, full scale "
@@ -314,7 +306,7 @@ def dcdl_map(corner, period, shunt=DCDL_SHUNT):
     wanted = [gain for gain in range(guess - 1, guess + 2) if 0 <= gain <= 63]
     for attempt in range(DCDL_FINE_RUNS):
         fine_scales, fine_starts = dcdl_points(corner, f"dcdl_fine{attempt or ''}",
-                                               [(trim_range, gain) for gain in wanted], shunt=shunt)
+                                               [(trim_range, gain) for gain in wanted])
         fine.update({gain: (scale, start) for gain, scale, start in zip(wanted, fine_scales, fine_starts)})
         best = min(fine, key=lambda gain: abs(fine[gain][0] - period))
         beyond = best - 1 if best == min(fine) else best + 1 if best == max(fine) else best
@@ -340,21 +332,21 @@ def dcdl_map(corner, period, shunt=DCDL_SHUNT):
             "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1])}
 
 
-def dcdl_trim(corner, period, shunt=DCDL_SHUNT):
+def dcdl_trim(corner, period):
     """Range and gain whose full scale is nearest one VCO period, and that full scale."""
-    found = dcdl_map(corner, period, shunt)
+    found = dcdl_map(corner, period)
     return found["trim_range"], found["trim_gain"], found["full_scale_s"]
 
 
-def dcdl_model_table(corner, period, shunt=DCDL_SHUNT):
+def dcdl_model_table(corner, period):
     """The delay line for the real-number model, measured as the loop drives it.
 
     The model's delay is delay0 + full scale x (code + INL[code]) / 64, interpolated in gain within
     a range. The INL comes from every code in turn at the trimmed setting.
     """
-    table = dcdl_map(corner, period, shunt)
+    table = dcdl_map(corner, period)
     delays = dcdl_delays(corner, "dcdl_codes", [(table["trim_range"], table["trim_gain"], code)
-                                                for code in range(64)], shunt)
+                                                for code in range(64)])
     table["inl_lsb"] = [float(value) for value in dcdl_inl(delays)]
     table["code_full_scale_s"] = float((delays[63] - delays[0]) * 64 / 63)
     return table
@@ -563,7 +555,7 @@ vband2 band2 0 {bits[2]:.4f}
 xdut vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 cload ckvco 0 3f
 cw_ckvco ckvco 0 {{1f*wire}}
-xload 0 vdd ckvco ckvco_b INVx2_ASAP7_75t_R
+xload ckvco ckvco_b vdd 0 inverter nfn=6 nfp=6
 cw_ckvco_b ckvco_b 0 {{1f*wire}}
 * the supply steps up with the filter capacitor empty, as it stays through a ramp of tens of ns
 .ic v(xdut.quiet_vdd)=0
@@ -698,14 +690,14 @@ def loop_filter(corner):
     deck = corner.preamble(f"loop filter impedance at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 vpd_in pd_in 0 {{vdd}}
-xdrv_pd 0 vdd pd_in pd INVx1_ASAP7_75t_R
+xdrv_pd pd_in pd vdd 0 inverter
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
 Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ the pump's bias input
 Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
 {vco_bias_load()}
 * preset low
 vpreset_in preset_in 0 {{vdd}}
-xdrv_preset 0 vdd preset_in preset INVx1_ASAP7_75t_R
+xdrv_preset preset_in preset vdd 0 inverter
 
 xlf vctrl vmid preset vdd 0 lf
 iac 0 vctrl dc 0 ac 1
@@ -729,7 +721,10 @@ wrdata loop_filter zre zim
 
 
 PUMP_VOLTS = (0.22, 0.31, 0.40)
-PUMP_ERRORS = (0.0, 20e-12, -20e-12, 10e-12, -10e-12)
+PUMP_ERRORS = (0.0, 20e-12, -20e-12, 2e-12, -2e-12, 1e-12, -1e-12)
+# the comparisons near zero error, against which the gain at +-20 ps is held
+PUMP_NEAR_ZERO = 3e-12
+PUMP_FAR = 20e-12
 # the comparison that turns the pump on, at the settling run's preset error
 PUMP_ENABLE_ERROR = 20e-12
 
@@ -746,6 +741,36 @@ aenable_out [enable_q] [{net}] to_analog
 .model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 """
+
+
+def gain_near_zero(errors, charges):
+    """Slope of charge against phase error over the comparisons within PUMP_NEAR_ZERO of zero, over the
+    slope between the comparisons nearest +-PUMP_FAR.
+
+    A dead zone, or runt pulses at the switches, shows as a ratio below 1. The near points must
+    straddle zero, three at least.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    near = np.abs(errors) <= PUMP_NEAR_ZERO
+    if np.sum(near & (errors > 0)) < 1 or np.sum(near & (errors < 0)) < 1 or np.sum(near) < 3:
+        raise SimulationError("the gain near zero needs three comparisons within "
+                              f"{PUMP_NEAR_ZERO * 1e12:.0f} ps of zero, of both signs")
+    late = int(np.argmin(np.abs(errors - PUMP_FAR)))
+    early = int(np.argmin(np.abs(errors + PUMP_FAR)))
+    if abs(errors[late] - PUMP_FAR) > PUMP_FAR / 4 or abs(errors[early] + PUMP_FAR) > PUMP_FAR / 4:
+        raise SimulationError(f"the gain near zero needs comparisons near +-{PUMP_FAR * 1e12:.0f} ps")
+    far = (charges[late] - charges[early]) / (errors[late] - errors[early])
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
+    return float(slope / far)
+
+
+def worst_gain(gains):
+    """The gain near zero farthest from 1 of those measured."""
+    measured = [gain for gain in gains if gain is not None]
+    if not measured:
+        raise SimulationError("no pump deck measured the gain near zero")
+    return max(measured, key=lambda gain: abs(gain - 1))
 
 
 def enable_charge(error, charge, up, down, zero):
@@ -796,12 +821,13 @@ def comparison_charges(time_axis, reference_wave, feedback_wave, current, level,
     return errors, charges
 
 
-# the loop's reference period; the pump deck runs a wake cycle with the pump off, the comparison
-# that turns it on, and the comparisons that the fit takes
+# the loop's reference period; the pump deck runs a cycle whose ckref edge raises the enable, the
+# comparison after it, which the PFD's enable latch lets through first, and the comparisons of the fit
 LOOP_PERIOD = 1 / F_REF
 LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9
-# ckdiv's two kit inverters less the PFD's reference buffer behind the 1 kohm: about -10 ps at tt
+# ckdiv's two inverters less the PFD's reference buffer behind the 1 kohm, the first deck's guess;
+# each later deck takes the skew that the one before it measured
 LOOP_PUMP_SKEW = -10e-12
 # starts of the pump's drains tried in turn where the operating point fails (spicerun.run_started)
 PUMP_STARTS = (0.0, 0.01, -0.01)
@@ -809,8 +835,8 @@ PUMP_STARTS = (0.0, 0.01, -0.01)
 PROBE_EDGE = 1e-9
 
 # ckdiv from its bridge through the loop's two kit inverters, in the split deck and the in-loop pump deck
-DIVIDER_DRIVE = """xckdiv1 0 vdd ckdiv_src ckdiv_b INVx1_ASAP7_75t_R
-xckdiv2 0 vdd ckdiv_b ckdiv INVx1_ASAP7_75t_R
+DIVIDER_DRIVE = """xckdiv1 ckdiv_src ckdiv_b vdd 0 inverter
+xckdiv2 ckdiv_b ckdiv vdd 0 inverter
 cw_ckdiv_b ckdiv_b 0 {1f*wire}
 """
 
@@ -857,35 +883,39 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
     """Charge per comparison at each vctrl of volts, the PFD and pump driven as the loop drives them.
 
     The whole pll_analog cell runs as in bench loop's split deck: the reference through 1 kohm,
-    ckdiv through the loop's two kit inverters into the delay line at the trimmed range and gain of
-    line, the BBPD on ckref and ckfb, 4 ns cycles, the loop's shunt and its 4 ps time step. Only vctrl
-    is held, through a current sense, with C1 started at the same voltage. ckdiv leads each reference
-    edge by the line's code-0 delay and LOOP_PUMP_SKEW, so the phase errors land a few picoseconds
-    from the ones asked for; the fit takes the errors measured at ckref and ckfb. The first cycle wakes
-    the flops with the pump off, and the pump turns on at the second, as the logic turns it on. The
-    charge of that comparison beyond the fit is the enable charge. This is the one pump
-    characterisation that bench model and bench loop share.
+    ckdiv through the loop's two inverters into the delay line at the trimmed range and gain of
+    line, the BBPD on ckref and ckfb, 4 ns cycles and the loop's 4 ps time step. Only vctrl is held,
+    through a current sense, with C1 started at the same voltage. ckdiv leads each reference edge by
+    the line's code-0 delay and a skew, guessed for the first deck and measured by each deck for the
+    next, so the first deck's errors may land a few picoseconds from the ones asked for; the fit takes
+    the errors measured at ckref and ckfb. The logic's enable rises at the first cycle's ckref edge,
+    and the PFD lets the second comparison through first, as in the loop. That comparison's charge
+    beyond the fit is the enable charge. This is the one pump characterisation that bench model and
+    bench loop share.
     """
     period = LOOP_PERIOD
     first = LOOP_PUMP_FIRST
     stop = first + len(LOOP_PUMP_ERRORS) * period
     vdd = corner.vdd
-    lead = line["delay0_s"] + LOOP_PUMP_SKEW
-    divider = [(0.0, 0.0)]
-    for index, error in enumerate(LOOP_PUMP_ERRORS):
-        edge = first + index * period + error - lead
-        divider += [(edge - 5e-12, 0.0), (edge + 5e-12, vdd), (edge + period / 2 - 5e-12, vdd),
-                    (edge + period / 2 + 5e-12, 0.0)]
-    divider_wave = "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in divider) + ")"
+    skew = LOOP_PUMP_SKEW
+
+    def divider_wave(lead):
+        divider = [(0.0, 0.0)]
+        for index, error in enumerate(LOOP_PUMP_ERRORS):
+            edge = first + index * period + error - lead
+            divider.extend([(edge - 5e-12, 0.0), (edge + 5e-12, vdd), (edge + period / 2 - 5e-12, vdd),
+                            (edge + period / 2 + 5e-12, 0.0)])
+        return "pwl(" + " ".join(f"{time:.6e} {level:.4f}" for time, level in divider) + ")"
+
     word = line["trim_range"] | line["trim_gain"] << 2 | code << 8
     controls = "".join(f"v{net} {net} 0 {{{vdd * ((word >> bit) & 1):.4f}}}\n"
                        for bit, net in enumerate(DCDL_CONTROLS))
     names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
     table = {"vctrl_v": [float(volt) for volt in volts], "i_up_a": [], "i_dn_a": [], "q_zero_c": [],
-             "q_enable_c": [], "points": []}
+             "q_enable_c": [], "gain_near_zero": [], "skew_s": [], "points": []}
     vmid = []
     for index, volt in enumerate(volts):
-        def deck(shift, volt=volt, index=index):
+        def deck(shift, volt=volt, index=index, lead=line["delay0_s"] + skew):
             return corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {reference_lines(first)}
@@ -894,11 +924,11 @@ xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + cp_en lf_preset bias_pd vdd 0 pll_analog
 {vco_bias_load()}
 * ckdiv with the bridge's 10 ps edges
-vdiv ckdiv_src 0 {divider_wave}
+vdiv ckdiv_src 0 {divider_wave(lead)}
 {DIVIDER_DRIVE}* the trimmed range and gain, the preset switch open, the bias powered
 {controls}vlf_preset lf_preset 0 0
 vbias_pd bias_pd 0 0
-{pump_enable_lines(first + period / 2, "cp_en")}* vctrl held through a current sense
+{pump_enable_lines(first - period / 4, "cp_en")}* vctrl held through a current sense
 vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={volt:.5f}
@@ -910,8 +940,7 @@ wrdata pump_loop{index} {' '.join(names)}
 .endc
 .end
 """
-        run_started(corner, f"pump_loop{index}", lambda shift: shunted(deck(shift)) if DCDL_SHUNT else deck(shift),
-                    PUMP_STARTS)
+        run_started(corner, f"pump_loop{index}", deck, PUMP_STARTS)
         time_axis, waves = read_wrdata(corner.folder / f"pump_loop{index}", names)
         if time_axis[-1] < stop * 0.999:
             raise SimulationError(f"the in-loop pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
@@ -922,6 +951,15 @@ wrdata pump_loop{index} {' '.join(names)}
         except SimulationError as error:
             raise SimulationError(f"in-loop pump run at vctrl {volt}: {error}") from None
         up, down, zero = fit_pump(errors[2:], charges[2:])
+        table["skew_s"].append(skew)
+        skew += float(np.median(np.asarray(errors) - np.asarray(LOOP_PUMP_ERRORS)))
+        # the first deck's errors may miss zero by its skew's guess, so only the later decks must hold it
+        try:
+            table["gain_near_zero"].append(gain_near_zero(errors[2:], charges[2:]))
+        except SimulationError as error:
+            if index > 0:
+                raise SimulationError(f"in-loop pump run at vctrl {volt}: {error}") from None
+            table["gain_near_zero"].append(None)
         table["i_up_a"].append(up)
         table["i_dn_a"].append(down)
         table["q_zero_c"].append(zero)
@@ -933,8 +971,7 @@ wrdata pump_loop{index} {' '.join(names)}
 
 
 # bench bbpd's search for the decision's flip alone, without its window and power runs, on bench
-# bbpd's circuit; with the 0.1 fF shunt the flops' clocks slew over 200 ps and the decision is not
-# seen within +-24 ps in 0.9 ns runs, so the search runs without it unless told
+# bbpd's circuit
 BBPD_SEARCH = """
 .save v(ckref) v(ckfb) v(early)
 .control
@@ -1004,14 +1041,9 @@ end
 BBPD_STEP = "2p"
 
 
-def bbpd_offset(corner, shunt=False):
+def bbpd_offset(corner):
     """ckfb's edge less ckref's at which the BBPD's decision flips, searched on bench bbpd's circuit."""
     circuit = bench_circuit("bbpd")
-    if shunt:
-        options = ".options method=trap\n"
-        if circuit.count(options) != 1:
-            raise SimulationError("bench bbpd's options line is not the one that the shunt is added to")
-        circuit = circuit.replace(options, ".options method=trap rshunt=1e9 cshunt=1e-16\n")
     deck = (corner.preamble(f"bbpd decision at {corner.name}") + circuit
             + BBPD_SEARCH.format(vdd=corner.vdd, step=BBPD_STEP))
     figures, _ = run(corner, "bbpd_offset", deck)
@@ -1028,10 +1060,6 @@ QUIET_FCW = 19.2
 JITTER_SOURCE = ROOT / "tests" / "cases" / "model_tt.json"
 SKEW_STEP = 1e-12
 BBPD_WINDOW = 100e-12
-# The 0.1 fF shunt slows the kit cells' extracted nets, so the oscillator and BBPD are measured without
-# it. The delay line and the pump are measured as the closed-loop decks run them, with their shunt setting,
-# because without the shunt the line's decks stop at ff and fail their settling check at ss.
-SHUNT = False
 
 
 def git(*words):
@@ -1068,9 +1096,9 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         curves, pole = timed("vco", vco_sweep, corner)
         quiet = timed("quiet", quiet_supply, corner,
                       choose_band(curves, QUIET_FCW * F_REF))
-    table = timed("dcdl", dcdl_model_table, corner, 1 / (fcw * F_REF), DCDL_SHUNT)
+    table = timed("dcdl", dcdl_model_table, corner, 1 / (fcw * F_REF))
     pump = timed("pump", pump_charge_in_loop, corner, table, pump_volts)
-    offset = timed("bbpd", bbpd_offset, corner, SHUNT)
+    offset = timed("bbpd", bbpd_offset, corner)
     fitted = timed("filter", loop_filter, corner)
     line = {key: table[key] for key in ("ranges", "inl_lsb", "trim_range", "trim_gain")}
     try:
@@ -1084,10 +1112,10 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
                + (f"oscillator curves and control pole from bench vco's sweep, quiet supply settling in band "
                   f"{quiet['band']}, " if oscillator else "no oscillator, ")
                + f"pump currents, zero-error charge and enable charge from the whole analog cell driven as in "
-               f"the loop at vctrl {', '.join(f'{volt:.2f}' for volt in pump_volts)} V, with the 0.1 fF shunt, "
+               f"the loop at vctrl {', '.join(f'{volt:.2f}' for volt in pump_volts)} V, "
                f"BBPD offset from bench bbpd's search without it, R1, C1 and C2 fitted to the lf cell's impedance "
                f"from {start:.0e} to {stop:.0e} Hz (fit error {100 * fitted['fit_error']:.3f} %), vmid from "
-               f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, with the shunt, "
+               f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, "
                f"at the trim for FCW {fcw}; jitter copied from the typed parameters' budget sizes, as no noise "
                f"budget exists yet",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
@@ -1105,7 +1133,11 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         figures[f"pump_dn_ua_{tag}"] = pump["i_dn_a"][index] * 1e6
         figures[f"pump_q_zero_fc_{tag}"] = pump["q_zero_c"][index] * 1e15
         figures[f"pump_q_enable_fc_{tag}"] = pump["q_enable_c"][index] * 1e15
+        figures[f"pump_skew_ps_{tag}"] = pump["skew_s"][index] * 1e12
+        if pump["gain_near_zero"][index] is not None:
+            figures[f"pump_gain_near_zero_{tag}"] = pump["gain_near_zero"][index]
     figures["pump_enable_fc"] = max(abs(charge) for charge in pump["q_enable_c"]) * 1e15
+    figures["pump_gain_near_zero"] = worst_gain(pump["gain_near_zero"])
     figures.update({
         "vmid_v": pump["vmid_v"],
         "bbpd_flip_ps": offset * 1e12,

@@ -4,33 +4,29 @@ vddb vddb 0 {vdd}
 
 * bias cell on its own supply, so that power_uw is the pump alone
 vpdin pdin 0 {vdd}
-xdrvpd 0 vddb pdin pd INVx1_ASAP7_75t_R
+xdrvpd pdin pd vddb 0 inverter
 xbias pd ib_cp ib_dcdl ib_vco vmid vddb 0 bias
 Nrdcdl ib_dcdl ib_dcdl 0 0 nmos_lvt l=20n nfin=4
 Nrvco ib_vco ib_vco 0 0 nmos_lvt l=20n nfin=4
 
-* steering inputs from kit inverters
+* steering inputs
 * vsel 0 holds up on, vsel 1 holds down on, voff 1 holds both off
 vsel sel 0 0
 voff off 0 1
 eupin upin 0 vol='{vdd}*min(v(sel)+v(off),1)'
 ednin dnin 0 vol='{vdd}*min(1-v(sel)+v(off),1)'
-xdrvup 0 vddb upin up INVx1_ASAP7_75t_R
-xdrvupb 0 vddb up upb INVx1_ASAP7_75t_R
-xdrvdn 0 vddb dnin dn INVx1_ASAP7_75t_R
-xdrvdnb 0 vddb dn dnb INVx1_ASAP7_75t_R
-venin enin 0 0
-xdrven 0 vddb enin en INVx1_ASAP7_75t_R
+xdrvup upin up vddb 0 inverter
+xdrvupb up upb vddb 0 inverter
+xdrvdn dnin dn vddb 0 inverter
+xdrvdnb dn dnb vddb 0 inverter
 
 * vctrl held through a sense source
 vhold vset 0 0.31
 vsense vset vctrl 0
 
-xcp up upb dn dnb vctrl en ib_cp vdd 0 cp
+xcp up upb dn dnb vctrl ib_cp vdd 0 cp
 
-* the disabled pump leaves the stacked nodes of its kit gates floating, and at ff the operating point
-* converges only with a 100 Gohm shunt on every node. the shunt on vctrl adds under 4 pA to off_leak_na
-.options abstol=1e-10 rshunt=1e11
+.options abstol=1e-10
 
 .control
 setplot const
@@ -40,18 +36,19 @@ let iup31 = -1e30
 let idn31 = -1e30
 let mis_max = -1e30
 let ioff = -1e30
-let vsup = 0
 
-* idle, both currents in the dummy branch
-op
-let const.pidle = -i(vdd)*v(vdd)*1e6
-let const.vsup = v(vdd)
+* idle, both currents in the dummy branch, leakage into vctrl over the window
+dc vhold 0.22 0.40 0.01
+if length(i(vsense)) = 19
+  let const.ioff = vecmax(abs(i(vsense)))*1e9
+  let const.pidle = -i(vdd)[9]*v(vdd)[9]*1e6
+end
 
-* up held on, then down held on, over vctrl 0.22 to 0.40 V
+* up held on, then down held on
 alter voff dc=0
 dc vhold 0.22 0.40 0.01 vsel 0 1 1
 let isense = i(vsense)
-if length(isense) = 38 & vecmin(v(en)) > const.vsup/2
+if length(isense) = 38
   let iup = -isense[0,18]
   let idn = isense[19,37]
   let ratio = iup/idn
@@ -62,14 +59,6 @@ if length(isense) = 38 & vecmin(v(en)) > const.vsup/2
   if vecmin(idn) < 1e-6 | vecmin(iup) < 1e-6
     let const.nbad = const.nbad + 1
   end
-end
-
-* pump disabled, leakage into vctrl with either current held on
-let vs = const.vsup
-alter @venin[dc] = $&vs
-dc vhold 0.22 0.40 0.09 vsel 0 1 1
-if length(v(en)) = 6 & vecmax(v(en)) < const.vsup/2
-  let const.ioff = vecmax(abs(i(vsense)))*1e9
 end
 
 setplot const
@@ -83,7 +72,7 @@ else
   echo "idn_ua = $&idn31"
   echo "mismatch_pct = $&mis_max"
   echo "power_uw = $&pidle"
-  echo "off_leak_na = $&ioff"
+  echo "idle_leak_na = $&ioff"
 end
 .endc
 .end

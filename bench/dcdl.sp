@@ -4,10 +4,11 @@ vdd vdd 0 {vdd}
 vdcdl vdd_dcdl 0 {vdd}
 iib 0 ib_dcdl 10u
 
-* ckdiv through a kit inverter pair
+* ckdiv through an inverter pair
 vck ck_src 0 pulse(0 {vdd} 50p 20p 20p 1.5n 4n)
-xsrc1 0 vdd ck_src ck_src_b INVx1_ASAP7_75t_R
-xsrc2 0 vdd ck_src_b ckdiv INVx1_ASAP7_75t_R
+xsrc1 ck_src ck_src_b vdd 0 inverter
+xsrc2 ck_src_b ckdiv vdd 0 inverter
+cw_ck_src_b ck_src_b 0 {0.15f*wire}
 cwire_ckdiv ckdiv 0 {1f*wire}
 
 vcode0 code0 0 0
@@ -28,17 +29,18 @@ vrange1 range1 0 0
 xdut ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1 ckfb ib_dcdl vdd_dcdl 0 dcdl
 cwire_ckfb ckfb 0 {1f*wire}
 
-* pfd flop and the two bbpd flops clocked by ckfb
-xpfd 0 vdd ckfb vdd vdd vdd pfd_qn DFFASRHQNx1_ASAP7_75t_R
-xbbpd 0 vdd ckfb 0 bbpd_qn DFFHQNx1_ASAP7_75t_R
-xwindow 0 vdd ckfb 0 window_qn DFFHQNx1_ASAP7_75t_R
+* ckfb inputs of the pfd and the bbpd
+* each output carries 1 fF for the clock net it would drive. unloaded, it switched in well
+* under a picosecond, and the run stopped at ckfb's edge with a time step too small
+xload_pfd ckfb load_pfd vdd 0 inverter
+xload_bbpd ckfb load_bbpd vdd 0 inverter
+cw_load_pfd load_pfd 0 {1f*wire}
+cw_load_bbpd load_bbpd 0 {1f*wire}
 
-* rshunt lets the operating point settle the kit flops, abstol keeps the
-* model's leakage currents from stalling every time step, noinit keeps the log short.
-* cshunt is the 0.1 fF that every closed-loop and trim deck carries at every corner,
-* because the kit flops stop some transients at ff without it and it shortens the
-* line by 15 %, so this bench trims the same line as the loop.
-.options method=trap klu abstol=1e-11 rshunt=1e9 cshunt=1e-16 noinit
+* without rshunt the operating point fails on ib_dcdl, which only the ideal
+* current source drives. abstol keeps the model's leakage currents from
+* stalling every time step
+.options method=trap klu abstol=1e-11 rshunt=1e9 noinit
 .csparam vsup = {vdd}
 
 .control

@@ -9,7 +9,7 @@ rmid vmidsrc vmid 150
 
 * preset is low while vpresin is high
 vpresin presin 0 {vdd}
-xdrvpres 0 vdrv presin preset INVx1_ASAP7_75t_R
+xdrvpres presin preset vdrv 0 inverter
 
 * test current for the impedance
 iac 0 vctrl dc 0 ac 1
@@ -58,7 +58,7 @@ if dv > const.leak_edge
   let const.leak_edge = dv
 end
 
-* settling from 0 V with preset high from the start, so no kit cell switches during the run
+* settling from 0 V with preset high from the start, so no gate switches during the run
 alterparam vic=0
 reset
 alter vpresin dc=0

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_started, saved, shunted
-from measure import MeasurementError, crossings, read_wrdata
+from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_started, saved
+from measure import MeasurementError, crossings, enable_release, frequency, read_wrdata
 from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
                             phase_errors, pulse_balance)
 from model import run as model
@@ -22,6 +22,11 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 FRACTION_BITS = 20
 START_LIMIT_PCT = 0.05
+# the whole loop's start voltage is refined on its dry run until ckvco is this close to its target
+START_TARGET_PCT = 0.005
+START_REFINEMENTS = 3
+# ckvco's first cycles after the operating point are left out of the dry run's frequency
+START_SETTLE = 2e-9
 
 # d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
 # net with no load, as does the spare bit.
@@ -164,23 +169,58 @@ def edges(waves, time_axis, name, level, after=0.0):
     return found[found > after]
 
 
-def circuit(deck):
-    """The deck with the closed-loop decks' one shunt setting, which the line's trim shares."""
-    return shunted(deck) if characterise.DCDL_SHUNT else deck
+def curve_slope(curve, volt):
+    """df/dvctrl of a band curve at volt, from the segment that holds it."""
+    volts = np.array([point for point, _ in curve])
+    freqs = np.array([freq for _, freq in curve])
+    index = int(np.clip(np.searchsorted(volts, volt) - 1, 0, len(volts) - 2))
+    return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
+
+
+def dry_run(corner, setup, deck, release, probes, name):
+    """The deck with the pump off until its second ckfb edge from reset, for a whole loop repeated from
+    a refined start voltage until ckvco lies within START_TARGET_PCT of its target.
+
+    Returns the waves, the deck's start shift, the setup that ran and ckvco's error in percent.
+    """
+    level = corner.vdd / 2
+    target = setup["fcw"] * characterise.F_REF
+    dry_stop = release + 3 * T_REF
+    for refinement in range(START_REFINEMENTS + 1):
+        label = name if refinement == 0 else f"{name}{refinement + 1}"
+        _, _, ran, shift = run_started(corner, label, lambda start: deck(
+            corner, setup, None, release, dry_stop, probes, start), START_SHIFTS)
+        time_axis, waves = read_wrdata(corner.folder / "waves", probes)
+        vco = edges(waves, time_axis, "v(ckvco)", level, after=START_SETTLE)
+        if len(vco) < 20:
+            raise SimulationError(f"{name}: ckvco ran {len(vco)} cycles in the dry run")
+        measured = frequency(vco)
+        error_pct = 100 * (measured / target - 1)
+        print(f"{name}_start_error_pct_{refinement} = {error_pct:.5f}")
+        if not setup["whole"] or abs(error_pct) <= START_TARGET_PCT:
+            return time_axis, waves, ran, shift, setup, error_pct
+        if refinement < START_REFINEMENTS:
+            setup = dict(setup, vlock=setup["vlock"] - (measured - target) / curve_slope(setup["curve"], setup["vlock"]))
+    raise SimulationError(f"{name}: ckvco still {error_pct:+.4f} % from its target after {START_REFINEMENTS} "
+                          f"refinements of the start voltage")
 
 
 def settle(corner, setup, whole, phase_error, cycles, name):
-    """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles."""
+    """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles.
+
+    The first comparison pumped is the one after the reference edge at which the logic raises the
+    pump's enable, because the PFD's enable latch lets it through only on ckref's low phase. That edge
+    is made the first reference edge after reset, so that the first pumped comparison is the one with
+    phase_error.
+    """
     deck = whole_deck if whole else split_deck
     probes = probes_for(whole)
     level = corner.vdd / 2
     release = setup["release"]
 
     # find where ckfb falls with the pump still off: the one reference pulse comes during reset
-    dry_stop = release + 3 * T_REF
-    _, _, dry_deck, shift = run_started(corner, f"{name}_dry", lambda start: circuit(
-        deck(corner, setup, None, release, dry_stop, probes, start)), START_SHIFTS)
-    time_axis, waves = read_wrdata(corner.folder / "waves", probes)
+    time_axis, waves, dry_deck, shift, setup, start_error = dry_run(
+        corner, setup, deck, release, probes, f"{name}_dry")
     feedback = edges(waves, time_axis, "v(ckfb)", level, after=release)
     if len(feedback) < 2:
         raise SimulationError(f"{name}: ckfb did not run after reset ({len(feedback)} edges)")
@@ -193,28 +233,25 @@ def settle(corner, setup, whole, phase_error, cycles, name):
         first_edge -= T_REF
 
     # The cycle ending at feedback[0] began in reset at the integer ratio, so its edge is off the
-    # reference grid. Where the grid edge before feedback[1] still precedes feedback[0], reset is
-    # released just after it, so that the pump turns on one cycle later and that edge is not pumped.
+    # reference grid and must not be pumped. Reset is released just before the grid edge before
+    # feedback[1], which raises the enable, and the latch passes the comparison with feedback[1] first.
     # ckfb does not move, because the modulators still start at feedback[0].
-    before = feedback[1] - phase_error - T_REF
     previous = edges(waves, time_axis, "v(ckfb)", level)
     previous = previous[previous <= release]
-    if before + 30e-12 < feedback[0] - 10e-12 and (len(previous) == 0 or before > previous[-1]):
-        release = max(release, before + 30e-12)
+    release = enable_release(feedback, previous, feedback[1] - phase_error - T_REF, T_REF)
 
     stop = feedback[1] + (cycles + 0.5) * T_REF
     started = time.process_time()
     child = os.times()
-    # The kit cells' flops let the operating point settle in more than one state, and the run found
+    # The flops let the operating point settle in more than one state, and the run found
     # another than its dry run at ss once, with ckfb 196 ps away. The run must reach the dry run's ckfb
     # edge, which the reference was placed against, or it is repeated from the next start.
     missed = []
     for attempt, start in enumerate([shift] + [other for other in START_SHIFTS if other != shift]):
         label = name if attempt == 0 else f"{name}_again{attempt}"
         try:
-            run_started(corner, label, lambda offset: circuit(
-                deck(corner, setup, first_edge, release, stop, probes, offset)), [start],
-                klu_first=" klu " in dry_deck)
+            run_started(corner, label, lambda offset: deck(corner, setup, first_edge, release, stop, probes,
+                                                           offset), [start], klu_first=" klu " in dry_deck)
         except SimulationError as failure:
             if OP_FAILED not in str(failure):
                 raise
@@ -227,10 +264,13 @@ def settle(corner, setup, whole, phase_error, cycles, name):
         shift_ps = float(reached[np.argmin(np.abs(reached - feedback[1]))] - feedback[1]) * 1e12
         if abs(shift_ps) <= START_TOLERANCE * 1e12:
             print(f"start_shift_ps = {shift_ps:.3f}")
+            print(f"start_error_pct = {abs(start_error):.5f}")
+            print(f"start_vlock = {setup['vlock']:.5f}")
             child_cpu = (os.times().children_user - child.children_user + os.times().children_system
                          - child.children_system)
             return {"time": time_axis, "waves": waves, "level": level, "start": feedback[1] - phase_error,
-                    "cpu_s": child_cpu + time.process_time() - started}
+                    "cpu_s": child_cpu + time.process_time() - started, "setup": setup,
+                    "start_error_pct": start_error}
         missed.append(f"ckfb {shift_ps:+.1f} ps from the dry run's edge")
     raise SimulationError(f"{name}: the run did not start as its dry run did at any start: " + ", ".join(missed))
 
@@ -265,6 +305,7 @@ def model_comparison(corner, setup, params, transistor_errors):
     up, down, zero = at_lock("i_up_a"), at_lock("i_dn_a"), at_lock("q_zero_c")
     print(f"pump_loop_up_ua = {up * 1e6:.3f}")
     print(f"pump_loop_dn_ua = {down * 1e6:.3f}")
+    print(f"pump_loop_mismatch_pct = {100 * (max(up, down) / min(up, down) - 1):.3f}")
     # a net down charge is cancelled by ckfb late, where the up current flows, and a net up charge by ckfb early
     print(f"pump_loop_offset_ps = {-zero / (up if zero < 0 else down) * 1e12:.3f}")
     print(f"pump_loop_enable_fc = {at_lock('q_enable_c') * 1e15:.3f}")

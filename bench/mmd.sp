@@ -15,7 +15,7 @@ vss vss 0 0
 
 * ckvco with real edges, loaded by the clock inputs of the retimer and the prescaler
 vin ckin 0 pulse(0 {vdd} 0 12p 12p {tv/2-12p} {tv})
-xdrv vss vdd ckin ckvco INVx2_ASAP7_75t_R
+xdrv ckin ckvco vdd vss inverter nfn=6 nfp=6
 Nckload1 ckload ckvco vss vss nmos_rvt l=20n nfin=8
 Nckload2 ckload ckvco vdd vdd pmos_rvt l=20n nfin=8
 cw_ckload ckload vss {1f*wire}

@@ -99,10 +99,6 @@ def sparse(deck):
     return deck.replace(" klu ", " ")
 
 
-def shunted(deck):
-    return deck.replace(" rshunt=1e9", " rshunt=1e9 cshunt=1e-16")
-
-
 def run_converged(corner, name, deck, timeout=3600):
     """run(), repeated with the sparse solver where KLU's operating point failed.
 

@@ -24,10 +24,10 @@ eband2 band2 0 logic_high 0 0
 xdut vctrl band0 band1 band2 ckvco ib_vco vdd_vco 0 vco
 
 * next stages on ckvco
-* an unloaded kit cell output rings under trap, so ckvco_b carries its wire load
+* an unloaded inverter output rings under trap, so ckvco_b carries its wire load
 cload ckvco 0 3f
 cw_ckvco ckvco 0 {1f*wire}
-xload 0 vdd ckvco ckvco_b INVx2_ASAP7_75t_R
+xload ckvco ckvco_b vdd 0 inverter nfn=6 nfp=6
 cw_ckvco_b ckvco_b 0 {1f*wire}
 
 * ring1 is held high and the rail near its running value, so the operating point converges at every corner

@@ -266,3 +266,25 @@ def _pulse_widths(rise, fall, what):
     if np.any(widths < 0) or np.any(rise[1:] < fall[:-1]):
         raise MeasurementError(f"{what} edges do not alternate rise, fall")
     return widths
+
+
+def enable_release(feedback, previous, enable_edge, period, margin=30e-12):
+    """Reset release that makes enable_edge the first reference edge after it, and keeps feedback[0]
+    the first feedback edge after it.
+
+    The logic raises the pump's enable at its first reference edge after reset, and the PFD's enable
+    latch passes the comparison after that edge first. previous holds the feedback edges before the
+    dry run's release. The latest release that does both is returned, as near the dry run's as can be.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size < 1:
+        raise MeasurementError("no feedback edge after reset")
+    if not (math.isfinite(period) and period > 0 and math.isfinite(enable_edge)):
+        raise MeasurementError("the enable edge and period must be finite, the period positive")
+    earliest = enable_edge - period
+    if len(previous):
+        earliest = max(earliest, float(np.max(previous)))
+    latest = min(enable_edge, float(feedback[0])) - margin
+    if latest < earliest + margin:
+        raise MeasurementError(f"no release lies between {earliest:.6e} and {latest:.6e} s")
+    return latest

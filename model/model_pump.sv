@@ -4,8 +4,10 @@
 // ends a pulse hands its charge to the filter at that instant: up current
 // while ckref led, down current while ckfb led, and the pump's net charge at
 // zero phase error, each read from the measured table at the present vctrl.
-// The first comparison after the pump turns on also carries the measured
-// enable charge, which the pump's idle sources dump into vctrl.
+// The PFD's flops are held in reset while cp_en is low, and an enable latch
+// releases them only on ckref's low phase, so the first comparison pumped is
+// the one after the ckref edge that raised cp_en. That comparison also
+// carries the measured enable charge.
 module model_pump (
   input  logic ckref,
   input  logic ckfb,
@@ -25,10 +27,12 @@ module model_pump (
   state_t state;
   real    started;
   bit     was_active;
+  bit     released;
 
   initial begin
     state = IDLE;
     was_active = 1'b0;
+    released = 1'b0;
     charge = 0.0;
     charge_strobe = 1'b0;
   end
@@ -43,7 +47,7 @@ module model_pump (
     else
       amount = pump_table(1, volt) * error;
     amount += pump_table(2, volt) + jitter_pump * gauss(SOURCE_PUMP);
-    active = cp_en === 1'b1 && pump_on === 1'b1;
+    active = released && pump_on === 1'b1;
     if (active && !was_active)
       amount += pump_table(3, volt);
     was_active = active;
@@ -55,6 +59,15 @@ module model_pump (
       charge_strobe = ~charge_strobe;
     end
   endtask
+
+  // enable latch, transparent while ckref is low
+  always @(negedge ckref) begin
+    if (!released)
+      state = IDLE;
+    released = cp_en === 1'b1;
+  end
+
+  always @(negedge cp_en) released = 1'b0;
 
   always @(posedge ckref) begin
     case (state)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError  # noqa: E402
+from measure import MeasurementError, enable_release  # noqa: E402
 from measure.response import bandwidth, closed_loop, frequency_response, impulse_response  # noqa: E402
 from measure.spectrum import fractional_spurs, spur_dbc, worst_spur  # noqa: E402
 
@@ -439,8 +439,9 @@ def aligned_start(params, preset, folder, phase_error, seed=1, noise=1.0):
     """Reference start and reset release that put ckref phase_error ahead of ckfb, as bench loop does.
 
     A dry run without the reference finds the feedback edges after release. The reference grid is
-    placed phase_error ahead of the second, and reset is released just after a grid edge that would
-    otherwise be compared with the first, whose cycle began in reset.
+    placed phase_error ahead of the second, and reset is released just before the grid edge before
+    it, so that the logic raises the pump's enable there and the PFD passes the comparison with the
+    second edge first. The first edge's cycle began in reset and is never pumped.
     """
     period = t_ref(params)
     dry = simulate(params, preset + [f"release {RELEASE:.6e}", f"at {RELEASE + 3 * period:.6e}", "finish"],
@@ -452,11 +453,10 @@ def aligned_start(params, preset, folder, phase_error, seed=1, noise=1.0):
     first_edge = after[1] - phase_error
     while first_edge - period > 0.5e-9:
         first_edge -= period
-    release = RELEASE
-    before = after[1] - phase_error - period
-    previous = edges[edges <= RELEASE]
-    if before + 30e-12 < after[0] - 10e-12 and (previous.size == 0 or before > previous[-1]):
-        release = max(release, before + 30e-12)
+    try:
+        release = enable_release(after, edges[edges <= RELEASE], after[1] - phase_error - period, period)
+    except MeasurementError as error:
+        raise ModelError(str(error)) from None
     return first_edge, release, after[1]
 
 

@@ -1,40 +1,38 @@
 .subckt bbpd ckref ckfb early in_window vdd vss
-* input buffers, each clock sees one inverter input
-* the weaker second stage and the extra gate load on fbs delay the flop clock by about the
-* setup time of the flop, which puts the decision within about 1 ps of the pfd zero at each corner
-xbufref1 vss vdd ckref refn INVx1_ASAP7_75t_R
-xbufref2 vss vdd refn refs INVx1_ASAP7_75t_R
-xbuffb1 vss vdd ckfb fbn INVx1_ASAP7_75t_R
-xbuffb2 vss vdd fbn fbs INVxp67_ASAP7_75t_R
-xloadfb vss vdd fbs loadfb INVxp33_ASAP7_75t_R
+
+* input buffers
+xbufref1 ckref refn vdd vss inverter nfn=2 nfp=2
+xbufref2 refn refs vdd vss inverter nfn=4 nfp=4
+* the flops take data up to about 5 ps after their clock edge, because the master shuts on the
+* second clock inverter. a dummy gate on refn delays refs by that and by the 2 to 3 ps by which
+* the pfd's zero lies towards a late ckfb, so the decision sits at the pfd's zero at every corner
+xloadref refn loadref vdd vss inverter nfn=9 nfp=9
+xbuffb1 ckfb fbn vdd vss inverter nfn=2 nfp=2
+xbuffb2 fbn fbs vdd vss inverter nfn=4 nfp=4
 
 * early = 1 when ckref rose before ckfb
-xffearly vss vdd fbs refs earlyn DFFHQNx1_ASAP7_75t_R
-xinvearly vss vdd earlyn early INVx1_ASAP7_75t_R
+xffearly fbs refs earlyn vdd vss bbpd_flop
+xinvearly earlyn early vdd vss inverter
 * mirror flop, so that refs and fbs carry the same pin load
-xffmirror vss vdd refs fbs mirrorn DFFHQNx1_ASAP7_75t_R
+xffmirror refs fbs mirrorn vdd vss bbpd_flop
 
 * copies of both clocks delayed by about 100 ps
-xdelref1 vss vdd refs refd1 HB4xp67_ASAP7_75t_R
-xdelref2 vss vdd refd1 refd HB3xp67_ASAP7_75t_R
-xdelfb1 vss vdd fbs fbd1 HB4xp67_ASAP7_75t_R
-xdelfb2 vss vdd fbd1 fbd HB3xp67_ASAP7_75t_R
+xdelref refs refd vdd vss bbpd_delay
+xdelfb fbs fbd vdd vss bbpd_delay
 
 * window: ckfb before ckref + 100 ps and ckref before ckfb + 100 ps
-xfflate vss vdd refd fbs laten DFFHQNx1_ASAP7_75t_R
-xffsoon vss vdd fbd refs soonn DFFHQNx1_ASAP7_75t_R
-xwindow vss vdd laten soonn in_window NOR2x1_ASAP7_75t_R
+xfflate refd fbs laten vdd vss bbpd_flop
+xffsoon fbd refs soonn vdd vss bbpd_flop
+xwindow laten soonn in_window vdd vss nor2
 
 cw_refn refn vss {0.15f*wire}
 cw_refs refs vss {0.15f*wire}
+cw_loadref loadref vss {0.15f*wire}
 cw_fbn fbn vss {0.15f*wire}
 cw_fbs fbs vss {0.15f*wire}
-cw_loadfb loadfb vss {0.15f*wire}
 cw_earlyn earlyn vss {0.15f*wire}
 cw_mirrorn mirrorn vss {0.15f*wire}
-cw_refd1 refd1 vss {0.15f*wire}
 cw_refd refd vss {0.15f*wire}
-cw_fbd1 fbd1 vss {0.15f*wire}
 cw_fbd fbd vss {0.15f*wire}
 cw_laten laten vss {0.15f*wire}
 cw_soonn soonn vss {0.15f*wire}

@@ -1,6 +1,6 @@
 .subckt bias pd ib_cp ib_dcdl ib_vco vmid vdd vss
-xbufpd vss vdd pd pdi BUFx2_ASAP7_75t_R
-xinvpd vss vdd pdi pdn INVx1_ASAP7_75t_R
+xbufpd pd pdi vdd vss buffer
+xinvpd pdi pdn vdd vss inverter
 
 * beta multiplier
 * slvt pmos and lvt nmos keep the two stacked gates under 0.665 V

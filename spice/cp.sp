@@ -1,7 +1,4 @@
-.subckt cp up upb dn dnb vctrl en ib_cp vdd vss
-xbufen vss vdd en eni BUFx2_ASAP7_75t_R
-xinven vss vdd eni enb INVx1_ASAP7_75t_R
-
+.subckt cp up upb dn dnb vctrl ib_cp vdd vss
 * bias input and up sources
 Nin ib_cp ib_cp vss vss nmos_lvt l=40n nfin=8 $ receiver diode, 10 uA at about 0.3 V
 Nmp vbp ib_cp vss vss nmos_lvt l=40n nfin=8 $ 1:1 copy into the pmos diode
@@ -22,14 +19,12 @@ Ncvbp vdd vbp vdd vdd pmos_lvt l=200n nfin=40 $ about 20 fF
 Ncvbn2 vss vbn2 vss vss nmos_lvt l=200n nfin=40 $ about 10 fF at 0.26 V
 
 * switch drive
-* with en low every gate holds its idle level, main switches off and dummies on, so enabling
-* switches nothing and the sources keep steering into dum while the pfd runs
-* the pfd edge enters the nand2 at a and the nor2 at b. with a on both the lock offset in the
-* loop rises from -0.9 ps to +5.7 ps at tt
-xgup vss vdd up eni up_main NAND2xp33_ASAP7_75t_R $ two series nmos fins, as the pmos of xgdn
-xgupd vss vdd enb upb up_dummy NOR2xp33_ASAP7_75t_R $ as xgdn
-xgdn vss vdd enb dnb dn_main NOR2xp33_ASAP7_75t_R $ two series pmos fins, as the nmos of xgup
-xgdnd vss vdd dn eni dn_dummy NAND2xp33_ASAP7_75t_R $ as xgup
+* one inverter for each switch, all four alike and equally loaded, so the up and down paths match.
+* the pfd holds its outputs idle while disabled, so the sources stay biased and steer into dum
+xdrvup up up_main vdd vss inverter $ 3 fins drive one 4-fin switch gate
+xdrvupd upb up_dummy vdd vss inverter $ as xdrvup
+xdrvdn dnb dn_main vdd vss inverter $ as xdrvup
+xdrvdnd dn dn_dummy vdd vss inverter $ as xdrvup
 
 * steering switches
 * slvt, because the sources sit near vctrl and leave the switches little overdrive
@@ -60,10 +55,8 @@ Na2 m2 vctrl t2 vdd pmos_slvt l=20n nfin=16 $ low vsg for the 0.40 V input
 Nb2 dum dum t2 vdd pmos_slvt l=20n nfin=16 $ matches na2
 Nl2a m2 m2 vss vss nmos_lvt l=40n nfin=12 $ mirror load
 Nl2b dum m2 vss vss nmos_lvt l=40n nfin=12 $ matches nl2a
-Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=20 $ about 10 fF, holds dum through switching
+Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=80 $ about 40 fF, holds dum while one source alone is switched
 
-cw_eni eni vss {0.15f*wire}
-cw_enb enb vss {0.15f*wire}
 cw_up_main up_main vss {0.15f*wire}
 cw_up_dummy up_dummy vss {0.15f*wire}
 cw_dn_main dn_main vss {0.15f*wire}

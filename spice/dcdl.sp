@@ -1,20 +1,20 @@
 .subckt dcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1 ckfb ib_dcdl vdd vss
 
 * control buffers
-xbuf_code0 vss vdd code0 code0_buf BUFx2_ASAP7_75t_R
-xbuf_code1 vss vdd code1 code1_buf BUFx2_ASAP7_75t_R
-xbuf_code2 vss vdd code2 code2_buf BUFx2_ASAP7_75t_R
-xbuf_code3 vss vdd code3 code3_buf BUFx2_ASAP7_75t_R
-xbuf_code4 vss vdd code4 code4_buf BUFx2_ASAP7_75t_R
-xbuf_code5 vss vdd code5 code5_buf BUFx2_ASAP7_75t_R
-xbuf_gain0 vss vdd gain0 gain0_buf BUFx2_ASAP7_75t_R
-xbuf_gain1 vss vdd gain1 gain1_buf BUFx2_ASAP7_75t_R
-xbuf_gain2 vss vdd gain2 gain2_buf BUFx2_ASAP7_75t_R
-xbuf_gain3 vss vdd gain3 gain3_buf BUFx2_ASAP7_75t_R
-xbuf_gain4 vss vdd gain4 gain4_buf BUFx2_ASAP7_75t_R
-xbuf_gain5 vss vdd gain5 gain5_buf BUFx2_ASAP7_75t_R
-xbuf_range0 vss vdd range0 range0_buf BUFx2_ASAP7_75t_R
-xbuf_range1 vss vdd range1 range1_buf BUFx2_ASAP7_75t_R
+xbuf_code0 code0 code0_buf vdd vss buffer
+xbuf_code1 code1 code1_buf vdd vss buffer
+xbuf_code2 code2 code2_buf vdd vss buffer
+xbuf_code3 code3 code3_buf vdd vss buffer
+xbuf_code4 code4 code4_buf vdd vss buffer
+xbuf_code5 code5 code5_buf vdd vss buffer
+xbuf_gain0 gain0 gain0_buf vdd vss buffer
+xbuf_gain1 gain1 gain1_buf vdd vss buffer
+xbuf_gain2 gain2 gain2_buf vdd vss buffer
+xbuf_gain3 gain3 gain3_buf vdd vss buffer
+xbuf_gain4 gain4 gain4_buf vdd vss buffer
+xbuf_gain5 gain5 gain5_buf vdd vss buffer
+xbuf_range0 range0 range0_buf vdd vss buffer
+xbuf_range1 range1 range1_buf vdd vss buffer
 
 * gain dac
 * the dac legs sit on the mirror output, where they all see the same drain
@@ -88,8 +88,9 @@ Ncode5_p code5_b code5_buf vdd vdd pmos_rvt l=20n nfin=2 $ two fins for 32 switc
 * bit k switches 2^k unit cells, each with its own switch and node, so every
 * unit carries the same wiring load. the switch ties the bottom plate to vdd.
 * an off unit still loads the ramp in series with the parasitic of its
-* bottom plate, about 0.2 fF, so 0.1 fF more on every unit node cuts the full
-* scale by 15 % at ff. the trim and the loop must see the same netlist.
+* bottom plate, about 0.2 fF, so any capacitance added on the unit nodes
+* shortens the line (0.1 fF each cut the full scale by 15 % at ff). the trim
+* and the loop must see the same netlist.
 Nunit0_0 unit0_0 code0_b vdd vdd pmos_lvt l=20n nfin=1 $ full gate drive, ron times the unit well under 1 ps
 cunit0_0 ramp unit0_0 {0.5f*cscale}
 Nunit1_0 unit1_0 code1_b vdd vdd pmos_lvt l=20n nfin=1 $ full gate drive, ron times the unit well under 1 ps

@@ -1,6 +1,6 @@
 .subckt lf vctrl vmid preset vdd vss
-xbufpre vss vdd preset presi BUFx2_ASAP7_75t_R
-xinvpre vss vdd presi presn INVx1_ASAP7_75t_R
+xbufpre preset presi vdd vss buffer
+xinvpre presi presn vdd vss inverter
 
 r1 vctrl vc1 {3.5k*rscale}
 c1 vc1 vss {160p*cscale}

@@ -1,11 +1,11 @@
 .subckt mmd ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdd vss
 
 * ratio inputs
-xbuf0 vss vdd p0 pbuf0 BUFx2_ASAP7_75t_R
-xbuf1 vss vdd p1 pbuf1 BUFx2_ASAP7_75t_R
-xbuf2 vss vdd p2 pbuf2 BUFx2_ASAP7_75t_R
-xbuf3 vss vdd p3 pbuf3 BUFx2_ASAP7_75t_R
-xbuf4 vss vdd p4 pbuf4 BUFx2_ASAP7_75t_R
+xbuf0 p0 pbuf0 vdd vss buffer
+xbuf1 p1 pbuf1 vdd vss buffer
+xbuf2 p2 pbuf2 vdd vss buffer
+xbuf3 p3 pbuf3 vdd vss buffer
+xbuf4 p4 pbuf4 vdd vss buffer
 
 * ratio register
 * A short pulse on the rising edge of the third modulus output opens the latches

@@ -1,47 +1,51 @@
-.subckt pfd ckref_in ckfb up upb dn dnb ckref vdd vss
-xinref1 vss vdd ckref_in ckrefn INVx1_ASAP7_75t_R
-xinref2 vss vdd ckrefn ckref INVx2_ASAP7_75t_R
-xtie vss vdd hi TIEHIx1_ASAP7_75t_R
+.subckt pfd ckref_in ckfb en up upb dn dnb ckref vdd vss
 
-xffup vss vdd ckref hi rstn hi qnu DFFASRHQNx1_ASAP7_75t_R
-xffdn vss vdd ckfb hi rstn hi qnd DFFASRHQNx1_ASAP7_75t_R
+* reference buffer
+xinref1 ckref_in ckrefn vdd vss inverter nfn=3 nfp=3
+xinref2 ckrefn ckref vdd vss inverter nfn=8 nfp=8
+* the latch loads ckref with two gates and ckfb has none, so a dummy gate evens the clock loads
+xfbload ckfb fbload vdd vss inverter nfn=1 nfp=1
 
-* reset
-* the flops take about 70 ps from RESETN to QN, so the delayed and of both outputs
-* cuts the pump pulses itself, which keeps the overlap near 35 ps
-xand vss vdd qnu qnd both NOR2x1_ASAP7_75t_R
-xrstn vss vdd both rstn INVx2_ASAP7_75t_R
-xdelay vss vdd both bothd HB1xp67_ASAP7_75t_R
+* flops
+xffup ckref rst yup qup vdd vss pfd_flop
+xffdn ckfb rst ydn qdn vdd vss pfd_flop
 
-* up = nor(qnu, bothd)
-Nupn1 upp qnu vss vss nmos_rvt l=20n nfin=2 $ pull-down, drives one inverter and one pass gate
-Nupn2 upp bothd vss vss nmos_rvt l=20n nfin=2 $ pull-down, ends the pulse
-Nupp1 upx qnu vdd vdd pmos_rvt l=20n nfin=4 $ series pmos, twice the nmos
-Nupp2 upp bothd upx vdd vdd pmos_rvt l=20n nfin=4 $ series pmos, twice the nmos
-Nupbn upb upp vss vss nmos_rvt l=20n nfin=2 $ drives the output switch of the pump
-Nupbp upb upp vdd vdd pmos_rvt l=20n nfin=2 $ drives the output switch of the pump
-Nuptn up vdd upp vss nmos_rvt l=20n nfin=1 $ pass gate, about one inverter delay
-Nuptp up vss upp vdd pmos_rvt l=20n nfin=1 $ pass gate, about one inverter delay
+* outputs
+* the up switches want up and upb high together while they swap, and the down switches want dn and
+* dnb low together, so that a source is never left open. the wide y pulse therefore drives up and
+* dnb, and the q pulse, which starts later and ends earlier, drives upb and dn. dnb and dn take an
+* extra stage for their polarity, sized so that dnb keeps in step with up
+xoutup yup up vdd vss inverter nfn=4 nfp=4
+xoutupb qup upb vdd vss inverter nfn=4 nfp=4
+xpredn ydn ydnb vdd vss inverter nfn=2 nfp=2
+xoutdnb ydnb dnb vdd vss inverter nfn=6 nfp=6
+xpredn2 qdn qdnb vdd vss inverter nfn=2 nfp=2
+xoutdn qdnb dn vdd vss inverter nfn=6 nfp=6
 
-* dn = nor(qnd, bothd)
-Ndnn1 dnp qnd vss vss nmos_rvt l=20n nfin=2 $ as nupn1
-Ndnn2 dnp bothd vss vss nmos_rvt l=20n nfin=2 $ as nupn2
-Ndnp1 dnx qnd vdd vdd pmos_rvt l=20n nfin=4 $ as nupp1
-Ndnp2 dnp bothd dnx vdd pmos_rvt l=20n nfin=4 $ as nupp2
-Ndnbn dnb dnp vss vss nmos_rvt l=20n nfin=2 $ as nupbn
-Ndnbp dnb dnp vdd vdd pmos_rvt l=20n nfin=2 $ as nupbp
-Ndntn dn vdd dnp vss nmos_rvt l=20n nfin=1 $ as nuptn, drives the output switch of the pump
-Ndntp dn vss dnp vdd pmos_rvt l=20n nfin=1 $ as nuptp, drives the output switch of the pump
+* reset once both q pulses are up, so that each reaches the rail first
+xboth qup qdn bothn vdd vss nand2 nfn=2 nfp=2
+xdelay1 bothn delay1 vdd vss inverter nfn=1 nfp=1
+xdelay2 delay1 delay2 vdd vss inverter nfn=1 nfp=1
+xrst delay2 enl rst vdd vss nand2 nfn=4 nfp=4
+
+* enable
+* en is taken only while ckref is low, so the reset lets go between comparisons and the first pair
+* of rising edges after en rises is compared whole
+xbufen en eni vdd vss buffer
+xlatch eni ckref ckrefn enl vdd vss pfd_latch
 
 cw_ckrefn ckrefn vss {0.15f*wire}
-cw_hi hi vss {0.15f*wire}
-cw_qnu qnu vss {0.15f*wire}
-cw_qnd qnd vss {0.15f*wire}
-cw_both both vss {0.15f*wire}
-cw_bothd bothd vss {0.15f*wire}
-cw_rstn rstn vss {0.15f*wire}
-cw_upp upp vss {0.15f*wire}
-cw_upx upx vss {0.15f*wire}
-cw_dnp dnp vss {0.15f*wire}
-cw_dnx dnx vss {0.15f*wire}
+cw_fbload fbload vss {0.15f*wire}
+cw_rst rst vss {0.15f*wire}
+cw_yup yup vss {0.15f*wire}
+cw_qup qup vss {0.15f*wire}
+cw_ydn ydn vss {0.15f*wire}
+cw_ydnb ydnb vss {0.15f*wire}
+cw_qdnb qdnb vss {0.15f*wire}
+cw_qdn qdn vss {0.15f*wire}
+cw_bothn bothn vss {0.15f*wire}
+cw_delay1 delay1 vss {0.15f*wire}
+cw_delay2 delay2 vss {0.15f*wire}
+cw_eni eni vss {0.15f*wire}
+cw_enl enl vss {0.15f*wire}
 .ends pfd

@@ -4,8 +4,8 @@
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + cp_en lf_preset bias_pd vdd vss
 xbias bias_pd ib_cp ib_dcdl ib_vco vmid vdd vss bias
-xpfd ckref_in ckfb up upb dn dnb ckref vdd vss pfd
-xcp up upb dn dnb vctrl cp_en ib_cp vdd vss cp
+xpfd ckref_in ckfb cp_en up upb dn dnb ckref vdd vss pfd
+xcp up upb dn dnb vctrl ib_cp vdd vss cp
 xlf vctrl vmid lf_preset vdd vss lf
 xdcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5
 + range0 range1 ckfb ib_dcdl vdd vss dcdl

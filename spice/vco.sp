@@ -44,13 +44,13 @@ Nring_n3 ring1 ring3 vss vss nmos_slvt l=40n nfin=1200 $ as stage 1
 * band switches
 * a band capacitor is on while its bit is low, so code 0 is the slowest band
 * its return node is pulled to quiet_vdd, and the three stages share it so the fundamental currents cancel there
-xband_buf0 vss vdd band0 band_buf0 BUFx2_ASAP7_75t_R
+xband_buf0 band0 band_buf0 vdd vss buffer
+xband_buf1 band1 band_buf1 vdd vss buffer
+xband_buf2 band2 band_buf2 vdd vss buffer
 Nband_up0 band_ret0 band_buf0 quiet_vdd vdd pmos_rvt l=40n nfin=100 $ return path, long rvt for low off leakage
 Nband_down0 band_ret0 band_buf0 vss vss nmos_lvt l=20n nfin=4 $ parks the return node at vss
-xband_buf1 vss vdd band1 band_buf1 BUFx2_ASAP7_75t_R
 Nband_up1 band_ret1 band_buf1 quiet_vdd vdd pmos_rvt l=40n nfin=200 $ twice bit 0
 Nband_down1 band_ret1 band_buf1 vss vss nmos_lvt l=20n nfin=4 $ parks the return node at vss
-xband_buf2 vss vdd band2 band_buf2 BUFx2_ASAP7_75t_R
 Nband_up2 band_ret2 band_buf2 quiet_vdd vdd pmos_rvt l=40n nfin=400 $ four times bit 0
 Nband_down2 band_ret2 band_buf2 vss vss nmos_lvt l=20n nfin=4 $ parks the return node at vss
 

@@ -81,9 +81,9 @@ def test_state_table_refuses_a_setting_out_of_range(setting):
 
 def fake_line(monkeypatch, scale_of_range, start=120e-12, calls=None):
     """dcdl_delays from the law, each range slower by its own factor, plus 0.1 ps per gain code."""
-    def delays(corner, name, settings, shunt=True):
+    def delays(corner, name, settings):
         if calls is not None:
-            calls.append((name, list(settings), shunt))
+            calls.append((name, list(settings)))
         out = []
         for trim_range, gain, code in settings:
             out.append(start + 0.1e-12 * gain + law(gain, scale_of_range[trim_range]) * code / 64)
@@ -125,15 +125,14 @@ def test_map_trims_the_range_nearest_mid_code(monkeypatch):
     codes = [code for _, _, code in calls[0][1]]
     assert codes == sorted(codes)
     assert {setting[0] for setting in calls[1][1]} == {1}
-    assert all(shunt for _, _, shunt in calls)
 
 
 def test_map_fails_when_the_first_pulses_differ(monkeypatch):
     fake_line(monkeypatch, [1.0, 1.3, 1.7, 2.2])
     measured = characterise.dcdl_delays
 
-    def unsettled(corner, name, settings, shunt=True):
-        out = measured(corner, name, settings, shunt)
+    def unsettled(corner, name, settings):
+        out = measured(corner, name, settings)
         out[0] += 1e-12
         return out
     monkeypatch.setattr(characterise, "dcdl_delays", unsettled)
@@ -158,13 +157,11 @@ class FakeCorner:
         return title + "\n"
 
 
-def fake_ngspice(monkeypatch, printed, shunt_added=False):
+def fake_ngspice(monkeypatch, printed):
     decks = []
 
     def run_converged(corner, name, deck):
         decks.append(deck)
-        if shunt_added and "cshunt" not in deck:
-            deck = deck.replace(" rshunt=1e9", " rshunt=1e9 cshunt=1e-16")
         return printed, "", deck
     monkeypatch.setattr(characterise, "run_converged", run_converged)
     return decks
@@ -175,7 +172,7 @@ def test_delays_come_back_in_setting_order(monkeypatch, tmp_path):
     settings = [(1, 20, 0), (1, 20, 63), (0, 0, 0)]
     delays = characterise.dcdl_delays(FakeCorner(tmp_path), "codes", settings)
     assert list(delays) == [1.5e-10, 2.5e-10, 1.2e-10]
-    assert "cshunt=1e-16" in decks[0]
+    assert "cshunt" not in decks[0] and "_ASAP7_" not in decks[0]
     # a dropped pulse comes first, so the first measured edge is the second
     assert "rise=2 " in decks[0] and "rise=4 " in decks[0] and "rise=5 " not in decks[0]
     states = (tmp_path / "codes.states").read_text().splitlines()
@@ -193,13 +190,6 @@ def test_delays_refuse_a_missing_edge(monkeypatch, tmp_path, printed):
         characterise.dcdl_delays(FakeCorner(tmp_path), "codes", [(1, 20, 0), (1, 20, 63)])
 
 
-def test_delays_refuse_a_shunt_added_behind_their_back(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, {"d_0": 1.5e-10}, shunt_added=True)
-    with pytest.raises(SimulationError, match="shunt"):
-        characterise.dcdl_delays(FakeCorner(tmp_path), "codes", [(1, 20, 0)], shunt=False)
-    assert "cshunt" not in decks[0]
-
-
 def test_map_walks_on_when_the_guess_is_off(monkeypatch):
     calls = []
     fake_line(monkeypatch, [0.8, 1.0, 1.2, 1.5], calls=calls)
@@ -209,7 +199,7 @@ def test_map_walks_on_when_the_guess_is_off(monkeypatch):
     table = characterise.dcdl_map(None, period)
     assert table["trim_gain"] == round(LAW_A - LAW_K / period)
     # three gains around the wrong guess, then gains 43 to 46 one a run until the nearest is inside
-    assert [len(settings) for _, settings, _ in calls[1:]] == [6, 2, 2, 2, 2]
+    assert [len(settings) for _, settings in calls[1:]] == [6, 2, 2, 2, 2]
     assert table["ranges"][1]["gain"] == sorted(table["ranges"][1]["gain"])
 
 

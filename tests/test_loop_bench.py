@@ -83,6 +83,68 @@ def test_the_dry_run_stops_after_two_feedback_edges_and_both_decks_hold_the_same
     assert dry.split(".control")[0] == main.split(".control")[0]
 
 
+CURVE = [(0.22, 4.5e9), (0.31, 5.0e9), (0.40, 5.5e9)]
+
+
+def oscillator(time_axis, freq):
+    """A square wave of freq that starts high at 0."""
+    import numpy as np
+    return 0.7 * ((time_axis * freq) % 1.0 < 0.5)
+
+
+def dry_runs(monkeypatch, tmp_path, freq_of_vlock):
+    """bench.dry_run against a fake deck whose ckvco runs at freq_of_vlock(vlock)."""
+    import numpy as np
+
+    class Corner:
+        vdd = 0.7
+        folder = tmp_path
+
+    ran = []
+
+    def fake_run_started(corner, name, build, shifts, klu_first=True):
+        return {}, "", build(shifts[0]), shifts[0]
+
+    def fake_read(path, probes):
+        time_axis = np.linspace(0, 14e-9, 140001)
+        return time_axis, {"v(ckvco)": oscillator(time_axis, freq_of_vlock(ran[-1]))}
+
+    def deck(corner, setup, first_edge, release, stop, probes, start):
+        ran.append(setup["vlock"])
+        return "deck"
+
+    monkeypatch.setattr(bench, "run_started", fake_run_started)
+    monkeypatch.setattr(bench, "read_wrdata", fake_read)
+    setup = {"fcw": 20.0, "whole": True, "vlock": 0.31, "curve": CURVE}
+    return Corner, setup, deck, ran
+
+
+def test_the_dry_run_refines_the_start_voltage_from_the_curve_slope(monkeypatch, tmp_path):
+    # the loaded oscillator runs 0.02 % fast at the curve's voltage, with the curve's slope
+    def freq(vlock):
+        return 5e9 * 1.0002 + (vlock - 0.31) * 5.5e9
+    corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, freq)
+    _, _, _, _, refined, error = bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "top_dry")
+    assert len(ran) == 2
+    assert ran[1] == pytest.approx(0.31 - 5e9 * 0.0002 / 5.5e9, rel=1e-4)
+    assert refined["vlock"] == ran[1] and setup["vlock"] == 0.31
+    assert abs(error) < bench.START_TARGET_PCT
+
+
+def test_the_dry_run_fails_when_no_refinement_reaches_the_target(monkeypatch, tmp_path):
+    corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, lambda vlock: 5e9 * 0.999)
+    with pytest.raises(bench.SimulationError, match="refinements"):
+        bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "top_dry")
+    assert len(ran) == bench.START_REFINEMENTS + 1
+
+
+def test_the_split_loop_takes_its_dry_run_as_it_is(monkeypatch, tmp_path):
+    corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, lambda vlock: 5e9 * 1.001)
+    setup["whole"] = False
+    _, _, _, _, _, error = bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "loop_dry")
+    assert len(ran) == 1 and error == pytest.approx(0.1, abs=1e-3)
+
+
 def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
     import numpy as np
 
@@ -118,6 +180,7 @@ def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
         waves["v(ckfb)"] = wave
         if runs["count"] == 0:
             waves["v(ref_src)"], waves["v(ckref)"] = waves_with([1e-9])[1], waves_with([1.02e-9])[1]
+            waves["v(ckvco)"] = oscillator(time_axis, 5e9)
         return time_axis, waves
 
     def fake_dry(corner, name, build, shifts, klu_first=True):
@@ -134,7 +197,7 @@ def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_started", dispatch)
     monkeypatch.setattr(bench, "read_wrdata", fake_read)
     monkeypatch.setattr(bench, "whole_deck", lambda *args: "deck klu")
-    setup = {"release": 6e-9}
+    setup = {"release": 6e-9, "fcw": 20.0, "whole": True, "vlock": 0.3, "curve": CURVE}
     result = bench.settle(Corner, setup, True, 10e-12, 2, "top")
     assert runs["names"] == ["top", "top_again1"]
     assert result["start"] == pytest.approx(10.5e-9 - 10e-12, abs=1e-13)

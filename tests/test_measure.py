@@ -10,6 +10,7 @@ from measure.timing import (
     count_errors,
     crossings,
     cycle_counts,
+    enable_release,
     frequency,
     lock_figures,
     pulse_balance,
@@ -430,3 +431,26 @@ def test_worst_rejects_empty_and_nan():
         worst([])
     with pytest.raises(MeasurementError):
         worst([1.0, math.nan])
+
+
+def test_enable_release_puts_the_enable_edge_first_after_reset():
+    # reference edges at 2.49, 6.49, 10.49 ns; feedback at 6.5 and 10.5 ns
+    release = enable_release([6.5e-9, 10.5e-9], [2.4e-9], 6.49e-9, 4e-9)
+    assert release == pytest.approx(6.46e-9, abs=1e-15)
+    assert 6.49e-9 - 4e-9 < release < 6.49e-9 and 2.4e-9 < release < 6.5e-9
+
+
+def test_enable_release_stays_before_the_first_feedback_edge():
+    # the enable edge falls after the first feedback edge, so release goes before that edge
+    release = enable_release([6.3e-9, 10.5e-9], [2.4e-9], 6.49e-9, 4e-9)
+    assert release == pytest.approx(6.27e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("feedback, previous, enable", [
+    ([6.5e-9, 10.5e-9], [6.47e-9], 6.49e-9),
+    ([6.5e-9, 10.5e-9], [], 11.0e-9),
+    ([], [], 6.49e-9),
+])
+def test_enable_release_fails_where_no_release_fits(feedback, previous, enable):
+    with pytest.raises(MeasurementError):
+        enable_release(feedback, previous, enable, 4e-9)

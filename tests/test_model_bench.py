@@ -23,26 +23,22 @@ def measured(monkeypatch):
     curves = {band: [tuple(point) for point in TYPED["vco"]["bands"][band]] for band in range(8)}
     pump = {"vctrl_v": [0.22, 0.31, 0.40], "i_up_a": [26e-6, 27e-6, 26.5e-6], "i_dn_a": [25e-6, 26e-6, 25.5e-6],
             "q_zero_c": [6e-17, 9e-17, 1.1e-16], "q_enable_c": [4e-16, 5e-16, 6e-16], "vmid_v": 0.31,
-            "points": []}
+            "gain_near_zero": [None, 0.97, 1.04], "skew_s": [-10e-12, -7.5e-12, -7.6e-12], "points": []}
     quiet = {"band": 3, "times_s": [1e-6, 1.5e-6, 2e-6, 2.5e-6], "quiet_v": [0.49, 0.57, 0.61, 0.64],
              "frequency_hz": [3.2e9, 3.9e9, 4.3e9, 4.4e9], "settled_hz": 4.5e9, "final_v": 0.66,
              "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
     loop_filter = {"r1_ohm": 4025.0, "c1_f": 136e-12, "c2_f": 1.72e-12, "zero_hz": 2.9e5, "pole_hz": 2.3e7,
                    "fit_error": 2e-5}
     table = dict(TYPED["dcdl"], full_scale_s=196e-12)
-    shunts = []
 
     def pump_charge_in_loop(corner, line, volts):
-        shunts.append(("pump", characterise.DCDL_SHUNT))
         assert line is table
         return dict(pump, vctrl_v=list(volts))
 
-    def bbpd_offset(corner, shunt):
-        shunts.append(("bbpd", shunt))
+    def bbpd_offset(corner):
         return -1.5e-12
 
-    def dcdl_model_table(corner, period, shunt):
-        shunts.append(("dcdl", shunt))
+    def dcdl_model_table(corner, period):
         return table
 
     monkeypatch.setattr(characterise, "vco_sweep", lambda corner: (curves, 3.1e8))
@@ -51,7 +47,7 @@ def measured(monkeypatch):
     monkeypatch.setattr(characterise, "bbpd_offset", bbpd_offset)
     monkeypatch.setattr(characterise, "loop_filter", lambda corner: loop_filter)
     monkeypatch.setattr(characterise, "dcdl_model_table", dcdl_model_table)
-    return {"pump": pump, "filter": loop_filter, "shunts": shunts}
+    return {"pump": pump, "filter": loop_filter}
 
 
 def test_parameters_take_the_measurements(measured):
@@ -68,18 +64,17 @@ def test_parameters_take_the_measurements(measured):
     assert params["jitter"] == TYPED["jitter"]
     assert figures["pump_up_ua_31"] == pytest.approx(27.0) and figures["pump_dn_ua_31"] == pytest.approx(26.0)
     assert figures["pump_enable_fc"] == pytest.approx(0.6)
+    assert figures["pump_gain_near_zero"] == pytest.approx(1.04)
+    assert figures["pump_gain_near_zero_31"] == pytest.approx(0.97) and "pump_gain_near_zero_22" not in figures
     assert figures["lf_r1_kohm"] == pytest.approx(4.025) and figures["lf_c1_pf"] == pytest.approx(136.0)
     assert figures["lf_c2_pf"] == pytest.approx(1.72)
     assert figures["bias_settle_cycles"] == 951
     assert figures["quiet_freq_10_pct"] == pytest.approx(100 * 3.2 / 4.5)
 
 
-def test_the_line_and_the_pump_take_the_loop_decks_shunt(measured):
+def test_the_run_names_what_was_measured(measured):
     params, _, _ = characterise.model_parameters(CORNER)
-    shunts = dict(measured["shunts"])
-    assert sorted(shunts) == ["bbpd", "dcdl", "pump"]
-    assert shunts["bbpd"] is False
-    assert shunts["dcdl"] is characterise.DCDL_SHUNT and shunts["pump"] is characterise.DCDL_SHUNT
+    assert "shunt" not in params["run"]
     assert "driven as in the loop" in params["run"]
     assert "at ss" in params["run"] and "impedance" in params["run"]
 
