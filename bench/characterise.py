@@ -116,6 +116,11 @@ def lock_voltage(curve, target):
     return float(np.interp(target, freqs, volts))
 
 
+# One solver setting for every deck of the line, the pump and the closed loop. Without the 0.1 fF shunt
+# the line's deck at ff stopped with a time step too small at a 4 ps step and the default charge
+# tolerance, and ran with chgtol 1e-16 in under twice the time.
+SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9 chgtol=1e-16"
+
 DCDL_POWER_UP = 1e-9
 DCDL_REPEAT = 0.3e-12
 DCDL_HOLD = 150e-12
@@ -151,7 +156,9 @@ def dcdl_deck(corner, name, settings, power_up):
         f"meas tran delay trig v(ckdiv) val={half} rise={index + 2} td={power_up} "
         f"targ v(ckfb) val={half} rise={index + 2} td={power_up}\n"
         f"echo d_{index} = $&delay\n" for index in range(len(settings)))
-    wires = "".join(f"cw_{net} {net} 0 {{1f*wire}}\n" for net in DCDL_CONTROLS)
+    nets = DCDL_CONTROLS + ["ckdiv", "ckfb", "ib_dcdl", "ib_cp", "up", "upb", "dn", "dnb", "ckref", "early",
+                            "in_window"]
+    wires = "".join(f"cw_{net} {net} 0 {{1f*wire}}\n" for net in nets)
     digital = " ".join(f"{net}_d" for net in DCDL_CONTROLS)
     return corner.preamble(f"delay line driven as in the loop at {corner.name}") + f"""
 vdd vdd 0 pwl(0 0 200p {{vdd}})
@@ -160,15 +167,16 @@ xdiv1 ckdiv_src div_b vdd 0 inverter
 xdiv2 div_b ckdiv vdd 0 inverter
 cw_div_b div_b 0 {{1f*wire}}
 xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
-Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ pump bias input
 Nvco_load ib_vco ib_vco 0 0 nmos_rvt l=40n nfin=4 $ oscillator bias input
 xdcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + ckfb ib_dcdl vdd 0 dcdl
+
+* the line's loads as in the loop, each with its next stage: an unloaded gate output switched in
+* well under a picosecond and stopped the run with a time step too small
 xpfd 0 ckfb vdd up upb dn dnb ckref vdd 0 pfd
 xbbpd ckref ckfb early in_window vdd 0 bbpd
-cw_ckdiv ckdiv 0 {{1f*wire}}
-cw_ckfb ckfb 0 {{1f*wire}}
-cw_ib_dcdl ib_dcdl 0 {{1f*wire}}
+vvctrl vctrl 0 {VMID}
+xcp up upb dn dnb vctrl ib_cp vdd 0 cp
 {wires}
 * ckdiv, timed from ckfb
 vhold hold 0 pwl(0 {{vdd}} {power_up:.4e} {{vdd}} {power_up + 20e-12:.4e} 0)
@@ -186,7 +194,7 @@ asequence [zero] ckfb_d zero [{digital} finished_d] sequence
 acontrol [ckdiv_d {digital} finished_d] [ckdiv_src {' '.join(DCDL_CONTROLS)} finished] to_analog
 .model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
-.options method=trap klu abstol=1e-11 rshunt=1e9
+.options {SOLVER}
 {saved("v(ckdiv)", "v(ckfb)", "v(finished)")}.control
 stop when v(finished) > {half}
 tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 4p
@@ -277,14 +285,16 @@ def dcdl_map(corner, period):
     The range that places the gain nearest mid-code leaves the LMS room both ways. The gain law
     fitted to the range's map gives a guess, and the codes around it are measured.
     """
-    # the first setting is measured twice, so that a line not settled from power-up is seen
+    # The first setting is measured twice, so that a line not settled from power-up is seen at code 0.
+    # Its first code-63 pulse follows a code-0 pulse where every later one follows a code-63 pulse,
+    # so the two code-63 pulses differ by the line's memory of the code before, which is kept.
     gains = list(DCDL_MAP_GAINS)
     points = [(trim_range, gain) for trim_range in range(4) for gain in gains]
     scales, starts = dcdl_points(corner, "dcdl_map", points[:1] + points)
-    if abs(starts[1] - starts[0]) > DCDL_REPEAT or abs(scales[1] - scales[0]) > DCDL_REPEAT:
+    if abs(starts[1] - starts[0]) > DCDL_REPEAT:
         raise SimulationError(f"the delay line had not settled from power-up: code-0 delay "
-                              f"{starts[0] * 1e12:.2f} then {starts[1] * 1e12:.2f} ps, full scale "
-                              f"{scales[0] * 1e12:.2f} then {scales[1] * 1e12:.2f} ps")
+                              f"{starts[0] * 1e12:.2f} then {starts[1] * 1e12:.2f} ps")
+    memory = float(scales[0] - scales[1])
     scales, starts = scales[1:], starts[1:]
     ranges = []
     candidates = []
@@ -329,7 +339,7 @@ def dcdl_map(corner, period):
         table["full_scale_s"] = [float(value) for value in table["full_scale_s"]]
         table["delay0_s"] = [float(value) for value in table["delay0_s"]]
     return {"ranges": ranges, "trim_range": trim_range, "trim_gain": best,
-            "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1])}
+            "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1]), "code_memory_s": memory}
 
 
 def dcdl_trim(corner, period):
@@ -933,7 +943,7 @@ vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={volt:.5f}
 {SPLIT_HOLD}
-{pump_nodeset("xanalog", volt + shift)}.options method=trap klu abstol=1e-11 rshunt=1e9
+{pump_nodeset("xanalog", volt + shift)}.options {SOLVER}
 {saved(*names)}.control
 tran 1p {stop:.6e} 0 4p
 wrdata pump_loop{index} {' '.join(names)}
@@ -1147,6 +1157,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         "lf_fit_error_pct": 100 * fitted["fit_error"],
         "trim_range": line["trim_range"],
         "trim_gain": line["trim_gain"],
+        "dcdl_code_memory_ps": table["code_memory_s"] * 1e12,
     })
     details = {"pump": pump, "filter": fitted, "dcdl": table, "cpu_s": spent}
     if oscillator:

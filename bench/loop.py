@@ -129,7 +129,7 @@ avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 {characterise.DIVIDER_DRIVE}{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
-{characterise.pump_nodeset('xanalog', setup['vlock'] + start)}.options method=trap klu abstol=1e-11 rshunt=1e9
+{characterise.pump_nodeset('xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
 {run_lines(corner, first_edge, stop, probes)}"""
 
 
@@ -147,7 +147,7 @@ cload clkout 0 20f
 {characterise.vco_start('xcore.xvco', setup['vlock'])}
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
 {RESET_HOLD}
-{characterise.pump_nodeset('xcore.xanalog', setup['vlock'] + start)}.options method=trap abstol=1e-11 rshunt=1e9
+{characterise.pump_nodeset('xcore.xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
 {run_lines(corner, first_edge, stop, probes)}"""
 
 
@@ -160,7 +160,7 @@ START_TOLERANCE = 0.5e-12
 def probes_for(whole):
     core = "xcore.xanalog" if whole else "xanalog"
     return ["v(ref_src)", "v(ckref)", "v(ckfb)", "v(ckvco)", "v(ckdiv)", "v(vctrl)",
-            f"v({core}.up)", f"v({core}.dn)", "v(p4_a)", "v(p3_a)", "v(p2_a)", "v(p1_a)", "v(p0_a)",
+            f"v({core}.up)", f"v({core}.dnb)", "v(p4_a)", "v(p3_a)", "v(p2_a)", "v(p1_a)", "v(p0_a)",
             "i(vdd)"]
 
 
@@ -369,11 +369,12 @@ def top_run(corner, setup):
     def inside(values):
         return values[(values > start - 0.5 * T_REF) & (values < window_end)]
 
+    # up and dnb drive the main switches, and upb and dn the dummies with a shorter pulse
     balance = pulse_balance(
         inside(crossings(time_axis, waves["v(xcore.xanalog.up)"], level, "rise")),
         inside(crossings(time_axis, waves["v(xcore.xanalog.up)"], level, "fall")),
-        inside(crossings(time_axis, waves["v(xcore.xanalog.dn)"], level, "rise")),
-        inside(crossings(time_axis, waves["v(xcore.xanalog.dn)"], level, "fall")))
+        inside(crossings(time_axis, waves["v(xcore.xanalog.dnb)"], level, "fall")),
+        inside(crossings(time_axis, waves["v(xcore.xanalog.dnb)"], level, "rise")))
     print(f"count_errors = {errors}")
     print(f"correction_ok = {correction_ok(balance, 10e-12)}")
     print(f"pump_balance_ps = {balance * 1e12:.3f}")
