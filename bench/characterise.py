@@ -116,10 +116,8 @@ def lock_voltage(curve, target):
     return float(np.interp(target, freqs, volts))
 
 
-# One solver setting for every deck of the line, the pump and the closed loop. Without the 0.1 fF shunt
-# the line's deck at ff stopped with a time step too small at a 4 ps step and the default charge
-# tolerance, and ran with chgtol 1e-16 in under twice the time.
-SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9 chgtol=1e-16"
+# one solver setting for every deck of the line, the pump and the closed loop
+SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9"
 
 DCDL_POWER_UP = 1e-9
 DCDL_REPEAT = 0.3e-12
@@ -838,7 +836,7 @@ LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9
 # ckdiv's two inverters less the PFD's reference buffer behind the 1 kohm, the first deck's guess;
 # each later deck takes the skew that the one before it measured
-LOOP_PUMP_SKEW = -10e-12
+LOOP_PUMP_SKEW = 0.0
 # starts of the pump's drains tried in turn where the operating point fails (spicerun.run_started)
 PUMP_STARTS = (0.0, 0.01, -0.01)
 # the reference's one probe pulse during reset, in the closed-loop dry runs

@@ -137,13 +137,13 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 15
      - Bench top starts 0.68, 0.96 and 0.12 % slow, and its two-comparison window measures the start, not the preset.
      - high
-     - Lock voltage from the oscillator with its real next stages, the start error measured with the pump off.
-     - Not built yet. Every closed-loop run checks only that it reaches its dry run's ckfb edge within 0.5 ps (``start_shift_ps``), not its start frequency.
+     - The start voltage of every whole-loop deck comes from its own dry run, with the pump off, refined from the band curve's slope until ckvco lies within 0.005 % of its target (finding 30).
+     - Bench ``top``: the project's row start_error at every corner, and ``start_error_pct`` printed by every closed-loop bench. Each run also reaches its dry run's ckfb edge within 0.5 ps (``start_shift_ps``).
    * - 16
      - A run that stopped with a time step too small was repeated with a 0.1 fF shunt on every node, so ff could trim one circuit and lock another.
      - medium
-     - One shunt setting for every closed-loop and trim deck at every corner.
-     - Bench ``loop``, ``top`` and ``power`` decks, their trims and the one pump deck share one shunt setting (``characterise.DCDL_SHUNT``) at every corner. The oscillator and BBPD decks of bench ``model`` still run without the shunt, and the whole-loop decks run the sparse solver where the others run KLU, falling back to the sparse solver only where KLU's operating point fails, so this finding is not closed.
+     - No deck carries a node capacitance (finding 27), and the line, pump and closed-loop decks share one solver setting (``characterise.SOLVER``: trap, KLU, chgtol 1e-16) at every corner.
+     - pytest ``tests/test_as_drawn.py``: no deck or block carries ``cshunt`` and no block holds a kit cell. Benches ``model``, ``loop``, ``top`` and ``power`` at every corner in the sign-off run.
    * - 17
      - Band search reaches the top of band 7, where ckpre runs at 1.19 GHz and ckfb at about 1.8 ns.
      - medium
@@ -157,7 +157,7 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 19
      - In lock at ff the PFD error swung 25 ps peak to peak with the residue pattern, because the line in the loop had a full scale 13 % short of the trim deck's (sign-off run of commit 55bfabc).
      - high
-     - The settling run at ff had been repeated with the 0.1 fF shunt and the trim deck had not. The trim now runs with the loop's own shunt setting and drives the line as the loop does.
+     - The settling run at ff had been repeated with the 0.1 fF shunt and the trim deck had not. The trim drives the line as the loop does, and since finding 27 neither runs with a shunt.
      - Bench ``loop``: the project's row pfd_lock_pp at every corner.
 
 Review of the logic and the model
@@ -177,7 +177,7 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 20
      - The model behind the rows and the model that model_agreement compared were built from different pump decks, 25 to 35 % apart in current, and the compared model carried zero INL and no BBPD offset.
      - high
-     - One pump characterisation, the whole analog cell driven as in the loop with the loop's shunt, used by bench ``model`` and bench ``loop``. Bench ``loop`` builds its model with bench ``model``'s own characterisation (``characterise.model_parameters``) and overrides only the oscillator, which its settling run holds as a fitted curve, and the noise, printing each override. The standalone deck's extra quarter of current came from the PFD's runt pulses (``doc/failures.rst``).
+     - One pump characterisation, the whole analog cell driven as in the loop, used by bench ``model`` and bench ``loop``. Bench ``loop`` builds its model with bench ``model``'s own characterisation (``characterise.model_parameters``) and overrides only the oscillator, which its settling run holds as a fitted curve, and the noise, printing each override. The standalone deck's extra quarter of current came from the PFD's runt pulses (``doc/failures.rst``).
      - Bench ``loop``: model_agreement at every corner. Bench ``model``: bandwidth, peaking, spur_1_64 and spur_7_16 on the one pump.
    * - 21
      - Every FCW commit restarts band search, so a fine rate change drops lock for about 5 us.
@@ -210,3 +210,47 @@ The logic, the model and their benches were read at their landing, with a clean-
      - The fault ``lf_r1_tenth`` is caught by the project's row lf_z_3mhz on bench ``lf``, a run of seconds. Every generated deck saves only the vectors it reads. Bench ``power`` averages three cycles in lock after the comparison that turns the pump on.
      - The README's CPU table, with both clean-clone runs' wall and CPU time.
 
+Review of the one pump
+----------------------
+
+The one-pump landing was read with a clean-clone rerun of the sign-off run, runs of bench pfd and of a chain of kit inverters with and without the closed-loop decks' node capacitance, and a run of ``make loop`` at tt read cycle by cycle. Findings 27 to 32 continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Every closed-loop, trim and pump deck carried 0.1 fF on every node, about ten times the kit cells' own capacitance, so those decks ran a circuit several times slower in its kit cells than the one drawn, and without it the PFD gave runt pulses that the pump's drive had never seen.
+     - high
+     - Every kit cell inside the blocks is drawn at transistor level (the PFD and its flops, the BBPD and its flops and delays, the pump's drive and every block's input buffers), and no deck carries a node capacitance. The PFD gives full-swing pulses at zero error, loaded by the pump.
+     - The project's row pump_gain_near_zero on bench ``model`` at every corner, and every closed-loop row rerun. pytest ``tests/test_as_drawn.py``. Bench ``pfd`` loads the PFD with the pump and prints ``gain_small``.
+   * - 28
+     - The pump's up and down switches were driven by a NAND2 and a NOR2, so up and down took different paths, and the pin choice moved the lock offset from -0.9 to +13.6 ps.
+     - medium
+     - The PFD's flops are held in reset while the pump is disabled, released by a latch on ckref's low phase, and four identical inverters drive the four switches.
+     - The project's row pump_updn_match on bench ``loop`` at every corner, and pump_enable_charge on bench ``model``.
+   * - 29
+     - The noise budget counted the tail's own devices and not the replica branch and amplifier, whose noise reaches the ring 19.6 times larger in power.
+     - high
+     - Not built yet.
+     - Not built yet (``pll:spec:jitter`` in ``signoff/pending``).
+   * - 30
+     - A start error that meets 0.05 % is 2 ps of drift a reference cycle, twice bench top's preset over its ten cycles.
+     - medium
+     - The start voltage is refined on the dry run until ckvco lies within 0.005 % of its target.
+     - The project's row start_error on bench ``top`` at every corner.
+   * - 31
+     - The sign-off run of commit 5570b9a took 216 CPU minutes on 8 cores, about 20 of them in retries, which a 2-core machine could not fit in CI with the benches still to come.
+     - high
+     - Drawing the kit cells at transistor level removes most of the closed-loop decks' nodes, and with no kit flops the operating points converge at their first start.
+     - The README's CPU table at every landing.
+   * - 32
+     - ``make loop`` at tt started 0.146 % slow from the fitted curve's voltage and was still 39 ps from lock after 64 cycles.
+     - high
+     - As finding 30, for every whole-loop deck.
+     - The project's row start_error on bench ``top``, and ``make loop`` at each corner by hand, in the README.

@@ -93,6 +93,33 @@ Measure printouts read as figures
 Newton iterations on picoampere nodes
    With the default 1 pA current tolerance, off switches and dynamic nodes took 12 to 30 Newton iterations a step. Benches and the loop decks use ``abstol`` of 1e-10 to 1e-11 A.
 
+Both pump switches of a pair off at once
+   The first transistor-level PFD made upb through a pass gate from up and took the reset from the flops' wide outputs. While a pair swapped, its main and dummy switches were both briefly off, so sp rose to 0.64 V and sn fell to 0.07 V, which gave +0.13 fC of charge at zero error, a zero 6.9 ps off, 9.9 % between up and down and a 68 ps reset at tt (hand runs of bench pfd on the working tree of commit 004921a). Each flop now gives a wide pulse (y) and a narrower one inside it (q). The wide pulse drives up and dnb and the narrow one upb and dn, so a source always has a switch on.
+
+Narrow pulse cut before it rose
+   With the reset taken from the wide pulses, the reset cleared the narrow pulse before it rose, and dn reached only 0.39 V and upb fell only to 0.36 V. The reset is a NAND of both narrow pulses, so each reaches its rail first.
+
+Pump current a sixth below DC as the PFD drives it
+   With 10 fF on the dummy node, dum moved about 30 mV while one source switched alone, and the effective currents at +-20 ps came 16 % below the DC currents with 3.2 % between up and down at tt. The dummy capacitor is 40 fF, which leaves them about 9 % below DC and within 1.9 % of each other (bench pfd at tt, ss and ff on the working tree of commit 004921a).
+
+PFD operating point at ff and -40 C
+   The PFD drawn at transistor level did not find its operating point at ff and -40 C, alone in its bench, with abstol, gmin, KLU or nodesets changed. A 1 GOhm shunt on every node (``rshunt``), which the closed-loop decks already carry, finds it.
+
+PFD reset pulse at ss
+   The reset loop is a chain of gate delays, which spread 1.84 times from ff to ss, while a 30 to 50 ps window allows 1.67 times. The kept sizing gives 42, 58 and 32 ps at tt, ss and ff (bench pfd), and both pulses reach the rails at every corner, which is what the window is for.
+
+Enable released on the edge that raised it
+   The logic raises cp_en a few picoseconds after the PFD's buffered ckref edge. A PFD whose flops are held in reset while the pump is disabled would let them go in the middle of that comparison, so ckfb alone would start a down pulse lasting a whole reference cycle. The enable reaches the reset through a latch that is open only while ckref is low, so the first comparison pumped is the one after the edge that raised cp_en. The model's PFD does the same, and the closed-loop decks and the model release reset so that this comparison is the one with the preset error.
+
+BBPD decision 5 to 10 ps off the PFD zero
+   The first transistor-level decision flops took the data through an inverter or an NMOS pass gate that shared its drive with the clock's edge, which put the flip 6 to 10 ps from the PFD zero. A master gated by the buffered clock flips 4.4 to 6.8 ps the other way and tracks gate delay, so a dummy inverter on the reference side delays refs by the same gate delay and brings the flip within 0.8 ps at every corner (bench bbpd at tt, ss and ff on the working tree of commit 004921a). Its size follows the PFD's zero, which moved by up to 4 ps while the PFD was redrawn, at about 0.85 ps a fin at tt.
+
+Unloaded gates in the benches
+   Once drawn at transistor level, gate outputs with no wire load switched in well under a picosecond, and the bbpd and dcdl benches stopped with a time step too small a few picoseconds after a clock edge (named at ckref_in, fb1, dn or ib_dcdl, and 46 times at ff in bench dcdl). Changing the solver or its tolerances moved the failures about. Every net in those benches now carries its wire load, or 1 fF where it stands for a net between blocks.
+
+Oscillator operating point at ff, band 4
+   With the band buffers drawn at transistor level in their old order, bench vco's first operating point at ff, band 4, vctrl 0.34 V failed, and its retry converged. The bench's retry cannot make a row pass, because signoff reads the failed attempt's error in the log. The three band buffers are now placed together ahead of the switches, the same circuit in another order, and every point converges at its first attempt at each corner. The retry's fragility remains open.
+
 Closed-loop benches
 -------------------
 
@@ -147,7 +174,7 @@ Pump offset of the standalone deck against the loop
 
 
 Pump gain above its DC current
-   The standalone pump deck gave an effective current of 26.9 and 26.0 uA up and down at tt, against the 21.35 and 21.40 uA that the pump delivers when held on. Clean pulses from kit inverters gave the pump a slope of 20.7 and 21.0 uA per ps of pulse width, and each switch in the PFD-driven deck passed about its DC current per ps of its gate pulse, so the pump is not the cause. The PFD's reset leaves the later pulse about 41 ps long at the flop outputs, and up and dn leave the pass gates as runts of 0.53 to 0.65 V, so the width difference at the switch gates moves by 1.27 ps (up) and 1.21 ps (dn) for each ps of phase error (1.33 and 1.24 at ss, 1.21 and 1.16 at ff, read at vdd/2). The 0.1 fF shunt slows the kit flops until both pulses are about 200 ps long and reach the rails, which brings the pulse gain to 1.00 and the deck to 20.6 and 20.9 uA. The shunted closed-loop decks therefore run the PFD at a lower gain than the circuit has without the shunt. With three HB1 cells in place of one in the reset delay the pulses reached the rails and the deck gave 22.2 and 22.7 uA (hand runs at tt, ss and ff on the circuit of commit ecf2275, vctrl 0.31 V). Bench model and bench loop now take the pump from one deck, the whole analog cell driven as in the loop with the shunt, and the standalone deck is gone. The PFD's runt pulses are a fault of the PFD that remains open.
+   The standalone pump deck gave an effective current of 26.9 and 26.0 uA up and down at tt, against the 21.35 and 21.40 uA that the pump delivers when held on. Clean pulses from kit inverters gave the pump a slope of 20.7 and 21.0 uA per ps of pulse width, and each switch in the PFD-driven deck passed about its DC current per ps of its gate pulse, so the pump is not the cause. The PFD's reset leaves the later pulse about 41 ps long at the flop outputs, and up and dn leave the pass gates as runts of 0.53 to 0.65 V, so the width difference at the switch gates moves by 1.27 ps (up) and 1.21 ps (dn) for each ps of phase error (1.33 and 1.24 at ss, 1.21 and 1.16 at ff, read at vdd/2). The 0.1 fF shunt slows the kit flops until both pulses are about 200 ps long and reach the rails, which brings the pulse gain to 1.00 and the deck to 20.6 and 20.9 uA. The shunted closed-loop decks therefore run the PFD at a lower gain than the circuit has without the shunt. With three HB1 cells in place of one in the reset delay the pulses reached the rails and the deck gave 22.2 and 22.7 uA (hand runs at tt, ss and ff on the circuit of commit ecf2275, vctrl 0.31 V). Bench model and bench loop now take the pump from one deck, the whole analog cell driven as in the loop with the shunt, and the standalone deck is gone. The runt pulses were removed by drawing the PFD at transistor level (under Blocks).
 
 Charge of the comparison that enables the pump
    While the pump was disabled its enable devices pulled the sources' gates to the rails and turned off the dummy buffer's tail, so the sources' drains floated and the first comparison after ``cp_en`` rose shared their charge with vctrl. In the one pump deck this came to -0.03, +0.96 and +2.05 fC at vctrl 0.22, 0.31 and 0.40 V at tt (signoff sim of bench model on the working tree of commit 3ee77d5). The enable devices are gone. The bias, the replica amplifier and the dummy buffer stay on, and each steering switch is driven by one kit gate that combines the PFD output with en (NAND2 for the up main and down dummy switches, NOR2 for the others), so that with en low every switch holds its idle level and no PFD edge reaches a main switch. The same deck then gave +0.003, +0.001 and -0.001 fC at tt (signoff sim of bench model on the working tree of commit 67c5295), and hand runs of it at the lock voltage on the circuit of commit 3a3a29a gave +0.005 and -0.003 fC at ss and ff. Which input pin takes the PFD edge moved the lock offset in the loop deck at tt from -0.9 ps (NAND pin A, NOR pin B, kept) to +5.7, +6.5 and +13.6 ps for the other choices (hand runs at tt on working trees of commit ecf2275 with each choice). The pump now draws its idle 80 uW while disabled. Two side effects remain open: the fitted up and down currents of the loop deck now differ by 5 % at tt and 7.6 % at ff (2 % before, hand runs at the lock voltage on the circuits of commits ecf2275 and 3a3a29a), although bench cp's DC match is unchanged, and the disabled pump's kit gates leave stacked nodes floating, so bench cp needs a 100 Gohm shunt to converge at ff and KLU's operating point of the analog cell found a singular matrix at the down source's drain until the pump's drains were given a nodeset at vctrl.

@@ -1,20 +1,20 @@
 .subckt dcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1 ckfb ib_dcdl vdd vss
 
-* control buffers
-xbuf_code0 code0 code0_buf vdd vss buffer
-xbuf_code1 code1 code1_buf vdd vss buffer
-xbuf_code2 code2 code2_buf vdd vss buffer
-xbuf_code3 code3 code3_buf vdd vss buffer
-xbuf_code4 code4 code4_buf vdd vss buffer
-xbuf_code5 code5 code5_buf vdd vss buffer
-xbuf_gain0 gain0 gain0_buf vdd vss buffer
-xbuf_gain1 gain1 gain1_buf vdd vss buffer
-xbuf_gain2 gain2 gain2_buf vdd vss buffer
-xbuf_gain3 gain3 gain3_buf vdd vss buffer
+* control buffers, the light ones with out=2 (buffer.sp)
+xbuf_code0 code0 code0_buf vdd vss buffer out=2
+xbuf_code1 code1 code1_buf vdd vss buffer out=2
+xbuf_code2 code2 code2_buf vdd vss buffer out=2
+xbuf_code3 code3 code3_buf vdd vss buffer out=2
+xbuf_code4 code4 code4_buf vdd vss buffer out=2
+xbuf_code5 code5 code5_buf vdd vss buffer out=2
+xbuf_gain0 gain0 gain0_buf vdd vss buffer out=2
+xbuf_gain1 gain1 gain1_buf vdd vss buffer out=2
+xbuf_gain2 gain2 gain2_buf vdd vss buffer out=2
+xbuf_gain3 gain3 gain3_buf vdd vss buffer out=2
 xbuf_gain4 gain4 gain4_buf vdd vss buffer
 xbuf_gain5 gain5 gain5_buf vdd vss buffer
-xbuf_range0 range0 range0_buf vdd vss buffer
-xbuf_range1 range1 range1_buf vdd vss buffer
+xbuf_range0 range0 range0_buf vdd vss buffer out=2
+xbuf_range1 range1 range1_buf vdd vss buffer out=2
 
 * gain dac
 * the dac legs sit on the mirror output, where they all see the same drain
