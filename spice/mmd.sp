@@ -1,11 +1,11 @@
 .subckt mmd ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdd vss
 
 * ratio inputs
-xbuf0 p0 pbuf0 vdd vss buffer
-xbuf1 p1 pbuf1 vdd vss buffer
-xbuf2 p2 pbuf2 vdd vss buffer
-xbuf3 p3 pbuf3 vdd vss buffer
-xbuf4 p4 pbuf4 vdd vss buffer
+xbuf0 p0 pbuf0 vdd vss buffer out=2
+xbuf1 p1 pbuf1 vdd vss buffer out=2
+xbuf2 p2 pbuf2 vdd vss buffer out=2
+xbuf3 p3 pbuf3 vdd vss buffer out=2
+xbuf4 p4 pbuf4 vdd vss buffer out=2
 
 * ratio register
 * A short pulse on the rising edge of the third modulus output opens the latches

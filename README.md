@@ -80,7 +80,9 @@ Bench model and bench loop take the pump from one deck, the whole analog cell dr
 
 Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
 
-Every closed-loop deck, the delay line's trim and the pump deck carry a 0.1 fF shunt on every node at every corner. Without it the ff decks stop with a time step too small, and a run with the shunt at one corner only trimmed one circuit and locked another (`doc/failures.rst`). The shunt slows the kit cells, so these benches run a slower circuit than the block benches. The whole loop's operating point at ff is found or lost by changes to the deck as small as two added lines, so a run whose operating point fails is repeated with the pump's drains started 10 mV either side of the lock voltage. The kit cells' flops also let the operating point settle in more than one state: in the sign-off run of commit 57374b6 the main run of bench top at ss found another state than its dry run, ckfb ran 196 ps from the dry run's edge, and the pump balance read 404.7 ps while the correction flag still read 1. The dry deck alone had held the flops that stop it, so the two decks solved different matrices. Both now hold them, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it.
+Every deck runs the circuit as drawn, with the specification's wire loads and no node capacitance beyond them. The kit's standard cells arrive as extracted networks of tens to hundreds of sub-nodes joined by milliohm resistors, which made the closed-loop decks stiff at ff, and a 0.1 fF capacitance on every node that had been added to get through them slowed those cells five-fold (`doc/failures.rst`). Every gate and flop inside the blocks is therefore drawn at transistor level: the PFD with its flops, reset and enable latch, the BBPD with its flops and delay chains, the pump's switch drive, and every block's input buffers (`spice/inverter.sp`, `buffer.sp`, `nand2.sp`, `nor2.sp`, `pfd_flop.sp`, `pfd_latch.sp`, `bbpd_flop.sp`, `bbpd_delay.sp`). The BBPD alone went from 2,341 nodes and 4,479 devices to 60 nodes and 182 devices. The line, pump and closed-loop decks share one solver setting (`characterise.SOLVER`). A whole loop's operating point is still retried with the pump's drains started 10 mV either side of the lock voltage where it fails, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it, because in the sign-off run of commit 57374b6 a main run settled in another state of the flops than its dry run.
+
+The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco from 2 ns after its operating point to its end, with the pump off, and the start voltage is moved by the frequency error over the curve's slope until ckvco lies within 0.005 % of its target (row start_error on bench top), at most three times. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
 The figures below are from the sign-off run of commit f75634d, with the sign-off run of commit ecf2275 in brackets.
 
