@@ -729,10 +729,7 @@ wrdata loop_filter zre zim
 
 
 PUMP_VOLTS = (0.22, 0.31, 0.40)
-PUMP_ERRORS = (0.0, 20e-12, -20e-12, 2e-12, -2e-12, 1e-12, -1e-12)
-# the comparisons near zero error, against which the gain at +-20 ps is held
-PUMP_NEAR_ZERO = 3e-12
-PUMP_FAR = 20e-12
+PUMP_ERRORS = (0.0, 20e-12, -20e-12, 10e-12, -10e-12)
 # the comparison that turns the pump on, at the settling run's preset error
 PUMP_ENABLE_ERROR = 20e-12
 
@@ -749,36 +746,6 @@ aenable_out [enable_q] [{net}] to_analog
 .model to_digital adc_bridge in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=10p t_fall=10p
 """
-
-
-def gain_near_zero(errors, charges):
-    """Slope of charge against phase error over the comparisons within PUMP_NEAR_ZERO of zero, over the
-    slope between the comparisons nearest +-PUMP_FAR.
-
-    A dead zone, or runt pulses at the switches, shows as a ratio below 1. The near points must
-    straddle zero, three at least.
-    """
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    near = np.abs(errors) <= PUMP_NEAR_ZERO
-    if np.sum(near & (errors > 0)) < 1 or np.sum(near & (errors < 0)) < 1 or np.sum(near) < 3:
-        raise SimulationError("the gain near zero needs three comparisons within "
-                              f"{PUMP_NEAR_ZERO * 1e12:.0f} ps of zero, of both signs")
-    late = int(np.argmin(np.abs(errors - PUMP_FAR)))
-    early = int(np.argmin(np.abs(errors + PUMP_FAR)))
-    if abs(errors[late] - PUMP_FAR) > PUMP_FAR / 4 or abs(errors[early] + PUMP_FAR) > PUMP_FAR / 4:
-        raise SimulationError(f"the gain near zero needs comparisons near +-{PUMP_FAR * 1e12:.0f} ps")
-    far = (charges[late] - charges[early]) / (errors[late] - errors[early])
-    slope = np.polyfit(errors[near], charges[near], 1)[0]
-    return float(slope / far)
-
-
-def worst_gain(gains):
-    """The gain near zero farthest from 1 of those measured."""
-    measured = [gain for gain in gains if gain is not None]
-    if not measured:
-        raise SimulationError("no pump deck measured the gain near zero")
-    return max(measured, key=lambda gain: abs(gain - 1))
 
 
 def enable_charge(error, charge, up, down, zero):
@@ -895,8 +862,9 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
     line, the BBPD on ckref and ckfb, 4 ns cycles and the loop's 4 ps time step. Only vctrl is held,
     through a current sense, with C1 started at the same voltage. ckdiv leads each reference edge by
     the line's code-0 delay and a skew, guessed for the first deck and measured by each deck for the
-    next, so the first deck's errors may land a few picoseconds from the ones asked for; the fit takes
-    the errors measured at ckref and ckfb. The logic's enable rises at the first cycle's ckref edge,
+    next, so the first deck's errors may land a picosecond or two from the ones asked for; the fit takes
+    the errors measured at ckref and ckfb. At this deck's 4 ps step one comparison's charge scatters by
+    about 0.01 fC, so the gain near zero error is left to bench pfd, which runs at 1 ps. The logic's enable rises at the first cycle's ckref edge,
     and the PFD lets the second comparison through first, as in the loop. That comparison's charge
     beyond the fit is the enable charge. This is the one pump characterisation that bench model and
     bench loop share.
@@ -920,7 +888,7 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
                        for bit, net in enumerate(DCDL_CONTROLS))
     names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
     table = {"vctrl_v": [float(volt) for volt in volts], "i_up_a": [], "i_dn_a": [], "q_zero_c": [],
-             "q_enable_c": [], "gain_near_zero": [], "skew_s": [], "points": []}
+             "q_enable_c": [], "skew_s": [], "points": []}
     vmid = []
     for index, volt in enumerate(volts):
         def deck(shift, volt=volt, index=index, lead=line["delay0_s"] + skew):
@@ -961,13 +929,6 @@ wrdata pump_loop{index} {' '.join(names)}
         up, down, zero = fit_pump(errors[2:], charges[2:])
         table["skew_s"].append(skew)
         skew += float(np.median(np.asarray(errors) - np.asarray(LOOP_PUMP_ERRORS)))
-        # the first deck's errors may miss zero by its skew's guess, so only the later decks must hold it
-        try:
-            table["gain_near_zero"].append(gain_near_zero(errors[2:], charges[2:]))
-        except SimulationError as error:
-            if index > 0:
-                raise SimulationError(f"in-loop pump run at vctrl {volt}: {error}") from None
-            table["gain_near_zero"].append(None)
         table["i_up_a"].append(up)
         table["i_dn_a"].append(down)
         table["q_zero_c"].append(zero)
@@ -1142,10 +1103,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         figures[f"pump_q_zero_fc_{tag}"] = pump["q_zero_c"][index] * 1e15
         figures[f"pump_q_enable_fc_{tag}"] = pump["q_enable_c"][index] * 1e15
         figures[f"pump_skew_ps_{tag}"] = pump["skew_s"][index] * 1e12
-        if pump["gain_near_zero"][index] is not None:
-            figures[f"pump_gain_near_zero_{tag}"] = pump["gain_near_zero"][index]
     figures["pump_enable_fc"] = max(abs(charge) for charge in pump["q_enable_c"]) * 1e15
-    figures["pump_gain_near_zero"] = worst_gain(pump["gain_near_zero"])
     figures.update({
         "vmid_v": pump["vmid_v"],
         "bbpd_flip_ps": offset * 1e12,

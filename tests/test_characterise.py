@@ -95,47 +95,6 @@ def test_enable_charge_is_what_the_fit_leaves():
     assert characterise.enable_charge(-10e-12, -1e-16, 20e-6, 21e-6, -1e-16) == pytest.approx(2.1e-16, rel=1e-9)
 
 
-NEAR = np.array([0.0, 20e-12, -20e-12, 2e-12, -2e-12, 1e-12, -1e-12])
-
-
-@pytest.mark.parametrize("up, down", [(21e-6, 20e-6), (20e-6, 21e-6)])
-def test_gain_near_zero_of_a_clean_pump_is_one(up, down):
-    charges = 4e-17 + up * np.maximum(NEAR, 0) + down * np.minimum(NEAR, 0)
-    assert characterise.gain_near_zero(NEAR, charges) == pytest.approx(1.0, abs=0.03)
-
-
-def test_gain_near_zero_sees_a_dead_zone():
-    # no charge within 1 ps of zero, full current beyond it
-    dead = np.sign(NEAR) * np.maximum(np.abs(NEAR) - 1e-12, 0)
-    charges = 20e-6 * dead
-    assert characterise.gain_near_zero(NEAR, charges) == pytest.approx(8 / 19, rel=1e-6)
-
-
-def test_gain_near_zero_sees_runt_pulses_that_double_the_slope():
-    charges = np.where(np.abs(NEAR) <= 2e-12, 40e-6, 20e-6) * NEAR
-    assert characterise.gain_near_zero(NEAR, charges) == pytest.approx(2.0, rel=1e-6)
-
-
-@pytest.mark.parametrize("errors", [
-    [0.0, 20e-12, -20e-12, 2e-12, 2.5e-12, 1e-12, 1.5e-12],
-    [0.0, 20e-12, -20e-12, 6e-12, -6e-12, 5e-12, -5e-12],
-    [0.0, 12e-12, -20e-12, 2e-12, -2e-12, 1e-12, -1e-12],
-])
-def test_gain_near_zero_needs_points_both_sides_of_zero_and_far_out(errors):
-    with pytest.raises(characterise.SimulationError):
-        characterise.gain_near_zero(errors, 20e-6 * np.array(errors))
-
-
-@pytest.mark.parametrize("gains, worst", [([None, 0.97, 1.04], 1.04), ([1.04, 0.95, None], 0.95)])
-def test_worst_gain_is_the_one_farthest_from_one(gains, worst):
-    assert characterise.worst_gain(gains) == worst
-
-
-def test_worst_gain_fails_with_no_gain():
-    with pytest.raises(characterise.SimulationError):
-        characterise.worst_gain([None, None])
-
-
 def clock_wave(time_axis, edges, width=1e-9, rise=20e-12):
     wave = np.zeros_like(time_axis)
     for edge in edges:

@@ -23,7 +23,7 @@ def measured(monkeypatch):
     curves = {band: [tuple(point) for point in TYPED["vco"]["bands"][band]] for band in range(8)}
     pump = {"vctrl_v": [0.22, 0.31, 0.40], "i_up_a": [26e-6, 27e-6, 26.5e-6], "i_dn_a": [25e-6, 26e-6, 25.5e-6],
             "q_zero_c": [6e-17, 9e-17, 1.1e-16], "q_enable_c": [4e-16, 5e-16, 6e-16], "vmid_v": 0.31,
-            "gain_near_zero": [None, 0.97, 1.04], "skew_s": [-10e-12, -7.5e-12, -7.6e-12], "points": []}
+            "skew_s": [-10e-12, -7.5e-12, -7.6e-12], "points": []}
     quiet = {"band": 3, "times_s": [1e-6, 1.5e-6, 2e-6, 2.5e-6], "quiet_v": [0.49, 0.57, 0.61, 0.64],
              "frequency_hz": [3.2e9, 3.9e9, 4.3e9, 4.4e9], "settled_hz": 4.5e9, "final_v": 0.66,
              "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
@@ -64,8 +64,7 @@ def test_parameters_take_the_measurements(measured):
     assert params["jitter"] == TYPED["jitter"]
     assert figures["pump_up_ua_31"] == pytest.approx(27.0) and figures["pump_dn_ua_31"] == pytest.approx(26.0)
     assert figures["pump_enable_fc"] == pytest.approx(0.6)
-    assert figures["pump_gain_near_zero"] == pytest.approx(1.04)
-    assert figures["pump_gain_near_zero_31"] == pytest.approx(0.97) and "pump_gain_near_zero_22" not in figures
+    assert figures["pump_skew_ps_31"] == pytest.approx(-7.5)
     assert figures["lf_r1_kohm"] == pytest.approx(4.025) and figures["lf_c1_pf"] == pytest.approx(136.0)
     assert figures["lf_c2_pf"] == pytest.approx(1.72)
     assert figures["bias_settle_cycles"] == 951
