@@ -116,8 +116,10 @@ def lock_voltage(curve, target):
     return float(np.interp(target, freqs, volts))
 
 
-# one solver setting for every deck of the line, the pump and the closed loop
-SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9"
+# One solver setting for every deck of the line, the pump and the closed loop. At the default reltol one
+# comparison's charge scattered by 0.01 to 0.016 fC rms about the pump's fit, which read up and down
+# 8 % apart at ff where reltol 1e-4 reads them 1 % apart with 0.004 fC of scatter.
+SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9 reltol=1e-4"
 
 DCDL_POWER_UP = 1e-9
 DCDL_REPEAT = 0.3e-12
@@ -864,7 +866,8 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
     the line's code-0 delay and a skew, guessed for the first deck and measured by each deck for the
     next, so the first deck's errors may land a picosecond or two from the ones asked for; the fit takes
     the errors measured at ckref and ckfb. At this deck's 4 ps step one comparison's charge scatters by
-    about 0.01 fC, so the gain near zero error is left to bench pfd, which runs at 1 ps. The logic's enable rises at the first cycle's ckref edge,
+    about 0.004 fC, a tenth of the charge at 2 ps, so the gain near zero error is left to bench pfd,
+    which runs at 1 ps. The logic's enable rises at the first cycle's ckref edge,
     and the PFD lets the second comparison through first, as in the loop. That comparison's charge
     beyond the fit is the enable charge. This is the one pump characterisation that bench model and
     bench loop share.
