@@ -181,3 +181,18 @@ Charge of the comparison that enables the pump
 
 Operating point in another state than the dry run's
    In the sign-off run of commit 57374b6, bench top at ss placed its reference against the dry run's second ckfb edge after reset, but the main run's operating point had settled in another state of the kit cells' flops: ckfb ran 196 ps later than in the dry run, with an extra ckfb edge at 0.34 ns, and the pump balance over the first two comparisons read 404.7 ps where 8.7 ps was read in the run before. The correction flag still read 1, because the error only grew the right way. The two decks differ only in the reference source, which is 0 V at the operating point in both, so the operating point was found along another path and landed in another state. The dry deck alone held the flops that stop it after its second ckfb edge, so the two decks solved different matrices for their operating point. In the sign-off run of commit acf5c99 the main run missed its dry run's edge at ss and ff, and at ff no other start of the pump's drains reached it. Both decks now hold those flops and solve one matrix, and the dry deck alone stops on them. Every closed-loop run also checks that it reaches its dry run's ckfb edge within 0.5 ps and prints the shift, and a run that misses it is repeated from the next start, failing where none reaches it.
+
+The shunt removed
+   Every gate and flop inside the blocks is drawn at transistor level, and no deck carries a node capacitance. The first runs of the line's deck at ff then stopped with a time step too small: the PFD and BBPD that load ckfb there had unloaded outputs, which now carry the pump and 1 fF of wire each as in the loop. It still stopped at 6.4 ns, with the sparse solver or gear too. A dump of every node at the failing step showed the line's control buffers switching their light nets in under a picosecond, with one output 40 mV above vdd, and the whole loop at ff stopped the same way at 37.7 ns on the divider's ratio buffers, with KLU or the sparse solver. chgtol 1e-17 or 1e-16 ran through at 2.5 and 1.4 times the CPU, and so did a 2 ps step, or 1 fF on those nets. Buffers whose nets carry a gate or two now have a 2-fin output stage (``out=2``), and every deck runs at the default charge tolerance (hand runs on the working trees of commits 5b58bc1 and bd5a9cb at ff).
+
+Charge of one comparison scattered at the default reltol
+   At the default reltol of 1e-3 and the 4 ps step, the charge of one comparison in the pump deck scattered by 0.010 to 0.017 fC rms about the pump's fit, half a picosecond to nearly a picosecond of pump current. The gain near zero error came out between 0.43 and 1.28 and the up and down currents 8.4 % apart at ff, where reltol 1e-4 gave 0.004 fC of scatter and 18.13 and 18.32 uA (hand runs of the ff pump deck at 0.22 V on the circuit of commit 13e68be). chgtol 1e-16 gave 0.001 fC and a 2 ps step 0.007 fC. Every line, pump and closed-loop deck now runs at reltol 1e-4 (``characterise.SOLVER``). It costs 14 % on the line's deck and 85 % on the whole loop's dry run at ff, and KLU's operating point of the pump deck at ff and 0.22 V fails at it, so that deck runs on the sparse solver after three KLU starts. The gain near zero is taken from bench pfd, which runs the PFD and the pump at a 1 ps step with 0.001 fC of scatter.
+
+Line's memory of its last code at ss
+   Without the shunt, the line's map at ss read the first setting's code-63 delay 0.9 to 1.2 ps longer than the same setting's next pulse, over its 0.3 ps settling check, where ff agreed within 0.01 ps and the code-0 pulses agreed within 0.01 ps at every corner (hand runs of the map deck at ss with the supply ramped and held, commit 5b58bc1). The first code-63 pulse follows a code-0 pulse and every later one a code-63 pulse, so the difference is the line's memory of the code before, not power-up. The check now holds the code-0 pulses alone, and the memory is printed as ``dcdl_code_memory_ps``. In the settling run at ss, where the code jumps by about 28 each cycle, the PFD error swings 3.1 ps peak to peak against the 2.6 ps of pfd_lock_pp (``signoff/pending``). The node that holds the memory has not been found yet.
+
+Start voltage from the band curve
+   The whole loop ran 0.32, 0.09 and 0.24 % slow at the band curve's lock voltage in the dry runs of bench top at tt and ff and of ``make loop`` at tt, because bench vco loads the ring more lightly. One refinement from the curve's slope left 0.028 and 0.006 %, and a second 0.0021 and 0.0003 % (bench top at tt and ff on commits bd5a9cb and 13e68be, and make loop at tt on commit 1c70bd5), under the 0.005 % of row start_error, so a whole-loop bench runs three dry runs.
+
+Pump balance read on the dummy switch's pulse
+   The PFD drawn at transistor level drives the down main switch from dnb and the down dummy from dn, whose pulse is narrower, so bench top's balance taken from up and dn read 66.3 ps after a +10 ps preset (bench top at tt on the working tree of commit 5b58bc1). The balance is taken from up and dnb, which drive the two main switches.
