@@ -56,33 +56,46 @@ Nin_p ckin_b ckdiv vdd vdd pmos_rvt l=20n nfin=1 $ minimum
 Nsteer ramp ckdiv tail vss nmos_rvt l=20n nfin=5 $ holds the tail near 0.25 V as a follower
 Nidle vdd ckin_b tail vss nmos_rvt l=20n nfin=5 $ same as the ramp path so the tail does not move
 Ndone vdd ckfb tail vss nmos_rvt l=20n nfin=5 $ same as the ramp path
-Nreset ramp ckdiv vdd vdd pmos_lvt l=20n nfin=3 $ holds the ramp at vdd in the low phase
+Nreset ramp ckdiv vdd vdd pmos_lvt l=20n nfin=8 $ restores the ramp within a 0.2 ns low phase at ss
 
 * rearm
 * the ramp is pulled back to vdd right after the edge. the logic writes the
-* next code about 10 ps after the edge, while the ramp is still low, so a
-* unit switched off then floats above vdd once the ramp returns and leaks
-* into the next ramps. at ss this shortens a code-0 delay after code 63 by
-* 0.23 ps in the loop's 4 ns cycle and by 1.8 ps when the next pulse follows
-* 0.4 ns later; at tt and ff it stays under 0.1 ps. latching the code in the
-* low phase removed it but raised the nominal INL from 0.07 to 0.22 LSB.
+* next code about 10 ps after the edge, while the ramp is still low.
 Nrearm_n rearm_b ckfb vss vss nmos_rvt l=20n nfin=2 $ waits for the output latch
 Nrearm_p rearm_b ckfb vdd vdd pmos_rvt l=20n nfin=2 $ waits for the output latch
 Nrearm ramp rearm_b vdd vdd pmos_lvt l=20n nfin=8 $ 0.3 V back on 45 fF in about 60 ps
 
-* code inverters
+* code gates
+* every switch is held on while ckfb is high, so each bottom plate returns to
+* vdd with the ramp before the next pulse. a unit switched off while the ramp
+* sat low otherwise floated above vdd and leaked into the next ramps, which
+* shortened a delay by up to 4.7 ps at ss with the next pulse 0.46 ns later.
+Npre_n pre rearm_b vss vss nmos_rvt l=20n nfin=2 $ six gate pairs
+Npre_p pre rearm_b vdd vdd pmos_rvt l=20n nfin=3 $ six gate pairs
 Ncode0_n code0_b code0_buf vss vss nmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
-Ncode0_p code0_b code0_buf vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
+Ncode0_hold code0_b pre vss vss nmos_rvt l=20n nfin=1 $ same as the code pull-down
+Ncode0_p code0_b code0_buf code0_mid vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
+Ncode0_free code0_mid pre vdd vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
 Ncode1_n code1_b code1_buf vss vss nmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
-Ncode1_p code1_b code1_buf vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
+Ncode1_hold code1_b pre vss vss nmos_rvt l=20n nfin=1 $ same as the code pull-down
+Ncode1_p code1_b code1_buf code1_mid vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
+Ncode1_free code1_mid pre vdd vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
 Ncode2_n code2_b code2_buf vss vss nmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
-Ncode2_p code2_b code2_buf vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
+Ncode2_hold code2_b pre vss vss nmos_rvt l=20n nfin=1 $ same as the code pull-down
+Ncode2_p code2_b code2_buf code2_mid vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
+Ncode2_free code2_mid pre vdd vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
 Ncode3_n code3_b code3_buf vss vss nmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
-Ncode3_p code3_b code3_buf vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
+Ncode3_hold code3_b pre vss vss nmos_rvt l=20n nfin=1 $ same as the code pull-down
+Ncode3_p code3_b code3_buf code3_mid vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
+Ncode3_free code3_mid pre vdd vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
 Ncode4_n code4_b code4_buf vss vss nmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
-Ncode4_p code4_b code4_buf vdd vdd pmos_rvt l=20n nfin=1 $ minimum, the code settles long before the next edge
+Ncode4_hold code4_b pre vss vss nmos_rvt l=20n nfin=1 $ same as the code pull-down
+Ncode4_p code4_b code4_buf code4_mid vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
+Ncode4_free code4_mid pre vdd vdd pmos_rvt l=20n nfin=2 $ series pair, twice the inverter's fins
 Ncode5_n code5_b code5_buf vss vss nmos_rvt l=20n nfin=2 $ two fins for 32 switch gates
-Ncode5_p code5_b code5_buf vdd vdd pmos_rvt l=20n nfin=2 $ two fins for 32 switch gates
+Ncode5_hold code5_b pre vss vss nmos_rvt l=20n nfin=2 $ same as the code pull-down
+Ncode5_p code5_b code5_buf code5_mid vdd pmos_rvt l=20n nfin=4 $ series pair, twice the inverter's fins
+Ncode5_free code5_mid pre vdd vdd pmos_rvt l=20n nfin=4 $ series pair, twice the inverter's fins
 
 * unit cells
 * bit k switches 2^k unit cells, each with its own switch and node, so every
@@ -265,6 +278,13 @@ cw_gain4_buf gain4_buf vss {0.15f*wire}
 cw_gain5_buf gain5_buf vss {0.15f*wire}
 cw_range0_buf range0_buf vss {0.15f*wire}
 cw_range1_buf range1_buf vss {0.15f*wire}
+cw_pre pre vss {0.15f*wire}
+cw_code0_mid code0_mid vss {0.15f*wire}
+cw_code1_mid code1_mid vss {0.15f*wire}
+cw_code2_mid code2_mid vss {0.15f*wire}
+cw_code3_mid code3_mid vss {0.15f*wire}
+cw_code4_mid code4_mid vss {0.15f*wire}
+cw_code5_mid code5_mid vss {0.15f*wire}
 cw_code0_b code0_b vss {0.15f*wire}
 cw_code1_b code1_b vss {0.15f*wire}
 cw_code2_b code2_b vss {0.15f*wire}

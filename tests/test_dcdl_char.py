@@ -127,13 +127,15 @@ def test_map_trims_the_range_nearest_mid_code(monkeypatch):
     assert {setting[0] for setting in calls[1][1]} == {1}
 
 
-def test_map_fails_when_the_first_pulses_differ(monkeypatch):
+@pytest.mark.parametrize("code", [0, 63])
+def test_map_fails_when_the_first_pulses_differ(monkeypatch, code):
     fake_line(monkeypatch, [1.0, 1.3, 1.7, 2.2])
     measured = characterise.dcdl_delays
 
     def unsettled(corner, name, settings):
         out = measured(corner, name, settings)
-        out[0] += 1e-12
+        # the first pulse at this code, which a line remembering its last code would move
+        out[[setting[2] for setting in settings].index(code)] += 1e-12
         return out
     monkeypatch.setattr(characterise, "dcdl_delays", unsettled)
     with pytest.raises(SimulationError, match="settled"):

@@ -139,12 +139,12 @@ Bench `model` measures every parameter at its corner from short transistor decks
 |---|---|
 | band curves and replica-bias pole | bench vco's own sweep, 8 bands x 7 control voltages |
 | quiet-supply settling | the quiet supply run for 3 us from a supply ramp with the ring still, then the ring's frequency at the supply of 1.0, 1.5, 2.0 and 2.5 us |
-| pump currents, net charge at zero error, enable charge | the whole analog cell driven as in the loop (reference through 1 kohm, ckdiv through the loop's two kit inverters into the delay line at the trim, 4 ns cycles, the 0.1 fF shunt) with vctrl held at 0.22, 0.31 and 0.40 V: a wake cycle, one comparison at +20 ps that turns the pump on through the logic's bridges, then five comparisons of -20 to +20 ps |
+| pump currents, net charge at zero error, enable charge | the whole analog cell driven as in the loop (reference through 1 kohm, ckdiv through the loop's two inverters into the delay line at the trim, 4 ns cycles) with vctrl held at 0.22, 0.31 and 0.40 V: a cycle whose reference edge raises the enable through the logic's bridges, the comparison at +20 ps that the PFD then passes first, and comparisons at 0, +-20 and +-10 ps. Each deck takes the skew between ckdiv and the reference that the deck before it measured |
 | BBPD flip point | bench bbpd's bisection |
 | R1, C1, C2 | the lf cell's impedance from 10 kHz to 1 GHz, fitted |
 | delay-line tables and INL | the line driven as the loop drives it, ends and middle of every range, the gains around the trim, and all 64 codes at the trim |
 
-The oscillator, BBPD and filter decks run without the 0.1 fF node shunt, and the delay line's and the pump's with it, as the closed-loop decks run them (`doc/failures.rst`). Every deck keeps only the vectors that it reads (`.save`). The model's bandwidth and peaking come from a 10 ps reference step at FCW 20 with the calibration loops held, read as the output phase over the reference phase. A pytest compares them with the closed-form loop equations at fixed parameters (within 3 % and 0.2 dB). The spurs are read from the output phase spectrum over the last 16,384 reference cycles after 81,920 cycles of LMS and offset-loop convergence.
+The line's and the pump's decks run with the closed-loop decks' solver setting, and no deck carries a node capacitance. Every deck keeps only the vectors that it reads (`.save`). The model's bandwidth and peaking come from a 10 ps reference step at FCW 20 with the calibration loops held, read as the output phase over the reference phase. A pytest compares them with the closed-form loop equations at fixed parameters (within 3 % and 0.2 dB). The spurs are read from the output phase spectrum over the last 16,384 reference cycles after 81,920 cycles of LMS and offset-loop convergence.
 
 model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. Bench loop builds that model with bench model's own characterisation (`characterise.model_parameters`): the delay-line tables and INL at the trim, the BBPD's flip point, the loop filter's fit and the one pump deck. The pump runs only at the two of its three control voltages that bracket the lock voltage, because the model interpolates the pump linearly between them, so it reads the same pump as bench model's table. Only what the settling run holds differently is overridden, and the bench prints each override: the oscillator is the run's fitted curve of the preset band in every band slot, with no control pole and no quiet-supply settling (`vco_control_pole` in `signoff/pending`), and the model runs without noise, as the transistor run has none. Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
 
