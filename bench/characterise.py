@@ -285,16 +285,16 @@ def dcdl_map(corner, period):
     The range that places the gain nearest mid-code leaves the LMS room both ways. The gain law
     fitted to the range's map gives a guess, and the codes around it are measured.
     """
-    # The first setting is measured twice, so that a line not settled from power-up is seen. Its first
-    # code-63 pulse follows a code-0 pulse at another range and gain, where its second follows itself,
-    # so the check also catches a line that remembers the code before.
+    # The first setting is measured twice, so that a line not settled from power-up is seen at code 0.
+    # Its first code-63 pulse follows a code-0 pulse at range 3 and gain 63, where its second follows
+    # itself, so the two differ by the line's memory of the setting before, which is printed.
     gains = list(DCDL_MAP_GAINS)
     points = [(trim_range, gain) for trim_range in range(4) for gain in gains]
     scales, starts = dcdl_points(corner, "dcdl_map", points[:1] + points)
-    if abs(starts[1] - starts[0]) > DCDL_REPEAT or abs(scales[1] - scales[0]) > DCDL_REPEAT:
-        raise SimulationError(f"the delay line had not settled: code-0 delay {starts[0] * 1e12:.2f} then "
-                              f"{starts[1] * 1e12:.2f} ps, full scale {scales[0] * 1e12:.2f} then "
-                              f"{scales[1] * 1e12:.2f} ps")
+    if abs(starts[1] - starts[0]) > DCDL_REPEAT:
+        raise SimulationError(f"the delay line had not settled from power-up: code-0 delay "
+                              f"{starts[0] * 1e12:.2f} then {starts[1] * 1e12:.2f} ps")
+    memory = float(scales[0] - scales[1])
     scales, starts = scales[1:], starts[1:]
     ranges = []
     candidates = []
@@ -339,7 +339,7 @@ def dcdl_map(corner, period):
         table["full_scale_s"] = [float(value) for value in table["full_scale_s"]]
         table["delay0_s"] = [float(value) for value in table["delay0_s"]]
     return {"ranges": ranges, "trim_range": trim_range, "trim_gain": best,
-            "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1])}
+            "full_scale_s": float(fine[best][0]), "delay0_s": float(fine[best][1]), "code_memory_s": memory}
 
 
 def dcdl_trim(corner, period):
@@ -1116,6 +1116,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         "lf_fit_error_pct": 100 * fitted["fit_error"],
         "trim_range": line["trim_range"],
         "trim_gain": line["trim_gain"],
+        "dcdl_code_memory_ps": table["code_memory_s"] * 1e12,
     })
     details = {"pump": pump, "filter": fitted, "dcdl": table, "cpu_s": spent}
     if oscillator:

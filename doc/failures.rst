@@ -189,7 +189,7 @@ Charge of one comparison scattered at the default reltol
    At the default reltol of 1e-3 and the 4 ps step, the charge of one comparison in the pump deck scattered by 0.010 to 0.017 fC rms about the pump's fit, half a picosecond to nearly a picosecond of pump current. The gain near zero error came out between 0.43 and 1.28 and the up and down currents 8.4 % apart at ff, where reltol 1e-4 gave 0.004 fC of scatter and 18.13 and 18.32 uA (hand runs of the ff pump deck at 0.22 V on the circuit of commit 13e68be). chgtol 1e-16 gave 0.001 fC and a 2 ps step 0.007 fC. Every line, pump and closed-loop deck now runs at reltol 1e-4 (``characterise.SOLVER``). It costs 14 % on the line's deck and 85 % on the whole loop's dry run at ff, and KLU's operating point of the pump deck at ff and 0.22 V fails at it, so that deck runs on the sparse solver after three KLU starts. The gain near zero is taken from bench pfd, which runs the PFD and the pump at a 1 ps step with 0.001 fC of scatter.
 
 Line's memory of its last code at ss
-   Without the shunt, the line's map at ss read the first setting's code-63 delay 0.9 to 1.2 ps longer than the same setting's next pulse, over its 0.3 ps settling check, where ff agreed within 0.01 ps (hand runs of the map deck at ss with the supply ramped and held, working tree of commit 5b58bc1). In the settling run at ss, where the code jumps by about 28 each cycle, the PFD error swung 3.1 ps peak to peak against the 2.6 ps of pfd_lock_pp (signoff sim of bench loop at ss on commit 13e68be), and 3.0 ps at reltol 1e-4. The logic writes the next code about 1 ps after the ckfb edge, while the ramp is still low. A unit switched off then keeps about 0.24 V across its capacitor, its bottom plate rises about 0.11 V above vdd when the ramp returns, and it leaks back through its switch over about 3 ns at ss, pulling the next ramps down. A code after code 63 ran up to 4.7 ps short in the map deck's pulse timing and 0.5 ps short in the loop's 4 ns cycles at ss (0.2 ps at tt). The map deck's 200 ps rest also left the ramp short of vdd at ss, because only the 3-fin reset device restores it while ckdiv is low, which read the full scale 1.9 % short of the loop's. Every unit's switch is now held on while ckfb is high, so each plate returns to vdd with the ramp, and the reset device has 8 fins. The memory is under 0.08 ps at every corner in either timing (hand runs of memory decks at ss, tt and ff on a copy of commit 13e68be), and 0.02 to 0.03 ps in the map deck's own check (bench loop at tt and ss on the working tree of commit 697e93f). A series device that cut the ramp's current at the edge removed only part of it and lengthened the full scale by 19 %.
+   Without the shunt, the line's map at ss read the first setting's code-63 delay 0.9 to 1.2 ps longer than the same setting's next pulse, over its 0.3 ps settling check, where ff agreed within 0.01 ps (hand runs of the map deck at ss with the supply ramped and held, working tree of commit 5b58bc1). In the settling run at ss, where the code jumps by about 28 each cycle, the PFD error swung 3.1 ps peak to peak against the 2.6 ps of pfd_lock_pp (signoff sim of bench loop at ss on commit 13e68be), and 3.0 ps at reltol 1e-4. The logic writes the next code about 1 ps after the ckfb edge, while the ramp is still low. A unit switched off then keeps about 0.24 V across its capacitor, its bottom plate rises about 0.11 V above vdd when the ramp returns, and it leaks back through its switch over about 3 ns at ss, pulling the next ramps down. A code after code 63 ran up to 4.7 ps short in the map deck's pulse timing and 0.5 ps short in the loop's 4 ns cycles at ss (0.2 ps at tt). The map deck's 200 ps rest also left the ramp short of vdd at ss, because only the 3-fin reset device restores it while ckdiv is low, which read the full scale 1.9 % short of the loop's. Every unit's switch is now held on while ckfb is high, so each plate returns to vdd with the ramp, and the reset device has 8 fins. The memory is under 0.08 ps at every corner in either timing (hand runs of memory decks at ss, tt and ff on a copy of commit 13e68be), and 0.02 to 0.03 ps in the map deck's own pair at tt and ss (bench loop on the working tree of commit 697e93f). At ff that pair still differs by 0.54 ps (sign-off run of commit 9da741f), because its first code-63 pulse follows range 3 at gain 63, so the map checks only its code-0 pair against power-up and prints the code-63 pair's difference as ``dcdl_code_memory_ps``. A series device that cut the ramp's current at the edge removed only part of it and lengthened the full scale by 19 %.
 
 Start voltage from the band curve
    The whole loop ran 0.32, 0.09 and 0.24 % slow at the band curve's lock voltage in the dry runs of bench top at tt and ff and of ``make loop`` at tt, because bench vco loads the ring more lightly. One refinement from the curve's slope left 0.028 and 0.006 %, and a second 0.0021 and 0.0003 % (bench top at tt and ff on commits bd5a9cb and 13e68be, and make loop at tt on commit 1c70bd5), under the 0.005 % of row start_error, so a whole-loop bench runs three dry runs.

@@ -29,7 +29,7 @@ def measured(monkeypatch):
              "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
     loop_filter = {"r1_ohm": 4025.0, "c1_f": 136e-12, "c2_f": 1.72e-12, "zero_hz": 2.9e5, "pole_hz": 2.3e7,
                    "fit_error": 2e-5}
-    table = dict(TYPED["dcdl"], full_scale_s=196e-12)
+    table = dict(TYPED["dcdl"], full_scale_s=196e-12, code_memory_s=0.02e-12)
 
     def pump_charge_in_loop(corner, line, volts):
         assert line is table

@@ -14,20 +14,23 @@ tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-
 
 ## Results
 
-Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit f75634d in a clean clone (`.ci/run`), where up to eight simulations shared the machine. The block figures without a row come from `make bench BLOCK=NAME CORNER=X` on commit 6c389db, whose blocks other than the oscillator and the delay line's bench are unchanged since, and the outbuf, divider-chain and oscillator power figures from `signoff sim signoff/pll.toml NAME --corner X` on commit 55bfabc.
+Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit 9da741f in a clean clone (`.ci/run`), with the sign-off run of commit 5570b9a in brackets where the figure moved. The block figures without a row come from `signoff sim signoff/pll.toml NAME --corner X` on commit 9da741f (bbpd, cp) or 55bfabc (outbuf, divider chain and oscillator power), and from `make bench BLOCK=NAME CORNER=X` on commit 6c389db (bias, retime), whose circuits are unchanged since but for the bias cell's input buffer, which bench bias reads the same through at the precision shown.
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | 0.097 | 0.084 | 0.166 |
-| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | 0.068 | 0.279 | 0.034 |
-| dcdl | INL of the nominal devices, LSB | 0.125 | 0.116 | 0.119 |
-| dcdl | full scale over gain and range, ps | 121 to 333 | 134 to 355 | 100 to 278 |
-| cp | up and down current at vctrl 0.31 V, DC, uA | 21.35, 21.39 | 24.53, 24.68 | 19.76, 19.79 |
-| cp | worst up/down mismatch over vctrl 0.22 to 0.40 V, % | 0.41 | 1.35 | 0.34 |
-| cp | leakage into vctrl while disabled, nA; supply power while idle or disabled, uW | 0.012; 81.8 | 0.42; 89.4 | 0.014; 79.4 |
+| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | @fs4 |
+| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | @fs6 |
+| dcdl | INL of the nominal devices, LSB | @inl |
+| dcdl | full scale over gain and range, ps | @span |
+| cp | up and down current at vctrl 0.31 V, DC, uA | 21.35, 21.39 | 24.54, 24.68 | 19.76, 19.79 |
+| cp | worst up/down mismatch over vctrl 0.22 to 0.40 V, % | 0.41 | 1.36 | 0.34 |
+| cp | leakage into vctrl with up and dn low, nA; supply power, uW | 0.003; 81.8 | 0.43; 89.4 | 0.002; 79.4 |
 | lf | impedance at vctrl at 3 MHz, ohm (row lf_z_3mhz, 2,600 to 4,500) | 3443 | 3927 | 2950 |
-| pfd | reset pulse, ps | 38.6 | 55.1 | 27.8 |
-| bbpd | decision offset against equal pump pulses, ps | -0.81 | -1.24 | -0.72 |
+| pfd | reset pulse, ps | @reset |
+| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1) | @gain |
+| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA | @updn |
+| bbpd | decision offset against equal pump pulses, ps | +0.71 (-0.81) | +0.26 (-1.24) | +0.23 (-0.72) |
+| bbpd | phase window, ckfb late and early, ps | 99, 87 | 139, 127 | 73, 60 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
 | bias | vmid, V | 0.307 | 0.310 | 0.303 |
 | mmd | wrong ratios of 15 to 25 at 6.25 GHz, and wrong cycles in a 15-16-17-16-15-25-15 sequence (row mmd_sequence) | 0, 0 | 0, 0 | 0, 0 |
@@ -37,7 +40,7 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-Bench dcdl and every closed-loop and trim deck carry a 0.1 fF shunt on every node (`doc/failures.rst`), so the delay-line figures above are of that circuit. The PFD's reset pulse misses its 30 to 50 ps target at ss and ff, although no dead zone was seen at +-1 ps. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since. The pump's figures of leakage and idle power are from bench cp on the redesigned pump (hand runs of `signoff sim` at each corner on the circuit of commit 3a3a29a), and its DC currents and mismatch are unchanged by the redesign to the precision shown.
+Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (`doc/failures.rst`). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
