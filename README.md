@@ -18,17 +18,17 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
-| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | @fs4 |
-| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | @fs6 |
-| dcdl | INL of the nominal devices, LSB | @inl |
-| dcdl | full scale over gain and range, ps | @span |
+| dcdl | full-scale error after trim at 4 GHz, % (row dcdl_fs_4g, limit 3) | 0.031 (0.097) | 0.002 (0.084) | 0.119 (0.166) |
+| dcdl | full-scale error after trim at 6 GHz, % (row dcdl_fs_6g, limit 3) | 0.092 (0.068) | 0.041 (0.279) | 0.118 (0.034) |
+| dcdl | INL of the nominal devices, LSB | 0.175 (0.125) | 0.145 (0.116) | 0.206 (0.119) |
+| dcdl | full scale over gain and range, ps | 138 to 381 (121 to 333) | 151 to 400 (134 to 355) | 117 to 325 (100 to 278) |
 | cp | up and down current at vctrl 0.31 V, DC, uA | 21.35, 21.39 | 24.54, 24.68 | 19.76, 19.79 |
 | cp | worst up/down mismatch over vctrl 0.22 to 0.40 V, % | 0.41 | 1.36 | 0.34 |
 | cp | leakage into vctrl with up and dn low, nA; supply power, uW | 0.003; 81.8 | 0.43; 89.4 | 0.002; 79.4 |
 | lf | impedance at vctrl at 3 MHz, ohm (row lf_z_3mhz, 2,600 to 4,500) | 3443 | 3927 | 2950 |
-| pfd | reset pulse, ps | @reset |
-| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1) | @gain |
-| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA | @updn |
+| pfd | reset pulse, ps | 42.3 | 58.3 | 31.7 |
+| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1) | 1.052 | 1.011 | 1.024 |
+| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA | 19.31, 19.68 | 22.32, 22.54 | 18.04, 17.96 |
 | bbpd | decision offset against equal pump pulses, ps | +0.71 (-0.81) | +0.26 (-1.24) | +0.23 (-0.72) |
 | bbpd | phase window, ckfb late and early, ps | 99, 87 | 139, 127 | 73, 60 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
@@ -53,29 +53,29 @@ Every block is drawn at transistor level, the kit's cells included, and no deck 
 
 ### Model rows
 
-Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit f75634d in a clean clone, with the sign-off run of commit ecf2275 (before the one pump) in brackets:
+Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit 896ad64 in a clean clone, with the sign-off run of commit 5570b9a (before the blocks were drawn at transistor level) in brackets:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.65 (3.25) | 4.16 (5.42) | 2.72 (3.18) |
-| peaking, dB | 2 or less | 0.80 (0.68) | 0.46 (0.39) | 1.04 (0.90) |
-| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -44.4 (-44.6) | -44.4 (-44.8) | -44.5 (-44.6) |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -60.7 (-61.9) | -59.2 (-59.2) | -60.0 (-60.5) |
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.41 (2.65) | 3.87 (4.16) | 2.47 (2.72) |
+| peaking, dB | 2 or less | 0.88 (0.80) | 0.49 (0.46) | 1.11 (1.04) |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -46.3 (-44.4) | -45.9 (-44.4) | -45.3 (-44.5) |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -60.6 (-60.7) | -60.6 (-59.2) | -60.4 (-60.0) |
 | monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 (0.0073) | 0.0073 (0.0073) | 0.0073 (0.0073) |
 | monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 (0.69) | 0.69 (0.69) | 0.69 (0.69) |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.995 (10.01) | 10.563 (10.44) | 9.487 (9.45) |
-| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0032 (0.57) | 0.0084 (0.04) | 0.0049 (0.65) |
-| converged gain and skew codes at 20+1/64 | | 47, 19 | 18, 8 | 25, 25 |
-| converged gain and skew codes at 20.4375 | | 44, 17 | 14, 8 | 21, 23 |
-| delay-line trim at FCW 20.4375, range and gain | | 1, 44 | 2, 15 | 2, 21 |
-| pump, effective up and down current at vctrl 0.22 V, uA | | 19.7, 21.0 | 23.8, 24.8 | 17.7, 19.4 |
-| pump, effective up and down current at vctrl 0.31 V, uA | | 20.6, 21.4 | 24.3, 24.8 | 18.6, 19.9 |
-| pump, effective up and down current at vctrl 0.40 V, uA | | 20.7, 21.1 | 23.8, 24.0 | 18.8, 19.5 |
-| pump, net charge at zero phase error at 0.31 V, fC | | +0.039 | -0.203 | +0.154 |
-| BBPD flip point, ckfb minus ckref, ps | | 0.58 | 0.64 | 0.64 |
-| quiet supply time constant, us | | 0.51 | 0.75 | 0.40 |
-| ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 97 | 96, 99, 100, 100 |
-| R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.03 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.995) | 10.671 (10.563) | 9.403 (9.487) |
+| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0034 (0.0032) | 0.0031 (0.0084) | 0.0048 (0.0049) |
+| converged gain and skew codes at 20+1/64 | | 23, 18 | 35, 20 | 37, 17 |
+| converged gain and skew codes at 20.4375 | | 19, 20 | 31, 20 | 34, 19 |
+| delay-line trim at FCW 20.4375, range and gain | | 1, 19 | 1, 33 | 1, 34 |
+| pump, effective up and down current at vctrl 0.22 V, uA | | 19.3, 20.0 | 22.3, 23.0 | 18.0, 18.7 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 19.3, 19.8 | 22.0, 22.9 | 18.0, 17.8 |
+| pump, effective up and down current at vctrl 0.40 V, uA | | 19.5, 19.1 | 21.3, 22.0 | 17.5, 17.7 |
+| pump, net charge at zero phase error at 0.31 V, fC |  | +0.012 | +0.023 | -0.003 |
+| BBPD flip point, ckfb minus ckref, ps |  | 2.59 | 3.38 | 2.11 |
+| quiet supply time constant, us |  | 0.51 | 0.75 | 0.40 |
+| ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
+| R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
 Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop with the 0.1 fF shunt, in place of the standalone deck of bias, PFD and pump that bench model used before. That deck had read an effective current about a quarter above bench cp's DC current, 26.8 and 26.0 uA at tt, because the PFD's runt pulses move the pulse-width difference at the pump's switches by 1.2 to 1.3 ps for each ps of phase error (`doc/failures.rst`). With the shunt, as every closed-loop deck runs it, the PFD's pulses reach the rails and the pump reads near its DC current, so the rows now see a pump a fifth to a quarter weaker. Bandwidth fell by 18 % at tt, 23 % at ss and 15 % at ff, and peaking rose by 0.07 to 0.14 dB. The spurs moved by 1.2 dB at most, the monitor rows not at all at the precision shown, and the cold start at ff by 0.03 us. The pump's enable was redesigned at the same time (`doc/failures.rst`). Its enable charge fell to under 0.01 fC at every corner, from -0.57, -0.04 and -0.65 fC at 0.31 V in the standalone deck and up to 2.05 fC at tt in the one deck before the redesign, and the cold start at tt went from 10.007 to 9.995 us, inside its stretch target. At ss the cold start now takes 10.56 us against 10.44, where the bias settling alone takes 3.84 us. The ring frequencies after power-up and the fitted filter are unchanged from the run of commit ecf2275.
 
@@ -87,44 +87,43 @@ Every deck runs the circuit as drawn, with the specification's wire loads and no
 
 The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco from 2 ns after its operating point to its end, with the pump off, and the start voltage is moved by the frequency error over the curve's slope until ckvco lies within 0.005 % of its target (row start_error on bench top), at most three times. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
-The figures below are from the sign-off run of commit f75634d, with the sign-off run of commit ecf2275 in brackets.
+The figures below are from the sign-off run of commit 896ad64, with the sign-off run of commit 5570b9a in brackets.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.609 (0.431) | 0.717 (0.568) | 1.506 (0.754) |
-| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 1.111 (0.903) | 1.727 (1.668) | 1.878 (1.073) |
-| loop: settled PFD phase error, ckfb minus ckref, ps | | -2.0 (+4.0) | +7.7 (+11.2) | -8.4 (-0.8) |
-| loop: frequency error over the first 10 cycles, % | 0.05 | 0.033 (0.025) | 0.016 (0.012) | 0.040 (0.030) |
-| loop: model_error_pct (row model_agreement) | 20 | 3.5 (7.5) | 7.9 (8.7) | 3.9 (6.7) |
-| loop: the model's settled PFD phase error, ps | | -2.0 (+3.9) | +8.1 (+11.0) | -8.5 (-1.2) |
-| loop: pump at the lock voltage, up and down current, uA | | 20.2, 21.3 | 24.1, 24.5 | 18.2, 19.7 |
-| loop: the same pump's lock offset, ps | | -0.9 (+4.8) | +8.5 (+11.3) | -6.6 (+0.4) |
-| loop: preset band, range, gain; lock voltage, V | | 4, 1, 44; 0.276 | 5, 2, 15; 0.342 | 3, 2, 21; 0.274 |
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.995 (0.609) | 1.656 (0.717) | 1.757 (1.506) |
+| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 1.095 (1.111) | 2.393 (1.727) | 1.752 (1.878) |
+| loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 (-2.0) | -0.9 (+7.7) | -2.5 (-8.4) |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.033 (0.033) | 0.027 (0.016) | 0.031 (0.040) |
+| loop: model_error_pct (row model_agreement) | 20 | 1.4 (3.5) | 2.5 (7.9) | 1.7 (3.9) |
+| loop: the model's settled PFD phase error, ps |  | -2.7 (-2.0) | -1.0 (+8.1) | -2.5 (-8.5) |
+| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 3.05 | 3.56 | 0.77 |
+| loop: the same pump's lock offset, ps |  | -1.5 (-0.9) | -0.3 (+8.5) | -0.9 (-6.6) |
+| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.0022 | 0.0007 | 0.0029 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
-| top: pump balance over the first two comparisons, ps (row loop_correction, whose flag is 1 at every corner) | | 11.2 (10.1) | 8.7 (8.5) | 10.8 (11.1) |
-| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.87 (3.87) | | |
+| top: correction flag (row loop_correction) | 1 | 1 (1) | 1 (1) | 1 (1) |
+| top: pump balance over the first two comparisons, ps |  | 21.5 (11.2) | 4.2 (8.7) | 24.5 (10.8) |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.83 (3.87) | n/a | n/a |
+| loop: pump at the lock voltage, up and down current, uA | | 19.3, 19.9 | 21.9, 22.7 | 18.0, 18.1 |
+| loop: preset band, range, gain; lock voltage, V | | 4, 1, 19; 0.276 | 5, 1, 33; 0.342 | 3, 1, 34; 0.274 |
+| top: start voltage at the curve and after refinement, V | | 0.2759, 0.2782 | 0.3419, 0.3504 | 0.2743, 0.2745 |
+
+`make loop`, the whole transistor loop for 64 cycles from the same start, does not lock at tt or ss: from a dry-run start within 0.005 %, its first 10 cycles ran 0.133 and 0.545 % off and its TIE over the last 32 cycles was 13.3 and 28.6 ps p-p (hand runs on commit 9da741f, 38 and 31 CPU minutes in the main run). Its ff run stopped at the delay line's settling check, which has since changed, and was not repeated. It stands in `signoff/pending` as make_loop.
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
 ### Cost of the sign-off run
 
-The sign-off run of commit f75634d took 44.4 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 215.6 CPU minutes. The same run of commit ecf2275, before this work, took 57.8 minutes and 248.4 CPU minutes on the same machine, while other simulations (the hand runs of this work, at most two at a time) shared it for most of its length. The CPU minutes of the command benches are their own (`bench_cpu_min`, the bench and every simulation it ran). The deck benches run one ngspice process each, so their wall minutes, read from their run folders, bound their CPU minutes from above.
+The sign-off run of commit 896ad64 took 19.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 120.9 CPU minutes (7,218 s user and 34 s system). The same run of commit 5570b9a took 62.0 minutes and 255.5 CPU minutes on the same machine, while this work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`), with the run of 5570b9a in brackets.
 
-| bench | tt | ss | ff | kind |
-|---|---|---|---|---|
-| dcdl | 2.7 | 2.6 | 2.4 | wall minutes, one process |
-| lf | 0.0 | 0.0 | 0.0 | wall minutes, one process |
-| logic | 0.3 |  |  | wall minutes |
-| loop | 27.3 | 28.0 | 28.8 | CPU minutes |
-| mmd | 2.4 | 2.6 | 2.6 | wall minutes, one process |
-| model | 12.9 | 11.2 | 16.7 | CPU minutes |
-| power | 12.6 |  |  | CPU minutes |
-| prescaler | 0.2 | 0.2 | 0.2 | wall minutes, one process |
-| retime | 1.7 | 1.9 | 1.7 | wall minutes, one process |
-| top | 20.3 | 12.9 | 19.1 | CPU minutes |
-| vco | 0.5 | 0.5 | 0.6 | wall minutes, one process |
+| bench | tt | ss | ff |
+|---|---|---|---|
+| loop | 11.3 (30.5) | 10.6 (31.3) | 11.2 (33.5) |
+| top | 13.8 (24.8) | 10.8 (16.3) | 15.7 (23.3) |
+| model | 5.1 (16.4) | 5.1 (14.9) | 5.5 (20.3) |
+| power | 9.1 (15.6) | | |
 
-The run costs 13 % less CPU than before, not half. Bench loop is the longest. Its settling run of 64 reference cycles at a 4 ps step takes more than half of it, and the rest is bench model's characterisation less the oscillator (the delay-line tables and INL at the trim, the pump at the two control voltages around the lock voltage, the BBPD and the filter). Bench top's 10 whole-loop cycles, which its row names, take 57 to 68 % of it, and at tt two dry runs whose operating point failed took 3.4 minutes more. Where KLU's operating point fails (the pump deck at ff and at 0.40 V at tt), three starts are tried with KLU before the sparse solver, which costs about 45 s a deck. Bench lf joined the sign-off run with this work, for the row lf_z_3mhz, at under 0.1 CPU minutes a corner in hand runs of `signoff sim` on commit ecf2275.
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 53 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Each whole-loop bench runs three dry runs to refine its start voltage, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
