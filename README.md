@@ -77,7 +77,7 @@ Bench `model` characterises its corner and runs the real-number model around the
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
 | R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
-Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop with the 0.1 fF shunt, in place of the standalone deck of bias, PFD and pump that bench model used before. That deck had read an effective current about a quarter above bench cp's DC current, 26.8 and 26.0 uA at tt, because the PFD's runt pulses move the pulse-width difference at the pump's switches by 1.2 to 1.3 ps for each ps of phase error (`doc/failures.rst`). With the shunt, as every closed-loop deck runs it, the PFD's pulses reach the rails and the pump reads near its DC current, so the rows now see a pump a fifth to a quarter weaker. Bandwidth fell by 18 % at tt, 23 % at ss and 15 % at ff, and peaking rose by 0.07 to 0.14 dB. The spurs moved by 1.2 dB at most, the monitor rows not at all at the precision shown, and the cold start at ff by 0.03 us. The pump's enable was redesigned at the same time (`doc/failures.rst`). Its enable charge fell to under 0.01 fC at every corner, from -0.57, -0.04 and -0.65 fC at 0.31 V in the standalone deck and up to 2.05 fC at tt in the one deck before the redesign, and the cold start at tt went from 10.007 to 9.995 us, inside its stretch target. At ss the cold start now takes 10.56 us against 10.44, where the bias settling alone takes 3.84 us. The ring frequencies after power-up and the fitted filter are unchanged from the run of commit ecf2275.
+Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop. Since the blocks were drawn at transistor level and the 0.1 fF node capacitance removed, the PFD's pulses reach the rails at zero error without it, and the rows above moved as their brackets show (sign-off runs of commits 896ad64 and 5570b9a).
 
 ### Closed loop
 
@@ -209,7 +209,7 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 | `make check` | the test command: pytest, then `signoff run signoff/pll.toml` |
 | `make loop CORNER=ss FCW=20.4375` | the whole closed loop on transistors, with the logic co-simulated through Verilator and d_cosim, from preset codes with a 20 ps phase error |
 | `make settle CORNER=tt` | bench `loop`, the settling run with the behavioural oscillator and dividers |
-| `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 8 cycles |
+| `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 5 cycles |
 | `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
 | `make model`, `make model TEST=cal_fail` | every model row, or one case, at the parameters of `tests/cases/model_tt.json` (`MODEL_PARAMS=FILE` for another, such as a bench model run's `model_params.json`) |
