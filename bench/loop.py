@@ -13,9 +13,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
 from spicerun import OP_FAILED, ROOT, Corner, SimulationError, cpu_seconds, run_started, saved
-from measure import MeasurementError, crossings, enable_release, frequency, read_wrdata
-from measure.timing import (correction_ok, count_errors, lock_figures, model_error_pct, peak_to_peak,
-                            phase_errors, pulse_balance)
+from measure import MeasurementError, crossings, enable_release, read_wrdata
+from measure.timing import (correction_ok, count_errors, divider_cycle_frequency, lock_figures,
+                            model_error_pct, peak_to_peak, phase_errors, pulse_balance)
 from model import run as model
 
 F_REF = 250e6
@@ -25,8 +25,11 @@ START_LIMIT_PCT = 0.05
 # the whole loop's start voltage is refined on its dry run until ckvco is this close to its target
 START_TARGET_PCT = 0.005
 START_REFINEMENTS = 3
-# ckvco's first cycles after the operating point are left out of the dry run's frequency
-START_SETTLE = 2e-9
+# The dry run's frequency is ckvco's over its last whole divider cycle, which must start after
+# START_SETTLE: the ring starts from its operating point 26 % slow and settles in about 3.5 ns at tt
+# (make loop at tt on commit 75b43ca), and a frequency from 2 ns on took in that start, so that the
+# refined start ran 0.12 % fast once settled.
+START_SETTLE = 4e-9
 
 # d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
 # net with no load, as does the spare bit.
@@ -191,10 +194,11 @@ def dry_run(corner, setup, deck, release, probes, name):
         _, _, ran, shift = run_started(corner, label, lambda start: deck(
             corner, setup, None, release, dry_stop, probes, start), START_SHIFTS)
         time_axis, waves = read_wrdata(corner.folder / "waves", probes)
-        vco = edges(waves, time_axis, "v(ckvco)", level, after=START_SETTLE)
-        if len(vco) < 20:
-            raise SimulationError(f"{name}: ckvco ran {len(vco)} cycles in the dry run")
-        measured = frequency(vco)
+        divider = edges(waves, time_axis, "v(ckdiv)", level, after=START_SETTLE)
+        if len(divider) < 2:
+            raise SimulationError(f"{name}: ckdiv ran {len(divider)} edges after {START_SETTLE * 1e9:g} ns "
+                                  f"in the dry run, two are needed")
+        measured = divider_cycle_frequency(edges(waves, time_axis, "v(ckvco)", level), divider)
         error_pct = 100 * (measured / target - 1)
         print(f"{name}_start_error_pct_{refinement} = {error_pct:.5f}")
         if not setup["whole"] or abs(error_pct) <= START_TARGET_PCT:

@@ -52,6 +52,25 @@ def frequency(edges):
     return float(np.dot(time, index) / np.dot(time, time))
 
 
+def divider_cycle_frequency(vco_edges, divider_edges):
+    """Mean frequency in Hz of the oscillator over the last whole divider cycle.
+
+    The cycle runs from the oscillator edge before the second-last divider edge to the one before
+    the last, so it holds a whole divider ratio of oscillator periods, each loaded as the divider
+    loads it, and nothing of what came before the second-last divider edge.
+    """
+    vco_edges = _edges(vco_edges, 3, "oscillator edges")
+    divider_edges = _edges(divider_edges, 2, "divider edges")
+    first = vco_edges[vco_edges < divider_edges[-2]]
+    last = vco_edges[vco_edges < divider_edges[-1]]
+    if first.size == 0:
+        raise MeasurementError("no oscillator edge before the second-last divider edge")
+    periods = last.size - first.size
+    if periods < 2:
+        raise MeasurementError(f"{periods} oscillator periods in the last divider cycle")
+    return float(periods / (last[-1] - first[-1]))
+
+
 def tie(edges, period, t0=None):
     """Time interval error t_k - (t0 + k period), with t0 fitted when not given."""
     edges = _edges(edges, 2, "edges")

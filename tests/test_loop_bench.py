@@ -107,7 +107,9 @@ def dry_runs(monkeypatch, tmp_path, freq_of_vlock):
 
     def fake_read(path, probes):
         time_axis = np.linspace(0, 14e-9, 140001)
-        return time_axis, {"v(ckvco)": oscillator(time_axis, freq_of_vlock(ran[-1]))}
+        # the divider is a square wave at a twentieth of ckvco, as in reset at ratio 20
+        freq = freq_of_vlock(ran[-1])
+        return time_axis, {"v(ckvco)": oscillator(time_axis, freq), "v(ckdiv)": oscillator(time_axis, freq / 20)}
 
     def deck(corner, setup, first_edge, release, stop, probes, start):
         ran.append(setup["vlock"])
@@ -181,6 +183,7 @@ def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
         if runs["count"] == 0:
             waves["v(ref_src)"], waves["v(ckref)"] = waves_with([1e-9])[1], waves_with([1.02e-9])[1]
             waves["v(ckvco)"] = oscillator(time_axis, 5e9)
+            waves["v(ckdiv)"] = oscillator(time_axis, 5e9 / 20)
         return time_axis, waves
 
     def fake_dry(corner, name, build, shifts, klu_first=True):

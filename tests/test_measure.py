@@ -10,6 +10,7 @@ from measure.timing import (
     count_errors,
     crossings,
     cycle_counts,
+    divider_cycle_frequency,
     enable_release,
     frequency,
     lock_figures,
@@ -187,6 +188,25 @@ def test_frequency_is_least_squares_not_end_points():
 def test_frequency_rejects_bad_edges(edges):
     with pytest.raises(MeasurementError):
         frequency(edges)
+
+
+def test_divider_cycle_frequency_reads_the_last_whole_cycle_only():
+    # 20 periods of 200 ps after a slow start of 10 periods of 300 ps; the divider's edges come
+    # 35 ps after every 20th oscillator edge
+    slow = np.arange(10) * 300 * PS
+    fast = slow[-1] + np.arange(1, 61) * 200 * PS
+    vco = np.concatenate([slow, fast])
+    divider = vco[[5, 25, 45]] + 35 * PS
+    assert divider_cycle_frequency(vco, divider) == pytest.approx(5e9, rel=1e-12)
+    assert frequency(vco[vco > 1e-9]) != pytest.approx(5e9, rel=1e-4)
+
+
+def test_divider_cycle_frequency_needs_two_divider_edges_after_an_oscillator_edge():
+    vco = np.arange(40) * 200 * PS
+    with pytest.raises(MeasurementError):
+        divider_cycle_frequency(vco, [3e-9])
+    with pytest.raises(MeasurementError):
+        divider_cycle_frequency(vco, [-1e-9, 3e-9])
 
 
 # time interval error
