@@ -11,19 +11,40 @@ def closed_loop(frequencies, icp, kvco, ratio, r1, c1, c2, pole_hz=None):
     icp in A, kvco in Hz/V, r1 in ohm, c1 and c2 in F. The replica-bias pole is included where
     pole_hz is given.
     """
-    for name, value in (("icp", icp), ("kvco", kvco), ("ratio", ratio), ("r1", r1), ("c1", c1),
-                        ("c2", c2)):
+    gain = open_loop(frequencies, icp, kvco, ratio, r1, c1, c2, pole_hz)
+    return gain / (1 + gain)
+
+
+def open_loop(frequencies, icp, kvco, ratio, r1, c1, c2, pole_hz=None):
+    """Open-loop gain G of the charge-pump loop, from the phase error at the PFD back to the PFD."""
+    for name, value in (("icp", icp), ("kvco", kvco), ("ratio", ratio)):
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"{name} must be positive, not {value}")
     frequencies = _frequencies(frequencies)
-    s = 2j * math.pi * frequencies
-    impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
-    gain = icp * kvco * impedance / (ratio * s)
+    impedance = filter_impedance(frequencies, r1, c1, c2)
+    return icp / (2 * math.pi) * impedance * oscillator_gain(frequencies, kvco, pole_hz) / ratio
+
+
+def filter_impedance(frequencies, r1, c1, c2):
+    """Impedance (ohm) of R1 in series with C1, with C2 in parallel."""
+    for name, value in (("r1", r1), ("c1", c1), ("c2", c2)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} must be positive, not {value}")
+    s = 2j * math.pi * _frequencies(frequencies)
+    return (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+
+
+def oscillator_gain(frequencies, kvco, pole_hz=None):
+    """Output phase (rad) over the control voltage (V), 2 pi Kvco / s, with the replica-bias pole."""
+    if not (math.isfinite(kvco) and kvco > 0):
+        raise MeasurementError(f"kvco must be positive, not {kvco}")
+    s = 2j * math.pi * _frequencies(frequencies)
+    gain = 2 * math.pi * kvco / s
     if pole_hz is not None:
         if not (math.isfinite(pole_hz) and pole_hz > 0):
             raise MeasurementError(f"pole must be positive, not {pole_hz}")
         gain = gain / (1 + s / (2 * math.pi * pole_hz))
-    return gain / (1 + gain)
+    return gain
 
 
 def impulse_response(output, step):
