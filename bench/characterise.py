@@ -35,12 +35,16 @@ VCO_NODESETS = {"tail_gate": "0.35", "casc_gate": "0.23", "tail_mid": "0.55", "r
                 "amp_bias": "0.45", "quiet_vdd": "{vdd-0.005}"}
 
 
-def vco_start(instance, vctrl=None):
-    """.ic and .nodeset lines that start the oscillator instance (and vctrl, where given)."""
+def vco_start(instance, vctrl=None, quiet=None):
+    """.ic and .nodeset lines that start the oscillator instance (and vctrl and its quiet supply, where
+    given)."""
     held = ["v(ckvco)=0"] + [f"v({instance}.{node})={level}" for node, level in VCO_HOLD.items()]
     if vctrl is not None:
         held.insert(0, f"v(vctrl)={vctrl:.5f}")
-    nodesets = [f"v({instance}.{node})={level}" for node, level in VCO_NODESETS.items()]
+    if quiet is not None:
+        held.append(f"v({instance}.quiet_vdd)={quiet:.6f}")
+    nodesets = [f"v({instance}.{node})={level}" for node, level in VCO_NODESETS.items()
+                if quiet is None or node != "quiet_vdd"]
     return ".ic " + " ".join(held) + "\n.nodeset " + " ".join(nodesets)
 
 
@@ -595,6 +599,69 @@ wrdata quiet v(xdut.quiet_vdd) v(ckvco)
     return {"band": band, "times_s": list(QUIET_TIMES), "quiet_v": levels, "frequency_hz": freqs,
             "settled_hz": settled, "final_v": final, "quiet_tau_s": tau, "tau_s": ring_tau, "start": start,
             "settle_cycles": int(np.ceil(5 * tau * F_REF))}
+
+
+# the quiet supply's drift is read between these instants, after the ring's start
+QUIET_DRIFT_FROM = 4e-9
+QUIET_DRIFT_TO = 12e-9
+
+
+def quiet_running(corner, band, vctrl):
+    """How far above its operating point the quiet supply must start to run settled, at band and vctrl.
+
+    The operating point finds the quiet supply with the ring standing still. When the ring starts, its
+    nodes' mean voltages move, and the capacitors that couple them to the quiet supply pull it down by
+    a few millivolts at once. It then recovers through its filter over microseconds, and the ring's
+    frequency with it. The drift is linear in the supply's level, so a run of bench vco's circuit from
+    the operating point and one started the first run's drop higher give the level after the start at
+    which it stops drifting. Returns the operating point, the drop, that level, the start that leads
+    to it (the offset a whole-loop deck adds to its own operating point) and the time constant.
+    """
+    bits = [band & 1, (band >> 1) & 1, (band >> 2) & 1]
+    circuit = bench_circuit("vco")
+    lines = {"vctrl_src vctrl_drive 0 0.31": f"vctrl_src vctrl_drive 0 {vctrl:.5f}"}
+    for index, bit in enumerate(bits):
+        lines[f"eband{index} band{index} 0 logic_high 0 0"] = f"eband{index} band{index} 0 logic_high 0 {bit}"
+    for old, new in lines.items():
+        if circuit.count(old) != 1:
+            raise SimulationError(f"bench vco's circuit no longer holds '{old}' once")
+        circuit = circuit.replace(old, new)
+
+    def drift(name, start):
+        held = "" if start is None else f"\n.ic v(xdut.quiet_vdd)={start:.6f}"
+        deck = corner.preamble(f"quiet supply drift at band {band} and {corner.name}") + circuit + held + f"""
+* the drift is tens of microvolts over the window, so the run holds the supply to a microvolt
+.options reltol=1e-6 vntol=1e-8
+.control
+tran 2p {QUIET_DRIFT_TO:.4e} 0 2p
+wrdata {name} v(xdut.quiet_vdd) v(ckvco)
+.endc
+.end
+"""
+        run(corner, name, deck)
+        time_axis, waves = read_wrdata(corner.folder / name, ["v(xdut.quiet_vdd)", "v(ckvco)"])
+        if time_axis[-1] < QUIET_DRIFT_TO * 0.999:
+            raise SimulationError(f"{name}: stopped at {time_axis[-1]:.3e} s")
+        edges = crossings(time_axis, waves["v(ckvco)"], corner.vdd / 2, "rise")
+        edges = edges[edges > QUIET_DRIFT_FROM]
+        if len(edges) < 10:
+            raise SimulationError(f"{name}: the ring ran {len(edges)} cycles in the drift window")
+        # whole ring cycles, so that the supply's ripple at the ring frequency averages out
+        window = (time_axis >= edges[0]) & (time_axis <= edges[-1])
+        middle = (edges[0] + edges[-1]) / 2
+        rate, level = np.polyfit(time_axis[window] - middle, waves["v(xdut.quiet_vdd)"][window], 1)
+        return float(waves["v(xdut.quiet_vdd)"][0]), float(level), float(rate), middle
+
+    operating, level, rate, middle = drift("quiet_drift", None)
+    drop = operating - level
+    start, probe, probe_rate, _ = drift("quiet_drift2", operating + drop)
+    slope = (probe_rate - rate) / (probe - level)
+    if not slope < 0:
+        raise SimulationError(f"the quiet supply's drift does not fall with its level ({slope:.3e} /s)")
+    # each level is read at the middle of the window, so the settled level is reached there
+    settled = level - rate / slope
+    return {"operating_v": operating, "drop_v": drop, "settled_v": settled,
+            "offset_v": settled - level, "drift_v_per_s": rate, "tau_s": -1 / slope}
 
 
 QUIET_LEAST_START = 0.01

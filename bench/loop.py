@@ -24,7 +24,7 @@ FRACTION_BITS = 20
 START_LIMIT_PCT = 0.05
 # the whole loop's start voltage is refined on its dry run until ckvco is this close to its target
 START_TARGET_PCT = 0.005
-START_REFINEMENTS = 3
+START_REFINEMENTS = 4
 # The dry run's frequency is ckvco's over its last whole divider cycle, which must start after
 # START_SETTLE: the ring starts from its operating point 26 % slow and settles in about 3.5 ns at tt
 # (make loop at tt on commit 75b43ca), and a frequency from 2 ns on took in that start, so that the
@@ -147,7 +147,7 @@ xcore ckref_in clkout ckref ckfb ckpre early in_window vctrl ckvco ckdiv
 + cp_en lf_preset bias_pd vdd 0 pll_core
 cload clkout 0 20f
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, True)}
-{characterise.vco_start('xcore.xvco', setup['vlock'])}
+{characterise.vco_start('xcore.xvco', setup['vlock'], setup.get('quiet_start'))}
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
 {RESET_HOLD}
 {characterise.pump_nodeset('xcore.xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
@@ -164,7 +164,7 @@ def probes_for(whole):
     core = "xcore.xanalog" if whole else "xanalog"
     return ["v(ref_src)", "v(ckref)", "v(ckfb)", "v(ckvco)", "v(ckdiv)", "v(vctrl)",
             f"v({core}.up)", f"v({core}.dnb)", "v(p4_a)", "v(p3_a)", "v(p2_a)", "v(p1_a)", "v(p0_a)",
-            "i(vdd)"]
+            "i(vdd)"] + (["v(xcore.xvco.quiet_vdd)"] if whole else [])
 
 
 def edges(waves, time_axis, name, level, after=0.0):
@@ -201,7 +201,20 @@ def dry_run(corner, setup, deck, release, probes, name):
         measured = divider_cycle_frequency(edges(waves, time_axis, "v(ckvco)", level), divider)
         error_pct = 100 * (measured / target - 1)
         print(f"{name}_start_error_pct_{refinement} = {error_pct:.5f}")
-        if not setup["whole"] or abs(error_pct) <= START_TARGET_PCT:
+        if not setup["whole"]:
+            return time_axis, waves, ran, shift, setup, error_pct
+        # the first dry run gives the deck's own operating point of the quiet supply, which every
+        # later run starts above by the offset that leaves it settled once the ring runs
+        settled = "quiet_start" in setup
+        if not settled:
+            operating = float(waves["v(xcore.xvco.quiet_vdd)"][0])
+            setup = dict(setup, quiet_start=operating + setup["quiet"]["offset_v"])
+            print(f"{name}_quiet_operating_v = {operating:.6f}")
+            print(f"{name}_quiet_start_v = {setup['quiet_start']:.6f}")
+            # the settled supply moves the frequency by about as much as the curve's error, so the
+            # start voltage is refined from the next run
+            continue
+        if abs(error_pct) <= START_TARGET_PCT:
             return time_axis, waves, ran, shift, setup, error_pct
         if refinement < START_REFINEMENTS:
             setup = dict(setup, vlock=setup["vlock"] - (measured - target) / curve_slope(setup["curve"], setup["vlock"]))
@@ -421,6 +434,9 @@ def main():
         setup = characterise.loop_setup(corner, fcw, whole=False, oscillator=oscillator, line=details["dcdl"])
     else:
         setup = characterise.loop_setup(corner, fcw, whole=True)
+        setup["quiet"] = characterise.quiet_running(corner, setup["band"], setup["vlock"])
+        for key, value in setup["quiet"].items():
+            print(f"quiet_{key} = {value:.6g}")
     for key in ("band", "range", "gain", "vlock"):
         print(f"preset_{key} = {setup[key]}")
     if args.mode == "loop":

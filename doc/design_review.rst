@@ -137,12 +137,12 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 15
      - Bench top starts 0.68, 0.96 and 0.12 % slow, and its two-comparison window measures the start, not the preset.
      - high
-     - The start voltage of every whole-loop deck comes from its own dry run, with the pump off, refined from the band curve's slope until ckvco lies within 0.005 % of its target (finding 30).
+     - The start voltage of every whole-loop deck comes from its own dry run, with the pump off, refined from the band curve's slope until ckvco lies within 0.005 % of its target over the dry run's last divider cycle, which begins after the ring's start has settled (finding 30).
      - Bench ``top``: the project's row start_error at every corner, and ``start_error_pct`` printed by every closed-loop bench. Each run also reaches its dry run's ckfb edge within 0.5 ps (``start_shift_ps``).
    * - 16
      - A run that stopped with a time step too small was repeated with a 0.1 fF shunt on every node, so ff could trim one circuit and lock another.
      - medium
-     - No deck carries a node capacitance (finding 27), and the line, pump and closed-loop decks share one solver setting (``characterise.SOLVER``: trap, KLU, chgtol 1e-16) at every corner.
+     - No deck carries a node capacitance (finding 27), and the line, pump and closed-loop decks share one solver setting (``characterise.SOLVER``: trap, KLU, reltol 1e-4 and 1 Gohm from every node to ground) at every corner.
      - pytest ``tests/test_as_drawn.py``: no deck or block carries ``cshunt`` and no block holds a kit cell. Benches ``model``, ``loop``, ``top`` and ``power`` at every corner in the sign-off run.
    * - 17
      - Band search reaches the top of band 7, where ckpre runs at 1.19 GHz and ckfb at about 1.8 ns.
@@ -242,7 +242,7 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
    * - 30
      - A start error that meets 0.05 % is 2 ps of drift a reference cycle, twice bench top's preset over its ten cycles.
      - medium
-     - The start voltage is refined on the dry run until ckvco lies within 0.005 % of its target.
+     - The start voltage is refined on the dry run until ckvco lies within 0.005 % of its target, read over the dry run's last whole divider cycle after 4 ns.
      - The project's row start_error on bench ``top`` at every corner.
    * - 31
      - The sign-off run of commit 5570b9a took 216 CPU minutes on 8 cores, about 20 of them in retries, which a 2-core machine could not fit in CI with the benches still to come.

@@ -109,15 +109,19 @@ def dry_runs(monkeypatch, tmp_path, freq_of_vlock):
         time_axis = np.linspace(0, 14e-9, 140001)
         # the divider is a square wave at a twentieth of ckvco, as in reset at ratio 20
         freq = freq_of_vlock(ran[-1])
-        return time_axis, {"v(ckvco)": oscillator(time_axis, freq), "v(ckdiv)": oscillator(time_axis, freq / 20)}
+        return time_axis, {"v(ckvco)": oscillator(time_axis, freq), "v(ckdiv)": oscillator(time_axis, freq / 20),
+                           "v(xcore.xvco.quiet_vdd)": np.full_like(time_axis, 0.698)}
 
     def deck(corner, setup, first_edge, release, stop, probes, start):
         ran.append(setup["vlock"])
+        starts.append(setup.get("quiet_start"))
         return "deck"
 
+    starts = []
     monkeypatch.setattr(bench, "run_started", fake_run_started)
     monkeypatch.setattr(bench, "read_wrdata", fake_read)
-    setup = {"fcw": 20.0, "whole": True, "vlock": 0.31, "curve": CURVE}
+    setup = {"fcw": 20.0, "whole": True, "vlock": 0.31, "curve": CURVE, "quiet": {"offset_v": 0.002}}
+    Corner.starts = starts
     return Corner, setup, deck, ran
 
 
@@ -127,9 +131,11 @@ def test_the_dry_run_refines_the_start_voltage_from_the_curve_slope(monkeypatch,
         return 5e9 * 1.0002 + (vlock - 0.31) * 5.5e9
     corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, freq)
     _, _, _, _, refined, error = bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "top_dry")
-    assert len(ran) == 2
-    assert ran[1] == pytest.approx(0.31 - 5e9 * 0.0002 / 5.5e9, rel=1e-4)
-    assert refined["vlock"] == ran[1] and setup["vlock"] == 0.31
+    # the first run reads the quiet supply's operating point and the second starts it settled
+    assert len(ran) == 3 and ran[0] == ran[1] == 0.31
+    assert corner.starts == [None, pytest.approx(0.700), pytest.approx(0.700)]
+    assert ran[2] == pytest.approx(0.31 - 5e9 * 0.0002 / 5.5e9, rel=1e-4)
+    assert refined["vlock"] == ran[2] and setup["vlock"] == 0.31
     assert abs(error) < bench.START_TARGET_PCT
 
 
@@ -200,7 +206,8 @@ def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "run_started", dispatch)
     monkeypatch.setattr(bench, "read_wrdata", fake_read)
     monkeypatch.setattr(bench, "whole_deck", lambda *args: "deck klu")
-    setup = {"release": 6e-9, "fcw": 20.0, "whole": True, "vlock": 0.3, "curve": CURVE}
+    # the quiet supply's start is already known, so the one dry run that meets its target is the last
+    setup = {"release": 6e-9, "fcw": 20.0, "whole": True, "vlock": 0.3, "curve": CURVE, "quiet_start": 0.7}
     result = bench.settle(Corner, setup, True, 10e-12, 2, "top")
     assert runs["names"] == ["top", "top_again1"]
     assert result["start"] == pytest.approx(10.5e-9 - 10e-12, abs=1e-13)
