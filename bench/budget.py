@@ -1,0 +1,511 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import characterise
+from spicerun import Corner, SimulationError, cpu_seconds, run, saved
+from measure import MeasurementError, crossings, read_wrdata
+
+FCW = 20.4375
+RATIO = 20
+
+# oscillator transients
+SETTLE = 1e-9
+PERIOD_CYCLES = 12
+STEPS_PER_CYCLE = 200
+TRANSIENT_OPTIONS = characterise.SOLVER
+PROBES = ["v(ckvco)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)", "v(xvco.rail)"]
+
+# charge kicks into ring1
+KICKS = 20
+KICK_SPACING = 4
+KICK_SETTLE = 2
+KICK_CHARGE = 1e-15
+KICK_EDGE = 0.5e-12
+KICK_FLAT = 1e-12
+KICK_NODE = "xvco.ring1"
+
+# noise decks, which must not use KLU
+NOISE_OPTIONS = "abstol=1e-11 rshunt=1e9 reltol=1e-4"
+NOISE_SWEEP = (1e6, 1e9, 10)
+NOISE_POINTS = 31
+BIAS_INSTANTS = 12
+RING_DEVICES = {"pmos": "nring_p3", "nmos": "nring_n3"}
+
+# the bias noise deck's devices, grouped as finding 29 names the paths
+BIAS_GROUPS = {
+    "tail": ["ntail", "ntail_casc"],
+    "replica_amplifier": ["namp_tail", "namp_in_replica", "namp_in_ctrl", "namp_load_diode", "namp_load_out",
+                          "nbias_amp", "namp_bias_diode"],
+    "replica_branch": ["nreplica_tail", "nreplica_casc", "nreplica_load"],
+    "cascode_gate": ["nbias_casc", "ncasc_diode", "ncasc_decap"],
+    "quiet_supply": ["nfilter_res", "nfilter_cap"],
+    "bias_input": ["nbias_diode"],
+}
+BIAS_BLOCK = ["nnp1", "nnn1", "nnp2", "nnn2", "novco"]
+# about one hundredth of the tail current, either way, for df/dI
+TAIL_STEP = 50e-6
+
+# the pump's switch states: (up, dn) held at these logic levels
+PUMP_STATES = {"overlap": (1, 1), "up": (1, 0), "down": (0, 1)}
+R1_NOMINAL = 3.5e3
+# Both switches are on for the PFD's reset pulse at every comparison. The pulse is bench pfd's reset_ps
+# in the sign-off run of commit 9da741f, and 42.29 ps again at tt on commit bc5d0d8.
+RESET_PULSE = {"tt": 42.3e-12, "ss": 58.3e-12, "ff": 31.7e-12}
+RESET_SOURCE = "bench pfd's reset_ps in the sign-off run of commit 9da741f"
+
+
+def band_sources(band, vdd):
+    return "".join(f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1):.4f}\n" for bit in range(3))
+
+
+def bias_lines(pump=False):
+    """The bias block, each output loaded by its receiver or the receiver's input device."""
+    receiver = "" if pump else "Ncp_load ib_cp ib_cp 0 0 nmos_rvt l=40n nfin=4 $ the pump's bias input\n"
+    return """vpd pd 0 0
+xbias pd ib_cp ib_dcdl ib_vco vmid vdd 0 bias
+""" + receiver + """Ndcdl_load ib_dcdl ib_dcdl 0 0 nmos_rvt l=20n nfin=128 $ the delay line's bias input
+cw_ib_vco ib_vco 0 {1f*wire}
+cw_ib_cp ib_cp 0 {1f*wire}
+cw_ib_dcdl ib_dcdl 0 {1f*wire}
+cw_vmid vmid 0 {1f*wire}
+"""
+
+
+def ratio_sources(ratio, vdd):
+    return "".join(f"vp{bit} p{bit} 0 {vdd * ((ratio >> bit) & 1):.4f}\n" for bit in range(5))
+
+
+def kick_wave(times, charge):
+    """PWL current of one trapezoid per kick start, each holding charge."""
+    level = charge / (KICK_FLAT + KICK_EDGE)
+    points = [(0.0, 0.0)]
+    for start in times:
+        points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_FLAT, level),
+                   (start + 2 * KICK_EDGE + KICK_FLAT, 0.0)]
+    if np.any(np.diff([time for time, _ in points[1:]]) <= 0):
+        raise SimulationError("charge kicks overlap")
+    return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
+
+
+def oscillator_deck(corner, setup, stop, step, kicks=(), charge=0.0, extra=0.0, name="osc"):
+    """The ring at the lock point, vctrl held, bias from the bias block and the whole loop's load on ckvco."""
+    vdd = corner.vdd
+    kick = f"ikick 0 {KICK_NODE} {kick_wave(kicks, charge)}\n" if len(kicks) else ""
+    added = f"iextra 0 xvco.rail dc {extra:.6e}\n" if extra else ""
+    return corner.preamble(f"ring at the lock point of band {setup['band']} at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+{bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f}
+cw_vctrl vctrl 0 {{1f*wire}}
+{band_sources(setup['band'], vdd)}
+xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
+
+* the whole loop's load on ckvco
+xoutbuf ckvco clkout vdd 0 outbuf
+cload clkout 0 20f
+{ratio_sources(RATIO, vdd)}xmmd ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdd 0 mmd
+xretime ckvco ckmod ckmod_last ckdiv vdd 0 retime
+xprescaler ckvco ckpre vdd 0 prescaler
+xckdiv_load ckdiv ckdiv_b vdd 0 inverter
+""" + "".join(f"cw_{net} {net} 0 {{1f*wire}}\n" for net in
+              ["ckvco", "ckmod", "ckmod_last", "ckpre", "clkout", "ckdiv", "ckdiv_b", "p0", "p1", "p2", "p3", "p4",
+               "band0", "band1", "band2"]) + f"""
+{kick}{added}{characterise.vco_start('xvco')}
+.ic v(ckmod)=0 v(ckmod_last)=0 v(ckdiv)=0 v(ckpre)=0
+.options {TRANSIENT_OPTIONS}
+{saved(*PROBES)}.control
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+wrdata {name} {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+def oscillator_run(corner, setup, name, stop, step, **options):
+    run(corner, name, oscillator_deck(corner, setup, stop, step, name=name, **options))
+    try:
+        time_axis, waves = read_wrdata(corner.folder / name, PROBES)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    if time_axis[-1] < stop * 0.999:
+        raise SimulationError(f"{name} stopped at {time_axis[-1]:.4e} s of {stop:.4e} s")
+    return time_axis, waves
+
+
+def rising_edges(time_axis, wave, after):
+    level = (np.max(wave[time_axis > after]) + np.min(wave[time_axis > after])) / 2
+    found = crossings(time_axis, wave, level, "rise")
+    return found[found > after], level
+
+
+def period_of(edges):
+    if len(edges) < 4:
+        raise SimulationError(f"{len(edges)} rising edges, too few for a period")
+    return float(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+
+
+def kick_times(ring_rise, period, first_cycle):
+    """Kick starts at phases k / KICKS of cycles KICK_SPACING apart, counted from a ring1 rising edge."""
+    return np.array([ring_rise + (first_cycle + KICK_SPACING * index + index / KICKS) * period
+                     for index in range(KICKS)])
+
+
+def edge_shifts(reference, kicked, period):
+    """Kicked less reference edge time, edge by edge."""
+    if len(kicked) < len(reference) - 1 or abs(kicked[0] - reference[0]) > period / 4:
+        raise SimulationError("the kicked run's edges do not pair with the reference's")
+    count = min(len(reference), len(kicked))
+    return reference[:count], kicked[:count] - reference[:count]
+
+
+def kick_shifts(edges, shifts, starts, period):
+    """Timing shift each kick leaves on the edges KICK_SETTLE cycles and more after it.
+
+    The shift before a kick is read on the edges of the cycle and a half before it, and that after
+    it up to the next kick, so each kick's shift is its own even though the shifts accumulate.
+    """
+    result, spread, accumulated = [], [], []
+    bounds = list(starts[1:]) + [starts[-1] + KICK_SPACING * period]
+    for start, end in zip(starts, bounds):
+        before = shifts[(edges > start - 1.5 * period) & (edges <= start)]
+        after = shifts[(edges >= start + KICK_SETTLE * period) & (edges < end)]
+        if len(before) == 0 or len(after) < 2:
+            raise SimulationError(f"no settled edges around the kick at {start:.4e} s")
+        result.append(float(np.mean(after) - np.mean(before)))
+        spread.append(float(np.ptp(after)))
+        accumulated.append(float(np.mean(before)))
+    return np.array(result), np.array(spread), np.array(accumulated)
+
+
+def isf_figures(gamma):
+    """Gamma_rms and c0 of Gamma(x) = c0 / 2 + sum of c_n cos(n x + theta_n), from uniform samples."""
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.size < 8 or not np.all(np.isfinite(gamma)):
+        raise SimulationError("the impulse sensitivity needs eight finite samples at least")
+    return float(np.sqrt(np.mean(gamma ** 2))), float(2 * np.mean(gamma))
+
+
+def node_capacitance(time_axis, reference, kicked, starts, charge, shifts_before):
+    """q / dV of each kick, dV taken across the kick on the kicked run against the reference moved by the
+    shift that the earlier kicks left."""
+    values = []
+    for start, before in zip(starts, shifts_before):
+        end = start + 2 * KICK_EDGE + KICK_FLAT
+        jump = [np.interp(instant, time_axis, kicked) - np.interp(instant - before, time_axis, reference)
+                for instant in (start, end)]
+        values.append(charge / (jump[1] - jump[0]))
+    return np.array(values)
+
+
+def ring_noise_deck(corner, setup, instants):
+    """The ring's nodes and rail forced at each instant, with the current into ring1 as the output."""
+    vdd = corner.vdd
+    start, stop, per_decade = NOISE_SWEEP
+    vectors = ["onoise_spectrum"] + [f"onoise_n.xvco.{device}{part}" for device in RING_DEVICES.values()
+                                     for part in ("", "_1overf")]
+    steps = ""
+    for index, levels in enumerate(instants):
+        steps += "".join(f"alter vforce_{node} dc={levels[node]:.6f}\n" for node in ("ring1", "ring2", "ring3", "rail"))
+        steps += (f"noise v(sense) vvctrl dec {per_decade} {start:.3e} {stop:.3e} 1\n"
+                  f"setplot noise1\nwrdata ring_noise{index} {' '.join(vectors)}\ndestroy all\n")
+    forced = "".join(f"vforce_{node} xvco.{node} 0 dc {instants[0][node]:.6f}\n"
+                     for node in ("ring1", "ring2", "ring3", "rail"))
+    return corner.preamble(f"ring device noise at the cycle's bias points at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+{bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f} ac 1
+{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
+cload ckvco 0 3f
+{forced}hsense sense 0 vforce_ring1 1
+.options {NOISE_OPTIONS}
+.control
+{steps}.endc
+.end
+""", vectors
+
+
+def noise_table(path, vectors):
+    """Frequencies and the named densities (A / sqrt(Hz) through the 1 ohm sense) of one noise run."""
+    try:
+        frequency, waves = read_wrdata(path, vectors)
+    except MeasurementError as error:
+        raise SimulationError(f"noise output: {error}") from None
+    start, stop, _ = NOISE_SWEEP
+    if len(frequency) != NOISE_POINTS or not np.isclose(frequency[0], start) or not np.isclose(frequency[-1], stop):
+        raise SimulationError(f"{path}: {len(frequency)} noise points from {frequency[0]:.3e} to "
+                              f"{frequency[-1]:.3e} Hz, not {NOISE_POINTS} from {start:.0e} to {stop:.0e}")
+    for name, values in waves.items():
+        if np.any(values < 0):
+            raise SimulationError(f"{path}: negative density in {name}")
+    if not np.all(waves[vectors[0]] > 0):
+        raise SimulationError(f"{path}: the total noise is not positive")
+    return frequency, waves
+
+
+def at(frequency, psd, target):
+    return float(np.exp(np.interp(np.log(target), np.log(frequency), np.log(psd))))
+
+
+def bias_noise_deck(corner, setup, rail):
+    """The oscillator's bias with the tail current into the rail as the output.
+
+    The ring nodes are held at vdd, which turns the ring's pmos devices off, so only the tail and what
+    drives its gates reach the output.
+    """
+    vdd = corner.vdd
+    start, stop, per_decade = NOISE_SWEEP
+    devices = [f"xvco.{device}" for group in BIAS_GROUPS.values() for device in group] + \
+              [f"xbias.{device}" for device in BIAS_BLOCK]
+    vectors = ["onoise_spectrum"] + [f"onoise_n.{device}" for device in devices]
+    deck = corner.preamble(f"oscillator bias noise at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+{bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f} ac 1
+{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
+cload ckvco 0 3f
+""" + "".join(f"vforce_{node} xvco.{node} 0 dc {vdd:.4f}\n" for node in ("ring1", "ring2", "ring3")) + f"""vforce_rail xvco.rail 0 dc {rail:.6f}
+hsense sense 0 vforce_rail 1
+.options {NOISE_OPTIONS}
+.control
+op
+let tail_current = i(vforce_rail)
+echo tail_current = $&tail_current
+noise v(sense) vvctrl dec {per_decade} {start:.3e} {stop:.3e} 1
+setplot noise1
+wrdata bias_noise {' '.join(vectors)}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def pump_noise_deck(corner, setup):
+    """The pump's output current noise into vctrl held at the lock voltage, in each switch state."""
+    vdd = corner.vdd
+    start, stop, per_decade = NOISE_SWEEP
+    steps = ""
+    for state, (up, down) in PUMP_STATES.items():
+        steps += (f"alter vup dc={vdd * up:.4f}\nalter vupb dc={vdd * (1 - up):.4f}\n"
+                  f"alter vdn dc={vdd * down:.4f}\nalter vdnb dc={vdd * (1 - down):.4f}\n"
+                  f"noise v(sense) vup dec {per_decade} {start:.3e} {stop:.3e} 1\n"
+                  f"setplot noise1\nwrdata pump_noise_{state} onoise_spectrum\ndestroy all\n")
+    return corner.preamble(f"pump output noise at the lock voltage at {corner.name}") + f"""
+vdd vdd 0 {{vdd}}
+{bias_lines(pump=True)}{characterise.vco_bias_load()}vup up 0 dc {vdd:.4f} ac 1
+vupb upb 0 dc 0
+vdn dn 0 dc {vdd:.4f}
+vdnb dnb 0 dc 0
+xcp up upb dn dnb vctrl ib_cp vdd 0 cp
+vforce_vctrl vctrl 0 dc {setup['vlock']:.5f}
+hsense sense 0 vforce_vctrl 1
+.options {NOISE_OPTIONS}
+.control
+{steps}.endc
+.end
+"""
+
+
+def lock_point(corner):
+    setup = characterise.oscillator_setup(corner, FCW)
+    return {"band": setup["band"], "vlock": setup["vlock"], "fcw": FCW}
+
+
+
+def phases(instants, rises, period):
+    """Phase in cycles of each instant after the last ring1 rising edge before it."""
+    found = []
+    for instant in instants:
+        earlier = rises[rises <= instant]
+        if len(earlier) == 0 or instant - earlier[-1] > 1.5 * period:
+            raise SimulationError(f"no ring1 rising edge in the cycle before {instant:.4e} s")
+        found.append(float((instant - earlier[-1]) / period))
+    return np.array(found)
+
+
+def frequency_run(corner, setup, name, period, extra=0.0):
+    step = period / STEPS_PER_CYCLE
+    time_axis, waves = oscillator_run(corner, setup, name, SETTLE + PERIOD_CYCLES * period, step, extra=extra)
+    clock, _ = rising_edges(time_axis, waves["v(ckvco)"], SETTLE)
+    return time_axis, waves, period_of(clock)
+
+
+def measure_gain(corner, setup):
+    """Frequency with the tail current moved TAIL_STEP either way, which also gives the period, the rail
+    level and a ring1 rising edge for the kicked runs."""
+    period = 1 / (FCW * characterise.F_REF)
+    found = []
+    for name, extra in (("osc_more_current", TAIL_STEP), ("osc_less_current", -TAIL_STEP)):
+        time_axis, waves, cycle = frequency_run(corner, setup, name, period, extra=extra)
+        rises, _ = rising_edges(time_axis, waves["v(xvco.ring1)"], SETTLE)
+        found.append((cycle, float(np.mean(waves["v(xvco.rail)"][time_axis > SETTLE])), rises[-1]))
+    (faster, rail_more, _), (slower, rail_less, rise) = found
+    gain = (1 / faster - 1 / slower) / (2 * TAIL_STEP)
+    if not gain > 0:
+        raise SimulationError(f"the ring did not speed up with more tail current ({1 / slower:.6e} to "
+                              f"{1 / faster:.6e} Hz)")
+    period = (faster + slower) / 2
+    return {"current_step_a": TAIL_STEP, "dfdi_hz_per_a": gain, "frequency_more_hz": 1 / faster,
+            "frequency_less_hz": 1 / slower, "period_s": period, "rail_v": (rail_more + rail_less) / 2,
+            "ring_rise_s": rise}
+
+
+def measure_tail(corner, setup, rail):
+    """Tail current and its noise from the bias noise deck."""
+    deck, vectors = bias_noise_deck(corner, setup, rail)
+    figures, _ = run(corner, "bias_noise", deck)
+    if "tail_current" not in figures:
+        raise SimulationError("the bias noise deck printed no tail current")
+    frequency, waves = noise_table(corner.folder / "bias_noise", vectors)
+    groups = {}
+    for group, devices in BIAS_GROUPS.items():
+        groups[group] = sum(waves[f"onoise_n.xvco.{device}"] ** 2 for device in devices)
+    groups["bias_block"] = sum(waves[f"onoise_n.xbias.{device}"] ** 2 for device in BIAS_BLOCK)
+    return {"tail_current_a": abs(figures["tail_current"]), "rail_v": rail, "frequency_hz": list(frequency),
+            "tail_psd_a2_hz": list(waves["onoise_spectrum"] ** 2),
+            "groups_psd_a2_hz": {group: list(values) for group, values in groups.items()}}
+
+
+def measure_isf(corner, setup, period, ring_rise):
+    """Shift of ckvco's edges after each kick into ring1, against the same run with the kicks at zero."""
+    step = period / STEPS_PER_CYCLE
+    # the kicks begin two cycles after SETTLE, counted back from a late ring1 edge of the gain runs
+    ring_rise -= np.floor((ring_rise - SETTLE) / period - 2) * period
+    starts = kick_times(ring_rise, period, 0)
+    stop = starts[-1] + (KICK_SPACING + 1) * period
+    charge = KICK_CHARGE * float(os.environ.get("BUDGET_KICK_SCALE", "1"))
+    time_axis, reference = oscillator_run(corner, setup, "osc_reference", stop, step, kicks=starts, charge=0.0)
+    kicked_axis, kicked = oscillator_run(corner, setup, "osc_kicked", stop, step, kicks=starts, charge=charge)
+
+    edges, _ = rising_edges(time_axis, reference["v(ckvco)"], SETTLE)
+    kicked_edges, _ = rising_edges(kicked_axis, kicked["v(ckvco)"], SETTLE)
+    edges, shifts = edge_shifts(edges, kicked_edges, period)
+    shift, spread, before = kick_shifts(edges, shifts, starts, period)
+    rises, _ = rising_edges(time_axis, reference["v(xvco.ring1)"], SETTLE)
+    centres = starts + KICK_EDGE + KICK_FLAT / 2
+    phase = phases(centres, rises, period)
+
+    ring = reference["v(xvco.ring1)"][time_axis > SETTLE]
+    swing = float(np.max(ring) - np.min(ring))
+    kicked_ring = np.interp(time_axis, kicked_axis, kicked["v(xvco.ring1)"])
+    capacitance = node_capacitance(time_axis, reference["v(xvco.ring1)"], kicked_ring, starts, charge, before)
+    node = float(np.median(capacitance))
+    q_max = node * swing
+    gamma = -2 * np.pi * shift / period * q_max / charge
+    order = np.argsort(phase)
+    gamma_rms, c0 = isf_figures(gamma)
+
+    # the cycle before the first kick gives the bias points of the noise decks
+    first = rises[rises < starts[0]][-1]
+    instants = first + np.arange(BIAS_INSTANTS) / BIAS_INSTANTS * period
+    levels = [{node_name: float(np.interp(instant, time_axis, reference[f"v(xvco.{node_name})"]))
+               for node_name in ("ring1", "ring2", "ring3", "rail")} for instant in instants]
+    return {"charge_c": charge, "phase_cycles": list(phase[order]), "gamma": list(gamma[order]),
+            "shift_s": list(shift[order]), "settled_spread_s": list(spread[order]),
+            "capacitance_f": list(capacitance[order]), "node_capacitance_f": node, "swing_v": swing,
+            "q_max_c": q_max, "gamma_rms": gamma_rms, "c0": c0, "kick_node": KICK_NODE,
+            "bias_points": [dict(levels[index], phase_cycles=index / BIAS_INSTANTS)
+                            for index in range(BIAS_INSTANTS)]}
+
+
+def measure_ring_noise(corner, setup, points):
+    deck, vectors = ring_noise_deck(corner, setup, points)
+    run(corner, "ring_noise", deck)
+    table = []
+    for index, point in enumerate(points):
+        frequency, waves = noise_table(corner.folder / f"ring_noise{index}", vectors)
+        entry = {"phase_cycles": point["phase_cycles"], "frequency_hz": list(frequency),
+                 "total_a2_hz": list(waves["onoise_spectrum"] ** 2)}
+        for kind, device in RING_DEVICES.items():
+            whole = waves[f"onoise_n.xvco.{device}"] ** 2
+            flicker = waves[f"onoise_n.xvco.{device}_1overf"] ** 2
+            entry[f"{kind}_a2_hz"] = list(whole)
+            entry[f"{kind}_flicker_a2_hz"] = list(flicker)
+            entry[f"{kind}_thermal_a2_hz"] = list(np.maximum(whole - flicker, 0))
+        table.append(entry)
+    return table
+
+
+def measure_pump(corner, setup):
+    run(corner, "pump_noise", pump_noise_deck(corner, setup))
+    states = {}
+    for state in PUMP_STATES:
+        frequency, waves = noise_table(corner.folder / f"pump_noise_{state}", ["onoise_spectrum"])
+        states[state] = list(waves["onoise_spectrum"] ** 2)
+    rscale = float(os.environ.get("SIGNOFF_RSCALE", "nan"))
+    if not np.isfinite(rscale):
+        raise SimulationError("SIGNOFF_RSCALE is not set")
+    if corner.name not in RESET_PULSE:
+        raise SimulationError(f"no reset pulse of the PFD is known at corner {corner.name}")
+    return {"frequency_hz": list(frequency), "psd_a2_hz": states, "on_time_s": RESET_PULSE[corner.name],
+            "on_time_from": RESET_SOURCE,
+            "reference_period_s": 1 / characterise.F_REF, "r1_ohm": R1_NOMINAL * rscale, "vctrl_v": setup["vlock"]}
+
+
+def main():
+    corner = Corner()
+    spent = {}
+
+    def timed(name, measure, *args):
+        started = cpu_seconds()
+        result = measure(*args)
+        spent[name] = cpu_seconds() - started
+        return result
+
+    setup = timed("lock", lock_point, corner)
+    print(f"lock_band = {setup['band']}")
+    print(f"lock_vctrl = {setup['vlock']:.5f}")
+
+    gain = timed("gain", measure_gain, corner, setup)
+    period = gain["period_s"]
+    print(f"ring_freq_ghz = {1e-9 / period:.5f}")
+    tail = timed("bias", measure_tail, corner, setup, gain["rail_v"])
+    tail.update(gain)
+    isf = timed("isf", measure_isf, corner, setup, period, gain["ring_rise_s"])
+    ring = timed("ring_noise", measure_ring_noise, corner, setup, isf["bias_points"])
+    pump = timed("pump", measure_pump, corner, setup)
+
+    result = {
+        "run": f"bench budget at {corner.name}, {characterise.commit()}; ring, bias and pump on transistors; flicker "
+               f"noise at BSIM-CMG's defaults, as the ASAP7 cards set no noise parameters",
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "fcw": FCW, "band": setup["band"],
+        "vctrl_v": setup["vlock"], "period_s": period, "isf": isf, "ring_noise": ring, "bias": tail,
+        "pump": pump, "edges": "not built", "cpu_s": spent}
+    (corner.folder / "budget_sources.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    print(f"isf_gamma_rms = {isf['gamma_rms']:.4f}")
+    print(f"isf_c0 = {isf['c0']:.4f}")
+    print(f"isf_gamma_max = {max(abs(value) for value in isf['gamma']):.4f}")
+    print(f"ring1_cap_ff = {isf['node_capacitance_f'] * 1e15:.2f}")
+    print(f"ring1_swing_v = {isf['swing_v']:.4f}")
+    print(f"q_max_fc = {isf['q_max_c'] * 1e15:.3f}")
+    print(f"kick_settle_spread_ps = {max(isf['settled_spread_s']) * 1e12:.4f}")
+    for target, tag in ((1e6, "1mhz"), (100e6, "100mhz")):
+        for kind in RING_DEVICES:
+            worst = max(at(entry["frequency_hz"], entry[f"{kind}_a2_hz"], target) for entry in ring)
+            mean = np.mean([at(entry["frequency_hz"], entry[f"{kind}_a2_hz"], target) for entry in ring])
+            print(f"ring_{kind}_psd_{tag}_max = {worst:.4e}")
+            print(f"ring_{kind}_psd_{tag}_mean = {mean:.4e}")
+        print(f"tail_psd_{tag} = {at(tail['frequency_hz'], tail['tail_psd_a2_hz'], target):.4e}")
+        for state in PUMP_STATES:
+            print(f"pump_{state}_psd_{tag} = {at(pump['frequency_hz'], pump['psd_a2_hz'][state], target):.4e}")
+    print(f"tail_current_ma = {tail['tail_current_a'] * 1e3:.4f}")
+    print(f"dfdi_ghz_per_ma = {tail['dfdi_hz_per_a'] * 1e-12:.4f}")
+    print(f"pump_on_ps = {pump['on_time_s'] * 1e12:.2f}")
+    print(f"r1_kohm = {pump['r1_ohm'] / 1e3:.4f}")
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, MeasurementError) as failure:
+        print(f"budget bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
