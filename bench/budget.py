@@ -30,7 +30,7 @@ KICK_SETTLE = 2
 KICK_CHARGE = 1e-15
 KICK_EDGE = 0.5e-12
 KICK_FLAT = 1e-12
-KICK_NODE = "xvco.ring1"
+KICK_NODE = "ring1"
 
 # noise decks, which must not use KLU
 NOISE_OPTIONS = "abstol=1e-11 rshunt=1e9 reltol=1e-4"
@@ -95,10 +95,10 @@ def kick_wave(times, charge):
     return "pwl(" + " ".join(f"{time:.6e} {value:.6e}" for time, value in points) + ")"
 
 
-def oscillator_deck(corner, setup, stop, step, kicks=(), charge=0.0, extra=0.0, name="osc"):
+def oscillator_deck(corner, setup, stop, step, kicks=(), charge=0.0, extra=0.0, name="osc", node=KICK_NODE):
     """The ring at the lock point, vctrl held, bias from the bias block and the whole loop's load on ckvco."""
     vdd = corner.vdd
-    kick = f"ikick 0 {KICK_NODE} {kick_wave(kicks, charge)}\n" if len(kicks) else ""
+    kick = f"ikick 0 xvco.{node} {kick_wave(kicks, charge)}\n" if len(kicks) else ""
     added = f"iextra 0 xvco.rail dc {extra:.6e}\n" if extra else ""
     return corner.preamble(f"ring at the lock point of band {setup['band']} at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
@@ -263,12 +263,13 @@ def bias_noise_deck(corner, setup, rail):
     devices = [f"xvco.{device}" for group in BIAS_GROUPS.values() for device in group] + \
               [f"xbias.{device}" for device in BIAS_BLOCK]
     vectors = ["onoise_spectrum"] + [f"onoise_n.{device}" for device in devices]
+    held = "".join(f"vforce_{node} xvco.{node} 0 dc {vdd:.4f}\n" for node in ("ring1", "ring2", "ring3"))
     deck = corner.preamble(f"oscillator bias noise at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f} ac 1
 {band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 cload ckvco 0 3f
-""" + "".join(f"vforce_{node} xvco.{node} 0 dc {vdd:.4f}\n" for node in ("ring1", "ring2", "ring3")) + f"""vforce_rail xvco.rail 0 dc {rail:.6f}
+{held}vforce_rail xvco.rail 0 dc {rail:.6f}
 hsense sense 0 vforce_rail 1
 .options {NOISE_OPTIONS}
 .control
@@ -377,22 +378,29 @@ def measure_isf(corner, setup, period, ring_rise):
     ring_rise -= np.floor((ring_rise - SETTLE) / period - 2) * period
     starts = kick_times(ring_rise, period, 0)
     stop = starts[-1] + (KICK_SPACING + 1) * period
+    # a hand run may scale the kicks or move them to another ring node, to check linearity and the stages
     charge = KICK_CHARGE * float(os.environ.get("BUDGET_KICK_SCALE", "1"))
-    time_axis, reference = oscillator_run(corner, setup, "osc_reference", stop, step, kicks=starts, charge=0.0)
-    kicked_axis, kicked = oscillator_run(corner, setup, "osc_kicked", stop, step, kicks=starts, charge=charge)
+    node = os.environ.get("BUDGET_KICK_NODE", KICK_NODE)
+    if node not in ("ring1", "ring2", "ring3"):
+        raise SimulationError(f"no ring node {node} to kick")
+    wave = f"v(xvco.{node})"
+    time_axis, reference = oscillator_run(corner, setup, "osc_reference", stop, step, kicks=starts, charge=0.0,
+                                          node=node)
+    kicked_axis, kicked = oscillator_run(corner, setup, "osc_kicked", stop, step, kicks=starts, charge=charge,
+                                         node=node)
 
     edges, _ = rising_edges(time_axis, reference["v(ckvco)"], SETTLE)
     kicked_edges, _ = rising_edges(kicked_axis, kicked["v(ckvco)"], SETTLE)
     edges, shifts = edge_shifts(edges, kicked_edges, period)
     shift, spread, before = kick_shifts(edges, shifts, starts, period)
-    rises, _ = rising_edges(time_axis, reference["v(xvco.ring1)"], SETTLE)
+    rises, _ = rising_edges(time_axis, reference[wave], SETTLE)
     centres = starts + KICK_EDGE + KICK_FLAT / 2
     phase = phases(centres, rises, period)
 
-    ring = reference["v(xvco.ring1)"][time_axis > SETTLE]
+    ring = reference[wave][time_axis > SETTLE]
     swing = float(np.max(ring) - np.min(ring))
-    kicked_ring = np.interp(time_axis, kicked_axis, kicked["v(xvco.ring1)"])
-    capacitance = node_capacitance(time_axis, reference["v(xvco.ring1)"], kicked_ring, starts, charge, before)
+    kicked_ring = np.interp(time_axis, kicked_axis, kicked[wave])
+    capacitance = node_capacitance(time_axis, reference[wave], kicked_ring, starts, charge, before)
     node = float(np.median(capacitance))
     q_max = node * swing
     gamma = -2 * np.pi * shift / period * q_max / charge
@@ -407,7 +415,7 @@ def measure_isf(corner, setup, period, ring_rise):
     return {"charge_c": charge, "phase_cycles": list(phase[order]), "gamma": list(gamma[order]),
             "shift_s": list(shift[order]), "settled_spread_s": list(spread[order]),
             "capacitance_f": list(capacitance[order]), "node_capacitance_f": node, "swing_v": swing,
-            "q_max_c": q_max, "gamma_rms": gamma_rms, "c0": c0, "kick_node": KICK_NODE,
+            "q_max_c": q_max, "gamma_rms": gamma_rms, "c0": c0, "kick_node": node,
             "bias_points": [dict(levels[index], phase_cycles=index / BIAS_INSTANTS)
                             for index in range(BIAS_INSTANTS)]}
 
@@ -480,8 +488,8 @@ def main():
     print(f"isf_gamma_rms = {isf['gamma_rms']:.4f}")
     print(f"isf_c0 = {isf['c0']:.4f}")
     print(f"isf_gamma_max = {max(abs(value) for value in isf['gamma']):.4f}")
-    print(f"ring1_cap_ff = {isf['node_capacitance_f'] * 1e15:.2f}")
-    print(f"ring1_swing_v = {isf['swing_v']:.4f}")
+    print(f"kick_node_cap_ff = {isf['node_capacitance_f'] * 1e15:.2f}")
+    print(f"kick_node_swing_v = {isf['swing_v']:.4f}")
     print(f"q_max_fc = {isf['q_max_c'] * 1e15:.3f}")
     print(f"kick_settle_spread_ps = {max(isf['settled_spread_s']) * 1e12:.4f}")
     for target, tag in ((1e6, "1mhz"), (100e6, "100mhz")):
