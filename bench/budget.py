@@ -30,6 +30,8 @@ KICK_SETTLE = 2
 KICK_CHARGE = 1e-15
 KICK_EDGE = 0.5e-12
 KICK_FLAT = 1e-12
+# The three stages are alike, so ring1's sensitivity serves all three. Kicked on ring2 at tt on commit 28fa1bc,
+# with phases from ring2's own edge, the sensitivity came within 0.05 rms of ring1's and q_max within 1.2 %.
 KICK_NODE = "ring1"
 
 # noise decks, which must not use KLU
@@ -39,7 +41,7 @@ NOISE_POINTS = 31
 BIAS_INSTANTS = 12
 RING_DEVICES = {"pmos": "nring_p3", "nmos": "nring_n3"}
 
-# the bias noise deck's devices, grouped as finding 29 names the paths
+# the bias noise deck's devices, by the paths of the design review's finding 29
 BIAS_GROUPS = {
     "tail": ["ntail", "ntail_casc"],
     "replica_amplifier": ["namp_tail", "namp_in_replica", "namp_in_ctrl", "namp_load_diode", "namp_load_out",
@@ -401,8 +403,8 @@ def measure_isf(corner, setup, period, ring_rise):
     swing = float(np.max(ring) - np.min(ring))
     kicked_ring = np.interp(time_axis, kicked_axis, kicked[wave])
     capacitance = node_capacitance(time_axis, reference[wave], kicked_ring, starts, charge, before)
-    node = float(np.median(capacitance))
-    q_max = node * swing
+    median = float(np.median(capacitance))
+    q_max = median * swing
     gamma = -2 * np.pi * shift / period * q_max / charge
     order = np.argsort(phase)
     gamma_rms, c0 = isf_figures(gamma)
@@ -414,7 +416,7 @@ def measure_isf(corner, setup, period, ring_rise):
                for node_name in ("ring1", "ring2", "ring3", "rail")} for instant in instants]
     return {"charge_c": charge, "phase_cycles": list(phase[order]), "gamma": list(gamma[order]),
             "shift_s": list(shift[order]), "settled_spread_s": list(spread[order]),
-            "capacitance_f": list(capacitance[order]), "node_capacitance_f": node, "swing_v": swing,
+            "capacitance_f": list(capacitance[order]), "node_capacitance_f": median, "swing_v": swing,
             "q_max_c": q_max, "gamma_rms": gamma_rms, "c0": c0, "kick_node": node,
             "bias_points": [dict(levels[index], phase_cycles=index / BIAS_INSTANTS)
                             for index in range(BIAS_INSTANTS)]}

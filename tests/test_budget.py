@@ -79,6 +79,7 @@ def test_pump_noise_deck_sets_each_switch_state(corner):
     for state in budget.PUMP_STATES:
         assert f"wrdata pump_noise_{state} onoise_spectrum" in deck
     assert "alter vdn dc=0.0000" in deck and "alter vup dc=0.7000" in deck
+    assert "xcp up upb dn dnb vctrl ib_cp" in deck and "Ncp_load" not in deck
 
 
 def test_noise_table_reads_a_sweep(tmp_path):

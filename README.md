@@ -112,6 +112,39 @@ The figures below are from the sign-off run of commit 896ad64, with the sign-off
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
+### Noise budget sources
+
+Bench `budget` measures the simulated sources of the noise budget at the lock point of FCW 20.4375, which is the band that band search picks and the lock voltage on that band's curve (`characterise.oscillator_setup`, as bench loop finds them). In every deck vctrl is held at the lock voltage by an ideal source and the bias comes from the bias block. In the transients the ring drives the whole loop's load on ckvco: the output buffer into 20 fF, the MMD at ratio 20, the retimer and the prescaler. The bench writes `budget_sources.json` in its run folder and prints the figures below. ngspice has no periodic noise analysis and its devices are silent in transient, so these are sensitivities and device noise from which the budget estimates the jitter. Flicker noise is at BSIM-CMG's default coefficients, because the ASAP7 model cards set none.
+
+| source | deck | result |
+|---|---|---|
+| impulse sensitivity | two transients at 200 steps a cycle, one with 20 charge kicks of 1 fC into ring1, each a 1.5 ps trapezoid, at phases k/20 in cycles 4 apart, and one with the same source at zero | Gamma(x) at 20 phases, Gamma_rms, c0, q_max |
+| ring devices | `.noise` with ring1, ring2, ring3 and the rail forced at 12 instants of one cycle of the unkicked run, the current into ring1's source as the output, 1 MHz to 1 GHz | current PSD at each instant, in total and for each of ring1's drivers (nring_p3, nring_n3) as thermal and flicker parts |
+| oscillator bias | `.noise` with the ring nodes at vdd, so that the ring's pmos devices are off, the rail forced at its running level and the tail current as the output | tail current PSD, in total and by tail, replica amplifier, replica branch, cascode gate, quiet supply and bias block |
+| tail current gain | two transients with 50 uA added to and taken from the rail | df/dI |
+| pump | `.noise` of the pump and bias block with vctrl forced, both switches on (the reset overlap), up alone and down alone | current PSD into vctrl, the on-time and R1 |
+
+A kick's timing shift is the shift of ckvco's rising edges 2 to 4 cycles after it, less the shift before it, against the unkicked run. Its phase x is counted from ring1's rising crossing at mid-swing. Gamma = -2 pi (shift / T) (q_max / q) is positive where a kick advances the edge, and c0 follows Gamma(x) = c0 / 2 + sum of c_n cos(n x + theta_n). q_max is the node's capacitance times its swing, with the capacitance taken as the median of q / dV across the kicks. The bias points of the ring noise deck are phased on the same ring1 edge. The pmos drivers' noise current leaves the rail as it enters ring1, so that part also reaches the frequency through df/dI, as the tail current's noise does. The pump's on-time at lock is the PFD's reset pulse from bench pfd at the corner (sign-off run of commit 9da741f), and R1 is 3.5 kOhm times the corner's rscale.
+
+The figures below come from `signoff sim signoff/pll.toml budget` at tt and ss on commit 3143431. PSDs are in A^2/Hz, and a ring device's PSD is its mean over the 12 bias points.
+
+| figure | tt | ss |
+|---|---|---|
+| band; lock voltage, V; ring frequency, GHz | 4; 0.2759; 5.1085 | 5; 0.3419; 5.1038 |
+| Gamma_rms; c0; largest Gamma | 0.917; 1.194; 1.554 | 0.830; 0.979; 1.413 |
+| ring1 capacitance, fF; swing, V; q_max, fC | 546; 0.402; 219.5 | 415; 0.350; 145.3 |
+| nring_p3 at 1 MHz and 100 MHz | 4.89e-22, 4.25e-22 | 3.98e-22, 3.61e-22 |
+| nring_n3 at 1 MHz and 100 MHz | 7.03e-22, 6.03e-22 | 5.46e-22, 4.88e-22 |
+| tail current, mA; df/dI, GHz/mA | 4.323; 0.831 | 3.190; 1.028 |
+| tail current noise at 1 MHz and 100 MHz | 6.67e-20, 2.44e-20 | 4.84e-20, 1.88e-20 |
+| replica branch and replica amplifier share of it at 1 MHz | 5.49e-20, 1.00e-20 | 4.02e-20, 6.11e-21 |
+| pump, both switches on, at 1 MHz and 100 MHz | 1.90e-23, 1.80e-23 | 2.05e-23, 1.90e-23 |
+| pump, up alone and down alone, at 1 MHz | 1.02e-22, 1.12e-22 | 8.62e-23, 9.97e-23 |
+| pump on-time, ps; R1, kOhm | 42.3; 3.50 | 58.3; 4.03 |
+| CPU, minutes | 3.50 | 3.41 |
+
+The replica branch's noise dominates the tail current, as the design review expects in finding 29. With both switches on, the noise of the bias that the up and down sources share cancels at vctrl, so the overlap is quieter than either side alone. The two transients of the impulse sensitivity take 2.8 of the 3.5 CPU minutes at tt. Doubling the kicks' charge (`BUDGET_KICK_SCALE=2`) doubled the shifts with a fitted ratio of 1.998, and no shift moved more than 0.010 ps from twice its value, against shifts up to 0.22 ps (hand run at tt on commit 3143431). Kicked on ring2 instead (`BUDGET_KICK_NODE=ring2`), with phases counted from ring2's own rising edge, the sensitivity came within 0.05 rms of ring1's at every phase, with Gamma_rms 0.906, c0 1.148 and q_max 216.9 fC (hand run at tt on commit 28fa1bc), so ring1's sensitivity serves all three stages. The noise of each edge of the delay line, the divider chain and the PFD is not measured yet.
+
 ### Cost of the sign-off run
 
 The sign-off run of commit 896ad64 took 19.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 120.9 CPU minutes (7,218 s user and 34 s system). The same run of commit 5570b9a took 62.0 minutes and 255.5 CPU minutes on the same machine, while this work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`), with the run of 5570b9a in brackets.
@@ -185,7 +218,7 @@ The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases ar
 | folder | contents |
 |---|---|
 | `spice/` | one `.subckt` a block, and `pll_core.sp`, which connects them |
-| `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`) and `logic` |
+| `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`), `budget` and `logic` |
 | `rtl/` | the control logic `pll_ctrl`, its signs table and its co-simulation wrapper |
 | `model/` | the real-number model of the loop, its runner, and the behavioural divider of the settling run |
 | `measure/` | edge, TIE, frequency, lock, phase-error, loop-response and spectrum measurements |
