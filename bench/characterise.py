@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from spicerun import ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved
+from spicerun import OP_FAILED, ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -629,16 +629,24 @@ def quiet_running(corner, band, vctrl):
 
     def drift(name, start):
         held = "" if start is None else f"\n.ic v(xdut.quiet_vdd)={start:.6f}"
-        deck = corner.preamble(f"quiet supply drift at band {band} and {corner.name}") + circuit + held + f"""
+
+        def deck(options):
+            return corner.preamble(f"quiet supply drift at band {band} and {corner.name}") + circuit + held + f"""
 * the drift is tens of microvolts over the window, so the run holds the supply to a microvolt
-.options reltol=1e-6 vntol=1e-8
+.options reltol=1e-6{options}
 .control
 tran 2p {QUIET_DRIFT_TO:.4e} 0 2p
 wrdata {name} v(xdut.quiet_vdd) v(ckvco)
 .endc
 .end
 """
-        run(corner, name, deck)
+        # as in bench vco, an operating point that fails is tried again without the direct iteration
+        try:
+            run(corner, name, deck(""))
+        except SimulationError:
+            if OP_FAILED not in (corner.folder / f"{name}.log").read_text(errors="replace"):
+                raise
+            run(corner, name, deck(" noopiter"))
         time_axis, waves = read_wrdata(corner.folder / name, ["v(xdut.quiet_vdd)", "v(ckvco)"])
         if time_axis[-1] < QUIET_DRIFT_TO * 0.999:
             raise SimulationError(f"{name}: stopped at {time_axis[-1]:.3e} s")
