@@ -55,7 +55,7 @@ Na2 m2 vctrl t2 vdd pmos_slvt l=20n nfin=16 $ low vsg for the 0.40 V input
 Nb2 dum dum t2 vdd pmos_slvt l=20n nfin=16 $ matches na2
 Nl2a m2 m2 vss vss nmos_lvt l=40n nfin=12 $ mirror load
 Nl2b dum m2 vss vss nmos_lvt l=40n nfin=12 $ matches nl2a
-Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=320 $ about 160 fF: a source switched alone moves dum, and the
+Ncdum vdd dum vdd vdd pmos_slvt l=200n nfin=640 $ about 320 fF: a source switched alone moves dum, and the
 * pump's other drain shares that step with vctrl, which took 10 % of the current at 40 fF
 
 cw_up_main up_main vss {0.15f*wire}
