@@ -232,7 +232,7 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
    * - 28
      - The pump's up and down switches were driven by a NAND2 and a NOR2, so up and down took different paths, and the pin choice moved the lock offset from -0.9 to +13.6 ps.
      - medium
-     - The PFD's flops are held in reset while the pump is disabled, released by a latch on ckref's low phase, and four identical inverters drive the four switches.
+     - The PFD's flops are held in reset while the pump is disabled, released by a latch on ckref's low phase, and four identical inverters drive the four switches. The dummy node carries 320 fF, so that a source switched alone hardly moves it and the other source's drain brings no step into vctrl.
      - The project's row pump_updn_match on bench ``loop`` at every corner, and pump_enable_charge on bench ``model``.
    * - 29
      - The noise budget counted the tail's own devices and not the replica branch and amplifier, whose noise reaches the ring 19.6 times larger in power.
@@ -252,5 +252,5 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
    * - 32
      - ``make loop`` at tt started 0.146 % slow from the fitted curve's voltage and was still 39 ps from lock after 64 cycles.
      - high
-     - As finding 30, for every whole-loop deck.
+     - As finding 30, for every whole-loop deck, and each starts the oscillator's quiet supply where it settles once the ring runs (``characterise.quiet_running``).
      - The project's row start_error on bench ``top``, and ``make loop`` at each corner by hand, in the README.

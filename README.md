@@ -27,8 +27,8 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | cp | leakage into vctrl with up and dn low, nA; supply power, uW | 0.003; 81.8 | 0.43; 89.4 | 0.002; 79.4 |
 | lf | impedance at vctrl at 3 MHz, ohm (row lf_z_3mhz, 2,600 to 4,500) | 3443 | 3927 | 2950 |
 | pfd | reset pulse, ps | 42.3 | 58.3 | 31.7 |
-| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1) | 1.052 | 1.011 | 1.024 |
-| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA | 19.31, 19.68 | 22.32, 22.54 | 18.04, 17.96 |
+| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1; sign-off run of commit 947e0ee) | 1.050 | 1.010 | 1.023 |
+| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA (sign-off run of commit 947e0ee) | 21.18, 21.17 | 24.44, 24.26 | 19.64, 19.22 |
 | bbpd | decision offset against equal pump pulses, ps | +0.71 (-0.81) | +0.26 (-1.24) | +0.23 (-0.72) |
 | bbpd | phase window, ckfb late and early, ps | 99, 87 | 139, 127 | 73, 60 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
@@ -68,16 +68,16 @@ Bench `model` characterises its corner and runs the real-number model around the
 | converged gain and skew codes at 20+1/64 | | 23, 18 | 35, 20 | 37, 17 |
 | converged gain and skew codes at 20.4375 | | 19, 20 | 31, 20 | 34, 19 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 19 | 1, 33 | 1, 34 |
-| pump, effective up and down current at vctrl 0.22 V, uA | | 19.3, 20.0 | 22.3, 23.0 | 18.0, 18.7 |
-| pump, effective up and down current at vctrl 0.31 V, uA | | 19.3, 19.8 | 22.0, 22.9 | 18.0, 17.8 |
-| pump, effective up and down current at vctrl 0.40 V, uA | | 19.5, 19.1 | 21.3, 22.0 | 17.5, 17.7 |
-| pump, net charge at zero phase error at 0.31 V, fC |  | +0.012 | +0.023 | -0.003 |
+| pump, effective up and down current at vctrl 0.22 V, uA | | 21.5, 21.4 | 24.8, 25.1 | 19.8, 19.9 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 21.2, 21.4 | 24.1, 24.7 | 19.6, 19.0 |
+| pump, effective up and down current at vctrl 0.40 V, uA | | 21.0, 20.8 | 23.0, 23.8 | 18.9, 19.2 |
+| pump, net charge at zero phase error at 0.31 V, fC |  | +0.016 | +0.029 | -0.001 |
 | BBPD flip point, ckfb minus ckref, ps |  | 2.59 | 3.38 | 2.11 |
 | quiet supply time constant, us |  | 0.51 | 0.75 | 0.40 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
 | R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
-Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop. Since the blocks were drawn at transistor level and the 0.1 fF node capacitance removed, the PFD's pulses reach the rails at zero error without it, and the rows above moved as their brackets show (sign-off runs of commits 896ad64 and 5570b9a).
+The pump's four rows above come from the sign-off run of commit 947e0ee, after the pump's dummy capacitor grew from 40 to 320 fF (`doc/failures.rst`), and the rest of the table from that of 896ad64. Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop. Since the blocks were drawn at transistor level and the 0.1 fF node capacitance removed, the PFD's pulses reach the rails at zero error without it, and the rows above moved as their brackets show (sign-off runs of commits 896ad64 and 5570b9a).
 
 ### Closed loop
 
@@ -87,28 +87,29 @@ Every deck runs the circuit as drawn, with the specification's wire loads and no
 
 The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. The first dry run also gives the deck's own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every later run starts the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). From the second dry run on, the start voltage is moved by the frequency error over the curve's slope until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
-The figures below are from the sign-off run of commit 896ad64, with the sign-off run of commit 5570b9a in brackets.
+The figures below are from the sign-off run of commit 947e0ee, with the sign-off run of commit 5570b9a in brackets.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.995 (0.609) | 1.656 (0.717) | 1.757 (1.506) |
-| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 1.095 (1.111) | 2.393 (1.727) | 1.752 (1.878) |
-| loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 (-2.0) | -0.9 (+7.7) | -2.5 (-8.4) |
-| loop: frequency error over the first 10 cycles, % | 0.05 | 0.033 (0.033) | 0.027 (0.016) | 0.031 (0.040) |
-| loop: model_error_pct (row model_agreement) | 20 | 1.4 (3.5) | 2.5 (7.9) | 1.7 (3.9) |
-| loop: the model's settled PFD phase error, ps |  | -2.7 (-2.0) | -1.0 (+8.1) | -2.5 (-8.5) |
-| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 3.05 | 3.56 | 0.77 |
-| loop: the same pump's lock offset, ps |  | -1.5 (-0.9) | -0.3 (+8.5) | -0.9 (-6.6) |
-| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.0022 | 0.0007 | 0.0029 |
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.659 (0.609) | 1.369 (0.717) | 1.358 (1.506) |
+| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.762 (1.111) | 2.085 (1.727) | 1.400 (1.878) |
+| loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 (-2.0) | -1.2 (+7.7) | -2.6 (-8.4) |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.036 (0.033) | 0.029 (0.016) | 0.033 (0.040) |
+| loop: model_error_pct (row model_agreement) | 20 | 1.7 (3.5) | 1.8 (7.9) | 1.8 (3.9) |
+| loop: the model's settled PFD phase error, ps |  | -2.8 (-2.0) | -1.3 (+8.1) | -2.6 (-8.5) |
+| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.33 | 2.82 | 1.76 |
+| loop: the same pump's lock offset, ps |  | -1.6 (-0.9) | -0.5 (+8.5) | -1.0 (-6.6) |
+| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.0020 | 0.0023 | 0.0005 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
 | top: correction flag (row loop_correction) | 1 | 1 (1) | 1 (1) | 1 (1) |
-| top: pump balance over the first two comparisons, ps |  | 21.5 (11.2) | 4.2 (8.7) | 24.5 (10.8) |
-| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.83 (3.87) | n/a | n/a |
-| loop: pump at the lock voltage, up and down current, uA | | 19.3, 19.9 | 21.9, 22.7 | 18.0, 18.1 |
+| top: pump balance over the first two comparisons, ps |  | 26.0 (11.2) | 29.5 (8.7) | 24.5 (10.8) |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 (3.87) | n/a | n/a |
+| loop: pump at the lock voltage, up and down current, uA | | 21.3, 21.4 | 23.8, 24.5 | 19.7, 19.4 |
 | loop: preset band, range, gain; lock voltage, V | | 4, 1, 19; 0.276 | 5, 1, 33; 0.342 | 3, 1, 34; 0.274 |
-| top: start voltage at the curve and after refinement, V | | 0.2759, 0.2782 | 0.3419, 0.3504 | 0.2743, 0.2745 |
+| top: start voltage at the curve and after refinement, V | | 0.2759, 0.2756 | 0.3419, 0.3405 | 0.2743, 0.2734 |
+| top: the quiet supply's start above its operating point, mV | | 1.87 | 1.15 | 2.69 |
 
-`make loop`, the whole transistor loop for 64 cycles from the same start, does not lock at tt or ss: from a dry-run start within 0.005 %, its first 10 cycles ran 0.133 and 0.545 % off and its TIE over the last 32 cycles was 13.3 and 28.6 ps p-p (hand runs on commit 9da741f, 38 and 31 CPU minutes in the main run). Its ff run stopped at the delay line's settling check, which has since changed, and was not repeated. It stands in `signoff/pending` as make_loop.
+`make loop`, the whole transistor loop for 64 cycles from the same start, ends in lock at every corner. At tt, ss and ff its first 10 cycles ran 0.039, 0.025 and 0.034 % off, its output TIE over the last 32 cycles was 7.95, 3.41 and 2.89 ps p-p and its PFD error 7.68, 3.20 and 2.88 ps p-p, settling at -15.1, +6.3 and -5.7 ps (hand runs on commit c21f8b0, whose pump's dummy capacitor was 160 fF; 41.1, 31.9 and 49.8 CPU minutes in the main run and 47.6, 36.8 and 61.2 for the bench, with up to 13 simulations sharing the 8 cores). At tt the quiet supply still rose 0.46 mV over the run, because the whole loop's drop at the ring's start (2.7 mV) is larger than bench vco's circuit gives (1.9 mV), and the loop was still following it at the end.
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
@@ -147,16 +148,17 @@ The replica branch's noise dominates the tail current, as the design review expe
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 896ad64 took 19.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 120.9 CPU minutes (7,218 s user and 34 s system). The same run of commit 5570b9a took 62.0 minutes and 255.5 CPU minutes on the same machine, while this work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`), with the run of 5570b9a in brackets.
+The sign-off run of commit 947e0ee took 34.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 140.1 CPU minutes (8,369 s user and 40 s system), while six hand runs of the closed loop shared the machine. That of commit 896ad64 took 19.7 minutes and 120.9 CPU minutes on the same machine alone, and that of commit 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 947e0ee, with the run of 896ad64 and then that of 5570b9a in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 11.3 (30.5) | 10.6 (31.3) | 11.2 (33.5) |
-| top | 13.8 (24.8) | 10.8 (16.3) | 15.7 (23.3) |
-| model | 5.1 (16.4) | 5.1 (14.9) | 5.5 (20.3) |
-| power | 9.1 (15.6) | | |
+| loop | 11.9 (11.3, 30.5) | 12.0 (10.6, 31.3) | 12.2 (11.2, 33.5) |
+| top | 14.4 (13.8, 24.8) | 11.2 (10.8, 16.3) | 22.0 (15.7, 23.3) |
+| model | 5.3 (5.1, 16.4) | 5.1 (5.1, 14.9) | 5.4 (5.5, 20.3) |
+| power | 13.5 (9.1, 15.6) | | |
+| budget | | 3.7 (new) | |
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 53 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Each whole-loop bench runs three dry runs to refine its start voltage, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 45 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss only, for the jitter rows. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 6.3 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
