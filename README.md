@@ -109,7 +109,7 @@ The figures below are from the sign-off run of commit 947e0ee, with the sign-off
 | top: start voltage at the curve and after refinement, V | | 0.2759, 0.2756 | 0.3419, 0.3405 | 0.2743, 0.2734 |
 | top: the quiet supply's start above its operating point, mV | | 1.87 | 1.15 | 2.69 |
 
-`make loop`, the whole transistor loop for 64 cycles from the same start, ends in lock at every corner. At tt, ss and ff its first 10 cycles ran 0.039, 0.025 and 0.034 % off, its output TIE over the last 32 cycles was 7.95, 3.41 and 2.89 ps p-p and its PFD error 7.68, 3.20 and 2.88 ps p-p, settling at -15.1, +6.3 and -5.7 ps (hand runs on commit c21f8b0, whose pump's dummy capacitor was 160 fF; 41.1, 31.9 and 49.8 CPU minutes in the main run and 47.6, 36.8 and 61.2 for the bench, with up to 13 simulations sharing the 8 cores). At tt the quiet supply still rose 0.46 mV over the run, because the whole loop's drop at the ring's start (2.7 mV) is larger than bench vco's circuit gives (1.9 mV), and the loop was still following it at the end.
+`make loop`, the whole transistor loop for 64 cycles from the same start, ends in lock at every corner. At tt, ss and ff its first 10 cycles ran 0.040, 0.026 and 0.034 % off, its output TIE over the last 32 cycles was 7.73, 3.46 and 2.84 ps p-p and its PFD error 7.48, 3.24 and 2.85 ps p-p, settling at -15.0, +5.6 and -5.7 ps (hand runs on commit 947e0ee with the oscillator's bias and quiet-supply nodes saved as well; 41.3, 32.4 and 49.6 CPU minutes in the main run and 47.2, 37.3 and 61.2 for the bench, with up to 11 simulations sharing the 8 cores). On commit c21f8b0, whose pump's dummy capacitor was 160 fF, the same runs gave 7.95, 3.41 and 2.89 ps p-p. At tt the quiet supply still rose 0.47 mV over the run, because the whole loop's drop at the ring's start (2.7 mV) is larger than bench vco's circuit gives (1.9 mV), and the loop was still following it at the end.
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
@@ -148,17 +148,17 @@ The replica branch's noise dominates the tail current, as the design review expe
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 947e0ee took 34.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 140.1 CPU minutes (8,369 s user and 40 s system), while six hand runs of the closed loop shared the machine. That of commit 896ad64 took 19.7 minutes and 120.9 CPU minutes on the same machine alone, and that of commit 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 947e0ee, with the run of 896ad64 and then that of 5570b9a in brackets.
+The sign-off run of commit 393b514, whose circuits and benches are those of 947e0ee, took 27.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 132.5 CPU minutes (7,914 s user and 36 s system), while three hand runs of the whole loop shared the machine. That of 947e0ee took 34.1 minutes and 140.1 CPU minutes with six hand runs beside it, that of 896ad64 19.7 minutes and 120.9 CPU minutes on the machine alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 393b514, with the run of 896ad64 and then that of 5570b9a in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 11.9 (11.3, 30.5) | 12.0 (10.6, 31.3) | 12.2 (11.2, 33.5) |
-| top | 14.4 (13.8, 24.8) | 11.2 (10.8, 16.3) | 22.0 (15.7, 23.3) |
-| model | 5.3 (5.1, 16.4) | 5.1 (5.1, 14.9) | 5.4 (5.5, 20.3) |
-| power | 13.5 (9.1, 15.6) | | |
-| budget | | 3.7 (new) | |
+| loop | 10.9 (11.3, 30.5) | 10.7 (10.6, 31.3) | 10.8 (11.2, 33.5) |
+| top | 13.4 (13.8, 24.8) | 10.9 (10.8, 16.3) | 20.9 (15.7, 23.3) |
+| model | 5.4 (5.1, 16.4) | 5.5 (5.1, 14.9) | 5.6 (5.5, 20.3) |
+| power | 12.8 (9.1, 15.6) | | |
+| budget | | 3.8 (new) | |
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 45 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss only, for the jitter rows. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 6.3 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 48 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss only, for the jitter rows. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
