@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
-from spicerun import Corner, SimulationError, cpu_seconds, run, saved
+from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, run, saved
 from measure import MeasurementError, crossings, read_wrdata
 
 FCW = 20.4375
@@ -458,13 +458,8 @@ def measure_pump(corner, setup):
 
 def main():
     corner = Corner()
-    spent = {}
-
-    def timed(name, measure, *args):
-        started = cpu_seconds()
-        result = measure(*args)
-        spent[name] = cpu_seconds() - started
-        return result
+    spent = StepTimes()
+    timed = spent.timed
 
     setup = timed("lock", lock_point, corner)
     print(f"lock_band = {setup['band']}")

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from spicerun import OP_FAILED, ROOT, SimulationError, cpu_seconds, need, run, run_converged, run_started, saved
+from spicerun import (OP_FAILED, ROOT, SimulationError, StepTimes, cpu_seconds, need, run, run_converged,
+                      run_started, saved)
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -1131,13 +1132,8 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
     Bench loop calls this too, with oscillator False where its settling run holds a fitted
     oscillator of its own, and with the pump run only at the two voltages around its lock voltage.
     """
-    spent = {}
-
-    def timed(name, measure, *args):
-        started = cpu_seconds()
-        result = measure(*args)
-        spent[name] = cpu_seconds() - started
-        return result
+    spent = StepTimes()
+    timed = spent.timed
 
     if oscillator:
         curves, pole = timed("vco", vco_sweep, corner)

@@ -50,6 +50,16 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
+class StepTimes(dict):
+    """CPU seconds spent in each named step of a bench."""
+
+    def timed(self, name, measure, *args):
+        started = cpu_seconds()
+        result = measure(*args)
+        self[name] = cpu_seconds() - started
+        return result
+
+
 def saved(*probes):
     """A .save line, so that ngspice keeps only the vectors a deck reads rather than every node."""
     return ".save " + " ".join(probes) + "\n"
