@@ -148,15 +148,15 @@ The replica branch's noise dominates the tail current, as the design review expe
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 393b514, whose circuits and benches are those of 947e0ee, took 27.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 132.5 CPU minutes (7,914 s user and 36 s system), while three hand runs of the whole loop shared the machine. That of 947e0ee took 34.1 minutes and 140.1 CPU minutes with six hand runs beside it, that of 896ad64 19.7 minutes and 120.9 CPU minutes on the machine alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 393b514, with the run of 896ad64 and then that of 5570b9a in brackets.
+The sign-off run of commit b7b6510, whose circuits and benches are those of 947e0ee, took 23.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 133.8 CPU minutes (7,992 s user and 34 s system), with the machine to itself. That of 393b514 took 27.7 minutes and 132.5 CPU minutes with three hand runs beside it, that of 947e0ee 34.1 minutes and 140.1 CPU minutes with six, that of 896ad64 19.7 minutes and 120.9 CPU minutes alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. On a machine of 2 cores the run needs at least 67 minutes at this machine's speed. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of b7b6510, with the run of 896ad64 and then that of 5570b9a in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 10.9 (11.3, 30.5) | 10.7 (10.6, 31.3) | 10.8 (11.2, 33.5) |
-| top | 13.4 (13.8, 24.8) | 10.9 (10.8, 16.3) | 20.9 (15.7, 23.3) |
-| model | 5.4 (5.1, 16.4) | 5.5 (5.1, 14.9) | 5.6 (5.5, 20.3) |
-| power | 12.8 (9.1, 15.6) | | |
-| budget | | 3.8 (new) | |
+| loop | 10.7 (11.3, 30.5) | 10.3 (10.6, 31.3) | 10.6 (11.2, 33.5) |
+| top | 14.4 (13.8, 24.8) | 11.4 (10.8, 16.3) | 20.9 (15.7, 23.3) |
+| model | 5.6 (5.1, 16.4) | 5.8 (5.1, 14.9) | 5.7 (5.5, 20.3) |
+| power | 13.2 (9.1, 15.6) | | |
+| budget | | 3.7 (new) | |
 
 The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 48 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss only, for the jitter rows. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
