@@ -63,7 +63,12 @@ model:
 top power: cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-budget wireload datasheet:
+# the budget's table prints with the bench's figures, and its plot needs matplotlib
+budget:
+	signoff sim $(CONFIG) budget --corner $(CORNER) --out build/budget
+	python3 doc/plots.py --budget build/budget/spec/budget/$(CORNER)
+
+wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -10,8 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
+import edges as edge_noise
 from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, run, saved
 from measure import MeasurementError, crossings, read_wrdata
+from measure import budget as lines
+from measure.noise import phase_level
 
 FCW = 20.4375
 RATIO = 20
@@ -57,11 +60,17 @@ TAIL_STEP = 50e-6
 
 # the pump's switch states: (up, dn) held at these logic levels
 PUMP_STATES = {"overlap": (1, 1), "up": (1, 0), "down": (0, 1)}
-R1_NOMINAL = 3.5e3
 # Both switches are on for the PFD's reset pulse at every comparison. The pulse is bench pfd's reset_ps
 # in the sign-off run of commit 9da741f, and 42.29 ps again at tt on commit bc5d0d8.
 RESET_PULSE = {"tt": 42.3e-12, "ss": 58.3e-12, "ff": 31.7e-12}
 RESET_SOURCE = "bench pfd's reset_ps in the sign-off run of commit 9da741f"
+
+# The reference is an input, not simulated: the budget asks the 250 MHz source for this floor from
+# 1 MHz up, which a low-noise crystal oscillator meets.
+REFERENCE_FLOOR = -145.0
+# The delay line's residual step is scaled by 1 + gain error + 2 x INL, with the worst full-scale error
+# after trim (0.119 %) and nominal INL (0.206 LSB) of bench dcdl in the sign-off run of commit 9da741f.
+QUANTISATION_SCALE = 1 + 0.00119 + 2 * 0.206
 
 
 def band_sources(band, vdd):
@@ -295,6 +304,7 @@ def pump_noise_deck(corner, setup):
     for state, (up, down) in PUMP_STATES.items():
         steps += (f"alter vup dc={vdd * up:.4f}\nalter vupb dc={vdd * (1 - up):.4f}\n"
                   f"alter vdn dc={vdd * down:.4f}\nalter vdnb dc={vdd * (1 - down):.4f}\n"
+                  f"op\nlet pump_{state} = i(vforce_vctrl)\necho pump_{state} = $&pump_{state}\ndestroy all\n"
                   f"noise v(sense) vup dec {per_decade} {start:.3e} {stop:.3e} 1\n"
                   f"setplot noise1\nwrdata pump_noise_{state} onoise_spectrum\ndestroy all\n")
     return corner.preamble(f"pump output noise at the lock voltage at {corner.name}") + f"""
@@ -315,7 +325,18 @@ hsense sense 0 vforce_vctrl 1
 
 def lock_point(corner):
     setup = characterise.oscillator_setup(corner, FCW)
-    return {"band": setup["band"], "vlock": setup["vlock"], "fcw": FCW}
+    return {"band": setup["band"], "vlock": setup["vlock"], "fcw": FCW, "kvco_hz_per_v": kvco_at(setup["curve"], setup["vlock"])}
+
+
+def kvco_at(curve, volt):
+    """Slope of a band's curve at volt, interpolated between its points' central differences."""
+    volts, freqs = (np.array(column, dtype=float) for column in zip(*curve))
+    if not volts[0] <= volt <= volts[-1]:
+        raise SimulationError(f"the lock voltage {volt:.4f} V lies off the curve's {volts[0]} to {volts[-1]} V")
+    slope = float(np.interp(volt, volts, np.gradient(freqs, volts)))
+    if not slope > 0:
+        raise SimulationError(f"the curve falls at the lock voltage ({slope:.4g} Hz/V)")
+    return slope
 
 
 
@@ -441,29 +462,80 @@ def measure_ring_noise(corner, setup, points):
 
 
 def measure_pump(corner, setup):
-    run(corner, "pump_noise", pump_noise_deck(corner, setup))
+    figures, _ = run(corner, "pump_noise", pump_noise_deck(corner, setup))
+    missing = [state for state in PUMP_STATES if f"pump_{state}" not in figures]
+    if missing:
+        raise SimulationError(f"the pump noise deck printed no current for {', '.join(missing)}")
+    # ngspice reads current into the force source's positive node, so the up current shows positive
+    # (pump_noise at ss on commit 974221c read +24.25 uA with up alone and -24.44 uA with down alone)
+    up, down = figures["pump_up"], -figures["pump_down"]
+    if not (up > 0 and down > 0):
+        raise SimulationError(f"the pump's up and down currents at the lock voltage are {up:.4g} and {down:.4g} A")
     states = {}
     for state in PUMP_STATES:
         frequency, waves = noise_table(corner.folder / f"pump_noise_{state}", ["onoise_spectrum"])
         states[state] = list(waves["onoise_spectrum"] ** 2)
-    rscale = float(os.environ.get("SIGNOFF_RSCALE", "nan"))
-    if not np.isfinite(rscale):
-        raise SimulationError("SIGNOFF_RSCALE is not set")
     if corner.name not in RESET_PULSE:
         raise SimulationError(f"no reset pulse of the PFD is known at corner {corner.name}")
     return {"frequency_hz": list(frequency), "psd_a2_hz": states, "on_time_s": RESET_PULSE[corner.name],
+            "i_up_a": up, "i_dn_a": down,
             "on_time_from": RESET_SOURCE,
-            "reference_period_s": 1 / characterise.F_REF, "r1_ohm": R1_NOMINAL * rscale, "vctrl_v": setup["vlock"]}
+            "reference_period_s": 1 / characterise.F_REF, "vctrl_v": setup["vlock"]}
+
+
+def loop_parameters(corner, setup, pump, filter_fit):
+    return {"icp_a": (pump["i_up_a"] + pump["i_dn_a"]) / 2, "kvco_hz_per_v": setup["kvco_hz_per_v"], "ratio": FCW,
+            "r1_ohm": filter_fit["r1_ohm"], "c1_f": filter_fit["c1_f"], "c2_f": filter_fit["c2_f"],
+            "f_ref_hz": characterise.F_REF, "kelvin": corner.temp + 273.15}
+
+
+def write_lines(path, offsets, table):
+    """Output phase noise of each line in dBc/Hz, one row an offset, for the README's plot."""
+    names = list(table)
+    rows = [" ".join(["offset_hz"] + names)]
+    for index, offset in enumerate(offsets):
+        rows.append(" ".join([f"{offset:.6e}"] + [f"{phase_level(max(table[name][index], 1e-300)):.3f}"
+                                                 for name in names]))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def print_edges(found):
+    for path in edge_noise.PATHS:
+        print(f"edge_{path}_fs = {found[path]['sigma_s'] * 1e15:.3f}")
+    print(f"edge_total_fs = {found['sigma_s'] * 1e15:.3f}")
+    ramp = found["feedback"]["stages"]["line_ramp"]
+    print(f"line_ramp_ps = {ramp['ramp_time_s'] * 1e12:.2f}")
+    print(f"line_ramp_ua = {ramp['current_a'] * 1e6:.3f}")
+    print(f"line_ramp_fs = {ramp['sigma_s'] * 1e15:.3f}")
+    print(f"line_ramp_white_fs = {ramp['white_sigma_s'] * 1e15:.3f}")
+    print(f"line_sense_fs = {found['feedback']['stages']['line_sense']['sigma_s'] * 1e15:.3f}")
+
+
+def edges_only(corner):
+    """BUDGET_ONLY=edges: the edges' jitter alone, for a hand run at one corner."""
+    spent = StepTimes()
+    found = spent.timed("edges", edge_noise.measure_edges, corner)
+    (corner.folder / "budget_edges.json").write_text(json.dumps(found, indent=1) + "\n")
+    print_edges(found)
+    print(f"cpu_edges_s = {spent['edges']:.1f}")
+    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    return 0
 
 
 def main():
     corner = Corner()
+    only = os.environ.get("BUDGET_ONLY")
+    if only == "edges":
+        return edges_only(corner)
+    if only:
+        raise SimulationError(f"BUDGET_ONLY={only} names no step; edges is the one that runs alone")
     spent = StepTimes()
     timed = spent.timed
 
     setup = timed("lock", lock_point, corner)
     print(f"lock_band = {setup['band']}")
     print(f"lock_vctrl = {setup['vlock']:.5f}")
+    print(f"kvco_ghz_per_v = {setup['kvco_hz_per_v'] * 1e-9:.4f}")
 
     gain = timed("gain", measure_gain, corner, setup)
     period = gain["period_s"]
@@ -473,13 +545,32 @@ def main():
     isf = timed("isf", measure_isf, corner, setup, period, gain["ring_rise_s"])
     ring = timed("ring_noise", measure_ring_noise, corner, setup, isf["bias_points"])
     pump = timed("pump", measure_pump, corner, setup)
+    filter_fit = timed("filter", characterise.loop_filter, corner)
+    edge = timed("edges", edge_noise.measure_edges, corner)
+
+    sources = {"isf": isf, "ring_noise": ring, "bias": tail, "pump": pump, "edges": edge,
+               "quantisation_scale": QUANTISATION_SCALE}
+    parameters = loop_parameters(corner, setup, pump, filter_fit)
+    try:
+        offsets, table = lines.output_lines(sources, parameters, REFERENCE_FLOOR)
+        share, total = lines.jitter(offsets, table, FCW * characterise.F_REF)
+        free = lines.ring_psd(offsets[:1], isf, ring)
+        oscillator = (free + lines.rail_pmos_psd(offsets[:1], ring, tail["dfdi_hz_per_a"])
+                      + lines.current_psd(offsets[:1], tail["frequency_hz"], tail["tail_psd_a2_hz"],
+                                          tail["dfdi_hz_per_a"]))
+    except MeasurementError as error:
+        raise SimulationError(f"budget: {error}") from None
+    write_lines(corner.folder / "phase_noise.txt", offsets, table | {"total": sum(table.values())})
 
     result = {
-        "run": f"bench budget at {corner.name}, {characterise.commit()}; ring, bias and pump on transistors; flicker "
-               f"noise at BSIM-CMG's defaults, as the ASAP7 cards set no noise parameters",
+        "run": f"bench budget at {corner.name}, {characterise.commit()}; ring, bias, pump, filter and edges on "
+               f"transistors; flicker noise at BSIM-CMG's defaults, as the ASAP7 cards set no noise parameters; "
+               f"reference floor {REFERENCE_FLOOR} dBc/Hz assumed",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "fcw": FCW, "band": setup["band"],
         "vctrl_v": setup["vlock"], "period_s": period, "isf": isf, "ring_noise": ring, "bias": tail,
-        "pump": pump, "edges": "not built", "cpu_s": spent}
+        "pump": pump, "filter": filter_fit, "edges": edge, "loop": parameters,
+        "reference_floor_dbc_hz": REFERENCE_FLOOR, "quantisation_scale": QUANTISATION_SCALE,
+        "jitter_s": share, "total_s": total, "cpu_s": spent}
     (corner.folder / "budget_sources.json").write_text(json.dumps(result, indent=1) + "\n")
 
     print(f"isf_gamma_rms = {isf['gamma_rms']:.4f}")
@@ -500,8 +591,18 @@ def main():
             print(f"pump_{state}_psd_{tag} = {at(pump['frequency_hz'], pump['psd_a2_hz'][state], target):.4e}")
     print(f"tail_current_ma = {tail['tail_current_a'] * 1e3:.4f}")
     print(f"dfdi_ghz_per_ma = {tail['dfdi_hz_per_a'] * 1e-12:.4f}")
+    print(f"pump_up_ua = {pump['i_up_a'] * 1e6:.3f}")
+    print(f"pump_dn_ua = {pump['i_dn_a'] * 1e6:.3f}")
     print(f"pump_on_ps = {pump['on_time_s'] * 1e12:.2f}")
-    print(f"r1_kohm = {pump['r1_ohm'] / 1e3:.4f}")
+    print(f"r1_kohm = {filter_fit['r1_ohm'] / 1e3:.4f}")
+    print(f"c1_pf = {filter_fit['c1_f'] * 1e12:.3f}")
+    print(f"c2_pf = {filter_fit['c2_f'] * 1e12:.4f}")
+    print_edges(edge)
+    print(f"ring_l_1mhz_dbc = {phase_level(free)[0]:.2f}")
+    print(f"oscillator_l_1mhz_dbc = {phase_level(oscillator)[0]:.2f}")
+    for name, value in share.items():
+        print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {total * 1e12:.4f}")
     for name, seconds in spent.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")

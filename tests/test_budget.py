@@ -201,3 +201,19 @@ def test_node_capacitance_reads_the_jump_across_a_kick():
     kicked = reference + 5e-3 * np.clip((time_axis - start) / (end - start), 0, 1)
     found = budget.node_capacitance(time_axis, reference, kicked, [start], 1e-15, [0.0])
     assert found[0] == pytest.approx(0.2e-12, rel=1e-3)
+
+
+def test_pump_noise_deck_reads_each_state_current(corner):
+    deck = budget.pump_noise_deck(corner, SETUP)
+    for state in budget.PUMP_STATES:
+        assert f"echo pump_{state} = $&pump_{state}" in deck
+
+
+def test_kvco_is_the_curve_slope_at_the_lock_voltage():
+    curve = [(0.22 + 0.03 * index, 4e9 + 3e9 * (0.03 * index) + 2e9 * (0.03 * index) ** 2) for index in range(7)]
+    # the central differences of a parabola are exact at its points, and linear between them
+    assert budget.kvco_at(curve, 0.31) == pytest.approx(3e9 + 4e9 * 0.09, rel=1e-9)
+    with pytest.raises(SimulationError):
+        budget.kvco_at(curve, 0.45)
+    with pytest.raises(SimulationError):
+        budget.kvco_at([(volt, -freq) for volt, freq in curve], 0.31)
