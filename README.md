@@ -113,7 +113,43 @@ The figures below are from the sign-off run of commit 947e0ee, with the sign-off
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
-### Noise budget sources
+### Noise budget
+
+The integrated jitter is an estimate from simulated device noise and sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient. Bench `budget` measures every source at the corner, at the band and control voltage where the loop locks at FCW 20.4375, and `measure/budget.py` takes each to the output through the loop's transfer functions and integrates it from 1 to 125 MHz. The loop's parameters are measured in the same bench: Icp is the mean of the pump's up and down currents at the lock voltage (DC, from the pump's noise deck), Kvco is the slope of the chosen band's curve at the lock voltage, and R1, C1 and C2 are the lf cell's fitted values. N is 20.4375, and the oscillator's control pole (about 260 MHz) is left out. Flicker noise is at BSIM-CMG's default coefficients, because the ASAP7 model cards set none.
+
+| line | source | to the output |
+|---|---|---|
+| ring | the ring's devices: each node's short-circuit noise current at 12 bias points of the cycle, fitted as white plus 1/f, weighted by the impulse sensitivity (Hajimiri and Lee), three stages alike | 1 / (1 + G) |
+| ring rail | the pmos drivers' noise current, which leaves the rail as it enters a ring node, averaged over the cycle, times df/dI | 1 / (1 + G) |
+| oscillator bias | the tail current's noise from the replica amplifier, replica branch, cascode gate, quiet supply and bias cell (design review, finding 29), times df/dI | 1 / (1 + G) |
+| pump | the pump's output current noise with both switches on, times the reset pulse over the reference period | (2 pi / Icp) N G / (1 + G) |
+| r1 | 4kTR1 at the corner's temperature | through the filter to vctrl, then 2 pi Kvco / s, over 1 + G |
+| reference | an assumed floor of -145 dBc/Hz at 250 MHz from 1 MHz up, which a low-noise crystal oscillator meets and which the budget asks of the reference source. It is an input, not a simulated figure | N G / (1 + G) |
+| edges | the random jitter of each edge at the PFD, below | -2 pi f_ref N G / (1 + G), on 2 sigma^2 / f_ref |
+| quantisation | the second-order modulator's truncation error left after the accumulator and delay line, T (1 - z^-1) q with q uniform over T / 64, times 1.413 for the delay line's gain error and INL (bench dcdl's worst full-scale error after trim, 0.119 %, and INL, 0.206 LSB) | as the edges |
+
+At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain error and INL leave of the residue pattern is periodic and belongs to the spur rows. The quantisation line holds the random part that the modulator's dither brings, and bounds it as if the truncation error were uniform and white.
+
+| figure at ss (row jitter, 5 ps; stretch 4 ps) | value |
+|---|---|
+| ring, ps | 0.933 |
+| ring rail, ps | 0.771 |
+| oscillator bias, ps | 3.898 |
+| pump, ps | 0.178 |
+| r1, ps | 0.779 |
+| reference, ps | 0.103 |
+| edges, ps | 1.223 |
+| quantisation, ps | 0.042 |
+| total, ps | 4.337 |
+| L(1 MHz) of the free-running ring's own devices, and of the whole oscillator with its rail and bias, dBc/Hz | -90.5, -75.7 |
+| Icp, uA; Kvco, GHz/V; R1, kOhm; C1, pF; C2, pF | 24.34; 4.083; 4.025; 184.0; 2.301 |
+| CPU, minutes | 4.07 |
+
+The figures come from `signoff sim signoff/pll.toml budget --corner ss` on commit 8c25f85. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget: at 3.9 ps it alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the same run), which needs matplotlib.
+
+![phase noise by source at ss](doc/plots/phase_noise.png)
+
+#### Sources
 
 Bench `budget` measures the simulated sources of the noise budget at the lock point of FCW 20.4375, which is the band that band search picks and the lock voltage on that band's curve (`characterise.oscillator_setup`, as bench loop finds them). In every deck vctrl is held at the lock voltage by an ideal source and the bias comes from the bias block. In the transients the ring drives the whole loop's load on ckvco: the output buffer into 20 fF, the MMD at ratio 20, the retimer and the prescaler. The bench writes `budget_sources.json` in its run folder and prints the figures below. ngspice has no periodic noise analysis and its devices are silent in transient, so these are sensitivities and device noise from which the budget estimates the jitter. Flicker noise is at BSIM-CMG's default coefficients, because the ASAP7 model cards set none.
 
@@ -123,9 +159,11 @@ Bench `budget` measures the simulated sources of the noise budget at the lock po
 | ring devices | `.noise` with ring1, ring2, ring3 and the rail forced at 12 instants of one cycle of the unkicked run, the current into ring1's source as the output, 1 MHz to 1 GHz | current PSD at each instant, in total and for each of ring1's drivers (nring_p3, nring_n3) as thermal and flicker parts |
 | oscillator bias | `.noise` with the ring nodes at vdd, so that the ring's pmos devices are off, the rail forced at its running level and the tail current as the output | tail current PSD, in total and by tail, replica amplifier, replica branch, cascode gate, quiet supply and bias block |
 | tail current gain | two transients with 50 uA added to and taken from the rail | df/dI |
-| pump | `.noise` of the pump and bias block with vctrl forced, both switches on (the reset overlap), up alone and down alone | current PSD into vctrl, the on-time and R1 |
+| pump | `.noise` of the pump and bias block with vctrl forced, both switches on (the reset overlap), up alone and down alone, each after an operating point | current PSD into vctrl, and the up and down currents at the lock voltage |
+| loop filter | the lf cell's impedance from 10 kHz to 1 GHz, fitted (`characterise.loop_filter`) | R1, C1, C2 |
+| edges | one transient of a comparison and a `.noise` deck for each of the PFD, retimer and delay line (below) | each edge's jitter at the PFD |
 
-A kick's timing shift is the shift of ckvco's rising edges 2 to 4 cycles after it, less the shift before it, against the unkicked run. Its phase x is counted from ring1's rising crossing at mid-swing. Gamma = -2 pi (shift / T) (q_max / q) is positive where a kick advances the edge, and c0 follows Gamma(x) = c0 / 2 + sum of c_n cos(n x + theta_n). q_max is the node's capacitance times its swing, with the capacitance taken as the median of q / dV across the kicks. The bias points of the ring noise deck are phased on the same ring1 edge. The pmos drivers' noise current leaves the rail as it enters ring1, so that part also reaches the frequency through df/dI, as the tail current's noise does. The pump's on-time at lock is the PFD's reset pulse from bench pfd at the corner (sign-off run of commit 9da741f), and R1 is 3.5 kOhm times the corner's rscale.
+A kick's timing shift is the shift of ckvco's rising edges 2 to 4 cycles after it, less the shift before it, against the unkicked run. Its phase x is counted from ring1's rising crossing at mid-swing. Gamma = -2 pi (shift / T) (q_max / q) is positive where a kick advances the edge, and c0 follows Gamma(x) = c0 / 2 + sum of c_n cos(n x + theta_n). q_max is the node's capacitance times its swing, with the capacitance taken as the median of q / dV across the kicks. The bias points of the ring noise deck are phased on the same ring1 edge. The pmos drivers' noise current leaves the rail as it enters ring1, so that part also reaches the frequency through df/dI, as the tail current's noise does. The pump's on-time at lock is the PFD's reset pulse from bench pfd at the corner (sign-off run of commit 9da741f). The table below is of the sources' first version, before the bench fitted the loop filter, when R1 was 3.5 kOhm times the corner's rscale.
 
 The figures below come from `signoff sim signoff/pll.toml budget` at tt and ss on commit 3143431. PSDs are in A^2/Hz, and a ring device's PSD is its mean over the 12 bias points.
 
@@ -141,10 +179,32 @@ The figures below come from `signoff sim signoff/pll.toml budget` at tt and ss o
 | replica branch and replica amplifier share of it at 1 MHz | 5.49e-20, 1.00e-20 | 4.02e-20, 6.11e-21 |
 | pump, both switches on, at 1 MHz and 100 MHz | 1.90e-23, 1.80e-23 | 2.05e-23, 1.90e-23 |
 | pump, up alone and down alone, at 1 MHz | 1.02e-22, 1.12e-22 | 8.62e-23, 9.97e-23 |
-| pump on-time, ps; R1, kOhm | 42.3; 3.50 | 58.3; 4.03 |
+| pump on-time, ps; R1, kOhm (nominal times the corner's scale) | 42.3; 3.50 | 58.3; 4.03 |
 | CPU, minutes | 3.50 | 3.41 |
 
-The replica branch's noise dominates the tail current, as the design review expects in finding 29. With both switches on, the noise of the bias that the up and down sources share cancels at vctrl, so the overlap is quieter than either side alone. The two transients of the impulse sensitivity take 2.8 of the 3.5 CPU minutes at tt. Doubling the kicks' charge (`BUDGET_KICK_SCALE=2`) doubled the shifts with a fitted ratio of 1.998, and no shift moved more than 0.010 ps from twice its value, against shifts up to 0.22 ps (hand run at tt on commit 3143431). Kicked on ring2 instead (`BUDGET_KICK_NODE=ring2`), with phases counted from ring2's own rising edge, the sensitivity came within 0.05 rms of ring1's at every phase, with Gamma_rms 0.906, c0 1.148 and q_max 216.9 fC (hand run at tt on commit 28fa1bc), so ring1's sensitivity serves all three stages. The noise of each edge of the delay line, the divider chain and the PFD is not measured yet.
+The replica branch's noise dominates the tail current, as the design review expects in finding 29. With both switches on, the noise of the bias that the up and down sources share cancels at vctrl, so the overlap is quieter than either side alone. The two transients of the impulse sensitivity take 2.8 of the 3.5 CPU minutes at tt. Doubling the kicks' charge (`BUDGET_KICK_SCALE=2`) doubled the shifts with a fitted ratio of 1.998, and no shift moved more than 0.010 ps from twice its value, against shifts up to 0.22 ps (hand run at tt on commit 3143431). Kicked on ring2 instead (`BUDGET_KICK_NODE=ring2`), with phases counted from ring2's own rising edge, the sensitivity came within 0.05 rms of ring1's at every phase, with Gamma_rms 0.906, c0 1.148 and q_max 216.9 fC (hand run at tt on commit 28fa1bc), so ring1's sensitivity serves all three stages.
+
+#### Edge jitter at the PFD
+
+Bench budget also measures the random jitter that device noise puts on each edge that reaches the PFD (`bench/edges.py`, run alone with `BUDGET_ONLY=edges`). One transient at a 1 ps step times one comparison on the circuit as drawn. The retimer, clocked by a 5.11 GHz ckvco from two inverters and loaded by the output buffer and the prescaler, drives ckdiv into the analog cell, and the reference reaches the PFD through 1 kOhm with 20 ps edges. vctrl is held at 0.31 V. The delay line is held at its longest setting (range 3, gain 63, code 63), whose ramp is the slowest and whose starving current is the smallest, so its figure bounds the line at every trim and code. For each stage that times an edge, the transient gives the instant at which its output crosses mid-swing and the slope there. A `.noise` deck of the stage's block (sparse solver) then holds the stage's input, its output and every other timed node of the block at their levels of that instant, and reads the current in the output's source. Its DC value I is the current that slews the node, and its density S_I is the stage's short-circuit noise current. The charge that S_I leaves on the node over the stage's ramp time t is q^2 = t^2 times the integral of S_I from 1 MHz to 1/(2t), which is S_I t / 2 for white noise. 1/(2t) is the noise bandwidth of an integration over t, and noise below 1 MHz, the lower edge of the jitter row, is left out. The stage's jitter is its noise voltage q/C over its slope, with C = I / slope, which is q / I. For a logic stage, t is half the swing over the slope at mid-swing. For the line's ramp, t is the time from ckdiv's mid-swing crossing to the sense output's, I is the starving current at the ramp's level at that instant, and for white noise the jitter is sigma_t^2 = S_I t / (2 I^2). Stages in series and the three paths add in root sum of squares. The MMD's jitter is removed by the retimer, so the feedback path begins at the retimer's flop. The PFD's figure holds the start and end of the up and down pulses but not the reset chain, whose noise ends both pulses together and cancels in the pump's net charge. The bias block's noise is taken as independent of the pump's and the oscillator's, and flicker noise is at BSIM-CMG's default coefficients.
+
+| path | stages | tt, fs | ss, fs |
+|---|---|---|---|
+| reference | xinref1, xinref2 to ckref | 55 | 84 |
+| feedback, retimer | flop (fy, set), stretcher (holdb), driver (ckdiv) | 145 | 240 |
+| feedback, delay line | ramp, sense, latch (fire_b), output (ckfb) | 7447 | 6698 |
+| pfd | up and down flops and output inverters, both edges of each pulse | 199 | 343 |
+| all, one comparison | | 7451 | 6712 |
+
+| delay line at range 3, gain 63, code 63 | tt | ss |
+|---|---|---|
+| ramp time, ps; starving current, uA; trip level, V | 492; 18.7; 0.417 | 433; 21.7; 0.412 |
+| ramp current noise at 1/(2t), A^2/Hz | 6.31e-23 | 5.96e-23 |
+| ramp jitter, white part alone, fs | 6833, 6660 | 5411, 5226 |
+| sense output slope, V/ns; current, uA; jitter, fs | 9.19; 2.32; 2649 | 7.24; 1.78; 3577 |
+| latch (fire_b) jitter, fs | 1324 | 1669 |
+
+The figures come from `signoff sim signoff/pll.toml budget --corner tt` and `--corner ss` with `BUDGET_ONLY=edges` on the edges' first version (20.3 and 25.7 CPU seconds), whose circuits and decks are those of commit 8c25f85, and the ss figures again from the whole bench on 8c25f85. ff was not run by hand. The feedback edge holds nearly all of the edges' line, and within it the line's ramp and its sense stage. The ramp's current noise comes from the bias block's beta multiplier (nnp2 and rbeta) and every mirror of the line (nref, nbase, npref, npout, nsource), at 2 to 3 pA/sqrt(Hz) each at 1 GHz (hand run at ss of the ramp's point of the line's noise deck, at the levels that commit bc01a22 gives). The sense inverter trips on a ramp of about 0.6 V/ns with a net current of about 2 uA, so its own noise moves the edge by 2.6 to 3.6 ps. Flicker adds about 3 % to the ramp's jitter.
 
 ### Cost of the sign-off run
 
@@ -158,7 +218,7 @@ The sign-off run of commit b7b6510, whose circuits and benches are those of 947e
 | power | 13.2 (9.1, 15.6) | | |
 | budget | | 3.7 (new) | |
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 48 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss only, for the jitter rows. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 48 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -247,6 +307,7 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 | `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 5 cycles |
 | `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
+| `make budget CORNER=ss` | bench `budget`, the noise budget's table by source, and `doc/plots/phase_noise.png` |
 | `make model`, `make model TEST=cal_fail` | every model row, or one case, at the parameters of `tests/cases/model_tt.json` (`MODEL_PARAMS=FILE` for another, such as a bench model run's `model_params.json`) |
 
-The model's cases are bandwidth, spur_1_64, spur_7_16, monitor, monitor_flag, cold_start, settle and cal_fail, where the delay line is scaled to 80 % of one period and calibration must set cal_fail. `make budget`, `make wireload` and `make datasheet` are not built yet and fail with a message. `signoff run signoff/pll.toml -D wire=2` already selects doubled wire loads.
+The model's cases are bandwidth, spur_1_64, spur_7_16, monitor, monitor_flag, cold_start, settle and cal_fail, where the delay line is scaled to 80 % of one period and calibration must set cal_fail. `make wireload` and `make datasheet` are not built yet and fail with a message. `signoff run signoff/pll.toml -D wire=2` already selects doubled wire loads.
