@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
 import edges as edge_noise
-from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, run, saved
+from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, noise_sweep, run, saved
 from measure import MeasurementError, crossings, read_wrdata
 from measure import budget as lines
 from measure.noise import phase_level
@@ -243,17 +243,7 @@ cload ckvco 0 3f
 
 def noise_table(path, vectors):
     """Frequencies and the named densities (A / sqrt(Hz) through the 1 ohm sense) of one noise run."""
-    try:
-        frequency, waves = read_wrdata(path, vectors)
-    except MeasurementError as error:
-        raise SimulationError(f"noise output: {error}") from None
-    start, stop, _ = NOISE_SWEEP
-    if len(frequency) != NOISE_POINTS or not np.isclose(frequency[0], start) or not np.isclose(frequency[-1], stop):
-        raise SimulationError(f"{path}: {len(frequency)} noise points from {frequency[0]:.3e} to "
-                              f"{frequency[-1]:.3e} Hz, not {NOISE_POINTS} from {start:.0e} to {stop:.0e}")
-    for name, values in waves.items():
-        if np.any(values < 0):
-            raise SimulationError(f"{path}: negative density in {name}")
+    frequency, waves = noise_sweep(path, vectors, NOISE_SWEEP, NOISE_POINTS)
     if not np.all(waves[vectors[0]] > 0):
         raise SimulationError(f"{path}: the total noise is not positive")
     return frequency, waves

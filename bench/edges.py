@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 import characterise
-from spicerun import SimulationError, cpu_seconds, run_started, run, saved
+from spicerun import SimulationError, cpu_seconds, noise_sweep, run_started, run, saved
 from measure import MeasurementError, crossings, read_wrdata
 from measure.noise import budget_total, edge_jitter, integrate_psd
 
@@ -132,14 +132,7 @@ def series(sigmas):
 
 def noise_table(path, vector="onoise_spectrum"):
     """Frequencies and the current density (A^2/Hz) of one noise run through its 1 ohm sense."""
-    try:
-        frequency, waves = read_wrdata(path, [vector])
-    except MeasurementError as error:
-        raise SimulationError(f"noise output: {error}") from None
-    start, stop, _ = NOISE_SWEEP
-    if len(frequency) != NOISE_POINTS or not np.isclose(frequency[0], start) or not np.isclose(frequency[-1], stop):
-        raise SimulationError(f"{path}: {len(frequency)} noise points from {frequency[0]:.3e} to "
-                              f"{frequency[-1]:.3e} Hz, not {NOISE_POINTS} from {start:.0e} to {stop:.0e}")
+    frequency, waves = noise_sweep(path, [vector], NOISE_SWEEP, NOISE_POINTS)
     density = waves[vector]
     if not np.all(density > 0):
         raise SimulationError(f"{path}: a noise density that is not positive")

@@ -4,6 +4,10 @@ import resource
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
+from measure import MeasurementError, read_wrdata
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FATAL = ("error", "aborted", "timestep too small", "singular matrix", "no such", "could not find",
@@ -158,3 +162,21 @@ def run_started(corner, name, build, shifts, klu_first=True):
                 raise
     raise SimulationError(f"{name}: no start was tried")
 
+
+def noise_sweep(path, vectors, sweep, points):
+    """Frequencies and the named densities (per root hertz) of one noise run, checked against its sweep.
+
+    sweep is (start, stop, points a decade) as the deck asked for it, and points the count it gives.
+    """
+    try:
+        frequency, waves = read_wrdata(path, vectors)
+    except MeasurementError as error:
+        raise SimulationError(f"noise output: {error}") from None
+    start, stop, _ = sweep
+    if len(frequency) != points or not np.isclose(frequency[0], start) or not np.isclose(frequency[-1], stop):
+        raise SimulationError(f"{path}: {len(frequency)} noise points from {frequency[0]:.3e} to "
+                              f"{frequency[-1]:.3e} Hz, not {points} from {start:.0e} to {stop:.0e}")
+    for name, values in waves.items():
+        if np.any(values < 0):
+            raise SimulationError(f"{path}: negative density in {name}")
+    return frequency, waves
