@@ -130,22 +130,29 @@ The integrated jitter is an estimate from simulated device noise and sensitiviti
 
 At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain error and INL leave of the residue pattern is periodic and belongs to the spur rows. The quantisation line holds the random part that the modulator's dither brings, and bounds it as if the truncation error were uniform and white.
 
-| figure at ss (row jitter, 5 ps; stretch 4 ps) | value |
-|---|---|
-| ring, ps | 0.933 |
-| ring rail, ps | 0.771 |
-| oscillator bias, ps | 3.898 |
-| pump, ps | 0.178 |
-| r1, ps | 0.779 |
-| reference, ps | 0.103 |
-| edges, ps | 1.223 |
-| quantisation, ps | 0.042 |
-| total, ps | 4.337 |
-| L(1 MHz) of the free-running ring's own devices, and of the whole oscillator with its rail and bias, dBc/Hz | -90.5, -75.7 |
-| Icp, uA; Kvco, GHz/V; R1, kOhm; C1, pF; C2, pF | 24.34; 4.083; 4.025; 184.0; 2.301 |
-| CPU, minutes | 4.07 |
+| line, ps (row jitter at ss, 5 ps; stretch 4 ps; project row jitter_every_corner, 5 ps) | tt | ss | ff |
+|---|---|---|---|
+| ring | 0.690 | 0.933 | 0.566 |
+| ring rail | 0.642 | 0.771 | 0.540 |
+| oscillator bias | 3.433 | 3.898 | 3.059 |
+| pump | 0.180 | 0.178 | 0.158 |
+| r1 | 0.882 | 0.779 | 0.870 |
+| reference | 0.111 | 0.103 | 0.107 |
+| edges | 1.465 | 1.223 | 1.428 |
+| quantisation | 0.053 | 0.042 | 0.054 |
+| total | 3.955 | 4.337 | 3.578 |
 
-The figures come from `signoff sim signoff/pll.toml budget --corner ss` on commit 8c25f85. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget: at 3.9 ps it alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the same run), which needs matplotlib.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| L(1 MHz) of the free-running ring's own devices, dBc/Hz | -92.6 | -90.5 | -94.6 |
+| L(1 MHz) of the whole free-running oscillator, with its rail and bias, dBc/Hz | -76.2 | -75.7 | -77.4 |
+| edge jitter at the PFD, one comparison, fs | 7451 | 6712 | 7576 |
+| band; lock voltage, V; Kvco, GHz/V | 4; 0.2759; 5.95 | 5; 0.3419; 4.08 | 3; 0.2743; 6.83 |
+| pump up and down at the lock voltage, uA | 21.48, 21.51 | 24.25, 24.44 | 19.89, 19.91 |
+| R1, kOhm; C1, pF; C2, pF | 3.500; 160.0; 2.001 | 4.025; 184.0; 2.301 | 2.975; 136.0; 1.702 |
+| CPU, minutes | 4.04 | 3.85 | 4.45 |
+
+The figures come from the sign-off run of commit 6d33ef2 in a clean clone, and the ss figures match the hand run on commit 8c25f85 to the last digit. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget at every corner. At ss its 3.9 ps alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the hand run on commit 8c25f85), which needs matplotlib.
 
 ![phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -208,17 +215,19 @@ The figures come from `signoff sim signoff/pll.toml budget --corner tt` and `--c
 
 ### Cost of the sign-off run
 
-The sign-off run of commit b7b6510, whose circuits and benches are those of 947e0ee, took 23.7 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 133.8 CPU minutes (7,992 s user and 34 s system), with the machine to itself. That of 393b514 took 27.7 minutes and 132.5 CPU minutes with three hand runs beside it, that of 947e0ee 34.1 minutes and 140.1 CPU minutes with six, that of 896ad64 19.7 minutes and 120.9 CPU minutes alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. On a machine of 2 cores the run needs at least 67 minutes at this machine's speed. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of b7b6510, with the run of 896ad64 and then that of 5570b9a in brackets.
+The sign-off run of commit 6d33ef2 took 22.3 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 130.5 CPU minutes (7,797 s user and 35 s system), with the machine to itself. That of b7b6510, before bench budget ran at every corner and joined its sources into the jitter figure, took 23.7 minutes and 133.8 CPU minutes alone, that of 896ad64 19.7 minutes and 120.9 CPU minutes alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. On a machine of 2 cores the run needs at least 66 minutes at this machine's speed. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 6d33ef2, with the run of b7b6510 and then that of 5570b9a in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 10.7 (11.3, 30.5) | 10.3 (10.6, 31.3) | 10.6 (11.2, 33.5) |
-| top | 14.4 (13.8, 24.8) | 11.4 (10.8, 16.3) | 20.9 (15.7, 23.3) |
-| model | 5.6 (5.1, 16.4) | 5.8 (5.1, 14.9) | 5.7 (5.5, 20.3) |
-| power | 13.2 (9.1, 15.6) | | |
-| budget | | 3.7 (new) | |
+| loop | 9.8 (10.7, 30.5) | 9.6 (10.3, 31.3) | 10.0 (10.6, 33.5) |
+| top | 12.4 (14.4, 24.8) | 9.8 (11.4, 16.3) | 19.5 (20.9, 23.3) |
+| model | 4.8 (5.6, 16.4) | 5.0 (5.8, 14.9) | 4.9 (5.7, 20.3) |
+| power | 11.7 (13.2, 15.6) | | |
+| budget | 4.0 (none) | 3.8 (3.7, none) | 4.4 (none) |
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 48 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The decks of the benches other than budget are unchanged since b7b6510, so their CPU moved only with the machine, by 7 to 14 % less in this run.
+
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 49 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its two transients of the impulse sensitivity take about three quarters of it. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
