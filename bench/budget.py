@@ -315,7 +315,8 @@ hsense sense 0 vforce_vctrl 1
 
 def lock_point(corner):
     setup = characterise.oscillator_setup(corner, FCW)
-    return {"band": setup["band"], "vlock": setup["vlock"], "fcw": FCW, "kvco_hz_per_v": kvco_at(setup["curve"], setup["vlock"])}
+    return {"band": setup["band"], "vlock": setup["vlock"], "fcw": FCW,
+            "kvco_hz_per_v": kvco_at(setup["curve"], setup["vlock"])}
 
 
 def kvco_at(curve, volt):
@@ -457,7 +458,8 @@ def measure_pump(corner, setup):
     if missing:
         raise SimulationError(f"the pump noise deck printed no current for {', '.join(missing)}")
     # ngspice reads current into the force source's positive node, so the up current shows positive
-    # (pump_noise at ss on commit 974221c read +24.25 uA with up alone and -24.44 uA with down alone)
+    # (bench budget at ss on the working tree of commit 974221c read +24.25 uA with up alone and -24.44 uA
+    # with down alone)
     up, down = figures["pump_up"], -figures["pump_down"]
     if not (up > 0 and down > 0):
         raise SimulationError(f"the pump's up and down currents at the lock voltage are {up:.4g} and {down:.4g} A")
@@ -544,10 +546,7 @@ def main():
     try:
         offsets, table = lines.output_lines(sources, parameters, REFERENCE_FLOOR)
         share, total = lines.jitter(offsets, table, FCW * characterise.F_REF)
-        free = lines.ring_psd(offsets[:1], isf, ring)
-        oscillator = (free + lines.rail_pmos_psd(offsets[:1], ring, tail["dfdi_hz_per_a"])
-                      + lines.current_psd(offsets[:1], tail["frequency_hz"], tail["tail_psd_a2_hz"],
-                                          tail["dfdi_hz_per_a"]))
+        free = lines.free_running(np.array([1e6]), sources)
     except MeasurementError as error:
         raise SimulationError(f"budget: {error}") from None
     write_lines(corner.folder / "phase_noise.txt", offsets, table | {"total": sum(table.values())})
@@ -588,8 +587,8 @@ def main():
     print(f"c1_pf = {filter_fit['c1_f'] * 1e12:.3f}")
     print(f"c2_pf = {filter_fit['c2_f'] * 1e12:.4f}")
     print_edges(edge)
-    print(f"ring_l_1mhz_dbc = {phase_level(free)[0]:.2f}")
-    print(f"oscillator_l_1mhz_dbc = {phase_level(oscillator)[0]:.2f}")
+    print(f"ring_l_1mhz_dbc = {phase_level(free['ring'])[0]:.2f}")
+    print(f"oscillator_l_1mhz_dbc = {phase_level(sum(free.values()))[0]:.2f}")
     for name, value in share.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {total * 1e12:.4f}")

@@ -121,6 +121,15 @@ def loop_from(parameters):
                 parameters["c1_f"], parameters["c2_f"])
 
 
+def free_running(offsets, sources):
+    """Phase PSD of the free-running oscillator's lines: the ring's devices, its rail and its bias."""
+    bias = sources["bias"]
+    dfdi = bias["dfdi_hz_per_a"]
+    return {"ring": ring_psd(offsets, sources["isf"], sources["ring_noise"]),
+            "ring_rail": rail_pmos_psd(offsets, sources["ring_noise"], dfdi),
+            "oscillator_bias": current_psd(offsets, bias["frequency_hz"], bias["tail_psd_a2_hz"], dfdi)}
+
+
 def output_lines(sources, parameters, reference_level, band=BAND):
     """Output phase PSD (rad^2/Hz) of every source at the offsets, with the offsets.
 
@@ -133,16 +142,11 @@ def output_lines(sources, parameters, reference_level, band=BAND):
     offsets = grid(band)
     loop = loop_from(parameters)
     f_ref = parameters["f_ref_hz"]
-    bias = sources["bias"]
-    dfdi = bias["dfdi_hz_per_a"]
 
     free = noise.oscillator_transfer(offsets, loop)
     to_time = noise.time_transfer(offsets, loop, f_ref)
-    lines = {
-        "ring": noise.output_psd(ring_psd(offsets, sources["isf"], sources["ring_noise"]), free),
-        "ring_rail": noise.output_psd(rail_pmos_psd(offsets, sources["ring_noise"], dfdi), free),
-        "oscillator_bias": noise.output_psd(
-            current_psd(offsets, bias["frequency_hz"], bias["tail_psd_a2_hz"], dfdi), free),
+    lines = {name: noise.output_psd(psd, free) for name, psd in free_running(offsets, sources).items()}
+    lines |= {
         "pump": noise.output_psd(pump_psd(offsets, sources["pump"]), noise.pump_transfer(offsets, loop)),
         "r1": noise.output_psd(np.full(offsets.size, noise.resistor_psd(parameters["r1_ohm"], parameters["kelvin"])),
                                noise.resistor_transfer(offsets, loop)),
