@@ -205,3 +205,6 @@ Quiet supply drifting after the ring's start
 
 Pump currents moved by the dummy node
    The pump's up and down currents as the loop drives them read 3.05 and 3.56 % apart at tt and ss (sign-off run of commit 896ad64), down the stronger. While one source conducts alone, the other source's current flows through its dummy switch into the dummy node, which moves it by about I x dt / C, and that source's drain carries the step into vctrl when its main switch turns on. The step grows with the phase error, so it changes the pump's slope, by about 10 % at 40 fF. On bench pfd at tt and vctrl 0.276 V the dummy capacitor of 40, 80, 160 and 320 fF gave 2.74, 1.33, 0.49 and 0.05 % and currents from 19.3 to 21.3 uA. At ff, 320 fF put up 2.3 % above down at 0.30 V, where 40 fF gave 0.42 %, and 160 fF gave 0.27 to 2.02 % over the three corners between 0.22 and 0.31 V (hand runs of bench pfd's deck on commit 75b43ca with the capacitor and vctrl changed). In the one pump deck, read at the lock voltage as the row reads it, 40 fF had given 3.05, 3.56 and 0.77 % at tt, ss and ff (first attempt, after 10 fF), 160 fF gave 0.86, 3.01 and 1.34 % (second attempt, signoff sim of bench loop on commit c21f8b0), and 320 fF gave 0.34, 2.82 and 1.76 % (third attempt, the same on a copy of c21f8b0 with the capacitor changed). Down stays the stronger at ss, where the deck reads more than bench pfd at every capacitor, and that part was not traced. The dummy capacitor is 320 fF, which meets the row pump_updn_match at every corner with 0.18 % to spare at ss.
+
+Pump current's sign in the budget's noise deck
+   Bench budget took Icp from operating points of its pump noise deck, reading the current in the source that holds vctrl, and its first run at ss stopped because the up and down currents came out negative. The sign had been written as the opposite of ngspice's: the source's current counts into its positive node, so the up current reads positive (+24.25 uA with up alone and -24.44 uA with down alone, bench budget at ss on the working tree of commit 974221c). The bench now reads that sign and still stops if either current comes out negative.

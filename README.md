@@ -211,7 +211,7 @@ Bench budget also measures the random jitter that device noise puts on each edge
 | sense output slope, V/ns; current, uA; jitter, fs | 9.19; 2.32; 2649 | 7.24; 1.78; 3577 |
 | latch (fire_b) jitter, fs | 1324 | 1669 |
 
-The figures come from `signoff sim signoff/pll.toml budget --corner tt` and `--corner ss` with `BUDGET_ONLY=edges` on the edges' first version (20.3 and 25.7 CPU seconds), whose circuits and decks are those of commit 8c25f85, and the ss figures again from the whole bench on 8c25f85. ff was not run by hand. The feedback edge holds nearly all of the edges' line, and within it the line's ramp and its sense stage. The ramp's current noise comes from the bias block's beta multiplier (nnp2 and rbeta) and every mirror of the line (nref, nbase, npref, npout, nsource), at 2 to 3 pA/sqrt(Hz) each at 1 GHz (hand run at ss of the ramp's point of the line's noise deck, at the levels that commit bc01a22 gives). The sense inverter trips on a ramp of about 0.6 V/ns with a net current of about 2 uA, so its own noise moves the edge by 2.6 to 3.6 ps. Flicker adds about 3 % to the ramp's jitter.
+The figures come from the sign-off run of commit 6d33ef2, where bench budget printed the same paths, ramp and sense figures at tt and ss to the last digit shown as the first hand runs of `BUDGET_ONLY=edges` (20.3 and 25.7 CPU seconds). At ff the edges came to 7576 fs in all. The feedback edge holds nearly all of the edges' line, and within it the line's ramp and its sense stage. The ramp's current noise comes from the bias block's beta multiplier (nnp2 and rbeta) and every mirror of the line (nref, nbase, npref, npout, nsource), at 2 to 3 pA/sqrt(Hz) each at 1 GHz (a hand run at ss of the ramp's point of the line's noise deck, at the levels of the edges' transient, on a working tree whose decks are those of commit 8c25f85). The sense inverter trips on a ramp of about 0.6 V/ns with a net current of about 2 uA, so its own noise moves the edge by 2.6 to 3.6 ps. Flicker adds about 3 % to the ramp's jitter.
 
 ### Cost of the sign-off run
 
