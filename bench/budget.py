@@ -514,24 +514,14 @@ def edges_only(corner):
     return 0
 
 
-def main():
-    corner = Corner()
-    only = os.environ.get("BUDGET_ONLY")
-    if only == "edges":
-        return edges_only(corner)
-    if only:
-        raise SimulationError(f"BUDGET_ONLY={only} names no step; edges is the one that runs alone")
+def measure(corner):
+    """Every source of the budget at the corner, and each line's integrated jitter with their total."""
     spent = StepTimes()
     timed = spent.timed
 
     setup = timed("lock", lock_point, corner)
-    print(f"lock_band = {setup['band']}")
-    print(f"lock_vctrl = {setup['vlock']:.5f}")
-    print(f"kvco_ghz_per_v = {setup['kvco_hz_per_v'] * 1e-9:.4f}")
-
     gain = timed("gain", measure_gain, corner, setup)
     period = gain["period_s"]
-    print(f"ring_freq_ghz = {1e-9 / period:.5f}")
     tail = timed("bias", measure_tail, corner, setup, gain["rail_v"])
     tail.update(gain)
     isf = timed("isf", measure_isf, corner, setup, period, gain["ring_rise_s"])
@@ -547,21 +537,48 @@ def main():
         offsets, table = lines.output_lines(sources, parameters, REFERENCE_FLOOR)
         share, total = lines.jitter(offsets, table, FCW * characterise.F_REF)
         free = lines.free_running(np.array([1e6]), sources)
+        pump_mean = lines.band_mean(pump["frequency_hz"], pump["psd_a2_hz"]["overlap"])
     except MeasurementError as error:
         raise SimulationError(f"budget: {error}") from None
-    write_lines(corner.folder / "phase_noise.txt", offsets, table | {"total": sum(table.values())})
-
-    result = {
+    return {
         "run": f"bench budget at {corner.name}, {characterise.commit()}; ring, bias, pump, filter and edges on "
                f"transistors; flicker noise at BSIM-CMG's defaults, as the ASAP7 cards set no noise parameters; "
                f"reference floor {REFERENCE_FLOOR} dBc/Hz assumed",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "fcw": FCW, "band": setup["band"],
-        "vctrl_v": setup["vlock"], "period_s": period, "isf": isf, "ring_noise": ring, "bias": tail,
-        "pump": pump, "filter": filter_fit, "edges": edge, "loop": parameters,
+        "vctrl_v": setup["vlock"], "kvco_hz_per_v": setup["kvco_hz_per_v"], "period_s": period, "isf": isf,
+        "ring_noise": ring, "bias": tail, "pump": pump, "pump_overlap_band_a2_hz": pump_mean,
+        "filter": filter_fit, "edges": edge, "loop": parameters,
         "reference_floor_dbc_hz": REFERENCE_FLOOR, "quantisation_scale": QUANTISATION_SCALE,
-        "jitter_s": share, "total_s": total, "cpu_s": spent}
-    (corner.folder / "budget_sources.json").write_text(json.dumps(result, indent=1) + "\n")
+        "ring_l_1mhz_dbc": float(phase_level(free["ring"])[0]),
+        "oscillator_l_1mhz_dbc": float(phase_level(sum(free.values()))[0]),
+        "offsets_hz": offsets, "lines_rad2_hz": table, "jitter_s": share, "total_s": total, "cpu_s": spent}
 
+
+def write_sources(path, found):
+    """budget_sources.json, without the lines' PSDs, which phase_noise.txt holds."""
+    kept = {key: value for key, value in found.items() if key not in ("offsets_hz", "lines_rad2_hz")}
+    path.write_text(json.dumps(kept, indent=1) + "\n")
+
+
+def main():
+    corner = Corner()
+    only = os.environ.get("BUDGET_ONLY")
+    if only == "edges":
+        return edges_only(corner)
+    if only:
+        raise SimulationError(f"BUDGET_ONLY={only} names no step; edges is the one that runs alone")
+
+    found = measure(corner)
+    isf, ring, tail, pump, filter_fit, edge, share, total = (
+        found[key] for key in ("isf", "ring_noise", "bias", "pump", "filter", "edges", "jitter_s", "total_s"))
+    write_lines(corner.folder / "phase_noise.txt", found["offsets_hz"],
+                found["lines_rad2_hz"] | {"total": sum(found["lines_rad2_hz"].values())})
+    write_sources(corner.folder / "budget_sources.json", found)
+
+    print(f"lock_band = {found['band']}")
+    print(f"lock_vctrl = {found['vctrl_v']:.5f}")
+    print(f"kvco_ghz_per_v = {found['kvco_hz_per_v'] * 1e-9:.4f}")
+    print(f"ring_freq_ghz = {1e-9 / found['period_s']:.5f}")
     print(f"isf_gamma_rms = {isf['gamma_rms']:.4f}")
     print(f"isf_c0 = {isf['c0']:.4f}")
     print(f"isf_gamma_max = {max(abs(value) for value in isf['gamma']):.4f}")
@@ -587,12 +604,12 @@ def main():
     print(f"c1_pf = {filter_fit['c1_f'] * 1e12:.3f}")
     print(f"c2_pf = {filter_fit['c2_f'] * 1e12:.4f}")
     print_edges(edge)
-    print(f"ring_l_1mhz_dbc = {phase_level(free['ring'])[0]:.2f}")
-    print(f"oscillator_l_1mhz_dbc = {phase_level(sum(free.values()))[0]:.2f}")
+    print(f"ring_l_1mhz_dbc = {found['ring_l_1mhz_dbc']:.2f}")
+    print(f"oscillator_l_1mhz_dbc = {found['oscillator_l_1mhz_dbc']:.2f}")
     for name, value in share.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {total * 1e12:.4f}")
-    for name, seconds in spent.items():
+    for name, seconds in found["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
     print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
     return 0

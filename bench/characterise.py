@@ -1,4 +1,3 @@
-import json
 import re
 import subprocess
 import sys
@@ -1104,8 +1103,8 @@ def bbpd_offset(corner):
 TRIM_FCW = 20.4375
 # band search's hardest targets lie between band centres at FCW 19.0 to 19.3
 QUIET_FCW = 19.2
-# the plan's jitter budget, as the model's typed parameters size it, until the noise budget exists
-JITTER_SOURCE = ROOT / "tests" / "cases" / "model_tt.json"
+# bench model sizes the noise from the noise budget, and bench loop's comparison runs without it
+NO_NOISE = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
 SKEW_STEP = 1e-12
 BBPD_WINDOW = 100e-12
 
@@ -1144,10 +1143,6 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
     offset = timed("bbpd", bbpd_offset, corner)
     fitted = timed("filter", loop_filter, corner)
     line = {key: table[key] for key in ("ranges", "inl_lsb", "trim_range", "trim_gain")}
-    try:
-        jitter = json.loads(JITTER_SOURCE.read_text())["jitter"]
-    except (OSError, ValueError, KeyError) as error:
-        raise SimulationError(f"no jitter budget in {JITTER_SOURCE.relative_to(ROOT)}: {error}") from None
 
     start, stop, points = FILTER_SWEEP
     params = {
@@ -1159,15 +1154,14 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
                f"BBPD offset from bench bbpd's search without it, R1, C1 and C2 fitted to the lf cell's impedance "
                f"from {start:.0e} to {stop:.0e} Hz (fit error {100 * fitted['fit_error']:.3f} %), vmid from "
                f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, "
-               f"at the trim for FCW {fcw}; jitter copied from the typed parameters' budget sizes, as no noise "
-               f"budget exists yet",
+               f"at the trim for FCW {fcw}; no noise",
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
         "pump": {key: pump[key] for key in ("vctrl_v", "i_up_a", "i_dn_a", "q_zero_c", "q_enable_c")},
         "filter": {"r1_ohm": fitted["r1_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"],
                    "vmid_v": pump["vmid_v"]},
         "dcdl": line,
         "bbpd": {"offset_s": offset, "skew_step_s": SKEW_STEP, "window_s": BBPD_WINDOW},
-        "jitter": jitter,
+        "jitter": dict(NO_NOISE),
     }
     figures = {}
     for index, volt in enumerate(pump["vctrl_v"]):

@@ -107,6 +107,12 @@ def quantisation_psd(offsets, period, f_ref, scale=1.0, bits=TRUNCATION_BITS):
     return noise.edge_psd(offsets, math.sqrt(variance), f_ref) * shaping
 
 
+def band_mean(frequencies, psd, band=BAND):
+    """Mean of a simulated PSD across the band, for a white source's size."""
+    low, high = band
+    return noise.integrate_psd(frequencies, psd, band) / (high - low)
+
+
 def edge_time_psd(offsets, sigma, f_ref):
     return noise.edge_psd(offsets, sigma, f_ref)
 

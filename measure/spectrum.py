@@ -69,6 +69,44 @@ def fractional_spurs(phase_rad, sample_rate, denominator):
     return levels
 
 
+def phase_psd(samples, sample_rate):
+    """One-sided PSD (unit^2/Hz) of samples taken once a cycle, at bins k sample_rate / length.
+
+    A mean and a linear trend are removed and the window's power is divided out, so white samples of
+    variance s^2 read 2 s^2 / sample_rate on every bin.
+    """
+    samples = _samples(samples)
+    if not (math.isfinite(sample_rate) and sample_rate > 0):
+        raise MeasurementError(f"sample rate must be positive, not {sample_rate}")
+    index = np.arange(samples.size)
+    slope, intercept = np.polyfit(index, samples, 1)
+    weights = window(samples.size)
+    spectrum = np.fft.rfft(weights * (samples - (slope * index + intercept)))
+    psd = 2 * np.abs(spectrum) ** 2 / (sample_rate * np.sum(weights ** 2))
+    psd[0] /= 2
+    if samples.size % 2 == 0:
+        psd[-1] /= 2
+    return np.arange(psd.size) * sample_rate / samples.size, psd
+
+
+def integrated_jitter(phase_rad, sample_rate, carrier, band):
+    """Rms jitter (s) of a carrier from its phase sampled once a reference cycle, over band (Hz).
+
+    Each bin counts for its width, so the band's edges fall within half a bin.
+    """
+    if not (math.isfinite(carrier) and carrier > 0):
+        raise MeasurementError(f"carrier frequency must be positive, not {carrier}")
+    low, high = band
+    if not (0 < low < high <= sample_rate / 2):
+        raise MeasurementError(f"band {low} to {high} Hz must lie between 0 and half the sample rate")
+    frequencies, psd = phase_psd(phase_rad, sample_rate)
+    width = sample_rate / len(phase_rad)
+    if high - low < 4 * width:
+        raise MeasurementError(f"band {low} to {high} Hz holds fewer than four bins of {width} Hz")
+    inside = (frequencies >= low - width / 2) & (frequencies < high + width / 2)
+    return math.sqrt(float(np.sum(psd[inside])) * width) / (2 * math.pi * carrier)
+
+
 def worst_spur(levels):
     """(frequency, dBc) of the largest spur."""
     if not levels:

@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
 
 from measure import MeasurementError, enable_release  # noqa: E402
 from measure.response import bandwidth, closed_loop, frequency_response, impulse_response  # noqa: E402
-from measure.spectrum import fractional_spurs, spur_dbc, worst_spur  # noqa: E402
+from measure.spectrum import fractional_spurs, integrated_jitter, spur_dbc, worst_spur  # noqa: E402
 
 BUILD = ROOT / "build" / "model"
 SOURCES = ["model/model_pkg.sv", "model/model_reference.sv", "model/model_pump.sv", "model/model_filter.sv",
@@ -46,9 +46,11 @@ HOLD_GAIN = 1 << 2
 CYCLE_COLUMNS = ["cycle", "instant", "phase", "vctrl", "band", "range", "gain", "skew", "code", "ratio",
                  "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail", "mon_flag", "watch", "rdata"]
 
-# budget, integrated jitter from 1 to 125 MHz at the output (architecture, Budgets)
-BUDGET = {"vco_cycle_s": 3.5e-12, "pump_q_c": 1.5e-12, "feedback_edge_s": 1.0e-12, "ref_edge_s": 1.0e-12}
-BUDGET_BAND = (1e6, 125e6)
+# the model's noise is sized from the noise budget's lines, integrated from 1 to 125 MHz at the output
+JITTER_BAND = (1e6, 125e6)
+JITTER_FCW = 20.4375
+# lines that reach the output through the oscillator, which its period jitter carries
+OSCILLATOR_LINES = ("ring", "ring_rail", "oscillator_bias", "r1")
 
 
 class ModelError(RuntimeError):
@@ -280,24 +282,55 @@ def cycle_jitter(level_dbc, offset_hz, f0_hz):
     return math.sqrt(10 ** (level_dbc / 10) * offset_hz ** 2 / f0_hz ** 3)
 
 
-def budget_jitter(params, fcw=20.4375):
-    """Per-source jitter sizes whose output share, 1 to 125 MHz, equals the architecture's budget.
+def reference_edge_jitter(level_dbc, f_ref):
+    """Edge jitter (s) of a reference whose phase noise is a floor of level_dbc up to half its rate."""
+    return math.sqrt(2 * 10 ** (level_dbc / 10) * f_ref / 2) / (2 * math.pi * f_ref)
 
-    The ring's white period jitter sigma is a random walk of phase with one-sided PSD
-    sigma^2 f0 / (2 pi^2 f^2) (s^2/Hz), high-passed by the loop. The reference, feedback and pump
-    sources are white once a reference cycle, with PSD 2 sigma^2 / f_ref, low-passed by the loop;
-    the pump's charge is referred to time through Icp.
+
+def pump_charge_noise(psd_a2_hz, on_time_s):
+    """Rms charge (C) of one comparison from a white current noise (one-sided) over the on-time."""
+    if not (psd_a2_hz >= 0 and on_time_s > 0):
+        raise ModelError(f"the pump's noise {psd_a2_hz} A^2/Hz over {on_time_s} s is not a source")
+    return math.sqrt(psd_a2_hz / 2 * on_time_s)
+
+
+def oscillator_share(params, fcw=JITTER_FCW):
+    """Output jitter (s) from 1 to 125 MHz that 1 s of white period jitter gives, through the closed loop.
+
+    White period jitter sigma is a random walk of phase with one-sided PSD sigma^2 f0 / (2 pi^2 f^2)
+    (s^2/Hz), which the loop high-passes.
     """
-    frequencies = np.geomspace(*BUDGET_BAND, 4000)
+    frequencies = np.geomspace(*JITTER_BAND, 4000)
     response = closed_form(params, fcw, frequencies)
     f0 = fcw * params["f_ref_hz"]
-    ring = np.trapezoid(f0 / (2 * math.pi ** 2 * frequencies ** 2) * np.abs(1 - response) ** 2, frequencies)
-    white = np.trapezoid(2 / params["f_ref_hz"] * np.abs(response) ** 2, frequencies)
-    icp = loop_constants(params, fcw)["icp"]
-    return {"vco_cycle_s": BUDGET["vco_cycle_s"] / math.sqrt(ring),
-            "ref_edge_s": BUDGET["ref_edge_s"] / math.sqrt(white),
-            "feedback_edge_s": BUDGET["feedback_edge_s"] / math.sqrt(white),
-            "pump_q_c": icp * BUDGET["pump_q_c"] / math.sqrt(white)}
+    return math.sqrt(np.trapezoid(f0 / (2 * math.pi ** 2 * frequencies ** 2) * np.abs(1 - response) ** 2,
+                                  frequencies))
+
+
+def noise_sizes(params, budget, fcw=JITTER_FCW):
+    """The model's seeded noise from the noise budget at its corner.
+
+    The edges, the reference and the pump are white once a reference cycle in the budget as in the
+    model, so their sizes are the budget's own: the edges' jitter at the PFD on the feedback edge, the
+    reference floor as edge jitter, and the pump's current noise with both switches on, over its
+    on-time, as charge. The oscillator's lines and R1 reach the output through the oscillator with
+    shapes (flicker, the filter's C2 pole) that a white period jitter cannot carry, so the period
+    jitter is sized to give their root sum of squares at the output.
+    """
+    for key in ("lines_s", "edge_sigma_s", "reference_floor_dbc_hz", "pump_psd_a2_hz", "pump_on_time_s"):
+        if key not in budget:
+            raise ModelError(f"the noise budget gives no {key}")
+    missing = [name for name in OSCILLATOR_LINES if name not in budget["lines_s"]]
+    if missing:
+        raise ModelError(f"the noise budget has no line {', '.join(missing)}")
+    oscillator = math.sqrt(sum(_number(budget["lines_s"][name], f"lines_s.{name}") ** 2
+                               for name in OSCILLATOR_LINES))
+    return {"vco_cycle_s": oscillator / oscillator_share(params, fcw),
+            "ref_edge_s": reference_edge_jitter(_number(budget["reference_floor_dbc_hz"], "reference floor"),
+                                                params["f_ref_hz"]),
+            "feedback_edge_s": _number(budget["edge_sigma_s"], "edge_sigma_s"),
+            "pump_q_c": pump_charge_noise(_number(budget["pump_psd_a2_hz"], "pump_psd_a2_hz"),
+                                          _number(budget["pump_on_time_s"], "pump_on_time_s"))}
 
 
 # simulation
@@ -559,7 +592,10 @@ def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settl
     # noise read the same way halfway between the spurs, to show what the reading stands on
     between = [(multiple + 0.5) * params["f_ref_hz"] / denominator for multiple in range(denominator // 2)]
     floor = float(np.median([spur_dbc(phase, params["f_ref_hz"], frequency) for frequency in between]))
+    # the output's jitter over the same window, spurs and noise together
+    jitter = integrated_jitter(phase, params["f_ref_hz"], fcw * params["f_ref_hz"], JITTER_BAND)
     return {f"{name}_dbc": level, f"{name}_hz": frequency, f"{name}_floor_dbc": floor,
+            f"{name}_jitter_ps": jitter * 1e12,
             f"gain_code_{name[5:]}": float(np.round(gains.mean())),
             f"skew_code_{name[5:]}": float(np.round(skews.mean())), "levels": levels, "cpu_s": run.cpu_s}
 

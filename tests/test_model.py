@@ -84,6 +84,70 @@ def test_ring_jitter_from_phase_noise():
     assert run.cycle_jitter(-85.0, 1e6, 5e9) == pytest.approx(0.159e-12, rel=0.01)
 
 
+# noise sized from the budget
+
+BUDGET = {"lines_s": {"ring": 0.69e-12, "ring_rail": 0.64e-12, "oscillator_bias": 3.43e-12, "r1": 0.88e-12,
+                      "pump": 0.18e-12, "reference": 0.11e-12, "edges": 1.46e-12, "quantisation": 0.05e-12},
+          "edge_sigma_s": 7.45e-12, "reference_floor_dbc_hz": -145.0, "pump_psd_a2_hz": 1.9e-23,
+          "pump_on_time_s": 42.3e-12}
+
+
+def test_reference_floor_as_edge_jitter():
+    # -145 dBc/Hz up to 125 MHz is 2 x 10^-14.5 x 125e6 = 7.9e-7 rad^2, so 0.566 ps at 250 MHz
+    assert run.reference_edge_jitter(-145.0, 250e6) == pytest.approx(0.566e-12, rel=1e-3)
+    assert run.reference_edge_jitter(-139.0, 250e6) / run.reference_edge_jitter(-145.0, 250e6) == \
+        pytest.approx(10 ** (6 / 20), rel=1e-9)
+
+
+def test_pump_noise_as_charge():
+    # 1.9e-23 A^2/Hz over 42.3 ps holds 1.9e-23 / 2 x 42.3e-12 C^2, 0.020 fC rms
+    assert run.pump_charge_noise(1.9e-23, 42.3e-12) == pytest.approx(20.05e-18, rel=1e-3)
+    with pytest.raises(run.ModelError):
+        run.pump_charge_noise(1.9e-23, 0.0)
+
+
+def test_period_jitter_far_above_a_slow_loop_is_a_random_walk(params):
+    # with the pump a thousandth as strong the loop's bandwidth falls near 100 kHz, so from 1 MHz up the
+    # output carries the free-running f0 / (2 pi^2 f^2) per s^2 of period jitter
+    slow = copy.deepcopy(params)
+    slow["pump"]["i_up_a"] = [value / 1000 for value in slow["pump"]["i_up_a"]]
+    slow["pump"]["i_dn_a"] = [value / 1000 for value in slow["pump"]["i_dn_a"]]
+    f0 = 20.4375 * 250e6
+    free = math.sqrt(f0 / (2 * math.pi ** 2) * (1 / 1e6 - 1 / 125e6))
+    assert run.oscillator_share(slow) == pytest.approx(free, rel=0.01)
+    # the real loop takes away what lies inside its bandwidth
+    assert run.oscillator_share(params) < 0.9 * free
+
+
+def test_noise_sizes_take_the_budget(params):
+    sizes = run.noise_sizes(params, BUDGET)
+    oscillator = math.sqrt(0.69 ** 2 + 0.64 ** 2 + 3.43 ** 2 + 0.88 ** 2) * 1e-12
+    assert sizes["vco_cycle_s"] * run.oscillator_share(params) == pytest.approx(oscillator, rel=1e-9)
+    assert sizes["feedback_edge_s"] == 7.45e-12
+    assert sizes["ref_edge_s"] == pytest.approx(0.566e-12, rel=1e-3)
+    assert sizes["pump_q_c"] == pytest.approx(20.05e-18, rel=1e-3)
+
+    # twice the oscillator's lines give twice its period jitter, and the pump's line plays no part there
+    doubled = copy.deepcopy(BUDGET)
+    doubled["lines_s"] = {name: value * (2 if name in run.OSCILLATOR_LINES else 1)
+                          for name, value in BUDGET["lines_s"].items()}
+    doubled["lines_s"]["pump"] = 5e-12
+    assert run.noise_sizes(params, doubled)["vco_cycle_s"] == pytest.approx(2 * sizes["vco_cycle_s"], rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["no_bias_line", "no_edges", "garbled_floor"])
+def test_a_budget_short_of_a_source_fails(params, change):
+    broken = copy.deepcopy(BUDGET)
+    if change == "no_bias_line":
+        del broken["lines_s"]["oscillator_bias"]
+    elif change == "no_edges":
+        del broken["edge_sigma_s"]
+    else:
+        broken["reference_floor_dbc_hz"] = "-145"
+    with pytest.raises(run.ModelError):
+        run.noise_sizes(params, broken)
+
+
 # loop against its closed form and its known offsets
 
 def test_bandwidth_matches_the_closed_form(params, tmp_path):

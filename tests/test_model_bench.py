@@ -61,7 +61,7 @@ def test_parameters_take_the_measurements(measured):
     assert params["pump"]["q_enable_c"] == pump["q_enable_c"]
     assert params["bbpd"]["offset_s"] == -1.5e-12
     assert params["vco"]["quiet_tau_s"] == 0.78e-6 and params["vco"]["quiet_start"] == 0.01
-    assert params["jitter"] == TYPED["jitter"]
+    assert params["jitter"] == characterise.NO_NOISE
     assert figures["pump_up_ua_31"] == pytest.approx(27.0) and figures["pump_dn_ua_31"] == pytest.approx(26.0)
     assert figures["pump_enable_fc"] == pytest.approx(0.6)
     assert figures["pump_skew_ps_31"] == pytest.approx(-7.5)

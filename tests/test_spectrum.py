@@ -5,7 +5,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.response import bandwidth, closed_loop, frequency_response, impulse_response
-from measure.spectrum import fractional_spurs, spur_dbc, tone_amplitude, worst_spur
+from measure.spectrum import fractional_spurs, integrated_jitter, phase_psd, spur_dbc, tone_amplitude, worst_spur
 
 F_REF = 250e6
 
@@ -141,3 +141,72 @@ def test_response_refuses_bad_input():
         frequency_response(np.ones(10), F_REF, np.array([1e6, 200e6]))
     with pytest.raises(MeasurementError):
         closed_loop(frequencies, -20e-6, 5e9, 20, 3500, 160e-12, 2e-12)
+
+
+# integrated jitter from the output phase
+
+F0 = 20.4375 * F_REF
+BAND = (1e6, 125e6)
+
+
+def rms_phase_jitter(phase_rms):
+    return phase_rms / (2 * math.pi * F0)
+
+
+def test_white_phase_reads_its_variance_over_the_band():
+    # white phase of 0.1 rad rms spreads evenly to F_REF / 2, so 1 to 125 MHz holds 124 / 125 of it
+    phase = np.random.default_rng(5).normal(0.0, 0.1, 16384)
+    expected = rms_phase_jitter(0.1 * math.sqrt(124 / 125))
+    assert integrated_jitter(phase, F_REF, F0, BAND) == pytest.approx(expected, rel=0.03)
+
+
+def test_white_phase_psd_is_flat_at_twice_the_variance_over_the_rate():
+    phase = np.random.default_rng(6).normal(0.0, 0.05, 16384)
+    frequencies, psd = phase_psd(phase, F_REF)
+    assert frequencies[-1] == pytest.approx(F_REF / 2)
+    assert np.mean(psd[1:-1]) == pytest.approx(2 * 0.05 ** 2 / F_REF, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency, inside", [(20e6, True), (0.25e6, False)])
+def test_a_tone_counts_only_inside_the_band(frequency, inside):
+    # a phase modulation of peak beta carries beta^2 / 2
+    beta = 0.02
+    index = np.arange(16384)
+    phase = beta * np.sin(2 * math.pi * frequency / F_REF * index + 0.3)
+    found = integrated_jitter(phase, F_REF, F0, BAND)
+    if inside:
+        assert found == pytest.approx(rms_phase_jitter(beta / math.sqrt(2)), rel=0.01)
+    else:
+        assert found < 0.01 * rms_phase_jitter(beta / math.sqrt(2))
+
+
+def test_twice_the_phase_reads_twice_the_jitter():
+    phase = np.random.default_rng(7).normal(0.0, 0.03, 16384)
+    assert integrated_jitter(2 * phase, F_REF, F0, BAND) == pytest.approx(
+        2 * integrated_jitter(phase, F_REF, F0, BAND), rel=1e-9)
+
+
+@pytest.mark.parametrize("drift", [2e-3, -2e-3])
+def test_a_frequency_offset_of_either_sign_is_not_jitter(drift):
+    noise = np.random.default_rng(8).normal(0.0, 0.01, 16384)
+    plain = integrated_jitter(noise, F_REF, F0, BAND)
+    assert integrated_jitter(noise + drift * np.arange(16384), F_REF, F0, BAND) == pytest.approx(plain, rel=1e-6)
+
+
+def test_a_higher_carrier_reads_less_time_for_the_same_phase():
+    phase = np.random.default_rng(9).normal(0.0, 0.03, 16384)
+    assert integrated_jitter(phase, F_REF, 2 * F0, BAND) == pytest.approx(
+        integrated_jitter(phase, F_REF, F0, BAND) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase, carrier, band", [
+    (np.full(16384, np.nan), F0, BAND),
+    (np.zeros(8), F0, BAND),
+    (np.zeros(16384), 0.0, BAND),
+    (np.zeros(16384), F0, (1e6, 200e6)),
+    (np.zeros(16384), F0, (10e6, 1e6)),
+    (np.zeros(16384), F0, (1e6, 1.02e6)),
+])
+def test_garbled_jitter_input_fails(phase, carrier, band):
+    with pytest.raises(MeasurementError):
+        integrated_jitter(phase, F_REF, carrier, band)
