@@ -11,6 +11,13 @@ class LockFigures(NamedTuple):
     lock_tie_pp_ps: float
 
 
+class RippleFigures(NamedTuple):
+    tie_pp_s: float
+    pushing_per_v: float
+    lag_rad: float
+    edges: int
+
+
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level on the chosen edge, linearly interpolated.
 
@@ -87,6 +94,42 @@ def tie_pp(edges, period):
     """Peak-to-peak time interval error in seconds against a clock of fixed period."""
     error = tie(edges, period)
     return float(error.max() - error.min())
+
+
+def ripple_tie(edges, start, ripple_hz, periods, amplitude_v, ripple_start):
+    """TIE and frequency pushing of a clock under a supply ripple A sin(2 pi f (t - ripple_start)).
+
+    The edges from start over a whole number of ripple periods are fitted with a line of edge time
+    against index, the best-fit frequency and phase, and tie_pp_s is the peak-to-peak of what is
+    left. A frequency f0 (1 + k A sin(w (t - t_r))) leaves a TIE of (k A / w) cos(w (t - t_r)),
+    since a faster clock's edges come early, so the part at the ripple frequency gives k, the
+    fractional frequency change per volt (pushing_per_v), with the sign of its in-phase part, and
+    lag_rad, how far the TIE trails that.
+    """
+    edges = _edges(edges, 3, "edges")
+    for name, value in (("ripple frequency", ripple_hz), ("ripple amplitude", amplitude_v)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"{name} must be positive, not {value}")
+    if not (isinstance(periods, int) and periods >= 1):
+        raise MeasurementError(f"the window must be a whole number of ripple periods, not {periods}")
+    if not (math.isfinite(start) and math.isfinite(ripple_start)):
+        raise MeasurementError("non-finite window start or ripple start")
+    inside = _window(edges, start, start + periods / ripple_hz, "ripple")
+    inside = inside[inside < start + periods / ripple_hz]
+
+    index = np.arange(inside.size, dtype=float)
+    slope, intercept = np.polyfit(index, inside, 1)
+    error = inside - (slope * index + intercept)
+
+    omega = 2 * math.pi * ripple_hz
+    angle = omega * (inside - ripple_start)
+    design = np.column_stack([np.ones(inside.size), index, np.cos(angle), np.sin(angle)])
+    (_, _, in_phase, quadrature), *_ = np.linalg.lstsq(design, inside - slope * index, rcond=None)
+    size = math.hypot(in_phase, quadrature) * omega / amplitude_v
+    lag = math.atan2(quadrature, in_phase)
+    if abs(lag) > math.pi / 2:
+        size, lag = -size, lag - math.copysign(math.pi, lag)
+    return RippleFigures(float(error.max() - error.min()), size, lag, int(inside.size))
 
 
 def lock_figures(vco_edges, ref_edges, fcw, first_cycles=10, last_cycles=32):

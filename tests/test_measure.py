@@ -15,6 +15,7 @@ from measure.timing import (
     frequency,
     lock_figures,
     pulse_balance,
+    ripple_tie,
     tie,
     tie_pp,
     worst,
@@ -474,3 +475,60 @@ def test_enable_release_stays_before_the_first_feedback_edge():
 def test_enable_release_fails_where_no_release_fits(feedback, previous, enable):
     with pytest.raises(MeasurementError):
         enable_release(feedback, previous, enable, 4e-9)
+
+
+# tie under supply ripple
+
+RIPPLE_HZ = 50e6
+RIPPLE_V = 0.01
+RIPPLE_START = 4e-9
+
+
+def rippled_edges(pushing, offset=0.0, period=200 * PS, count=400, lag=0.0):
+    """Edges of a clock whose frequency moves by pushing per volt of a 10 mV, 50 MHz ripple, to first order."""
+    omega = 2 * math.pi * RIPPLE_HZ
+    index = np.arange(count)
+    ideal = index * period * (1 + offset)
+    return ideal + pushing * RIPPLE_V / omega * np.cos(omega * (ideal - RIPPLE_START) - lag)
+
+
+@pytest.mark.parametrize("pushing", [0.02, -0.02])
+def test_ripple_tie_reads_a_known_deviation_and_its_sign(pushing):
+    # a 2 %/V clock under 10 mV at 50 MHz swings 0.02 x 0.01 / (2 pi 50e6) = 0.64 ps either way
+    found = ripple_tie(rippled_edges(pushing), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    assert found.tie_pp_s == pytest.approx(2 * 0.02 * RIPPLE_V / (2 * math.pi * RIPPLE_HZ), rel=0.02)
+    assert found.pushing_per_v == pytest.approx(pushing, rel=0.01)
+    assert abs(found.lag_rad) < 0.01
+    assert found.edges == 200
+
+
+@pytest.mark.parametrize("offset", [1e-3, -1e-3])
+def test_a_frequency_offset_of_either_sign_is_removed(offset):
+    plain = ripple_tie(rippled_edges(0.02), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    moved = ripple_tie(rippled_edges(0.02, offset=offset), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    assert moved.tie_pp_s == pytest.approx(plain.tie_pp_s, rel=0.01)
+    assert moved.pushing_per_v == pytest.approx(0.02, rel=0.01)
+
+
+def test_twice_the_pushing_is_twice_the_tie():
+    once = ripple_tie(rippled_edges(0.01), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    twice = ripple_tie(rippled_edges(0.02), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    assert twice.tie_pp_s == pytest.approx(2 * once.tie_pp_s, rel=1e-6)
+
+
+def test_a_lagging_response_is_read_as_its_lag():
+    found = ripple_tie(rippled_edges(0.02, lag=0.5), 24e-9, RIPPLE_HZ, 2, RIPPLE_V, RIPPLE_START)
+    assert found.lag_rad == pytest.approx(0.5, abs=0.01)
+    assert found.pushing_per_v == pytest.approx(0.02, rel=0.01)
+
+
+@pytest.mark.parametrize("edges, start, periods", [
+    (np.array([]), 24e-9, 2),
+    (np.full(400, np.nan), 24e-9, 2),
+    (rippled_edges(0.02)[::-1], 24e-9, 2),
+    (rippled_edges(0.02, count=250), 24e-9, 2),
+    (rippled_edges(0.02), 24e-9, 1.5),
+])
+def test_garbled_or_short_edges_fail(edges, start, periods):
+    with pytest.raises(MeasurementError):
+        ripple_tie(edges, start, RIPPLE_HZ, periods, RIPPLE_V, RIPPLE_START)
