@@ -25,6 +25,9 @@ SETTLE_PERIODS = 1
 TIMED_PERIODS = 2
 STEPS_PER_CYCLE = 200
 PROBES = ["v(clkout)", "v(ckvco)", "v(vctrl)", "v(xvco.quiet_vdd)", "v(vdd)"]
+# the closed-loop decks' solver at the default reltol: against 1e-4 the TIE moved 0.3 % and the pushing
+# 0.7 %, and the ripple run took a fifth less CPU (bench tie at tt on commit 395263f, both ways)
+OPTIONS = "method=trap klu abstol=1e-11 rshunt=1e9"
 
 
 def tied(name, high):
@@ -68,7 +71,7 @@ xckdiv_load ckdiv ckdiv_b vdd 0 inverter
 {wires}
 {start}
 .ic v(xlf.vc1)={setup['vlock']:.5f} v(ckmod)=0 v(ckmod_last)=0 v(ckdiv)=0 v(ckpre)=0
-.options {characterise.SOLVER}
+.options {OPTIONS}
 {analysis}"""
 
 
