@@ -71,15 +71,16 @@ set slack = 1e3
 set delay = -1
 
 * 6.25 GHz ratio 15, then 4 GHz ratio 25
+* the last setup window closes about 61 tv in, so each run stops at 62.5 tv
 foreach run 1 2
   if $run = 1
     set tv = 160p
     set tmax = 3.2p
-    set tstop = 10.2n
+    set tstop = 10n
   else
     set tv = 250p
     set tmax = 4.17p
-    set tstop = 17.5n
+    set tstop = 15.625n
     alterparam s3 = 1
     alterparam s4 = 1
     alterparam s1 = 0
@@ -164,7 +165,8 @@ alterparam s4 = 0
 set tvs = "$&ttop"
 let tmax = ttop/50
 set tmax = "$&tmax"
-let tstop = 2n+13*15*ttop
+* the last ckdiv edge read comes about 1.5 ns + 165 ttop in (26.1 of 28.9 ns at ss)
+let tstop = 2n+12*15*ttop
 alterparam tv = $tvs
 reset
 tran $tmax $&tstop 0 $tmax
