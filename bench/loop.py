@@ -222,8 +222,9 @@ def dry_run(corner, setup, deck, release, probes, name):
                           f"refinements of the start voltage")
 
 
-def settle(corner, setup, whole, phase_error, cycles, name):
-    """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles.
+def settle(corner, setup, whole, phase_error, cycles, name, tail=0.5):
+    """Preset the loop, place the reference phase_error ahead of ckfb, and run for cycles and tail
+    reference periods more.
 
     The first comparison pumped is the one after the reference edge at which the logic raises the
     pump's enable, because the PFD's enable latch lets it through only on ckref's low phase. That edge
@@ -257,7 +258,7 @@ def settle(corner, setup, whole, phase_error, cycles, name):
     previous = previous[previous <= release]
     release = enable_release(feedback, previous, feedback[1] - phase_error - T_REF, T_REF)
 
-    stop = feedback[1] + (cycles + 0.5) * T_REF
+    stop = feedback[1] + (cycles + tail) * T_REF
     started = time.process_time()
     child = os.times()
     # The flops let the operating point settle in more than one state, and the run found
@@ -398,15 +399,20 @@ def top_run(corner, setup):
     print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
 
 
+# Bench power stops this share of a reference period past the last cycle it reads, not half a period.
+# The last edge it reads, ref_src's, comes tens of picoseconds before that cycle's end on the ckfb grid.
+RUN_TAIL = 0.1
+
+
 def power_run(corner, setup):
     # three cycles in lock are averaged, after the comparison that turns the pump on
-    cycles = 5
-    result = settle(corner, setup, True, 0.0, cycles, "power")
+    averaged = 3
+    result = settle(corner, setup, True, 0.0, averaged + 1, "power", tail=RUN_TAIL)
     time_axis, waves = result["time"], result["waves"]
     reference = edges(waves, time_axis, "v(ref_src)", result["level"], after=result["start"] - 0.5 * T_REF)
-    if len(reference) < cycles:
-        raise SimulationError(f"power: only {len(reference)} reference cycles were run")
-    window = (time_axis >= reference[cycles - 4]) & (time_axis <= reference[cycles - 1])
+    if len(reference) < averaged + 2:
+        raise SimulationError(f"power: only {len(reference)} reference edges were run, {averaged + 2} are needed")
+    window = (time_axis >= reference[1]) & (time_axis <= reference[averaged + 1])
     current = np.trapezoid(waves["i(vdd)"][window], time_axis[window]) / (
         time_axis[window][-1] - time_axis[window][0])
     print(f"power_mw = {-current * corner.vdd * 1e3:.3f}")

@@ -313,7 +313,7 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 | `make check` | the test command: pytest, then `signoff run signoff/pll.toml` |
 | `make loop CORNER=ss FCW=20.4375` | the whole closed loop on transistors, with the logic co-simulated through Verilator and d_cosim, from preset codes with a 20 ps phase error |
 | `make settle CORNER=tt` | bench `loop`, the settling run with the behavioural oscillator and dividers |
-| `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 5 cycles |
+| `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 4 cycles |
 | `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
 | `make budget CORNER=ss` | bench `budget`, the noise budget's table by source, and `doc/plots/phase_noise.png` |
