@@ -368,9 +368,15 @@ def ratio_of(waves, time_axis, level, instant):
     return value
 
 
+# Benches top and power stop this share of a reference period past the last cycle they read, not half
+# a period. The last edges they read, ckdiv's and ref_src's, come tens to hundreds of picoseconds before
+# that cycle's end on the ckfb grid.
+RUN_TAIL = 0.1
+
+
 def top_run(corner, setup):
     cycles = 10
-    result = settle(corner, setup, True, 10e-12, cycles, "top")
+    result = settle(corner, setup, True, 10e-12, cycles, "top", tail=RUN_TAIL)
     time_axis, waves, level = result["time"], result["waves"], result["level"]
     start = result["start"]
     divider = edges(waves, time_axis, "v(ckdiv)", level, after=start - 0.5 * T_REF)
@@ -397,11 +403,6 @@ def top_run(corner, setup):
     print(f"correction_ok = {correction_ok(balance, 10e-12)}")
     print(f"pump_balance_ps = {balance * 1e12:.3f}")
     print(f"cpu_min = {result['cpu_s'] / 60:.2f}")
-
-
-# Bench power stops this share of a reference period past the last cycle it reads, not half a period.
-# The last edge it reads, ref_src's, comes tens of picoseconds before that cycle's end on the ckfb grid.
-RUN_TAIL = 0.1
 
 
 def power_run(corner, setup):
