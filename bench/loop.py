@@ -173,11 +173,16 @@ def edges(waves, time_axis, name, level, after=0.0):
 
 
 def curve_slope(curve, volt):
-    """df/dvctrl of a band curve at volt, from the segment that holds it."""
+    """df/dvctrl of a band curve at volt.
+
+    Each segment's chord is the slope at its middle, and the slope at volt is interpolated between the
+    middles, which is the derivative of the parabola through the three points nearest volt. The chord of
+    the segment that holds volt misses the local slope by several percent where the curve bends, enough
+    to leave the first refinement outside START_TARGET_PCT and run a fourth dry run.
+    """
     volts = np.array([point for point, _ in curve])
     freqs = np.array([freq for _, freq in curve])
-    index = int(np.clip(np.searchsorted(volts, volt) - 1, 0, len(volts) - 2))
-    return float((freqs[index + 1] - freqs[index]) / (volts[index + 1] - volts[index]))
+    return float(np.interp(volt, (volts[1:] + volts[:-1]) / 2, np.diff(freqs) / np.diff(volts)))
 
 
 def dry_run(corner, setup, deck, release, probes, name):

@@ -192,7 +192,7 @@ Line's memory of its last code at ss
    Without the shunt, the line's map at ss read the first setting's code-63 delay 0.9 to 1.2 ps longer than the same setting's next pulse, over its 0.3 ps settling check, where ff agreed within 0.01 ps (hand runs of the map deck at ss with the supply ramped and held, working tree of commit 5b58bc1). In the settling run at ss, where the code jumps by about 28 each cycle, the PFD error swung 3.1 ps peak to peak against the 2.6 ps of pfd_lock_pp (signoff sim of bench loop at ss on commit 13e68be), and 3.0 ps at reltol 1e-4. The logic writes the next code about 1 ps after the ckfb edge, while the ramp is still low. A unit switched off then keeps about 0.24 V across its capacitor, its bottom plate rises about 0.11 V above vdd when the ramp returns, and it leaks back through its switch over about 3 ns at ss, pulling the next ramps down. A code after code 63 ran up to 4.7 ps short in the map deck's pulse timing and 0.5 ps short in the loop's 4 ns cycles at ss (0.2 ps at tt). The map deck's 200 ps rest also left the ramp short of vdd at ss, because only the 3-fin reset device restores it while ckdiv is low, which read the full scale 1.9 % short of the loop's. Every unit's switch is now held on while ckfb is high, so each plate returns to vdd with the ramp, and the reset device has 8 fins. The memory is under 0.08 ps at every corner in either timing (hand runs of memory decks at ss, tt and ff on a copy of commit 13e68be), and 0.02 to 0.03 ps in the map deck's own pair at tt and ss (bench loop on the working tree of commit 697e93f). At ff that pair still differs by 0.54 ps (sign-off run of commit 9da741f), because its first code-63 pulse follows range 3 at gain 63, so the map checks only its code-0 pair against power-up and prints the code-63 pair's difference as ``dcdl_code_memory_ps``. A series device that cut the ramp's current at the edge removed only part of it and lengthened the full scale by 19 %.
 
 Start voltage from the band curve
-   The whole loop ran 0.32, 0.09 and 0.24 % slow at the band curve's lock voltage in the dry runs of bench top at tt and ff and of ``make loop`` at tt, because bench vco loads the ring more lightly. One refinement from the curve's slope left 0.028 and 0.006 %, and a second 0.0021 and 0.0003 % (bench top at tt and ff on commits bd5a9cb and 13e68be, and make loop at tt on commit 1c70bd5), under the 0.005 % of row start_error, so a whole-loop bench runs three dry runs.
+   The whole loop ran 0.32, 0.09 and 0.24 % slow at the band curve's lock voltage in the dry runs of bench top at tt and ff and of ``make loop`` at tt, because bench vco loads the ring more lightly. One refinement from the curve's slope left 0.028 and 0.006 %, and a second 0.0021 and 0.0003 % (bench top at tt and ff on commits bd5a9cb and 13e68be, and make loop at tt on commit 1c70bd5), under the 0.005 % of row start_error, so a whole-loop bench runs three dry runs. The chord of the curve's segment that held the start voltage still missed the whole loop's local slope by 3 to 6 %, and the first refinement left bench power at tt 0.0056 % off (hand run on commit 4c9f402), and bench top at ff ran four dry runs in the sign-off run of 6d33ef2. The refinement now takes the curve's local slope, the derivative of the parabola through its three points nearest the start voltage, and one refinement left -0.0034, -0.0008 and +0.0005 % in bench power at tt, bench top at tt and bench top at ff (signoff sim on the working tree of commit adb646e).
 
 Pump balance read on the dummy switch's pulse
    The PFD drawn at transistor level drives the down main switch from dnb and the down dummy from dn, whose pulse is narrower, so bench top's balance taken from up and dn read 66.3 ps after a +10 ps preset (bench top at tt on the working tree of commit 5b58bc1). The balance is taken from up and dnb, which drive the two main switches.

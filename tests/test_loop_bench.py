@@ -139,6 +139,15 @@ def test_the_dry_run_refines_the_start_voltage_from_the_curve_slope(monkeypatch,
     assert abs(error) < bench.START_TARGET_PCT
 
 
+def test_the_curve_slope_is_the_parabola_through_the_nearest_points():
+    # f = 5 GHz + 20 GHz/V (v - 0.31) - 100 GHz/V^2 (v - 0.31)^2, sampled every 30 mV
+    def freq(volt):
+        return 5e9 + 20e9 * (volt - 0.31) - 100e9 * (volt - 0.31) ** 2
+    curve = [(volt, freq(volt)) for volt in (0.22, 0.25, 0.28, 0.31, 0.34, 0.37, 0.40)]
+    for volt in (0.27, 0.2759, 0.31, 0.3512, 0.36):
+        assert bench.curve_slope(curve, volt) == pytest.approx(20e9 - 200e9 * (volt - 0.31), rel=1e-9)
+
+
 def test_the_dry_run_fails_when_no_refinement_reaches_the_target(monkeypatch, tmp_path):
     corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, lambda vlock: 5e9 * 0.999)
     with pytest.raises(bench.SimulationError, match="refinements"):
