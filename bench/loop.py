@@ -30,6 +30,10 @@ START_REFINEMENTS = 4
 # (make loop at tt on commit 75b43ca), and a frequency from 2 ns on took in that start, so that the
 # refined start ran 0.12 % fast once settled.
 START_SETTLE = 4e-9
+# A whole loop's first dry run had served only to read the quiet supply's operating point, which the
+# first steps of a short run give to the same microvolt (0.697923 V at tt on commit d6019a3, 6 CPU s
+# against 96 to 188 s a dry run).
+OPERATING_STOP = 5e-12
 
 # d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
 # net with no load, as does the spare bit.
@@ -194,6 +198,16 @@ def dry_run(corner, setup, deck, release, probes, name):
     level = corner.vdd / 2
     target = setup["fcw"] * characterise.F_REF
     dry_stop = release + 3 * T_REF
+    if setup["whole"] and "quiet_start" not in setup:
+        # the deck's own operating point of the quiet supply, which every run starts above by the offset
+        # that leaves it settled once the ring runs
+        run_started(corner, f"{name}_op", lambda start: deck(
+            corner, setup, None, release, OPERATING_STOP, probes, start), START_SHIFTS)
+        _, waves = read_wrdata(corner.folder / "waves", probes)
+        operating = float(waves["v(xcore.xvco.quiet_vdd)"][0])
+        setup = dict(setup, quiet_start=operating + setup["quiet"]["offset_v"])
+        print(f"{name}_quiet_operating_v = {operating:.6f}")
+        print(f"{name}_quiet_start_v = {setup['quiet_start']:.6f}")
     for refinement in range(START_REFINEMENTS + 1):
         label = name if refinement == 0 else f"{name}{refinement + 1}"
         _, _, ran, shift = run_started(corner, label, lambda start: deck(
@@ -206,20 +220,7 @@ def dry_run(corner, setup, deck, release, probes, name):
         measured = divider_cycle_frequency(edges(waves, time_axis, "v(ckvco)", level), divider)
         error_pct = 100 * (measured / target - 1)
         print(f"{name}_start_error_pct_{refinement} = {error_pct:.5f}")
-        if not setup["whole"]:
-            return time_axis, waves, ran, shift, setup, error_pct
-        # the first dry run gives the deck's own operating point of the quiet supply, which every
-        # later run starts above by the offset that leaves it settled once the ring runs
-        settled = "quiet_start" in setup
-        if not settled:
-            operating = float(waves["v(xcore.xvco.quiet_vdd)"][0])
-            setup = dict(setup, quiet_start=operating + setup["quiet"]["offset_v"])
-            print(f"{name}_quiet_operating_v = {operating:.6f}")
-            print(f"{name}_quiet_start_v = {setup['quiet_start']:.6f}")
-            # the settled supply moves the frequency by about as much as the curve's error, so the
-            # start voltage is refined from the next run
-            continue
-        if abs(error_pct) <= START_TARGET_PCT:
+        if not setup["whole"] or abs(error_pct) <= START_TARGET_PCT:
             return time_axis, waves, ran, shift, setup, error_pct
         if refinement < START_REFINEMENTS:
             setup = dict(setup, vlock=setup["vlock"] - (measured - target) / curve_slope(setup["curve"], setup["vlock"]))

@@ -77,7 +77,7 @@ xckdiv_load ckdiv ckdiv_b vdd 0 inverter
 
 def operating_point(corner, setup):
     """The quiet supply where the deck's own operating point puts it, with the ring held at its start, as
-    the whole-loop decks read it from their first dry run."""
+    the whole-loop decks read it."""
     control = """.control
 tran 1p 2p
 let quiet = v(xvco.quiet_vdd)[0]

@@ -201,7 +201,7 @@ Whole loop's start read across the ring's start
    ``make loop`` did not lock at tt or ss from a dry-run start within 0.005 % (hand runs on commit 9da741f). A run of it at tt with the oscillator's nodes saved (hand run on commit 75b43ca) showed ckvco 0.11 % fast in the last cycle before the pump turned on, at the dry run's own start voltage. The ring starts from its operating point 26 % slow and settles in about 3.5 ns at tt, and the dry run read its frequency from 2 ns on, so the refinement had set the start voltage to cancel the ring's start. The dry run now reads ckvco over its last whole divider cycle, which must begin after 4 ns (``measure.timing.divider_cycle_frequency``). With that alone, ``make loop`` started within 0.044, 0.031 and 0.038 % over its first 10 cycles at tt, ss and ff, but its PFD error still ran to -35.5, -10.9 and -26.7 ps by the end and its TIE over the last 32 cycles was 20.8, 8.2 and 16.1 ps p-p (hand runs on commit bc5d0d8), because of the quiet supply below.
 
 Quiet supply drifting after the ring's start
-   When the ring starts, its nodes' mean voltages move from their held levels, and the capacitors that couple them to the quiet supply pull it down by about 2 mV at once. The supply then recovers through its filter with a time constant of about 0.5 us, and the ring's frequency rises with it, by about 0.1 % over the 64 cycles of ``make loop`` at tt, which the loop followed as a frequency ramp (quiet_vdd rose 1.25 mV over 260 ns with vctrl falling 1.2 mV, hand run on commit bc5d0d8). The supply's level once the ring runs differs from its operating point by no more than the drop: two 12 ns runs of bench vco's circuit at the lock point, one from the operating point and one started the first run's drop higher, give the level at which it stops drifting (``characterise.quiet_running``; 1.87, 1.15 and 2.69 mV above the operating point at tt, ss and ff in bench top of the sign-off run of commit 947e0ee, with time constants of 0.46, 0.61 and 0.38 us in hand runs of bench loop's whole-loop mode on commit d38a399 and c21f8b0). Every whole-loop deck reads its own operating point of the supply from its first dry run and starts every later run that far above it. ``make loop`` then locked at every corner (README). At tt the whole loop's drop at the start is 2.7 mV against the 1.9 mV of bench vco's circuit, so the supply still rose 0.47 mV over the run there (hand run on commit 947e0ee); that difference is not yet mended.
+   When the ring starts, its nodes' mean voltages move from their held levels, and the capacitors that couple them to the quiet supply pull it down by about 2 mV at once. The supply then recovers through its filter with a time constant of about 0.5 us, and the ring's frequency rises with it, by about 0.1 % over the 64 cycles of ``make loop`` at tt, which the loop followed as a frequency ramp (quiet_vdd rose 1.25 mV over 260 ns with vctrl falling 1.2 mV, hand run on commit bc5d0d8). The supply's level once the ring runs differs from its operating point by no more than the drop: two 12 ns runs of bench vco's circuit at the lock point, one from the operating point and one started the first run's drop higher, give the level at which it stops drifting (``characterise.quiet_running``; 1.87, 1.15 and 2.69 mV above the operating point at tt, ss and ff in bench top of the sign-off run of commit 947e0ee, with time constants of 0.46, 0.61 and 0.38 us in hand runs of bench loop's whole-loop mode on commit d38a399 and c21f8b0). Every whole-loop deck reads its own operating point of the supply, now from a 5 ps run of the deck in place of a first dry run, and starts every dry run and its main run that far above it. ``make loop`` then locked at every corner (README). At tt the whole loop's drop at the start is 2.7 mV against the 1.9 mV of bench vco's circuit, so the supply still rose 0.47 mV over the run there (hand run on commit 947e0ee); that difference is not yet mended.
 
 Pump currents moved by the dummy node
    The pump's up and down currents as the loop drives them read 3.05 and 3.56 % apart at tt and ss (sign-off run of commit 896ad64), down the stronger. While one source conducts alone, the other source's current flows through its dummy switch into the dummy node, which moves it by about I x dt / C, and that source's drain carries the step into vctrl when its main switch turns on. The step grows with the phase error, so it changes the pump's slope, by about 10 % at 40 fF. On bench pfd at tt and vctrl 0.276 V the dummy capacitor of 40, 80, 160 and 320 fF gave 2.74, 1.33, 0.49 and 0.05 % and currents from 19.3 to 21.3 uA. At ff, 320 fF put up 2.3 % above down at 0.30 V, where 40 fF gave 0.42 %, and 160 fF gave 0.27 to 2.02 % over the three corners between 0.22 and 0.31 V (hand runs of bench pfd's deck on commit 75b43ca with the capacitor and vctrl changed). In the one pump deck, read at the lock voltage as the row reads it, 40 fF had given 3.05, 3.56 and 0.77 % at tt, ss and ff (first attempt, after 10 fF), 160 fF gave 0.86, 3.01 and 1.34 % (second attempt, signoff sim of bench loop on commit c21f8b0), and 320 fF gave 0.34, 2.82 and 1.76 % (third attempt, the same on a copy of c21f8b0 with the capacitor changed). Down stays the stronger at ss, where the deck reads more than bench pfd at every capacitor, and that part was not traced. The dummy capacitor is 320 fF, which meets the row pump_updn_match at every corner with 0.18 % to spare at ss.

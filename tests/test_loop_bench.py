@@ -115,7 +115,11 @@ def dry_runs(monkeypatch, tmp_path, freq_of_vlock):
     def deck(corner, setup, first_edge, release, stop, probes, start):
         ran.append(setup["vlock"])
         starts.append(setup.get("quiet_start"))
+        stops.append(stop)
         return "deck"
+
+    stops = []
+    Corner.stops = stops
 
     starts = []
     monkeypatch.setattr(bench, "run_started", fake_run_started)
@@ -131,8 +135,9 @@ def test_the_dry_run_refines_the_start_voltage_from_the_curve_slope(monkeypatch,
         return 5e9 * 1.0002 + (vlock - 0.31) * 5.5e9
     corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, freq)
     _, _, _, _, refined, error = bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "top_dry")
-    # the first run reads the quiet supply's operating point and the second starts it settled
+    # a short run reads the quiet supply's operating point and the first dry run starts it settled
     assert len(ran) == 3 and ran[0] == ran[1] == 0.31
+    assert corner.stops[0] == bench.OPERATING_STOP and corner.stops[1] > 6e-9
     assert corner.starts == [None, pytest.approx(0.700), pytest.approx(0.700)]
     assert ran[2] == pytest.approx(0.31 - 5e9 * 0.0002 / 5.5e9, rel=1e-4)
     assert refined["vlock"] == ran[2] and setup["vlock"] == 0.31
@@ -152,7 +157,7 @@ def test_the_dry_run_fails_when_no_refinement_reaches_the_target(monkeypatch, tm
     corner, setup, deck, ran = dry_runs(monkeypatch, tmp_path, lambda vlock: 5e9 * 0.999)
     with pytest.raises(bench.SimulationError, match="refinements"):
         bench.dry_run(corner, setup, deck, 6e-9, ["v(ckvco)"], "top_dry")
-    assert len(ran) == bench.START_REFINEMENTS + 1
+    assert len(ran) == bench.START_REFINEMENTS + 2
 
 
 def test_the_split_loop_takes_its_dry_run_as_it_is(monkeypatch, tmp_path):

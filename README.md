@@ -85,7 +85,7 @@ Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in
 
 Every deck runs the circuit as drawn, with the specification's wire loads and no node capacitance beyond them. The kit's standard cells arrive as extracted networks of tens to hundreds of sub-nodes joined by milliohm resistors, which made the closed-loop decks stiff at ff, and a 0.1 fF capacitance on every node that had been added to get through them slowed those cells five-fold (`doc/failures.rst`). Every gate and flop inside the blocks is therefore drawn at transistor level: the PFD with its flops, reset and enable latch, the BBPD with its flops and delay chains, the pump's switch drive, and every block's input buffers (`spice/inverter.sp`, `buffer.sp`, `nand2.sp`, `nor2.sp`, `pfd_flop.sp`, `pfd_latch.sp`, `bbpd_flop.sp`, `bbpd_delay.sp`). The BBPD alone went from 2,341 nodes and 4,479 devices to 60 nodes and 182 devices. The line, pump and closed-loop decks share one solver setting (`characterise.SOLVER`). A whole loop's operating point is still retried with the pump's drains started 10 mV either side of the lock voltage where it fails, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it, because in the sign-off run of commit 57374b6 a main run settled in another state of the flops than its dry run.
 
-The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. The first dry run also gives the deck's own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every later run starts the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). From the second dry run on, the start voltage is moved by the frequency error over the curve's local slope, the derivative of the parabola through the curve's three points nearest the start voltage, until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
+The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. A run of the same deck for 5 ps first gives its own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every dry run and the main run start the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). After each dry run, the start voltage is moved by the frequency error over the curve's local slope, the derivative of the parabola through the curve's three points nearest the start voltage, until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
 The figures below are from the sign-off run of commit 947e0ee, with the sign-off run of commit 5570b9a in brackets.
 
