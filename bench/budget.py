@@ -514,6 +514,47 @@ def edges_only(corner):
     return 0
 
 
+def print_bias(tail, parameters):
+    try:
+        line, table = lines.bias_jitter(tail, parameters, FCW * characterise.F_REF)
+    except MeasurementError as error:
+        raise SimulationError(f"budget: {error}") from None
+    for group, value in table.items():
+        print(f"jitter_bias_{group}_ps = {value * 1e12:.4f}")
+    return line
+
+
+def bias_only(corner):
+    """BUDGET_ONLY=bias: the oscillator's bias line by source and in total, for a hand run at one corner."""
+    spent = StepTimes()
+    timed = spent.timed
+    setup = timed("lock", lock_point, corner)
+    gain = timed("gain", measure_gain, corner, setup)
+    tail = timed("bias", measure_tail, corner, setup, gain["rail_v"])
+    tail.update(gain)
+    pump = timed("pump", measure_pump, corner, setup)
+    filter_fit = timed("filter", characterise.loop_filter, corner)
+    parameters = loop_parameters(corner, setup, pump, filter_fit)
+    (corner.folder / "budget_bias.json").write_text(json.dumps({"bias": tail, "loop": parameters}, indent=1) + "\n")
+
+    print(f"lock_band = {setup['band']}")
+    print(f"lock_vctrl = {setup['vlock']:.5f}")
+    print(f"kvco_ghz_per_v = {setup['kvco_hz_per_v'] * 1e-9:.4f}")
+    print(f"ring_freq_ghz = {1e-9 / gain['period_s']:.5f}")
+    for target, tag in ((1e6, "1mhz"), (100e6, "100mhz")):
+        print(f"tail_psd_{tag} = {at(tail['frequency_hz'], tail['tail_psd_a2_hz'], target):.4e}")
+        for group, psd in tail["groups_psd_a2_hz"].items():
+            print(f"tail_{group}_psd_{tag} = {at(tail['frequency_hz'], psd, target):.4e}")
+    print(f"tail_current_ma = {tail['tail_current_a'] * 1e3:.4f}")
+    print(f"dfdi_ghz_per_ma = {tail['dfdi_hz_per_a'] * 1e-12:.4f}")
+    line = print_bias(tail, parameters)
+    print(f"jitter_oscillator_bias_ps = {line * 1e12:.4f}")
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    return 0
+
+
 def measure(corner):
     """Every source of the budget at the corner, and each line's integrated jitter with their total."""
     spent = StepTimes()
@@ -565,8 +606,10 @@ def main():
     only = os.environ.get("BUDGET_ONLY")
     if only == "edges":
         return edges_only(corner)
+    if only == "bias":
+        return bias_only(corner)
     if only:
-        raise SimulationError(f"BUDGET_ONLY={only} names no step; edges is the one that runs alone")
+        raise SimulationError(f"BUDGET_ONLY={only} names no step; edges and bias are the ones that run alone")
 
     found = measure(corner)
     isf, ring, tail, pump, filter_fit, edge, share, total = (
@@ -608,6 +651,7 @@ def main():
     print(f"oscillator_l_1mhz_dbc = {found['oscillator_l_1mhz_dbc']:.2f}")
     for name, value in share.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+    print_bias(tail, found["loop"])
     print(f"jitter_ps = {total * 1e12:.4f}")
     for name, seconds in found["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")

@@ -166,6 +166,33 @@ def output_lines(sources, parameters, reference_level, band=BAND):
     return offsets, lines
 
 
+def bias_split(bias, parameters, band=BAND):
+    """Output phase PSD of the oscillator's bias line and of each group of its devices, with the offsets.
+
+    Each group's tail current PSD goes through the same df/dI and loop transfer as the whole line. The
+    group "other" holds what the named groups leave of the tail's PSD, the devices that no group names.
+    """
+    offsets = grid(band)
+    free = noise.oscillator_transfer(offsets, loop_from(parameters))
+    dfdi = bias["dfdi_hz_per_a"]
+    whole = noise._psd(bias["tail_psd_a2_hz"], len(bias["frequency_hz"]))
+    groups = {group: noise._psd(psd, whole.size) for group, psd in bias["groups_psd_a2_hz"].items()}
+    # the remainder is floored just above zero, where the named groups hold the whole PSD
+    groups["other"] = np.maximum(whole - sum(groups.values()), 1e-12 * whole)
+
+    def through(psd):
+        return noise.output_psd(current_psd(offsets, bias["frequency_hz"], psd, dfdi), free)
+
+    return offsets, through(whole), {group: through(psd) for group, psd in groups.items()}
+
+
+def bias_jitter(bias, parameters, carrier, band=BAND):
+    """Integrated jitter (s) of the bias line and of each group of its devices."""
+    offsets, whole, groups = bias_split(bias, parameters, band)
+    return (noise.psd_jitter(offsets, whole, carrier, band),
+            {group: noise.psd_jitter(offsets, psd, carrier, band) for group, psd in groups.items()})
+
+
 def jitter(offsets, lines, carrier, band=BAND):
     """Integrated jitter (s) of each line and their root sum of squares."""
     table = {name: noise.psd_jitter(offsets, psd, carrier, band) for name, psd in lines.items()}

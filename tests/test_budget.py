@@ -217,3 +217,18 @@ def test_kvco_is_the_curve_slope_at_the_lock_voltage():
         budget.kvco_at(curve, 0.45)
     with pytest.raises(SimulationError):
         budget.kvco_at([(volt, -freq) for volt, freq in curve], 0.31)
+
+
+def test_bias_groups_name_the_oscillator_devices():
+    drawn = {line.split()[0].lower() for line in (ROOT / "spice" / "vco.sp").read_text().splitlines()
+             if line.startswith(("N", "n"))}
+    named = [device for group in budget.BIAS_GROUPS.values() for device in group]
+    assert set(named) <= drawn
+    assert len(named) == len(set(named))
+
+
+def test_an_unknown_only_step_fails(monkeypatch):
+    monkeypatch.setenv("BUDGET_ONLY", "ring")
+    monkeypatch.setattr(budget, "Corner", lambda: None)
+    with pytest.raises(SimulationError):
+        budget.main()

@@ -130,3 +130,43 @@ def test_a_missing_parameter_or_garbled_sweep_fails():
     short["bias"]["frequency_hz"] = list(np.logspace(7, 9, 31))
     with pytest.raises(MeasurementError):
         budget.output_lines(short, PARAMETERS, -150)
+
+
+def split_sources():
+    source = sources()
+    groups = {"tail": 2e-21 + 1e-15 / SWEEP, "replica_branch": np.full(31, 5e-21), "bias_block": 1e-22 * 1e9 / SWEEP}
+    source["bias"]["groups_psd_a2_hz"] = {group: list(psd) for group, psd in groups.items()}
+    source["bias"]["tail_psd_a2_hz"] = list(sum(groups.values()))
+    return source
+
+
+def test_bias_groups_add_in_power_to_the_whole_line():
+    source = split_sources()
+    line, table = budget.bias_jitter(source["bias"], PARAMETERS, 20.4375 * F_REF)
+    # each PSD is interpolated log-log onto the offsets on its own, which is not linear in the PSD
+    assert math.sqrt(sum(value ** 2 for value in table.values())) == pytest.approx(line, rel=1e-3)
+    assert table["other"] < 1e-5 * line
+    offsets, lines = budget.output_lines(source, PARAMETERS, -150)
+    whole, _ = budget.jitter(offsets, lines, 20.4375 * F_REF)
+    assert line == pytest.approx(whole["oscillator_bias"], rel=1e-12)
+
+
+def test_twice_a_group_psd_gives_root_two_times_its_line():
+    source = split_sources()
+    _, table = budget.bias_jitter(source["bias"], PARAMETERS, 20.4375 * F_REF)
+    source["bias"]["groups_psd_a2_hz"]["replica_branch"] = list(np.full(31, 1e-20))
+    source["bias"]["tail_psd_a2_hz"] = list(np.asarray(source["bias"]["tail_psd_a2_hz"]) + 5e-21)
+    _, doubled = budget.bias_jitter(source["bias"], PARAMETERS, 20.4375 * F_REF)
+    assert doubled["replica_branch"] == pytest.approx(math.sqrt(2) * table["replica_branch"], rel=1e-9)
+    assert doubled["tail"] == pytest.approx(table["tail"], rel=1e-12)
+
+
+def test_devices_the_groups_leave_out_are_the_remainder():
+    source = split_sources()
+    source["bias"]["tail_psd_a2_hz"] = list(np.asarray(source["bias"]["tail_psd_a2_hz"]) + 3e-21)
+    line, table = budget.bias_jitter(source["bias"], PARAMETERS, 20.4375 * F_REF)
+    alone = {"frequency_hz": list(SWEEP), "tail_psd_a2_hz": list(np.full(31, 3e-21)), "groups_psd_a2_hz": {},
+             "dfdi_hz_per_a": 1e12}
+    expected, _ = budget.bias_jitter(alone, PARAMETERS, 20.4375 * F_REF)
+    assert table["other"] == pytest.approx(expected, rel=1e-6)
+    assert math.sqrt(sum(value ** 2 for value in table.values())) == pytest.approx(line, rel=1e-3)
