@@ -154,23 +154,6 @@ At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain err
 
 The figures come from the sign-off run of commit 6d33ef2 in a clean clone, and the ss figures match the hand run on commit 8c25f85 to the last digit. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget at every corner. At ss its 3.9 ps alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the hand run on commit 8c25f85), which needs matplotlib.
 
-The oscillator's bias was then redrawn (design review, findings 33 and 39). The replica is as large as the ring tail, with an 80 nm load, and the replica amplifier runs at 640 uA. The table below is from hand runs of bench budget, bench vco and bench tie on this oscillator with the bench code of commit dc4a82a, with the first figures in brackets (sign-off runs of 6d33ef2 for the budget and of 9da741f and 55bfabc for bench vco). `BUDGET_ONLY=bias` prints the bias line by source without the impulse-sensitivity runs. The bias line still lies above the ring line at every corner (`doc/failures.rst`), and bench tie was run at ss only.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| oscillator bias line, ps | 0.885 (3.433) | 0.955 (3.898) | 0.710 (3.059) |
-| of it the ring tail, replica branch, replica amplifier and quiet supply, ps | 0.447, 0.631, 0.227, 0.364 | 0.478, 0.658, 0.318, 0.365 | 0.363, 0.509, 0.233, 0.200 |
-| ring line, ps | 0.746 (0.690) | 0.915 (0.933) | 0.569 (0.566) |
-| total, ps (row jitter_stretch at ss, 4) | 1.874 (3.955) | 2.149 (4.337) | 1.773 (3.578) |
-| L(1 MHz) of the whole free-running oscillator, dBc/Hz | -86.8 (-76.2) | -84.6 (-75.7) | -88.9 (-77.4) |
-| band; lock voltage, V | 3; 0.355 | 5; 0.350 | 2; 0.312 |
-| vco_low and vco_high, GHz | 3.47, 8.06 | 3.03, 6.55 | 3.82, 9.74 |
-| smallest band overlap, % | 30.9 | 40.1 | 21.6 |
-| Kvco / f at band 3 mid-range, 1/V | 0.94 | 0.94 | 1.01 |
-| control pole, MHz | 511 | 422 | 486 |
-| oscillator power at band 3, vctrl 0.31 V, mW | 7.51 (3.39) | 4.84 (2.15) | 11.53 (5.19) |
-| tie, ps p-p (row tie, 12) | not run | 5.27 | not run |
-
 ![phase noise by source at ss](doc/plots/phase_noise.png)
 
 #### Sources
