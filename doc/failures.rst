@@ -120,6 +120,21 @@ Unloaded gates in the benches
 Oscillator operating point at ff, band 4
    With the band buffers drawn at transistor level in their old order, bench vco's first operating point at ff, band 4, vctrl 0.34 V failed, and its retry converged. The bench's retry cannot make a row pass, because signoff reads the failed attempt's error in the log. The three band buffers are now placed together ahead of the switches, the same circuit in another order, and every point converges at its first attempt at each corner. The retry's fragility remains open.
 
+Replica a tenth of the ring, amplifier at 320 uA
+   The oscillator's bias line (3.43, 3.90 and 3.06 ps at tt, ss and ff, sign-off run of 6d33ef2) came mostly from the replica branch (2.94, 3.43 and 2.60 ps) and the replica amplifier (1.72, 1.75 and 1.56 ps), by the split of ``BUDGET_ONLY=bias`` on commit 395263f. The replica was made ten times larger (copy ratio 1.96), the amplifier 16 times (320 uA, input pair 256 fins) and its tail-gate decap 107,000 fins. At ss the line fell to 1.32 ps, with the replica branch at 1.08, the ring tail's own devices at 0.49, the amplifier at 0.44 and the quiet supply at 0.35 ps. Twenty times the replica (copy ratio 0.98) gave 1.07 ps. Both stayed above the ring line (0.93 ps) and were dropped. These and the attempts below are hand runs of ``BUDGET_ONLY=bias`` and bench vco on copies of the working tree of commit 395263f.
+
+Long replica load
+   The replica load's flicker noise led the replica branch at 1 MHz, so the load was drawn at 80 nm. At 160 fins with the replica ten times larger the line came to 0.96 ps at ss, but the load carried 30 to 40 % more current than the 40 nm one, so the loop locked in band 0 at ff, vco_low rose to 3.68 GHz at ss and the control pole fell to 146 MHz at ss, because the more linear load lowered the replica loop's gain. At 112 fins the current came 14 % low and vco_high fell to 6.44 GHz at ss. The long load was kept and sized to the ring's current.
+
+Amplifier at 640 uA with a 40 nm decap
+   With the replica as large as the ring, the amplifier 32 times its first size (640 uA) and a 150,000-fin decap at 40 nm, bench vco passed at ss (control pole 289 MHz) but failed at tt and ff. A transient's operating point failed at one point of the sweep, with a singular matrix at the decap's nodes, and the retry converged, which signoff reads as a failure. Nodesets moved to the new bias levels did not help. The same gate area drawn at 160 nm in 37,500 fins converges at every point, and a load of 232 fins brings vco_low to 3.82 GHz at ff and vco_high to 6.59 GHz at ss.
+
+Doubled quiet-supply filter
+   A filter capacitor of twice the gate area (200,000 fins at 160 nm) and a resistor of two fins brought the quiet supply's share at ss from 0.35 to only 0.31 ps. Bench budget gave 2.14 ps in total at ss, with the bias line at 0.93 ps against a ring line of 0.91 ps, but the ring noise deck lost its operating point at one of its twelve bias points at tt and ff. The filter was put back as drawn before.
+
+Bias line above the ring line, and a bias that bench model cannot start
+   The best bias found has the replica as large as the ring tail (copy ratio 0.98, Nreplica_tail and Nreplica_casc of 1840 fins), a replica load of 232 fins at 80 nm, the amplifier at 640 uA (bias mirror and tail of 256 fins, input pair of 512 fins, mirror load of 256 fins) and the tail-gate decap at 160 nm in 37,500 fins. Bench budget on it with the bench code of commit ee498fc gave bias lines of 0.885, 0.955 and 0.710 ps at tt, ss and ff against ring lines of 0.746, 0.915 and 0.569 ps, and totals of 1.874, 2.149 and 1.773 ps (3.955, 4.337 and 3.578 before), so the stretch row would be met at ss, while the bias line still lies above the ring line at every corner. The ring tail's own devices (0.45, 0.48 and 0.36 ps) and the quiet supply through the replica load's gate (0.36, 0.36 and 0.20 ps) stand beside the replica branch (0.63, 0.66 and 0.51 ps), and neither falls with the copy ratio. Bench vco held its rows at every corner with it (vco_low 3.47, 3.03 and 3.82 GHz, vco_high 8.06, 6.55 and 9.74 GHz, smallest overlap 30.9, 40.1 and 21.6 %, control pole 511, 422 and 486 MHz), bench tie read 5.27 ps at ss, and the oscillator drew 7.51, 4.84 and 11.53 mW against 3.39, 2.15 and 5.19 mW. But bench model's quiet-supply deck, which runs the oscillator for 3 us in 1 ns steps with its bias off, stopped with a time step too small at every corner (at the amplifier's bias node amp_bias, vctrl or ib_vco; signoff sim of bench model at tt, ss and ff on commit 7763569), and holding ib_vco at ground did not mend it at tt. The benches that read the oscillator in a loop (power, top, loop, model) were never run on it. The redesign is therefore not kept, and the oscillator stays as drawn before. The deck's start with the bias off, or a bias whose large devices leave no floating node while it is off, is the next step.
+
 Closed-loop benches
 -------------------
 
