@@ -254,3 +254,38 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
      - high
      - As finding 30, for every whole-loop deck, and each starts the oscillator's quiet supply where it settles once the ring runs (``characterise.quiet_running``).
      - The project's row start_error on bench ``top``, and ``make loop`` at each corner by hand, in the README.
+
+Review of the circuit as drawn and the noise budget
+---------------------------------------------------
+
+The landings of the circuit as drawn and of the noise budget were read with a clean-clone rerun of the sign-off run, runs of bench pfd, ``make loop`` at tt and ss, model runs near whole-number FCWs, and a reading that hunted faults in the next steps. Findings 33 to 40 continue the numbering. Those of the logic, the skew trim and the layout (36, 38 and 40) are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The oscillator's bias held 3.90 of the budget's 4.34 ps at ss, and the whole oscillator was 15 dB noisier at 1 MHz than its ring's own devices, so the stretch row missed.
+     - high
+     - Not fixed. Five redesigns of the bias are recorded in ``doc/failures.rst``. The best, with the replica as large as the ring tail and the amplifier at 640 uA, brought the total at ss to 2.15 ps in hand runs, but bench ``model``'s quiet-supply deck could not start it, so it is not kept. jitter_stretch and the bias line's target stand in ``signoff/pending``.
+     - Bench ``budget``: the bias line at every corner and its split by source (``jitter_bias_<group>_ps``), with the rows jitter and jitter_stretch at ss. pytest ``tests/test_budget.py`` checks the split.
+   * - 35
+     - pump_updn_match read 2.82 % at ss against 3 %, and why down was the stronger there was not traced.
+     - medium
+     - Traced, not landed: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch is the deck's coarse time grid, not the pump. A 1 ps step costs several CPU minutes a corner in benches ``model`` and ``loop``, and a cheaper way to give the comparisons a fine grid is not built yet.
+     - The project's row pump_updn_match on bench ``loop`` at every corner.
+   * - 37
+     - The run's CPU with every bench still to come would pass what a 2-core machine can fit in CI.
+     - high
+     - The whole specification's run is capped at 170 CPU minutes on the machine that measured 130.5, and each landing brings savings before it adds a bench. This one shortened the whole-loop runs' tails, replaced a whole loop's first dry run with a 5 ps run for the quiet supply's operating point, refined the start voltage on the curve's local slope, and ran bench ``tie``'s ripple deck at the default reltol.
+     - The README's CPU table at every landing, with the run's total and its 2-core estimate.
+   * - 39
+     - The replica amplifier's input noise reaches the tail unchanged by the replica's share of the current, so that share alone cannot bring the bias line below the ring's.
+     - medium
+     - The amplifier's current and input devices were among the levers of the five redesigns (``doc/failures.rst``), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. The redesign is not kept (finding 33).
+     - Bench ``budget``: ``jitter_bias_replica_amplifier_ps`` at every corner.

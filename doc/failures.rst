@@ -209,6 +209,13 @@ Line's memory of its last code at ss
 Start voltage from the band curve
    The whole loop ran 0.32, 0.09 and 0.24 % slow at the band curve's lock voltage in the dry runs of bench top at tt and ff and of ``make loop`` at tt, because bench vco loads the ring more lightly. One refinement from the curve's slope left 0.028 and 0.006 %, and a second 0.0021 and 0.0003 % (bench top at tt and ff on commits bd5a9cb and 13e68be, and make loop at tt on commit 1c70bd5), under the 0.005 % of row start_error, so a whole-loop bench runs three dry runs. The chord of the curve's segment that held the start voltage still missed the whole loop's local slope by 3 to 6 %, and the first refinement left bench power at tt 0.0056 % off (hand run on commit 4c9f402), and bench top at ff ran four dry runs in the sign-off run of 6d33ef2. The refinement now takes the curve's local slope, the derivative of the parabola through its three points nearest the start voltage, and one refinement left -0.0034, -0.0008 and +0.0005 % in bench power at tt, bench top at tt and bench top at ff (signoff sim on the working tree of commit adb646e).
 
+Pump mismatch from the pump deck's time step
+   The pump deck read down 2.82 % stronger than up at ss (sign-off run of commit 947e0ee), where bench pfd and bench cp read within 0.8 %, because it ran at the loop's 4 ps maximum step. As a switch pair crosses, its source's drain is kicked by 30 to 50 mV through the switches' gates and settles within about 20 ps, and the current into vctrl swings by 10 to 20 uA within a few picoseconds. At 4 ps these transients land on a coarse grid, and a comparison's net charge then moves by up to 0.01 fC with the place of its edges on that grid. That is 2 % of the charge at 20 ps, and the fit's five comparisons turn it into a few percent between up and down, of either sign. Run at 0.34 V at ss with its errors within 0.3 ps of 0, +-10 and +-20 ps, the same deck read up and down 3.32 % apart at 4 ps (23.75 and 24.54 uA), 0.31 % at 2 ps (24.22 and 24.14 uA), 0.20 % at 1 ps (24.22 and 24.17 uA) and 0.19 % at 0.5 ps (24.22 and 24.17 uA). At 4 ps the decks at 0.22, 0.31 and 0.40 V read 1.65, 2.15 and 0.36 % at tt and 1.63, 1.80 and 3.10 % at ff, with up the stronger in five of the six, and at 1 ps they read 0.13, 0.18 and 0.00 % at ss, 0.28 and 0.25 % at tt (0.22 and 0.31 V, the 0.40 V run not made) and 0.81, 0.71 and 0.91 % at ff. These are hand runs of bench model's pump deck on commit 395263f at each corner's trim, with its saved nodes added and ckdiv moved so that the errors land where the deck asks.
+
+   Neither candidate of the design review's finding 35 carries the difference. The dummy follower sits 4.5 mV below vctrl at 0.34 V at ss, and a dummy held at vctrl by an ideal source, with and without that offset, moved only the charge at zero error (0.043 and 0.015 fC) and still read 2.74 and 2.71 % at 4 ps. The dummy node's own movement while one source runs alone, 3.6 mV down at +20 ps and 2.3 mV up at -20 ps, takes about 0.6 % (2.76 % at 4 ps with the dummy capacitor at 1280 fF), so a larger capacitor is no remedy. In DC, down is 0.73 % stronger than up at 0.34 V and 1.36 % at 0.40 V at ss (bench cp at ss on commit 395263f, the sweep printed by hand), which the transient at 1 ps does not show beyond 0.2 %.
+
+   A 1 ps step, with a deck rerun at its measured skew when its errors land more than 1 ps from those asked for, brought the row to 0.18 % at ss (24.13 and 24.08 uA at 0.342 V, model_agreement 1.172 %), and the 1 ps step alone to 0.05 and 0.73 % at tt and ff, with lock and pfd_lock_pp unchanged (signoff sim of bench loop at each corner on working trees of commit 395263f with the deck changed). Each pump deck then took 124 to 142 CPU seconds against 40 to 48 at 4 ps, about 25 to 30 CPU minutes more over the sign-off run, which the run cannot carry beside bench tie within its 170 CPU minutes, so the deck still runs at 4 ps and the row reads 2.82 % at ss. A fine step only around each comparison, where the switching transients fall, is the next thing to try. The settling run also takes 4 ps steps, so its own pump carries the same error of up to 0.01 fC a comparison, about 0.4 ps of phase at lock.
+
 Pump balance read on the dummy switch's pulse
    The PFD drawn at transistor level drives the down main switch from dnb and the down dummy from dn, whose pulse is narrower, so bench top's balance taken from up and dn read 66.3 ps after a +10 ps preset (bench top at tt on the working tree of commit 5b58bc1). The balance is taken from up and dnb, which drive the two main switches.
 

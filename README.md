@@ -51,33 +51,52 @@ Every block is drawn at transistor level, the kit's cells included, and no deck 
 | control pole from vctrl to the ring rail, MHz | | 337 | 260 | 348 |
 | oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.19 |
 
+### Supply ripple
+
+Bench `tie` runs the oscillator with its bias, the output buffer into 20 fF and the ring's real next stages (the MMD at ratio 20, the retimer and the prescaler) on transistors at 5 GHz, in the band that band search picks at the corner. vctrl sits on the loop filter charged to the lock voltage, with the pump connected and idle, and the oscillator's quiet supply starts at its running level, as in the whole-loop decks. A 10 mV, 50 MHz sine rides on the one supply of every block from 4 ns, once the ring has settled. After one ripple period, the rising edges of clkout and ckvco are timed over two whole ripple periods at 200 steps a VCO cycle. The TIE is what is left of the edge times once the best-fit frequency and phase are removed, peak to peak (`measure.timing.ripple_tie`). Its part at the ripple frequency gives the frequency pushing, positive where the frequency rises with the supply, and how far the TIE lags the ripple. The ripple deck runs at the default reltol, which moved the TIE by 0.3 % against 1e-4 at tt and took a fifth less CPU.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| tie, TIE at clkout, ps p-p (row tie) | 12 | 4.11 | 6.85 | 3.77 |
+| TIE at ckvco, ps p-p | | 3.40 | 6.01 | 3.40 |
+| frequency pushing, %/V; lag, degrees | | 4.53; -35 | 8.36; -24 | 4.41; -30 |
+| band; lock voltage, V; frequency, GHz | | 3; 0.351; 5.025 | 5; 0.315; 5.000 | 2; 0.339; 5.025 |
+| CPU, minutes | 6 | 6.28 | 6.09 | 6.64 |
+
+The figures come from the sign-off run of commit 702c766. The output buffer adds 0.37 to 0.84 ps to the ring's TIE. At ff the bench took 6.64 CPU minutes against the 6 that it was allowed, and the ripple run alone took about nine tenths of the bench in hand runs at tt, ss and the crossings.
+
+At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings.
+
 ### Model rows
 
-Bench `model` characterises its corner and runs the real-number model around the real logic (below). Its rows, from the sign-off run of commit 896ad64 in a clean clone, with the sign-off run of commit 5570b9a (before the blocks were drawn at transistor level) in brackets:
+Bench `model` characterises its corner, measures the noise budget there (below, under Noise budget) and runs the real-number model around the real logic (below) with its noise sized from that budget. Its rows, from the sign-off run of commit 702c766 in a clean clone, with the sign-off run of commit 896ad64, whose model carried the plan's noise, in brackets:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.41 (2.65) | 3.87 (4.16) | 2.47 (2.72) |
-| peaking, dB | 2 or less | 0.88 (0.80) | 0.49 (0.46) | 1.11 (1.04) |
-| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -46.3 (-44.4) | -45.9 (-44.4) | -45.3 (-44.5) |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -60.6 (-60.7) | -60.6 (-59.2) | -60.4 (-60.0) |
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.60 (2.41) | 4.21 (3.87) | 2.65 (2.47) |
+| peaking, dB | 2 or less | 0.82 (0.88) | 0.46 (0.49) | 1.04 (1.11) |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -45.2 (-46.3) | -44.0 (-45.9) | -44.9 (-45.3) |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -57.3 (-60.6) | -57.1 (-60.6) | -58.7 (-60.4) |
 | monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 (0.0073) | 0.0073 (0.0073) | 0.0073 (0.0073) |
 | monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 (0.69) | 0.69 (0.69) | 0.69 (0.69) |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.995) | 10.671 (10.563) | 9.403 (9.487) |
-| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0034 (0.0032) | 0.0031 (0.0084) | 0.0048 (0.0049) |
-| converged gain and skew codes at 20+1/64 | | 23, 18 | 35, 20 | 37, 17 |
-| converged gain and skew codes at 20.4375 | | 19, 20 | 31, 20 | 34, 19 |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.931) | 10.483 (10.671) | 9.399 (9.403) |
+| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0050 (0.0034) | 0.0042 (0.0031) | 0.0059 (0.0048) |
+| model_noise, the model's integrated jitter over the budget's total, less one, % (project row) | 25 or less | 1.08 | 0.05 | 1.79 |
+| the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 3.998 | 4.339 | 3.642 |
+| the noise budget's total at the same corner, ps | | 3.955 | 4.337 | 3.578 |
+| converged gain and skew codes at 20+1/64 | | 23, 19 | 35, 20 | 37, 18 |
+| converged gain and skew codes at 20.4375 | | 19, 20 | 32, 20 | 34, 19 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 19 | 1, 33 | 1, 34 |
 | pump, effective up and down current at vctrl 0.22 V, uA | | 21.5, 21.4 | 24.8, 25.1 | 19.8, 19.9 |
 | pump, effective up and down current at vctrl 0.31 V, uA | | 21.2, 21.4 | 24.1, 24.7 | 19.6, 19.0 |
 | pump, effective up and down current at vctrl 0.40 V, uA | | 21.0, 20.8 | 23.0, 23.8 | 18.9, 19.2 |
 | pump, net charge at zero phase error at 0.31 V, fC |  | +0.016 | +0.029 | -0.001 |
 | BBPD flip point, ckfb minus ckref, ps |  | 2.59 | 3.38 | 2.11 |
-| quiet supply time constant, us |  | 0.51 | 0.75 | 0.40 |
+| ring settling time constant after power-up, us |  | 0.48 | 0.78 | 0.38 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
 | R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
-The pump's four rows above come from the sign-off run of commit 947e0ee, after the pump's dummy capacitor grew from 40 to 320 fF (`doc/failures.rst`), and the rest of the table from that of 896ad64. Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop. Since the blocks were drawn at transistor level and the 0.1 fF node capacitance removed, the PFD's pulses reach the rails at zero error without it, and the rows above moved as their brackets show (sign-off runs of commits 896ad64 and 5570b9a).
+The spur rows read 0.4 to 4 dB higher than with the plan's noise. At tt, the model on one characterisation gave -61.1 dBc at FCW 20.4375 with the plan's noise and -57.3 dBc with the budget's, which puts 7.5 ps on every feedback edge and 0.57 ps on every reference edge where the plan had 5.1 ps on each (hand runs of the model on the parameters of bench model at tt on commit 4c9f402). With seeds 2 and 3 in place of 1 the same run read -66.6 and -53.8 dBc, so a reading moves by several dB with the seed. Every row is still met with the noise in. Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop.
 
 ### Closed loop
 
@@ -99,7 +118,7 @@ The figures below are from the sign-off run of commit 947e0ee, with the sign-off
 | loop: the model's settled PFD phase error, ps |  | -2.8 (-2.0) | -1.3 (+8.1) | -2.6 (-8.5) |
 | loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.33 | 2.82 | 1.76 |
 | loop: the same pump's lock offset, ps |  | -1.6 (-0.9) | -0.5 (+8.5) | -1.0 (-6.6) |
-| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.0020 | 0.0023 | 0.0005 |
+| top: start error of the whole loop's dry run, % (project row start_error; sign-off run of commit 702c766) | 0.005 | 0.00075 | 0.00174 | 0.00047 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
 | top: correction flag (row loop_correction) | 1 | 1 (1) | 1 (1) | 1 (1) |
 | top: pump balance over the first two comparisons, ps |  | 26.0 (11.2) | 29.5 (8.7) | 24.5 (10.8) |
@@ -155,6 +174,22 @@ At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain err
 The figures come from the sign-off run of commit 6d33ef2 in a clean clone, and the ss figures match the hand run on commit 8c25f85 to the last digit. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget at every corner. At ss its 3.9 ps alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the hand run on commit 8c25f85), which needs matplotlib.
 
 ![phase noise by source at ss](doc/plots/phase_noise.png)
+
+Bench budget also prints the oscillator-bias line by source (`jitter_bias_<group>_ps`: the ring tail, the replica amplifier, the replica branch, the cascode gate, the quiet supply, the bias input and the bias block, each group's share of the tail current's noise through the same df/dI and loop transfer), and `BUDGET_ONLY=bias` runs only the lock point, the gain runs, the bias deck, the pump and the filter to print that split without the impulse-sensitivity runs. At ss the replica branch holds 3.43 ps of the line's 3.90 and the replica amplifier 1.75 ps (hand run of `BUDGET_ONLY=bias` on commit 395263f). Five redesigns of the bias are recorded in `doc/failures.rst`. The best brought the total at ss to 2.15 ps but could not be started by bench model's quiet-supply deck, so the oscillator stays as drawn and jitter_stretch stays in `signoff/pending`.
+
+#### The model's noise
+
+Bench model measures the same budget after its characterisation and sizes the model's four seeded sources from it (the model's method is under Model). The model's integrated jitter is read from the output phase of its spur_7_16 run, FCW 20.4375 with both calibration loops converged, over the last 16,384 reference cycles, as a windowed periodogram summed from 1 to 125 MHz (`measure.spectrum.integrated_jitter`). It includes the fractional spurs, which at -57 dBc add about a thousandth. The figures below come from the sign-off run of commit 702c766.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| oscillator's period jitter, fs a cycle (ring, ring rail, bias and R1 lines) | 339.7 | 353.3 | 294.1 |
+| feedback edge jitter, fs (the edges' line) | 7451 | 6712 | 7576 |
+| reference edge jitter, fs (the -145 dBc/Hz floor) | 566.0 | 566.0 | 566.0 |
+| pump charge a comparison, aC | 19.5 | 23.5 | 16.6 |
+| the model's integrated jitter, ps | 3.998 | 4.339 | 3.642 |
+| the budget's total, ps | 3.955 | 4.337 | 3.578 |
+| difference, % (project row model_noise, 25) | 1.08 | 0.05 | 1.79 |
 
 #### Sources
 
@@ -215,19 +250,20 @@ The figures come from the sign-off run of commit 6d33ef2, where bench budget pri
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 6d33ef2 took 22.3 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 130.5 CPU minutes (7,797 s user and 35 s system), with the machine to itself. That of b7b6510, before bench budget ran at every corner and joined its sources into the jitter figure, took 23.7 minutes and 133.8 CPU minutes alone, that of 896ad64 19.7 minutes and 120.9 CPU minutes alone, and that of 5570b9a 62.0 minutes and 255.5 CPU minutes, while that work's hand runs and helpers' simulations shared it. On a machine of 2 cores the run needs at least 66 minutes at this machine's speed. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 6d33ef2, with the run of b7b6510 and then that of 5570b9a in brackets.
+The sign-off run of commit 702c766 took 25.5 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 159.7 CPU minutes (9,537 s user and 47 s system). For most of it up to four hand simulations of other work shared the machine. That of 6d33ef2 took 22.3 minutes and 130.5 CPU minutes with the machine to itself, that of b7b6510, before bench budget ran at every corner, 23.7 minutes and 133.8 CPU minutes, and that of 896ad64 19.7 minutes and 120.9 CPU minutes. On a machine of 2 cores the run of 702c766 needs at least 80 minutes at this machine's speed, before the installs and pytest. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 702c766, with the run of 6d33ef2 in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 9.8 (10.7, 30.5) | 9.6 (10.3, 31.3) | 10.0 (10.6, 33.5) |
-| top | 12.4 (14.4, 24.8) | 9.8 (11.4, 16.3) | 19.5 (20.9, 23.3) |
-| model | 4.8 (5.6, 16.4) | 5.0 (5.8, 14.9) | 4.9 (5.7, 20.3) |
-| power | 11.7 (13.2, 15.6) | | |
-| budget | 4.0 (none) | 3.8 (3.7, none) | 4.4 (none) |
+| loop | 10.8 (9.8) | 10.8 (9.6) | 11.2 (10.0) |
+| top | 12.3 (12.4) | 9.8 (9.8) | 16.1 (19.5) |
+| model | 9.1 (4.8) | 9.4 (5.0) | 9.9 (4.9) |
+| power | 8.9 (11.7) | | |
+| budget | 3.8 (4.0) | 4.0 (3.8) | 4.1 (4.4) |
+| tie | 6.3 (none) | 6.1 (none) | 6.6 (none) |
 
-The decks of the benches other than budget are unchanged since b7b6510, so their CPU moved only with the machine, by 7 to 14 % less in this run.
+Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU minutes of the bench at tt, ss and ff), and bench tie is new (19.0 CPU minutes). Against them the run saved one dry run of bench power and one of bench top at ff, because the start voltage is refined on the curve's local slope and a whole loop's quiet-supply operating point now comes from a 5 ps run of its deck in place of a first dry run. It also stopped the whole-loop runs a tenth of a period past the last edge they read, stopped bench retime's runs after their last edge and started bench dcdl's operating points at gmin stepping. Without bench tie, the run came to 140.7 CPU minutes, within the noise budget's allowance of 5 CPU minutes a corner over the run before it (b7b6510 less bench budget at ss, 130.1), and with it the run stays within the 170 CPU minutes that the whole specification may take.
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 49 % less CPU than that of 5570b9a, mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its two transients of the impulse sensitivity take about three quarters of it. Each whole-loop bench runs three or four dry runs to set its quiet supply and refine its start voltage, and two short runs of bench vco's circuit for the quiet supply's offset (four dry runs for top at ff, 5.2 CPU minutes more than in the run of 896ad64), and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its two transients of the impulse sensitivity take about three quarters of it. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -289,7 +325,7 @@ The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases ar
 | folder | contents |
 |---|---|
 | `spice/` | one `.subckt` a block, and `pll_core.sp`, which connects them |
-| `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`), `budget` and `logic` |
+| `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`), `budget`, `tie` and `logic` |
 | `rtl/` | the control logic `pll_ctrl`, its signs table and its co-simulation wrapper |
 | `model/` | the real-number model of the loop, its runner, and the behavioural divider of the settling run |
 | `measure/` | edge, TIE, frequency, lock, phase-error, loop-response and spectrum measurements |
@@ -314,9 +350,9 @@ The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator 5, Icarus Veri
 | `make loop CORNER=ss FCW=20.4375` | the whole closed loop on transistors, with the logic co-simulated through Verilator and d_cosim, from preset codes with a 20 ps phase error |
 | `make settle CORNER=tt` | bench `loop`, the settling run with the behavioural oscillator and dividers |
 | `make top CORNER=tt`, `make power` | benches `top` and `power`, the whole transistor loop for 10 and 4 cycles |
-| `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner |
+| `make bench BLOCK=dcdl CORNER=ff` | one block's testbench at one corner (`BLOCK=tie` for the oscillator and output buffer under supply ripple) |
 | `make cosim` | builds the logic and the behavioural divider for ngspice |
-| `make budget CORNER=ss` | bench `budget`, the noise budget's table by source, and `doc/plots/phase_noise.png` |
+| `make budget CORNER=ss` | bench `budget`, the noise budget's table by source, and `doc/plots/phase_noise.png` (`BUDGET_ONLY=bias` or `edges` with `signoff sim` for one source alone) |
 | `make model`, `make model TEST=cal_fail` | every model row, or one case, at the parameters of `tests/cases/model_tt.json` (`MODEL_PARAMS=FILE` for another, such as a bench model run's `model_params.json`) |
 
 The model's cases are bandwidth, spur_1_64, spur_7_16, monitor, monitor_flag, cold_start, settle and cal_fail, where the delay line is scaled to 80 % of one period and calibration must set cal_fail. `make wireload` and `make datasheet` are not built yet and fail with a message. `signoff run signoff/pll.toml -D wire=2` already selects doubled wire loads.
