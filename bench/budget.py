@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise
 import edges as edge_noise
-from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, noise_sweep, run, saved
-from measure import MeasurementError, crossings, read_wrdata
+from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, noise_sweep, print_cpu, run, saved, transient_waves
+from measure import MeasurementError, crossings
 from measure import budget as lines
 from measure.noise import phase_level
 
@@ -141,13 +141,7 @@ wrdata {name} {' '.join(PROBES)}
 
 def oscillator_run(corner, setup, name, stop, step, **options):
     run(corner, name, oscillator_deck(corner, setup, stop, step, name=name, **options))
-    try:
-        time_axis, waves = read_wrdata(corner.folder / name, PROBES)
-    except MeasurementError as error:
-        raise SimulationError(f"{name}: {error}") from None
-    if time_axis[-1] < stop * 0.999:
-        raise SimulationError(f"{name} stopped at {time_axis[-1]:.4e} s of {stop:.4e} s")
-    return time_axis, waves
+    return transient_waves(corner, name, name, PROBES, stop)
 
 
 def rising_edges(time_axis, wave, after):
@@ -549,9 +543,7 @@ def bias_only(corner):
     print(f"dfdi_ghz_per_ma = {tail['dfdi_hz_per_a'] * 1e-12:.4f}")
     line = print_bias(tail, parameters)
     print(f"jitter_oscillator_bias_ps = {line * 1e12:.4f}")
-    for name, seconds in spent.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    print_cpu(spent)
     return 0
 
 
@@ -653,9 +645,7 @@ def main():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print_bias(tail, found["loop"])
     print(f"jitter_ps = {total * 1e12:.4f}")
-    for name, seconds in found["cpu_s"].items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    print_cpu(found["cpu_s"])
     return 0
 
 

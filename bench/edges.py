@@ -3,8 +3,8 @@ import math
 import numpy as np
 
 import characterise
-from spicerun import SimulationError, cpu_seconds, noise_sweep, run_started, run, saved
-from measure import MeasurementError, crossings, read_wrdata
+from spicerun import SimulationError, cpu_seconds, noise_sweep, run_started, run, saved, transient_waves
+from measure import MeasurementError, crossings
 from measure.noise import budget_total, edge_jitter, integrate_psd
 
 # the edges' transient
@@ -294,13 +294,7 @@ rnoise_input noise_input 0 1k
 def run_edges(corner):
     probes = edge_probes()
     run_started(corner, "edges", lambda shift: edge_deck(corner, probes, shift), characterise.PUMP_STARTS)
-    try:
-        time_axis, waves = read_wrdata(corner.folder / "edges", probes)
-    except MeasurementError as error:
-        raise SimulationError(f"edges: {error}") from None
-    if time_axis[-1] < STOP * 0.999:
-        raise SimulationError(f"edges stopped at {time_axis[-1]:.4e} s of {STOP:.4e} s")
-    return time_axis, waves
+    return transient_waves(corner, "edges", "edges", probes, STOP)
 
 
 def stage_points(time_axis, waves, edges, block):

@@ -163,6 +163,24 @@ def run_started(corner, name, build, shifts, klu_first=True):
     raise SimulationError(f"{name}: no start was tried")
 
 
+def print_cpu(spent):
+    """Each step's CPU seconds and the bench's CPU minutes, as the last figures a bench prints."""
+    for name, seconds in spent.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+
+
+def transient_waves(corner, name, wrdata, probes, stop):
+    """The waves that run name wrote with wrdata, which must reach stop."""
+    try:
+        time_axis, waves = read_wrdata(corner.folder / wrdata, probes)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    if time_axis[-1] < stop * 0.999:
+        raise SimulationError(f"{name} stopped at {time_axis[-1]:.4e} s of {stop:.4e} s")
+    return time_axis, waves
+
+
 def noise_sweep(path, vectors, sweep, points):
     """Frequencies and the named densities (per root hertz) of one noise run, checked against its sweep.
 

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise  # noqa: E402
-from spicerun import Corner, SimulationError, StepTimes, cpu_seconds, run, saved  # noqa: E402
-from measure import MeasurementError, crossings, read_wrdata, ripple_tie  # noqa: E402
+from spicerun import Corner, SimulationError, StepTimes, print_cpu, run, saved, transient_waves  # noqa: E402
+from measure import MeasurementError, crossings, ripple_tie  # noqa: E402
 
 # 5 GHz, with the MMD at the ratio that divides it to the reference
 FCW = 20.0
@@ -102,13 +102,7 @@ wrdata ripple {' '.join(PROBES)}
 .end
 """
     run(corner, "tie_ripple", deck(corner, setup, quiet_start, control))
-    try:
-        time_axis, waves = read_wrdata(corner.folder / "ripple", PROBES)
-    except MeasurementError as error:
-        raise SimulationError(f"tie_ripple: {error}") from None
-    if time_axis[-1] < stop * 0.999:
-        raise SimulationError(f"tie_ripple stopped at {time_axis[-1]:.4e} s of {stop:.4e} s")
-    return time_axis, waves
+    return transient_waves(corner, "tie_ripple", "ripple", PROBES, stop)
 
 
 def main():
@@ -152,9 +146,7 @@ def main():
     print(f"pushing_pct_per_v = {100 * clock.pushing_per_v:.3f}")
     print(f"pushing_lag_deg = {np.degrees(clock.lag_rad):.2f}")
     print(f"clkout_pushing_pct_per_v = {100 * found['clkout'].pushing_per_v:.3f}")
-    for name, seconds in spent.items():
-        print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"bench_cpu_min = {cpu_seconds() / 60:.3f}")
+    print_cpu(spent)
     return 0
 
 
