@@ -261,6 +261,8 @@ The sign-off run of commit 702c766 took 25.5 minutes of wall time for `.ci/run` 
 | budget | 3.8 (4.0) | 4.0 (3.8) | 4.1 (4.4) |
 | tie | 6.3 (none) | 6.1 (none) | 6.6 (none) |
 
+A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, gave every figure to the last digit and took 26.8 minutes and 180.9 CPU minutes (10,802 s user and 50 s system) on the same 8 cores with the machine to itself but for a 25 s hand run. Every command bench took 10 to 28 % more CPU than in the run of 702c766 (bench tie 8.0, 7.5 and 8.4 CPU minutes), so this machine's speed moves by about an eighth from run to run, and a 2-core machine at the slower speed needs about 90 minutes for the run, before the installs and pytest.
+
 Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU minutes of the bench at tt, ss and ff), and bench tie is new (19.0 CPU minutes). Against them the run saved one dry run of bench power and one of bench top at ff, because the start voltage is refined on the curve's local slope and a whole loop's quiet-supply operating point now comes from a 5 ps run of its deck in place of a first dry run. It also stopped the whole-loop runs a tenth of a period past the last edge they read, stopped bench retime's runs after their last edge and started bench dcdl's operating points at gmin stepping. Without bench tie, the run came to 140.7 CPU minutes, within the noise budget's allowance of 5 CPU minutes a corner over the run before it (b7b6510 less bench budget at ss, 130.1), and with it the run stays within the 170 CPU minutes that the whole specification may take.
 
 The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its two transients of the impulse sensitivity take about three quarters of it. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
