@@ -21,7 +21,8 @@ eband0 band0 0 logic_high 0 0
 eband1 band1 0 logic_high 0 0
 eband2 band2 0 logic_high 0 0
 
-xdut vctrl band0 band1 band2 ckvco ib_vco vdd_vco 0 vco
+vpd pd 0 0
+xdut vctrl band0 band1 band2 ckvco ib_vco pd vdd_vco 0 vco
 
 * next stages on ckvco
 * an unloaded inverter output rings under trap, so ckvco_b carries its wire load
