@@ -21,7 +21,7 @@ Ntail_decap vdd tail_gate vdd vdd pmos_slvt l=160n nfin=37500 $ tail gate follow
 * with ib_vco at zero the amplifier still runs the replica loop on its mirrors' leakage and starts the ring,
 * so pd holds the tail gate at vdd
 xpd_inv pd pd_b vdd vss inverter
-Npd_tail tail_gate pd_b vdd vdd pmos_rvt l=20n nfin=8 $ outweighs the mirror's leakage at ff and 125 C, off in operation
+Npd_tail tail_gate pd_b vdd vdd pmos_rvt l=20n nfin=8 $ far stronger than the mirror leakage, off in operation
 
 * replica branch
 * the load is a short-channel triode device, so the tail current rises only about a third over the control window and Kvco / f stays near 1 /V
