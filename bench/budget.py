@@ -30,6 +30,9 @@ PROBES = ["v(ckvco)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)", "v(xvco
 KICKS = 20
 KICK_SPACING = 4
 KICK_SETTLE = 2
+# Kick k goes to kicked run k % KICK_RUNS, and each kicked run is read against the one reference run,
+# which shortens the three transients to ten slots each.
+KICK_RUNS = 2
 KICK_CHARGE = 1e-15
 KICK_EDGE = 0.5e-12
 KICK_FLAT = 1e-12
@@ -95,10 +98,10 @@ def ratio_sources(ratio, vdd):
 
 
 def kick_wave(times, charge):
-    """PWL current of one trapezoid per kick start, each holding charge."""
-    level = charge / (KICK_FLAT + KICK_EDGE)
+    """PWL current of one trapezoid per kick start, each holding charge (one for all, or one a kick)."""
+    levels = np.broadcast_to(np.asarray(charge, dtype=float), (len(times),)) / (KICK_FLAT + KICK_EDGE)
     points = [(0.0, 0.0)]
-    for start in times:
+    for start, level in zip(times, levels):
         points += [(start, 0.0), (start + KICK_EDGE, level), (start + KICK_EDGE + KICK_FLAT, level),
                    (start + 2 * KICK_EDGE + KICK_FLAT, 0.0)]
     if np.any(np.diff([time for time, _ in points[1:]]) <= 0):
@@ -157,9 +160,15 @@ def period_of(edges):
 
 
 def kick_times(ring_rise, period, first_cycle):
-    """Kick starts at phases k / KICKS of cycles KICK_SPACING apart, counted from a ring1 rising edge."""
-    return np.array([ring_rise + (first_cycle + KICK_SPACING * index + index / KICKS) * period
+    """Kick starts at phases k / KICKS, counted from a ring1 rising edge, in slots KICK_SPACING cycles
+    apart that hold one kick of each kicked run."""
+    return np.array([ring_rise + (first_cycle + KICK_SPACING * (index // KICK_RUNS) + index / KICKS) * period
                      for index in range(KICKS)])
+
+
+def kick_runs():
+    """Which kicks each kicked run carries, as masks over kick_times."""
+    return [np.arange(KICKS) % KICK_RUNS == run_index for run_index in range(KICK_RUNS)]
 
 
 def edge_shifts(reference, kicked, period):
@@ -380,7 +389,8 @@ def measure_tail(corner, setup, rail):
 
 
 def measure_isf(corner, setup, period, ring_rise):
-    """Shift of ckvco's edges after each kick into ring1, against the same run with the kicks at zero."""
+    """Shift of ckvco's edges after each kick into ring1, each kicked run against one run with the kicks at
+    zero."""
     step = period / STEPS_PER_CYCLE
     # the kicks begin two cycles after SETTLE, counted back from a late ring1 edge of the gain runs
     ring_rise -= np.floor((ring_rise - SETTLE) / period - 2) * period
@@ -392,23 +402,28 @@ def measure_isf(corner, setup, period, ring_rise):
     if node not in ("ring1", "ring2", "ring3"):
         raise SimulationError(f"no ring node {node} to kick")
     wave = f"v(xvco.{node})"
+    # every run carries every kick's breakpoints, with no charge in those it does not kick, so that the
+    # kicked runs share the reference's time steps
     time_axis, reference = oscillator_run(corner, setup, "osc_reference", stop, step, kicks=starts, charge=0.0,
                                           node=node)
-    kicked_axis, kicked = oscillator_run(corner, setup, "osc_kicked", stop, step, kicks=starts, charge=charge,
-                                         node=node)
-
     edges, _ = rising_edges(time_axis, reference["v(ckvco)"], SETTLE)
-    kicked_edges, _ = rising_edges(kicked_axis, kicked["v(ckvco)"], SETTLE)
-    edges, shifts = edge_shifts(edges, kicked_edges, period)
-    shift, spread, before = kick_shifts(edges, shifts, starts, period)
     rises, _ = rising_edges(time_axis, reference[wave], SETTLE)
     centres = starts + KICK_EDGE + KICK_FLAT / 2
     phase = phases(centres, rises, period)
 
+    shift, spread, capacitance = np.zeros(KICKS), np.zeros(KICKS), np.zeros(KICKS)
+    for run_index, own in enumerate(kick_runs()):
+        name = f"osc_kicked{run_index}"
+        kicked_axis, kicked = oscillator_run(corner, setup, name, stop, step, kicks=starts, charge=charge * own,
+                                             node=node)
+        kicked_edges, _ = rising_edges(kicked_axis, kicked["v(ckvco)"], SETTLE)
+        paired, shifts = edge_shifts(edges, kicked_edges, period)
+        shift[own], spread[own], before = kick_shifts(paired, shifts, starts[own], period)
+        kicked_ring = np.interp(time_axis, kicked_axis, kicked[wave])
+        capacitance[own] = node_capacitance(time_axis, reference[wave], kicked_ring, starts[own], charge, before)
+
     ring = reference[wave][time_axis > SETTLE]
     swing = float(np.max(ring) - np.min(ring))
-    kicked_ring = np.interp(time_axis, kicked_axis, kicked[wave])
-    capacitance = node_capacitance(time_axis, reference[wave], kicked_ring, starts, charge, before)
     median = float(np.median(capacitance))
     q_max = median * swing
     gamma = -2 * np.pi * shift / period * q_max / charge

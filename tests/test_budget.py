@@ -141,6 +141,17 @@ def test_reference_and_kicked_decks_share_their_breakpoints(corner):
     assert "klu" in kicked and "tran 1.0000e-12" in kicked
 
 
+def test_kicked_runs_share_every_breakpoint_and_split_the_charge(corner):
+    starts = budget.kick_times(1e-9, 200e-12, 2)
+    assert np.all(np.diff(starts) > 2 * budget.KICK_EDGE + budget.KICK_FLAT)
+    owners = np.sum(budget.kick_runs(), axis=0)
+    assert np.all(owners == 1)
+    waves = [pwl_points(budget.kick_wave(starts, 1e-15 * own)) for own in budget.kick_runs()]
+    assert all(np.array_equal(times, waves[0][0]) for times, _ in waves)
+    total = sum(np.trapezoid(values, times) for times, values in waves)
+    assert total == pytest.approx(budget.KICKS * 1e-15, rel=1e-4)
+
+
 def test_overlapping_kicks_fail():
     with pytest.raises(SimulationError):
         budget.kick_wave([1e-9, 1e-9 + 1e-12], 1e-15)
@@ -148,7 +159,7 @@ def test_overlapping_kicks_fail():
 
 def test_each_kick_gives_its_own_shift_of_the_accumulated_ones():
     period = 200e-12
-    starts = budget.kick_times(0.0, period, 2)
+    starts = budget.kick_times(0.0, period, 2)[budget.kick_runs()[0]]
     edges = np.arange(0, starts[-1] + 6 * period, period) + 30e-12
     own = np.linspace(-0.3e-12, 0.2e-12, len(starts))
     shifts = np.array([own[starts < edge - 30e-12].sum() for edge in edges])
@@ -160,7 +171,7 @@ def test_each_kick_gives_its_own_shift_of_the_accumulated_ones():
 
 def test_a_kick_without_settled_edges_fails():
     period = 200e-12
-    starts = budget.kick_times(0.0, period, 2)
+    starts = budget.kick_times(0.0, period, 2)[budget.kick_runs()[1]]
     edges = np.arange(0, starts[5], period)
     with pytest.raises(SimulationError):
         budget.kick_shifts(edges, np.zeros_like(edges), starts, period)
