@@ -24,7 +24,7 @@ SETTLE = 1e-9
 PERIOD_CYCLES = 12
 STEPS_PER_CYCLE = 200
 TRANSIENT_OPTIONS = characterise.SOLVER
-PROBES = ["v(ckvco)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)", "v(xvco.rail)"]
+PROBES = ["v(ckvco)", "v(xvco.ring1)", "v(xvco.ring2)", "v(xvco.ring3)", "v(xvco.rail)", "i(vsupply_vco)"]
 
 # charge kicks into ring1
 KICKS = 20
@@ -119,7 +119,8 @@ vdd vdd 0 {{vdd}}
 {bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f}
 cw_vctrl vctrl 0 {{1f*wire}}
 {band_sources(setup['band'], vdd)}
-xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
+vsupply_vco vdd vdd_vco 0
+xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd_vco 0 vco
 
 * the whole loop's load on ckvco
 xoutbuf ckvco clkout vdd 0 outbuf
@@ -360,8 +361,10 @@ def measure_gain(corner, setup):
     for name, extra in (("osc_more_current", TAIL_STEP), ("osc_less_current", -TAIL_STEP)):
         time_axis, waves, cycle = frequency_run(corner, setup, name, period, extra=extra)
         rises, _ = rising_edges(time_axis, waves["v(xvco.ring1)"], SETTLE)
-        found.append((cycle, float(np.mean(waves["v(xvco.rail)"][time_axis > SETTLE])), rises[-1]))
-    (faster, rail_more, _), (slower, rail_less, rise) = found
+        running = time_axis > SETTLE
+        found.append((cycle, float(np.mean(waves["v(xvco.rail)"][running])), rises[-1],
+                      float(np.mean(waves["i(vsupply_vco)"][running]))))
+    (faster, rail_more, _, supply_more), (slower, rail_less, rise, supply_less) = found
     gain = (1 / faster - 1 / slower) / (2 * TAIL_STEP)
     if not gain > 0:
         raise SimulationError(f"the ring did not speed up with more tail current ({1 / slower:.6e} to "
@@ -369,7 +372,7 @@ def measure_gain(corner, setup):
     period = (faster + slower) / 2
     return {"current_step_a": TAIL_STEP, "dfdi_hz_per_a": gain, "frequency_more_hz": 1 / faster,
             "frequency_less_hz": 1 / slower, "period_s": period, "rail_v": (rail_more + rail_less) / 2,
-            "ring_rise_s": rise}
+            "ring_rise_s": rise, "power_w": corner.vdd * (supply_more + supply_less) / 2}
 
 
 def measure_tail(corner, setup, rail):
@@ -562,6 +565,13 @@ def bias_only(corner):
     return 0
 
 
+def figure_of_merit(level, offset, frequency, power):
+    """The oscillator's figure of merit, L(offset) - 20 log(f / offset) + 10 log(P / 1 mW), in dBc/Hz."""
+    if not (power > 0 and frequency > offset > 0 and np.isfinite(level)):
+        raise SimulationError(f"no figure of merit from L {level} at {offset} Hz, {frequency} Hz and {power} W")
+    return float(level - 20 * np.log10(frequency / offset) + 10 * np.log10(power / 1e-3))
+
+
 def measure(corner):
     """Every source of the budget at the corner, and each line's integrated jitter with their total."""
     spent = StepTimes()
@@ -599,6 +609,8 @@ def measure(corner):
         "reference_floor_dbc_hz": REFERENCE_FLOOR, "quantisation_scale": QUANTISATION_SCALE,
         "ring_l_1mhz_dbc": float(phase_level(free["ring"])[0]),
         "oscillator_l_1mhz_dbc": float(phase_level(sum(free.values()))[0]),
+        "oscillator_fom_dbc_hz": figure_of_merit(float(phase_level(sum(free.values()))[0]), 1e6, 1 / period,
+                                                 gain["power_w"]),
         "offsets_hz": offsets, "lines_rad2_hz": table, "jitter_s": share, "total_s": total, "cpu_s": spent}
 
 
@@ -656,6 +668,8 @@ def main():
     print_edges(edge)
     print(f"ring_l_1mhz_dbc = {found['ring_l_1mhz_dbc']:.2f}")
     print(f"oscillator_l_1mhz_dbc = {found['oscillator_l_1mhz_dbc']:.2f}")
+    print(f"oscillator_power_mw = {found['bias']['power_w'] * 1e3:.3f}")
+    print(f"oscillator_fom_dbc_hz = {found['oscillator_fom_dbc_hz']:.1f}")
     for name, value in share.items():
         print(f"jitter_{name}_ps = {value * 1e12:.4f}")
     print_bias(tail, found["loop"])

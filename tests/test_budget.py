@@ -243,3 +243,11 @@ def test_an_unknown_only_step_fails(monkeypatch):
     monkeypatch.setattr(budget, "Corner", lambda: None)
     with pytest.raises(SimulationError):
         budget.main()
+
+
+def test_figure_of_merit():
+    assert budget.figure_of_merit(-100.0, 1e6, 5e9, 1e-3) == pytest.approx(-100 - 20 * np.log10(5000), abs=1e-9)
+    assert budget.figure_of_merit(-100.0, 1e6, 5e9, 10e-3) == pytest.approx(-163.979, abs=1e-3)
+    for level, power in ((-100.0, 0.0), (float("nan"), 1e-3)):
+        with pytest.raises(SimulationError):
+            budget.figure_of_merit(level, 1e6, 5e9, power)
