@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from spicerun import (OP_FAILED, ROOT, SimulationError, StepTimes, cpu_seconds, need, run, run_converged,
-                      run_started, saved)
+                      run_started, saved, transient_waves)
 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -878,9 +878,17 @@ def comparison_charges(time_axis, reference_wave, feedback_wave, current, level,
 LOOP_PERIOD = 1 / F_REF
 LOOP_PUMP_ERRORS = (0.0, PUMP_ENABLE_ERROR) + PUMP_ERRORS
 LOOP_PUMP_FIRST = 2e-9
-# ckdiv's two inverters less the PFD's reference buffer behind the 1 kohm, the first deck's guess;
-# each later deck takes the skew that the one before it measured
+# ckdiv's two inverters less the PFD's reference buffer behind the 1 kohm, the guess for a short run
+# through the first comparison whose measured skew places the first deck's edges; each later deck
+# takes the skew that the one before it measured
 LOOP_PUMP_SKEW = 0.0
+# The pump deck's step is set by the truncation-error test. At ngspice's default chgtol of 1e-14 C the
+# test passes any step on these femtofarad nodes, so the deck ran on its maximum step, and at 4 ps the
+# switching transients of each comparison fell on that coarse grid (3.3 % between up and down at ss,
+# doc/failures.rst). At 3e-16 C the test takes the step to a picosecond or less through each edge and
+# reset, and the quiet part of each cycle runs at up to 16 ps.
+PUMP_STEP = 16e-12
+PUMP_CHARGE_TOLERANCE = 3e-16
 # starts of the pump's drains tried in turn where the operating point fails (spicerun.run_started)
 PUMP_STARTS = (0.0, 0.01, -0.01)
 # the reference's one probe pulse during reset, in the closed-loop dry runs
@@ -936,20 +944,22 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
 
     The whole pll_analog cell runs as in bench loop's split deck: the reference through 1 kohm,
     ckdiv through the loop's two inverters into the delay line at the trimmed range and gain of
-    line, the BBPD on ckref and ckfb, 4 ns cycles and the loop's 4 ps time step. Only vctrl is held,
-    through a current sense, with C1 started at the same voltage. ckdiv leads each reference edge by
-    the line's code-0 delay and a skew, guessed for the first deck and measured by each deck for the
-    next, so the first deck's errors may land a picosecond or two from the ones asked for; the fit takes
-    the errors measured at ckref and ckfb. At this deck's 4 ps step one comparison's charge scatters by
-    about 0.004 fC, a tenth of the charge at 2 ps, so the gain near zero error is left to bench pfd,
-    which runs at 1 ps. The logic's enable rises at the first cycle's ckref edge,
-    and the PFD lets the second comparison through first, as in the loop. That comparison's charge
-    beyond the fit is the enable charge. This is the one pump characterisation that bench model and
-    bench loop share.
+    line, the BBPD on ckref and ckfb and 4 ns cycles. The step follows the truncation-error test at
+    PUMP_CHARGE_TOLERANCE, up to PUMP_STEP. Only vctrl is held, through a current sense, with C1
+    started at the same voltage. ckdiv leads each reference edge by the line's code-0 delay and a
+    skew. A short run through the first comparison measures the skew for the first deck, and each
+    deck measures it for the next, because the charge is not straight in the error and errors
+    landing off to one side move the fitted currents apart. The fit takes the errors measured at
+    ckref and ckfb. The gain near zero error is left to bench pfd, whose small errors of 1 and 2 ps
+    this deck does not run. The logic's enable rises at the first cycle's ckref edge, and the PFD
+    lets the second comparison through first, as in the loop. That comparison's charge beyond the
+    fit is the enable charge. This is the one pump characterisation that bench model and bench loop
+    share.
     """
     period = LOOP_PERIOD
     first = LOOP_PUMP_FIRST
     stop = first + len(LOOP_PUMP_ERRORS) * period
+    begins = [first + (cycle - 0.25) * period for cycle in range(len(LOOP_PUMP_ERRORS))]
     vdd = corner.vdd
     skew = LOOP_PUMP_SKEW
 
@@ -965,11 +975,11 @@ def pump_charge_in_loop(corner, line, volts=PUMP_VOLTS, code=0):
     controls = "".join(f"v{net} {net} 0 {{{vdd * ((word >> bit) & 1):.4f}}}\n"
                        for bit, net in enumerate(DCDL_CONTROLS))
     names = ["v(ckref)", "v(ckfb)", "i(vsense)", "v(xanalog.vmid)"]
-    table = {"vctrl_v": [float(volt) for volt in volts], "i_up_a": [], "i_dn_a": [], "q_zero_c": [],
-             "q_enable_c": [], "skew_s": [], "points": []}
-    vmid = []
-    for index, volt in enumerate(volts):
-        def deck(shift, volt=volt, index=index, lead=line["delay0_s"] + skew):
+
+    def run_deck(name, volt, until):
+        lead = line["delay0_s"] + skew
+
+        def deck(shift):
             return corner.preamble(f"charge per comparison as the loop drives the pump at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {reference_lines(first)}
@@ -987,18 +997,30 @@ vhold vset 0 {volt:.5f}
 vsense vset vctrl 0
 .ic v(xanalog.xlf.vc1)={volt:.5f}
 {SPLIT_HOLD}
-{pump_nodeset("xanalog", volt + shift)}.options {SOLVER}
+{pump_nodeset("xanalog", volt + shift)}.options {SOLVER} chgtol={PUMP_CHARGE_TOLERANCE:g}
 {saved(*names)}.control
-tran 1p {stop:.6e} 0 4p
-wrdata pump_loop{index} {' '.join(names)}
+tran 1p {until:.6e} 0 {PUMP_STEP * 1e12:g}p
+wrdata {name} {' '.join(names)}
 .endc
 .end
 """
-        run_started(corner, f"pump_loop{index}", deck, PUMP_STARTS)
-        time_axis, waves = read_wrdata(corner.folder / f"pump_loop{index}", names)
-        if time_axis[-1] < stop * 0.999:
-            raise SimulationError(f"the in-loop pump run at vctrl {volt} stopped at {time_axis[-1]:.3e} s")
-        begins = [first + (cycle - 0.25) * period for cycle in range(len(LOOP_PUMP_ERRORS))]
+        started = cpu_seconds()
+        run_started(corner, name, deck, PUMP_STARTS)
+        time_axis, waves = transient_waves(corner, f"the in-loop pump run at vctrl {volt}", name, names, until)
+        return time_axis, waves, cpu_seconds() - started
+
+    table = {"vctrl_v": [float(volt) for volt in volts], "i_up_a": [], "i_dn_a": [], "q_zero_c": [],
+             "q_enable_c": [], "skew_s": [], "points": [], "cpu_s": []}
+    time_axis, waves, table["skew_cpu_s"] = run_deck("pump_skew", volts[0], first + period / 8)
+    reference = crossings(time_axis, waves["v(ckref)"], vdd / 2, "rise")
+    feedback = crossings(time_axis, waves["v(ckfb)"], vdd / 2, "rise")
+    if len(reference) != 1 or len(feedback) != 1:
+        raise SimulationError(f"the pump's skew run holds {len(reference)} ckref and {len(feedback)} ckfb edges, "
+                              "not one of each")
+    skew += float(feedback[0] - reference[0]) - LOOP_PUMP_ERRORS[0]
+    vmid = []
+    for index, volt in enumerate(volts):
+        time_axis, waves, seconds = run_deck(f"pump_loop{index}", volt, stop)
         try:
             errors, charges = comparison_charges(time_axis, waves["v(ckref)"], waves["v(ckfb)"],
                                                  -waves["i(vsense)"], vdd / 2, begins, period)
@@ -1012,7 +1034,9 @@ wrdata pump_loop{index} {' '.join(names)}
         table["q_zero_c"].append(zero)
         table["q_enable_c"].append(enable_charge(errors[1], charges[1], up, down, zero))
         table["points"].append({"vctrl_v": volt, "error_s": errors[2:], "charge_c": charges[2:]})
-        vmid.append(float(np.mean(waves["v(xanalog.vmid)"])))
+        table["cpu_s"].append(seconds)
+        # the step is uneven, so vmid is averaged over time rather than over samples
+        vmid.append(float(np.trapezoid(waves["v(xanalog.vmid)"], time_axis) / (time_axis[-1] - time_axis[0])))
     table["vmid_v"] = float(np.mean(vmid))
     return table
 
@@ -1171,7 +1195,9 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         figures[f"pump_q_zero_fc_{tag}"] = pump["q_zero_c"][index] * 1e15
         figures[f"pump_q_enable_fc_{tag}"] = pump["q_enable_c"][index] * 1e15
         figures[f"pump_skew_ps_{tag}"] = pump["skew_s"][index] * 1e12
+        figures[f"pump_deck_cpu_s_{tag}"] = pump["cpu_s"][index]
     figures["pump_enable_fc"] = max(abs(charge) for charge in pump["q_enable_c"]) * 1e15
+    figures["pump_skew_cpu_s"] = pump["skew_cpu_s"]
     figures.update({
         "vmid_v": pump["vmid_v"],
         "bbpd_flip_ps": offset * 1e12,

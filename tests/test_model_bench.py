@@ -23,7 +23,8 @@ def measured(monkeypatch):
     curves = {band: [tuple(point) for point in TYPED["vco"]["bands"][band]] for band in range(8)}
     pump = {"vctrl_v": [0.22, 0.31, 0.40], "i_up_a": [26e-6, 27e-6, 26.5e-6], "i_dn_a": [25e-6, 26e-6, 25.5e-6],
             "q_zero_c": [6e-17, 9e-17, 1.1e-16], "q_enable_c": [4e-16, 5e-16, 6e-16], "vmid_v": 0.31,
-            "skew_s": [-10e-12, -7.5e-12, -7.6e-12], "points": []}
+            "skew_s": [-10e-12, -7.5e-12, -7.6e-12], "points": [], "cpu_s": [41.0, 43.0, 42.0],
+            "skew_cpu_s": 6.0}
     quiet = {"band": 3, "times_s": [1e-6, 1.5e-6, 2e-6, 2.5e-6], "quiet_v": [0.49, 0.57, 0.61, 0.64],
              "frequency_hz": [3.2e9, 3.9e9, 4.3e9, 4.4e9], "settled_hz": 4.5e9, "final_v": 0.66,
              "quiet_tau_s": 0.76e-6, "tau_s": 0.78e-6, "start": 0.01, "settle_cycles": 951}
