@@ -277,7 +277,7 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 35
      - pump_updn_match read 2.82 % at ss against 3 %, and why down was the stronger there was not traced.
      - medium
-     - Traced, not landed: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch is the deck's coarse time grid, not the pump. A 1 ps step costs several CPU minutes a corner in benches ``model`` and ``loop``, and a cheaper way to give the comparisons a fine grid is not built yet.
+     - Fixed in the deck, not the pump: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch was the deck's coarse time grid. The deck's step now follows ngspice's truncation-error test at a charge tolerance of 3e-16 C and up to 16 ps, which puts a step of a picosecond or less through each comparison at about the 4 ps deck's cost, and a short run places the first deck's errors. The row read 0.144, 0.411 and 0.219 % at ss, tt and ff (signoff sim of bench loop on commit b84e75a, ``doc/failures.rst``). The settling run still takes 4 ps steps.
      - The project's row pump_updn_match on bench ``loop`` at every corner.
    * - 37
      - The run's CPU with every bench still to come would pass what a 2-core machine can fit in CI.

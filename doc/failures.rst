@@ -214,7 +214,19 @@ Pump mismatch from the pump deck's time step
 
    Neither candidate of the design review's finding 35 carries the difference. The dummy follower sits 4.5 mV below vctrl at 0.34 V at ss, and a dummy held at vctrl by an ideal source, with and without that offset, moved only the charge at zero error (0.043 and 0.015 fC) and still read 2.74 and 2.71 % at 4 ps. The dummy node's own movement while one source runs alone, 3.6 mV down at +20 ps and 2.3 mV up at -20 ps, takes about 0.6 % (2.76 % at 4 ps with the dummy capacitor at 1280 fF), so a larger capacitor is no remedy. In DC, down is 0.73 % stronger than up at 0.34 V and 1.36 % at 0.40 V at ss (bench cp at ss on commit 395263f, the sweep printed by hand), which the transient at 1 ps does not show beyond 0.2 %.
 
-   A 1 ps step, with a deck rerun at its measured skew when its errors land more than 1 ps from those asked for, brought the row to 0.18 % at ss (24.13 and 24.08 uA at 0.342 V, model_agreement 1.172 %), and the 1 ps step alone to 0.05 and 0.73 % at tt and ff, with lock and pfd_lock_pp unchanged (signoff sim of bench loop at each corner on working trees of commit 395263f with the deck changed). Each pump deck then took 124 to 142 CPU seconds against 40 to 48 at 4 ps, about 25 to 30 CPU minutes more over the sign-off run, which the run cannot carry beside bench tie within its 170 CPU minutes, so the deck still runs at 4 ps and the row reads 2.82 % at ss. A fine step only around each comparison, where the switching transients fall, is the next thing to try. The settling run also takes 4 ps steps, so its own pump carries the same error of up to 0.01 fC a comparison, about 0.4 ps of phase at lock.
+   A 1 ps step, with a deck rerun at its measured skew when its errors land more than 1 ps from those asked for, brought the row to 0.18 % at ss (24.13 and 24.08 uA at 0.342 V, model_agreement 1.172 %), and the 1 ps step alone to 0.05 and 0.73 % at tt and ff, with lock and pfd_lock_pp unchanged (signoff sim of bench loop at each corner on working trees of commit 395263f with the deck changed). Each pump deck then took 124 to 142 CPU seconds against 40 to 48 at 4 ps, about 25 to 30 CPU minutes more over the sign-off run, which the run cannot carry beside bench tie within its 170 CPU minutes.
+
+   Three ways of keeping the step fine only where the comparisons fall were tried on the 4 ps deck above at 0.34 V at ss (hand runs of that deck on the circuit of commit c02bc28, its errors again within 0.3 ps of those asked for). Time points forced by a dummy PWL source into 1 kohm, with its corners 1 ps apart from 30 ps before the earlier edge to 150 ps after the later edge of every cycle, read 0.21 % (24.22 and 24.17 uA) but took 13288 time points against 7737 and 85 CPU seconds against 58. After every breakpoint ngspice restarts at first order and cuts the next step to a tenth of the distance to the following breakpoint, so each window took about four steps a picosecond. With the corners 4 ps apart the source cost 60 CPU seconds and read 0.85 %. A transient run in pieces, each with its own maximum step, cannot be had in ngspice 45, because ``resume`` takes the maximum step from the tran job again, and an option set between ``stop`` and ``resume`` changes the default task rather than the task that the control section's ``tran`` made. This was read in ngspice's source (``traninit.c``, ``cktdojob.c`` and ``spiceif.c``) and not run.
+
+   The coarse step came from ngspice's truncation-error test, which never shortened it. Its charge tolerance at the default chgtol of 1e-14 C lies far above the charges on the pump's femtofarad nodes, so the deck ran on its maximum step from end to end (7737 time points in 30 ns). At 1e-16 C and the 4 ps maximum the test shortens the step through every edge, and the deck read 0.25 % (24.225 and 24.166 uA) in 10950 time points, and 0.21 % at 1e-17 C in 14624. The quiet part of each cycle then needs no 4 ps step. At a 16 ps maximum the deck read 0.26, 0.26, 0.20, 0.16 and 0.21 % at 5e-17, 1e-16, 2e-16, 3e-16 and 5e-16 C (up 24.21 to 24.23 uA, down 24.16 to 24.17 uA), where 1e-16, 2e-16, 3e-16 and 5e-16 C took 23324, 20486, 19150 and 17374 Newton iterations against 18467 at 4 ps. The deck now runs at 3e-16 C and up to 16 ps (``characterise.PUMP_CHARGE_TOLERANCE`` and ``PUMP_STEP``), which costs 4 % more iterations than the 4 ps deck. A run's CPU seconds moved by up to a quarter between repeats on the shared machine, so the iterations are the better measure of cost. vmid is now averaged over time, since its samples are no longer evenly spaced.
+
+   The first deck's errors are placed by a short run of the same deck to 2.5 ns, through the first comparison, which measures the skew in place of the guess of 0 ps and costs 3 to 9 CPU seconds. Called as bench loop calls it at ss and 0.34 V, the function measured a skew of 2.48 ps, put every error within 0.1 ps of the one asked for and read 24.227 and 24.163 uA (0.27 %), with the skew run at 5.8 and the deck at 69.0 CPU seconds beside bench loop's run (hand run of ``characterise.pump_charge_in_loop`` on commit b84e75a at the ss trim of the runs above).
+
+   Bench loop then read the row at 0.144 % at ss (24.121 and 24.086 uA at 0.342 V), 0.411 % at tt (21.298 and 21.211 uA at 0.276 V) and 0.219 % at ff (19.725 and 19.682 uA at 0.274 V), against 2.817, 0.334 and 1.764 % in the sign-off run of commit 702c766. model_agreement read 1.172, 1.655 and 1.649 % against 1.829, 1.654 and 1.805 %, and lock_tie_pp_ps (1.369, 0.659 and 1.358 ps) and pfd_lock_pp (2.085, 0.762 and 1.400 ps) did not move (signoff sim of bench loop at each corner on commit b84e75a). There the pump decks took 68.4 and 63.0 CPU seconds at ss, 58.8 and 65.4 at tt and 59.6 and 54.2 at ff, the skew runs 3.2, 6.3 and 8.8 seconds, and the bench 15.3, 15.1 and 13.6 CPU minutes. The machine was loaded by other work during these runs, and the settling run, which is unchanged, took 9.3, 9.3 and 7.9 CPU minutes against 6.3 to 6.8 in the sign-off runs of commits 702c766 and 5cdaf43, where each pump deck took 37 to 52 CPU seconds and the bench 10.8 to 11.2 CPU minutes. Run side by side, bench loop's deck at ss and 0.31 V took 59.3 CPU seconds and 19261 Newton iterations, and the same deck at 4 ps 58.8 seconds and 18448 iterations, reading 0.21 % against 2.51 % (24.451 and 24.401 uA against 23.997 and 24.599 uA, hand runs of the decks of the ss run above). Bench model at ss, run once more to check the shared deck, took 45.5 to 45.9 CPU seconds a pump deck against 39.2 to 45.9 in the sign-off run of 702c766, and its rows moved by little (bandwidth 4.155 against 4.207 MHz, peaking 0.466 against 0.461 dB, cold_start 10.515 against 10.483 us, signoff sim of bench model at ss on commit b84e75a).
+
+   At ff the 1 ps step was not fine enough either. Bench loop's deck at ff and 0.31 V read 19.627 and 19.587 uA (0.20 %) at the new step, 19.487 and 19.652 uA (0.84 %) at a fixed 1 ps and 19.629 and 19.601 uA (0.15 %) at a fixed 0.5 ps, and at charge tolerances of 1e-16 and 3e-17 C it read 19.622 and 19.593 uA and 19.621 and 19.595 uA. So the 0.71 to 0.91 % that the 1 ps runs gave at ff above came from the step as well. At tt the deck at 0.31 V read 21.212 and 21.114 uA (0.46 %) at the new step, 21.193 and 21.139 uA (0.26 %) at 1 ps, 21.198 and 21.143 uA (0.26 %) at 0.5 ps and 21.206 and 21.126 uA (0.38 %) at 1e-16 C, so there the new step leaves about 0.2 % in the row, which a tighter tolerance closes only slowly. These are hand runs of bench loop's decks from the runs above with the step or the tolerance changed.
+
+   The settling run still takes 4 ps steps, so its own pump carries the same error of up to 0.01 fC a comparison, about 0.4 ps of phase at lock.
 
 Pump balance read on the dummy switch's pulse
    The PFD drawn at transistor level drives the down main switch from dnb and the down dummy from dn, whose pulse is narrower, so bench top's balance taken from up and dn read 66.3 ps after a +10 ps preset (bench top at tt on the working tree of commit 5b58bc1). The balance is taken from up and dnb, which drive the two main switches.
