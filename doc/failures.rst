@@ -245,3 +245,6 @@ Pump currents moved by the dummy node
 
 Pump current's sign in the budget's noise deck
    Bench budget took Icp from operating points of its pump noise deck, reading the current in the source that holds vctrl, and its first run at ss stopped because the up and down currents came out negative. The sign had been written as the opposite of ngspice's: the source's current counts into its positive node, so the up current reads positive (+24.25 uA with up alone and -24.44 uA with down alone, bench budget at ss on the working tree of commit 974221c). The bench now reads that sign and still stops if either current comes out negative.
+
+Ring noise deck's first operating point at ff
+   On the redrawn bias, bench model at ff stopped in the budget's ring noise deck, because the operating point of its first bias point failed through gmin and source stepping at the bias block's resistor node, while the eleven after it converged from their predecessor's solution (signoff sim of bench model at ff on commit bd02654). The ring and bias noise decks now carry nodesets at the levels of a converged operating point at ff. The same deck then ran without an error, and at tt and ss the noise tables came out as without the nodesets.
