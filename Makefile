@@ -21,13 +21,15 @@ define vlnggen_link
 		$(2)_obj_dir/verilated_threads.o $(2)_obj_dir/Vlng__ALL.a -pthread -lpthread -o ../$(2).so
 endef
 
-$(COSIM)/pll_ctrl_cosim.so: rtl/pll_ctrl.sv rtl/pll_ctrl_cosim.sv rtl/pll_signs.svh
+# the logic's sources, in compile order
+CTRL_SOURCES := $(addprefix rtl/,$(shell cat rtl/pll_ctrl.f))
+
+$(COSIM)/pll_ctrl_cosim.so: rtl/pll_ctrl.f $(CTRL_SOURCES) rtl/pll_ctrl_cosim.sv rtl/pll_signs.svh
 	rm -rf $(COSIM)/ctrl && mkdir -p $(COSIM)/ctrl
 	cp rtl/pll_ctrl_cosim.sv $(COSIM)/ctrl/pll_ctrl_cosim.v
-	cp rtl/pll_ctrl.sv $(COSIM)/ctrl/pll_ctrl.v
-	cp rtl/pll_signs.svh $(COSIM)/ctrl/pll_signs.svh
+	cp $(CTRL_SOURCES) rtl/pll_signs.svh $(COSIM)/ctrl/
 	cd $(COSIM)/ctrl && ngspice vlnggen -- --x-initial-edge -GRATIO_AHEAD=$(RATIO_AHEAD) \
-		--top-module pll_ctrl_cosim pll_ctrl_cosim.v pll_ctrl.v > vlnggen.log 2>&1
+		--top-module pll_ctrl_cosim pll_ctrl_cosim.v $(notdir $(CTRL_SOURCES)) > vlnggen.log 2>&1
 	$(call vlnggen_link,ctrl,pll_ctrl_cosim)
 
 $(COSIM)/divider_cosim.so: model/divider_cosim.sv

@@ -285,9 +285,13 @@ def reset_test(folder):
         print("reset test: Icarus is not installed", file=sys.stderr)
         return None
     image = folder / "tb_reset.vvp"
-    compiled = subprocess.run([iverilog, "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", "tb_reset",
-                               str(ROOT / "rtl" / "pll_ctrl.sv"), str(ROOT / "tests" / "rtl" / "tb_reset.sv")],
-                              capture_output=True, text=True)
+    try:
+        sources = [str(path) for path in model.ctrl_sources()] + [str(ROOT / "tests" / "rtl" / "tb_reset.sv")]
+    except model.ModelError as error:
+        print(f"reset test: {error}", file=sys.stderr)
+        return None
+    compiled = subprocess.run([iverilog, "-g2012", "-I", str(ROOT / "rtl"), "-o", str(image), "-s", "tb_reset"]
+                              + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         print("reset test does not compile:\n" + compiled.stderr, file=sys.stderr)
         return None

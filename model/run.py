@@ -23,8 +23,9 @@ from measure.spectrum import fractional_spurs, integrated_jitter, spur_dbc, wors
 
 BUILD = ROOT / "build" / "model"
 SOURCES = ["model/model_pkg.sv", "model/model_reference.sv", "model/model_pump.sv", "model/model_filter.sv",
-           "model/model_oscillator.sv", "model/divider_cosim.sv", "model/model_dcdl.sv", "model/model_bbpd.sv",
-           "rtl/pll_ctrl.sv", "model/model_top.sv"]
+           "model/model_oscillator.sv", "model/divider_cosim.sv", "model/model_dcdl.sv", "model/model_bbpd.sv"]
+TOP = "model/model_top.sv"
+CTRL_LIST = ROOT / "rtl" / "pll_ctrl.f"
 SIGNS = ROOT / "rtl" / "pll_signs.svh"
 
 FRACTION_BITS = 20
@@ -342,13 +343,20 @@ def _tool(name):
     return path
 
 
+def ctrl_sources():
+    """The sources of pll_ctrl in compile order, as rtl/pll_ctrl.f lists them."""
+    if not CTRL_LIST.is_file():
+        raise ModelError(f"missing {CTRL_LIST.relative_to(ROOT)}, which lists the logic's sources")
+    return [ROOT / "rtl" / name for name in CTRL_LIST.read_text().split()]
+
+
 def build():
     """Compile the model and the real pll_ctrl with Verilator, once for each set of sources.
 
     Verilator runs the model about 30 times faster than Icarus, which keeps the rows at one corner
     within a few CPU minutes. The sources also compile in Icarus (iverilog -g2012).
     """
-    sources = [ROOT / name for name in SOURCES]
+    sources = [ROOT / name for name in SOURCES] + ctrl_sources() + [ROOT / TOP]
     digest = hashlib.sha256()
     if not SIGNS.is_file():
         raise ModelError(f"missing {SIGNS.relative_to(ROOT)}, which holds the loop's signs")

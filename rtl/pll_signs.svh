@@ -1,7 +1,7 @@
-// Signs of the calibration loops, shared by pll_ctrl and the real-number
-// model. Include this file inside a module body. It has no include guard,
-// because a guard would leave the second module of a compilation unit
-// without these names.
+// Signs of the calibration loops, shared by the gain and offset loops of
+// pll_ctrl and by the real-number model. Include this file inside a module
+// body. It has no include guard, because a guard would leave the second
+// module of a compilation unit without these names.
 //
 // | name                  | value | source                                                   |
 // |-----------------------|-------|----------------------------------------------------------|

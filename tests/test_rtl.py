@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
 BENCHES = ROOT / "tests" / "rtl"
+CTRL = [RTL / name for name in (RTL / "pll_ctrl.f").read_text().split()]
 
 
 def tool(name):
@@ -44,7 +45,7 @@ def test_pll_ctrl_bench(tmp_path, ratio_ahead):
     output = run_icarus(
         tmp_path,
         "tb_pll_ctrl",
-        [RTL / "pll_ctrl.sv", BENCHES / "tb_pll_ctrl.sv"],
+        CTRL + [BENCHES / "tb_pll_ctrl.sv"],
         {"RATIO_AHEAD": ratio_ahead},
     )
     assert_passed(output, "tb_pll_ctrl")
@@ -60,13 +61,13 @@ def unknown_outputs(output):
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    output = run_icarus(tmp_path, "tb_reset", [RTL / "pll_ctrl.sv", BENCHES / "tb_reset.sv"], {"APPLY_RESET": 1})
+    output = run_icarus(tmp_path, "tb_reset", CTRL + [BENCHES / "tb_reset.sv"], {"APPLY_RESET": 1})
     assert unknown_outputs(output) == 0, output
 
 
 # without a reset every output bit must be counted, or the check sees nothing
 def test_reset_bench_counts_unknown_outputs(tmp_path):
-    output = run_icarus(tmp_path, "tb_reset", [RTL / "pll_ctrl.sv", BENCHES / "tb_reset.sv"], {"APPLY_RESET": 0})
+    output = run_icarus(tmp_path, "tb_reset", CTRL + [BENCHES / "tb_reset.sv"], {"APPLY_RESET": 0})
     assert unknown_outputs(output) == 49, output
 
 
@@ -83,7 +84,7 @@ def test_unknown_outputs_rejects_garbled_reports(text):
     (4, ["lms 20+1/64 from mid-code", "offset -10 ps", "hold at fcw 20+2^-20", "range step up", "cal_fail"]),
 ])
 def test_ctrl_features(tmp_path, part, cases):
-    output = run_icarus(tmp_path, "tb_ctrl_features", [RTL / "pll_ctrl.sv", BENCHES / "tb_ctrl_features.sv"],
+    output = run_icarus(tmp_path, "tb_ctrl_features", CTRL + [BENCHES / "tb_ctrl_features.sv"],
                         {"PART": part})
     assert_passed(output, "tb_ctrl_features")
     for case in cases:
@@ -99,10 +100,12 @@ def test_ctrl_features_catch_swapped_signs(tmp_path):
     swapped = tmp_path / "swapped"
     swapped.mkdir()
     (swapped / "pll_signs.svh").write_text(signs)
-    (swapped / "pll_ctrl.sv").write_text((RTL / "pll_ctrl.sv").read_text())
+    for source in CTRL:
+        (swapped / source.name).write_text(source.read_text())
     image = tmp_path / "swapped.vvp"
     command = [tool("iverilog"), "-g2012", "-I", str(swapped), "-o", str(image), "-s", "tb_ctrl_features",
-               "-Ptb_ctrl_features.PART=4", str(swapped / "pll_ctrl.sv"), str(BENCHES / "tb_ctrl_features.sv")]
+               "-Ptb_ctrl_features.PART=4"]
+    command += [str(swapped / source.name) for source in CTRL] + [str(BENCHES / "tb_ctrl_features.sv")]
     compiled = subprocess.run(command, capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
     result = subprocess.run([tool("vvp"), "-n", str(image)], capture_output=True, text=True, timeout=600)
@@ -132,7 +135,7 @@ def test_loop_timing(tmp_path, ratio_ahead, sample_edge, paired):
     output = run_icarus(
         tmp_path,
         "tb_loop_timing",
-        [RTL / "pll_ctrl.sv", MODEL / "divider_cosim.sv", BENCHES / "tb_loop_timing.sv"],
+        CTRL + [MODEL / "divider_cosim.sv", BENCHES / "tb_loop_timing.sv"],
         {"RATIO_AHEAD": ratio_ahead, "SAMPLE_EDGE": sample_edge, "EXPECT_PAIRED": paired},
     )
     assert_passed(output, "tb_loop_timing")
@@ -141,8 +144,8 @@ def test_loop_timing(tmp_path, ratio_ahead, sample_edge, paired):
 @pytest.mark.parametrize(
     "top, sources",
     [
-        ("pll_ctrl", [RTL / "pll_ctrl.sv"]),
-        ("pll_ctrl_cosim", [RTL / "pll_ctrl_cosim.sv", RTL / "pll_ctrl.sv"]),
+        ("pll_ctrl", CTRL),
+        ("pll_ctrl_cosim", [RTL / "pll_ctrl_cosim.sv"] + CTRL),
         ("divider_cosim", [MODEL / "divider_cosim.sv"]),
     ],
 )
@@ -164,7 +167,7 @@ def ports_in_header(tmp_path, top, sources):
 
 
 def test_cosim_port_order(tmp_path):
-    ports = ports_in_header(tmp_path, "pll_ctrl_cosim", [RTL / "pll_ctrl_cosim.sv", RTL / "pll_ctrl.sv"])
+    ports = ports_in_header(tmp_path, "pll_ctrl_cosim", [RTL / "pll_ctrl_cosim.sv"] + CTRL)
     assert ports == [
         ("IN", "in_live", "31", "0"),
         ("IN", "in_codes", "21", "0"),
@@ -177,7 +180,8 @@ def test_cosim_port_order(tmp_path):
 
 
 def test_synthesis_maps_to_plain_flops(tmp_path):
-    script = f"read_slang -I {RTL} {RTL / 'pll_ctrl.sv'}; synth -top pll_ctrl; check -assert; tee -o cells.txt stat"
+    sources = " ".join(str(source) for source in CTRL)
+    script = f"read_slang -I {RTL} {sources}; synth -top pll_ctrl; check -assert; tee -o cells.txt stat"
     result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     report = (tmp_path / "cells.txt").read_text()

@@ -131,7 +131,7 @@ module tb_ctrl_features;
     for (int i = 0; i < limit && !reached; i++) begin
       @(posedge ckref);
       #1.0;
-      reached = dut.ref_now.seq == state;
+      reached = dut.seq == state;
     end
   endtask
 

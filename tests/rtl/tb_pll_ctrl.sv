@@ -171,10 +171,10 @@ module tb_pll_ctrl;
     expect_true(lf_preset == !strap_preset, {name, ": lf_preset in reset"});
     expect_true(bias_pd == !strap_preset, {name, ": bias_pd in reset"});
     expect_true({lock, cal_fail, mon_flag} == 3'b000, {name, ": status low"});
-    expect_true(dut.fb_now.dsm_e1 == strap_dsm1 && dut.fb_now.dsm_e2 == strap_dsm2,
+    expect_true(dut.dsm2.now.dsm_e1 == strap_dsm1 && dut.dsm2.now.dsm_e2 == strap_dsm2,
                 {name, ": dsm2 state loaded"});
-    expect_true(dut.fb_now.acc_r == strap_code, {name, ": acc1 residue loaded"});
-    expect_true(dut.fb_now.fcw == strap_fcw && dut.ref_now.fcw == strap_fcw, {name, ": fcw loaded"});
+    expect_true(dut.acc1.now.acc_r == strap_code, {name, ": acc1 residue loaded"});
+    expect_true(dut.fb_fcw == strap_fcw && dut.ref_fcw == strap_fcw, {name, ": fcw loaded"});
     expect_true(cfg_rdata == strap_fcw[15:0], {name, ": fcw low word reads back"});
   endtask
 
@@ -207,8 +207,8 @@ module tb_pll_ctrl;
 
     for (j = 1; j <= count; j++) begin
       @(posedge ckfb);
-      fcw_now = dut.fb_now.fcw;
-      dither_now = dut.dither_bit;
+      fcw_now = dut.fb_fcw;
+      dither_now = dut.dsm2.dither_bit;
       run_dut = dut.run;
       y_dut = int'(dut.dsm_y);
       n = integer_of(fcw_now);
@@ -230,7 +230,7 @@ module tb_pll_ctrl;
                   $sformatf("%s: edge %0d mmd_p %0d, model %0d", name, j, mmd_p, n + c));
       expect_true(int'(dcdl_code) == expected_code,
                   $sformatf("%s: edge %0d dcdl_code %0d, model %0d", name, j, dcdl_code, expected_code));
-      expect_true(dut.fb_now.dsm_e1 == model_e1 && dut.fb_now.dsm_e2 == model_e2,
+      expect_true(dut.dsm2.now.dsm_e1 == model_e1 && dut.dsm2.now.dsm_e2 == model_e2,
                   {name, ": dsm2 state follows the model"});
 
       ratio_after[j] = mmd_p;
@@ -241,7 +241,7 @@ module tb_pll_ctrl;
 
       if (j >= 3) begin
         early_pairs++;
-        expect_true(dut.lms_early == (dut.lms_code[0] ^ dut.lms_code[3]),
+        expect_true(dut.lms_early == (dut.gain_loop.lms_code[0] ^ dut.gain_loop.lms_code[3]),
                     $sformatf("%s: edge %0d decision paired with the wrong code", name, j));
       end
     end
@@ -355,7 +355,7 @@ module tb_pll_ctrl;
     expect_true(value == fcw_new[15:0], "fcw commit: low word reads back");
     read_register(4'd1, value);
     expect_true(value == {7'd0, fcw_new[24:16]}, "fcw commit: high word reads back");
-    expect_true(dut.fb_now.fcw == fcw_old, "fcw commit: halves alone do not commit");
+    expect_true(dut.fb_fcw == fcw_old, "fcw commit: halves alone do not commit");
     read_register(4'd3, value);
     expect_true((value & 16'h1fe0) == 16'h1580, "fcw commit: status reads track, band 5 and range 2");
 
@@ -367,7 +367,7 @@ module tb_pll_ctrl;
     expect_true(value == fcw_old[15:0], "fcw commit: running low word kept");
     read_register(4'd7, value);
     expect_true(value == {7'd0, fcw_old[24:16]}, "fcw commit: running high word kept");
-    expect_true(dut.fb_now.fcw == fcw_old && cp_en, "fcw commit: loop runs on after a refusal");
+    expect_true(dut.fb_fcw == fcw_old && cp_en, "fcw commit: loop runs on after a refusal");
     read_register(4'd2, value);
     expect_true(value == 16'h0006, "fcw commit: commit bit reads 0, holds read back");
 
@@ -379,7 +379,7 @@ module tb_pll_ctrl;
     expect_true(value[4], "fcw commit: pending right after the commit");
     repeat (8) @(posedge ckref);
     #1.0;
-    expect_true(dut.fb_now.fcw == fcw_new, "fcw commit: ckfb copy updated");
+    expect_true(dut.fb_fcw == fcw_new, "fcw commit: ckfb copy updated");
     read_register(4'd3, value);
     expect_true(!value[3] && !value[4], "fcw commit: accepted, nothing pending");
     expect_true(value[7:5] == 3'd2, "fcw commit: sequencer back in band search");
@@ -402,13 +402,13 @@ module tb_pll_ctrl;
     for (j = 0; j < 64; j++) begin
       @(posedge ckref);
       #1.0;
-      expect_true(bias_pd && lf_preset && !cp_en && dut.ref_now.seq == 3'd0,
+      expect_true(bias_pd && lf_preset && !cp_en && dut.seq == 3'd0,
                   "no preset: bias off and sequencer idle until the first commit");
     end
     write_register(4'd2, 16'h0008);
     repeat (2) @(posedge ckref);
     #1.0;
-    expect_true(!bias_pd && dut.ref_now.seq == 3'd1, "no preset: commit starts bias settling");
+    expect_true(!bias_pd && dut.seq == 3'd1, "no preset: commit starts bias settling");
     for (j = 0; j < 1020; j++) begin
       @(posedge ckref);
       #1.0;
@@ -417,9 +417,9 @@ module tb_pll_ctrl;
                   "no preset: modulators idle");
       expect_true(outputs_known(), "no preset: outputs known");
       if (j == 940)
-        expect_true(dut.ref_now.seq == 3'd1, "no preset: still settling after 940 cycles");
+        expect_true(dut.seq == 3'd1, "no preset: still settling after 940 cycles");
     end
-    expect_true(dut.ref_now.seq == 3'd2, "no preset: band search reached after 960 cycles");
+    expect_true(dut.seq == 3'd2, "no preset: band search reached after 960 cycles");
     expect_true(ratio_held == 5'd21 && code_held == 6'd21, "no preset: N and code from the straps");
 
     // reset again mid-run returns every output to its strap
