@@ -294,11 +294,29 @@ model_error_pct compares bench loop's settling run with the model started from t
 
 ### Logic
 
-`pll_ctrl` (`rtl/pll_ctrl.sv`) runs on three clocks and one asynchronous reset. ckfb clocks the modulators, the residue pipeline, the offset loop and the gain LMS, ckref the register port, sequencer, band search, lock detection and monitor windows, and ckpre the Gray-coded counter of the monitor and band search, read through a synchroniser. After reset the sequencer waits for an FCW commit, lets the bias settle for 960 reference cycles (five time constants of the oscillator's quiet supply at ss), runs band search with vctrl held at vmid and the pump off, sets the delay line's range from N and the band, and acquires with the gain and skew at mid-code. After 256 reference cycles it tracks, with both calibration loops running. A preset strap takes it from reset straight to acquisition with every state loaded and both loops held, which the closed-loop benches use.
+`pll_ctrl` (`rtl/pll_ctrl.sv`) runs on three clocks and one asynchronous reset. ckfb clocks the modulators, the residue pipeline, the offset loop, the gain LMS and lock detection, ckref the register port, sequencer, band search and monitor windows, and ckpre the Gray-coded counter of the monitor and band search, read through a synchroniser. After reset the sequencer waits for an FCW commit, lets the bias settle for 960 reference cycles (five time constants of the oscillator's quiet supply at ss), runs band search with vctrl held at vmid and the pump off, sets the delay line's range from N and the band, and acquires with the gain and skew at mid-code. After 256 reference cycles it tracks, with both calibration loops running. A preset strap takes it from reset straight to acquisition with every state loaded and both loops held, which the closed-loop benches use.
+
+`pll_ctrl` is the top and holds only the connections between one module a block. `rtl/pll_ctrl.f` lists the sources in compile order, and the co-simulation build, the model's runner, bench logic and the tests read it. From reset until the first edge of their clock, the blocks' state registers read the straps in place of their own outputs, and the synchronisers, counters, monitor, dither LFSR and decision registers start from their reset values.
+
+| module | file | clock | function |
+|---|---|---|---|
+| `pll_ctrl_pkg` | `rtl/pll_ctrl_pkg.sv` | none | sequencer states and the rounding of the FCW to an integer ratio |
+| `pll_strap_load` | `rtl/pll_strap_load.sv` | ckref, ckfb | marks the first cycle after reset in each domain, when the registers read their straps |
+| `pll_regs` | `rtl/pll_regs.sv` | ckref | register port, staged and running FCW, commit or refusal, calibration view |
+| `pll_sequencer` | `rtl/pll_sequencer.sv` | ckref | sequencer state and cycle count, pump enable, filter preset and bias power-down |
+| `pll_band_search` | `rtl/pll_band_search.sv` | ckref | band from the ckpre counts, and the delay line's range from N and the band |
+| `pll_monitor` | `rtl/pll_monitor.sv` | ckref | frequency monitor over 8 sub-windows (mon_flag) |
+| `pll_sync_ref` | `rtl/pll_sync_ref.sv` | ckpre, ckfb, ckref | Gray-coded ckpre counter, posting of the calibration view, synchronisers into ckref |
+| `pll_sync_fb` | `rtl/pll_sync_fb.sv` | ckfb | synchronisers into ckfb, the ckfb copy of the FCW, the run and track enables |
+| `pll_dsm2` | `rtl/pll_dsm2.sv` | ckfb | second-order error-feedback modulator with LFSR dither |
+| `pll_acc1` | `rtl/pll_acc1.sv` | ckfb | first-order accumulator, giving the MMD ratio and the DCDL code |
+| `pll_gain_loop` | `rtl/pll_gain_loop.sv` | ckfb | decision and residue registers, gain LMS, range step and cal_fail |
+| `pll_offset_loop` | `rtl/pll_offset_loop.sv` | ckfb | skew trim of the BBPD |
+| `pll_lock_detect` | `rtl/pll_lock_detect.sv` | ckfb | lock from consecutive in-window decisions |
 
 Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 14-bit accumulator whose top 5 bits are the skew trim, so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC, by gain -= sign(e) x sign(r' - m), where r' is the residue of the decision's own edge and m its running mean. It holds while fewer than 32 of the last 256 residues lie 8 codes or more from the mean, as at a whole-number FCW. A DAC rail steps the range once toward it and recentres the gain, and a second rail sets cal_fail. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
 
-The signs of both loops are one table, `rtl/pll_signs.svh`, which `pll_ctrl` and the model both include:
+The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and offset loops and the model include:
 
 | sign | value | measured by |
 |---|---|---|
@@ -328,7 +346,7 @@ The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases ar
 |---|---|
 | `spice/` | one `.subckt` a block, and `pll_core.sp`, which connects them |
 | `bench/` | block testbenches (plain ngspice decks), the characterisation (`characterise.py`), and the command benches `model`, `loop` (also `top`, `power`), `budget`, `tie` and `logic` |
-| `rtl/` | the control logic `pll_ctrl`, its signs table and its co-simulation wrapper |
+| `rtl/` | the control logic `pll_ctrl` (one module a block, listed in `pll_ctrl.f`), its signs table and its co-simulation wrapper |
 | `model/` | the real-number model of the loop, its runner, and the behavioural divider of the settling run |
 | `measure/` | edge, TIE, frequency, lock, phase-error, loop-response and spectrum measurements |
 | `tests/` | pytest known-answer tests, the logic's own testbenches, test inputs in `cases/` and the planted faults in `faults/` |
