@@ -65,7 +65,7 @@ Bench `tie` runs the oscillator with its bias, the output buffer into 20 fF and 
 
 The figures come from the sign-off run of commit 702c766. The output buffer adds 0.37 to 0.84 ps to the ring's TIE. At ff the bench took 6.64 CPU minutes against the 6 that it was allowed, and the ripple run alone took about nine tenths of the bench in hand runs at tt, ss and the crossings.
 
-At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings.
+At the oscillator's two crossings, on the redrawn bias, bench tie read 5.73 ps at ss and -40 C (pushing 7.25 %/V) and 11.36 ps at ff, 125 C and 0.665 V (pushing 16.7 %/V, ckvco 10.97 ps), so the fast, hot, low-supply crossing leaves only 0.64 ps of margin, against 1.6 ps with the bias of before. Bench vco there read 3.31 to 8.17 GHz with the smallest overlap 25.7 % and the control pole at 256 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep (band 0 and band 1 at 0.34 V) converged only at their retries, which signoff reads as a failure, although every point gave a frequency. These are `signoff sim ... --at` hand runs on commits 4075ca6 (bench vco at ff, bench tie at ff) and f9299e7 (bench vco and bench tie at ss), and the retry stands in `signoff/pending` under crossings. With the bias of before, the same runs on commit 702c766 read 4.09 ps and 10.37 ps.
 
 ### Model rows
 
