@@ -42,11 +42,6 @@ KICK_NODE = "ring1"
 
 # noise decks, which must not use KLU
 NOISE_OPTIONS = "abstol=1e-11 rshunt=1e9 reltol=1e-4"
-# the first bias point of the ring deck lost its operating point at ff, at the bias block's resistor node,
-# so the oscillator and bias decks start near their running levels (ff, band 2, 0.31 V)
-NOISE_NODESETS = (".nodeset v(xbias.vbn)=0.35 v(xbias.vbp)=0.45 v(xbias.nr)=0.08 v(ib_vco)=0.32 "
-                  "v(xvco.tail_gate)=0.27 v(xvco.casc_gate)=0.3 v(xvco.amp_tail)=0.54 v(xvco.amp_mirror)=0.29 "
-                  "v(xvco.amp_bias)=0.44 v(xvco.replica)=0.31 v(xvco.quiet_vdd)={vdd-0.001}")
 NOISE_SWEEP = (1e6, 1e9, 10)
 NOISE_POINTS = 31
 BIAS_INSTANTS = 12
@@ -243,7 +238,6 @@ vdd vdd 0 {{vdd}}
 {band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
 cload ckvco 0 3f
 {forced}hsense sense 0 vforce_ring1 1
-{NOISE_NODESETS}
 .options {NOISE_OPTIONS}
 .control
 {steps}.endc
@@ -282,7 +276,6 @@ vdd vdd 0 {{vdd}}
 cload ckvco 0 3f
 {held}vforce_rail xvco.rail 0 dc {rail:.6f}
 hsense sense 0 vforce_rail 1
-{NOISE_NODESETS}
 .options {NOISE_OPTIONS}
 .control
 op
