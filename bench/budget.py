@@ -120,7 +120,7 @@ vdd vdd 0 {{vdd}}
 cw_vctrl vctrl 0 {{1f*wire}}
 {band_sources(setup['band'], vdd)}
 vsupply_vco vdd vdd_vco 0
-xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd_vco 0 vco
+xvco vctrl band0 band1 band2 ckvco ib_vco vdd_vco 0 vco
 
 * the whole loop's load on ckvco
 xoutbuf ckvco clkout vdd 0 outbuf
@@ -235,7 +235,7 @@ def ring_noise_deck(corner, setup, instants):
     return corner.preamble(f"ring device noise at the cycle's bias points at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f} ac 1
-{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
+{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 cload ckvco 0 3f
 {forced}hsense sense 0 vforce_ring1 1
 .options {NOISE_OPTIONS}
@@ -272,7 +272,7 @@ def bias_noise_deck(corner, setup, rail):
     deck = corner.preamble(f"oscillator bias noise at {corner.name}") + f"""
 vdd vdd 0 {{vdd}}
 {bias_lines()}vvctrl vctrl 0 {setup['vlock']:.5f} ac 1
-{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
+{band_sources(setup['band'], vdd)}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 cload ckvco 0 3f
 {held}vforce_rail xvco.rail 0 dc {rail:.6f}
 hsense sense 0 vforce_rail 1

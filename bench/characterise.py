@@ -551,7 +551,7 @@ def quiet_supply(corner, band):
     """The quiet supply's settling after power-up, and the ring's frequency along it at vmid.
 
     The quiet supply is an RC node that couples to the ring only through capacitors, so its voltage
-    is run for 3 us with the oscillator powered down, where the ring stands still and the solver takes
+    is run for 3 us with the oscillator's bias off, where the ring stands still and the solver takes
     nanosecond steps. The ring and its replica loop settle within nanoseconds, so the frequency at
     each instant is that of a short run started at the quiet supply's voltage then. The instants
     count from the supply reaching vdd, the earliest that the sequencer can turn the bias on.
@@ -566,8 +566,7 @@ cw_vctrl vctrl 0 {{1f*wire}}
 vband0 band0 0 {bits[0]:.4f}
 vband1 band1 0 {bits[1]:.4f}
 vband2 band2 0 {bits[2]:.4f}
-vpd pd 0 {{vdd}}
-xdut vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
+xdut vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 cload ckvco 0 3f
 cw_ckvco ckvco 0 {{1f*wire}}
 xload ckvco ckvco_b vdd 0 inverter nfn=6 nfp=6
@@ -586,7 +585,7 @@ wrdata quiet v(xdut.quiet_vdd) v(ckvco)
     if time_axis[-1] < QUIET_STOP * 0.999:
         raise SimulationError(f"quiet supply run stopped at {time_axis[-1]:.3e} s")
     if waves["v(ckvco)"].max() > corner.vdd / 2:
-        raise SimulationError("the ring ran while powered down, so the quiet supply run is not valid")
+        raise SimulationError("the ring ran with its bias off, so the quiet supply run is not valid")
     quiet = waves["v(xdut.quiet_vdd)"]
     late = time_axis >= QUIET_TIMES[0]
     final, _, tau = fit_settling(time_axis[late], quiet[late])

@@ -59,7 +59,7 @@ xcp up upb dn dnb vctrl ib_cp vdd 0 cp
 vpreset preset 0 0
 xlf vctrl vmid preset vdd 0 lf
 
-{bits}xvco vctrl band0 band1 band2 ckvco ib_vco pd vdd 0 vco
+{bits}xvco vctrl band0 band1 band2 ckvco ib_vco vdd 0 vco
 
 * the ring's next stages
 xoutbuf ckvco clkout vdd 0 outbuf

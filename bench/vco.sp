@@ -21,8 +21,7 @@ eband0 band0 0 logic_high 0 0
 eband1 band1 0 logic_high 0 0
 eband2 band2 0 logic_high 0 0
 
-vpd pd 0 0
-xdut vctrl band0 band1 band2 ckvco ib_vco pd vdd_vco 0 vco
+xdut vctrl band0 band1 band2 ckvco ib_vco vdd_vco 0 vco
 
 * next stages on ckvco
 * an unloaded inverter output rings under trap, so ckvco_b carries its wire load
@@ -34,7 +33,7 @@ cw_ckvco_b ckvco_b 0 {1f*wire}
 * ring1 is held high and the rail near its running value, so the operating point converges at every corner
 * and the first cycle already runs at speed, whereas holding a ring node low collapses the rail and fails at ff
 .ic v(xdut.ring1)=0.35 v(xdut.rail)=0.36
-.nodeset v(xdut.tail_gate)=0.22 v(xdut.casc_gate)=0.20 v(xdut.rail)=0.45 v(xdut.tail_mid)=0.56 v(xdut.replica)=0.31 v(xdut.amp_tail)=0.55 v(xdut.amp_mirror)=0.31 v(xdut.ring2)=0.02 v(xdut.ring3)=0.4 v(ib_ref)=0.28 v(ib_vco)=0.35 v(xdut.amp_bias)=0.34 v(xdut.quiet_vdd)={vdd-0.005}
+.nodeset v(xdut.tail_gate)=0.35 v(xdut.casc_gate)=0.23 v(xdut.rail)=0.4 v(xdut.tail_mid)=0.55 v(xdut.replica)=0.3 v(xdut.amp_tail)=0.5 v(xdut.amp_mirror)=0.25 v(xdut.ring2)=0.02 v(xdut.ring3)=0.4 v(ib_ref)=0.35 v(ib_vco)=0.3 v(xdut.amp_bias)=0.45 v(xdut.quiet_vdd)={vdd-0.005}
 * a 1 GOhm shunt on every node lets the operating point converge at every corner
 .options method=trap rshunt=1e9
 

@@ -54,7 +54,7 @@ cw_bias_pd bias_pd vss {1f*wire}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
 + cp_en lf_preset bias_pd vdd vss pll_analog
-xvco vctrl band0 band1 band2 ckvco ib_vco bias_pd vdd vss vco
+xvco vctrl band0 band1 band2 ckvco ib_vco vdd vss vco
 xoutbuf ckvco clkout vdd vss outbuf
 xmmd ckvco p0 p1 p2 p3 p4 ckmod ckmod_last vdd vss mmd
 xretime ckvco ckmod ckmod_last ckdiv vdd vss retime

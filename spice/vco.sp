@@ -1,34 +1,27 @@
-.subckt vco vctrl band0 band1 band2 ckvco ib_vco pd vdd vss
+.subckt vco vctrl band0 band1 band2 ckvco ib_vco vdd vss
 
 * bias from ib_vco
 Nbias_diode ib_vco ib_vco vss vss nmos_lvt l=40n nfin=4 $ takes the 10 uA from the bias block
-Nbias_amp amp_bias ib_vco vss vss nmos_lvt l=40n nfin=256 $ 640 uA for the amplifier tail
+Nbias_amp amp_bias ib_vco vss vss nmos_lvt l=40n nfin=8 $ 20 uA for the amplifier tail
 Nbias_casc casc_gate ib_vco vss vss nmos_lvt l=40n nfin=4 $ 10 uA into the cascode gate diode
-Namp_bias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=256 $ mirrors 640 uA to the amplifier tail
+Namp_bias_diode amp_bias amp_bias vdd vdd pmos_slvt l=40n nfin=8 $ mirrors 20 uA to the amplifier tail
 Ncasc_diode casc_gate casc_gate vdd vdd pmos_rvt l=40n nfin=3 $ dense rvt diode leaves the tail about 0.13 V
 Ncasc_decap vdd casc_gate vdd vdd pmos_slvt l=40n nfin=40000 $ holds the cascode gate on vdd at 50 MHz
 
 * replica amplifier
 * vctrl and the replica node see only gates, and the input pair runs in weak inversion so the tail keeps headroom at vctrl = 0.40 V
-Namp_tail amp_tail amp_bias vdd vdd pmos_slvt l=40n nfin=256 $ 640 uA tail, which sets the input pair's noise
-Namp_in_replica amp_mirror replica amp_tail vdd pmos_slvt l=40n nfin=512 $ weak inversion, 1.25 uA a fin
-Namp_in_ctrl tail_gate vctrl amp_tail vdd pmos_slvt l=40n nfin=512 $ matches the replica input
-Namp_load_diode amp_mirror amp_mirror vss vss nmos_lvt l=40n nfin=256 $ mirror load
-Namp_load_out tail_gate amp_mirror vss vss nmos_lvt l=40n nfin=256 $ mirror output drives the tail gate
-Ntail_decap vdd tail_gate vdd vdd pmos_slvt l=160n nfin=37500 $ tail gate follows vdd, long so that the operating point converges with this area
-
-* power down
-* with ib_vco at zero the amplifier still runs the replica loop on its mirrors' leakage and starts the ring,
-* so pd holds the tail gate at vdd
-xpd_inv pd pd_b vdd vss inverter
-Npd_tail tail_gate pd_b vdd vdd pmos_rvt l=20n nfin=8 $ far stronger than the mirror leakage, off in operation
+Namp_tail amp_tail amp_bias vdd vdd pmos_slvt l=40n nfin=8 $ 20 uA tail
+Namp_in_replica amp_mirror replica amp_tail vdd pmos_slvt l=40n nfin=16 $ weak inversion, long for flicker
+Namp_in_ctrl tail_gate vctrl amp_tail vdd pmos_slvt l=40n nfin=16 $ matches the replica input
+Namp_load_diode amp_mirror amp_mirror vss vss nmos_lvt l=40n nfin=8 $ mirror load
+Namp_load_out tail_gate amp_mirror vss vss nmos_lvt l=40n nfin=8 $ mirror output drives the tail gate
+Ntail_decap vdd tail_gate vdd vdd pmos_slvt l=40n nfin=5000 $ tail gate follows vdd, replica loop near 300 MHz
 
 * replica branch
-* the load is a short-channel triode device, so the tail current rises only about a third over the control window and Kvco / f stays near 1 /V
-* the replica carries the ring's current, because its noise reaches the tail multiplied by the copy ratio
-Nreplica_tail replica_mid tail_gate vdd vdd pmos_rvt l=40n nfin=1840 $ as large as the ring tail, copy ratio 0.98
-Nreplica_casc replica casc_gate replica_mid vdd pmos_slvt l=40n nfin=1840 $ as large as the ring cascode
-Nreplica_load replica quiet_vdd vss vss nmos_lvt l=80n nfin=232 $ sets about the ring's current at the replica node, long for flicker
+* the load is a velocity-saturated triode device, so the tail current rises about 27 % over the control window and Kvco / f stays near 1 /V
+Nreplica_tail replica_mid tail_gate vdd vdd pmos_rvt l=40n nfin=92 $ ring tail divided by 19.6
+Nreplica_casc replica casc_gate replica_mid vdd pmos_slvt l=40n nfin=92 $ ring cascode divided by 19.6
+Nreplica_load replica quiet_vdd vss vss nmos_lvt l=40n nfin=8 $ sets about 230 uA at the replica node
 
 * quiet supply for the load gate and the band capacitors
 * the time constant is near 0.5 us, so quiet_vdd settles within 2.5 us of vdd coming up and does not depend on pd
@@ -92,7 +85,6 @@ cw_casc_gate casc_gate vss {0.15f*wire}
 cw_amp_tail amp_tail vss {0.15f*wire}
 cw_amp_mirror amp_mirror vss {0.15f*wire}
 cw_tail_gate tail_gate vss {0.15f*wire}
-cw_pd_b pd_b vss {0.15f*wire}
 cw_replica_mid replica_mid vss {0.15f*wire}
 cw_replica replica vss {0.15f*wire}
 cw_quiet_vdd quiet_vdd vss {0.15f*wire}
