@@ -272,7 +272,7 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 33
      - The oscillator's bias held 3.90 of the budget's 4.34 ps at ss, and the whole oscillator was 15 dB noisier at 1 MHz than its ring's own devices, so the stretch row missed.
      - high
-     - The replica is drawn as large as the ring tail, its load at 80 nm, and the amplifier at 640 uA with its tail-gate decap at 160 nm. A power-down on the oscillator holds its tail gate at vdd, because the larger amplifier ran the replica loop on its mirrors' leakage with the bias off. Bench ``budget`` at ss then gave 2.149 ps in total, with the whole oscillator 6 dB above its ring's own devices at 1 MHz (hand run on commit 6289230), so the stretch row is met. The bias line still lies just above the ring line at every corner, which stands in ``signoff/pending`` after six recorded attempts (``doc/failures.rst``).
+     - Not fixed. Six redesigns of the bias are recorded in ``doc/failures.rst``. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the tail gate at vdd, brought the total to 1.878, 2.148 and 1.774 ps at tt, ss and ff in the sign-off run of commit 10c7dfd, but that run missed pfd_lock_pp at tt and ff and bench ``model``'s quiet-supply deck stopped at ss, so it is not kept. jitter_stretch and the bias line's target stand in ``signoff/pending``.
      - Bench ``budget``: the bias line at every corner and its split by source (``jitter_bias_<group>_ps``), with the rows jitter and jitter_stretch at ss. pytest ``tests/test_budget.py`` checks the split.
    * - 35
      - pump_updn_match read 2.82 % at ss against 3 %, and why down was the stronger there was not traced.
@@ -287,5 +287,5 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 39
      - The replica amplifier's input noise reaches the tail unchanged by the replica's share of the current, so that share alone cannot bring the bias line below the ring's.
      - medium
-     - The amplifier's current and input devices were among the levers of the five redesigns (``doc/failures.rst``), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. That design is kept (finding 33).
+     - The amplifier's current and input devices were among the levers of the five redesigns (``doc/failures.rst``), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. That design is not kept (finding 33).
      - Bench ``budget``: ``jitter_bias_replica_amplifier_ps`` at every corner.

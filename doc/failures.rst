@@ -136,7 +136,7 @@ Bias line above the ring line, and a bias that bench model cannot start
    The best bias found has the replica as large as the ring tail (copy ratio 0.98, Nreplica_tail and Nreplica_casc of 1840 fins), a replica load of 232 fins at 80 nm, the amplifier at 640 uA (bias mirror and tail of 256 fins, input pair of 512 fins, mirror load of 256 fins) and the tail-gate decap at 160 nm in 37,500 fins. Bench budget on it with the bench code of commit ee498fc gave bias lines of 0.885, 0.955 and 0.710 ps at tt, ss and ff against ring lines of 0.746, 0.915 and 0.569 ps, and totals of 1.874, 2.149 and 1.773 ps (3.955, 4.337 and 3.578 before), so the stretch row would be met at ss, while the bias line still lies above the ring line at every corner. The ring tail's own devices (0.45, 0.48 and 0.36 ps) and the quiet supply through the replica load's gate (0.36, 0.36 and 0.20 ps) stand beside the replica branch (0.63, 0.66 and 0.51 ps), and neither falls with the copy ratio. Bench vco held its rows at every corner with it (vco_low 3.47, 3.03 and 3.82 GHz, vco_high 8.06, 6.55 and 9.74 GHz, smallest overlap 30.9, 40.1 and 21.6 %, control pole 511, 422 and 486 MHz), bench tie read 5.27 ps at ss, and the oscillator drew 7.51, 4.84 and 11.53 mW against 3.39, 2.15 and 5.19 mW. But bench model's quiet-supply deck, which runs the oscillator for 3 us in 1 ns steps with its bias off, stopped with a time step too small at every corner (at the amplifier's bias node amp_bias, vctrl or ib_vco; signoff sim of bench model at tt, ss and ff on commit 7763569), and holding ib_vco at ground did not mend it at tt. The benches that read the oscillator in a loop (power, top, loop, model) were never run on it. The redesign was therefore reverted.
 
 Oscillator started by its own leakage while powered down
-   The deck of the entry above failed because the ring started while the bias was off. With ib_vco at zero, the amplifier's tail mirror of 256 fins still passed the leakage of the 256-fin nmos that feeds it, and at a few microamps the amplifier ran the replica loop. As the quiet supply rose and the replica load began to conduct, the loop pulled the tail gate down, the ring tail conducted and the ring began to run slowly under nanosecond steps (at tt the tail gate fell from 0.69 to 0.13 V within 110 ns). The small amplifier of before passed 32 times less leakage and never started the ring within the deck's 3 us. The oscillator now takes the bias block's power-down input, and a pmos of 8 fins holds its tail gate at vdd while pd is set, so the ring stands still. The quiet-supply deck sets pd, as the sequencer does until the supply is up. Runs of ``characterise.quiet_supply`` at band 3 then completed at tt, ss and ff, and bench model at tt, bench loop at ss, bench top at ff and bench power at tt met their rows on the redrawn bias (hand runs on commit 4075ca6).
+   The deck of the entry above failed because the ring started while the bias was off. With ib_vco at zero, the amplifier's tail mirror of 256 fins still passed the leakage of the 256-fin nmos that feeds it, and at a few microamps the amplifier ran the replica loop. As the quiet supply rose and the replica load began to conduct, the loop pulled the tail gate down, the ring tail conducted and the ring began to run slowly under nanosecond steps (at tt the tail gate fell from 0.69 to 0.13 V within 110 ns). The small amplifier of before passed 32 times less leakage and never started the ring within the deck's 3 us. The oscillator now takes the bias block's power-down input, and a pmos of 8 fins holds its tail gate at vdd while pd is set, so the ring stands still. The quiet-supply deck sets pd, as the sequencer does until the supply is up. Runs of ``characterise.quiet_supply`` at band 3 then completed at tt, ss and ff, and bench model at tt, bench loop at ss, bench top at ff and bench power at tt met their rows on the redrawn bias (hand runs on commit 4075ca6). The sign-off run of commit 10c7dfd in a clean clone, with this bias, the power-down and the pump deck of its time, then failed twice. Bench model at ss picked band 5, and its quiet-supply deck stopped with a time step too small at vctrl at 530 ns: at 125 C the amplifier's leakage drove its mirror output hard enough (amp_mirror near 0.2 V) to pull the tail gate to 0.39 V against the 8-fin pull-up, so the ring started again. Bench loop read pfd_lock_pp 3.317, 1.863 and 3.677 ps at tt, ss and ff against 2.6, where the bias of before gives 0.762, 2.085 and 1.400 ps, with the preset moving to band 3 at 0.355 V at tt and band 2 at 0.312 V at ff. That cause was not traced. In the same run bench budget gave 1.878, 2.148 and 1.774 ps in total, bench tie 5.15, 5.27 and 5.07 ps, the oscillator's figure of merit -152.0, -151.6 and -152.5 dBc/Hz at the lock point, and power 7.93 mW at tt. The oscillator was therefore put back as drawn before (commit 5168a48). A power-down that also shuts the amplifier's mirror, so that the leakage cannot reach the tail gate, and a trace of the PFD error at tt and ff are the next steps.
 
 Closed-loop benches
 -------------------

@@ -65,7 +65,7 @@ Bench `tie` runs the oscillator with its bias, the output buffer into 20 fF and 
 
 The figures come from the sign-off run of commit 702c766. The output buffer adds 0.37 to 0.84 ps to the ring's TIE. At ff the bench took 6.64 CPU minutes against the 6 that it was allowed, and the ripple run alone took about nine tenths of the bench in hand runs at tt, ss and the crossings.
 
-At the oscillator's two crossings, on the redrawn bias, bench tie read 5.73 ps at ss and -40 C (pushing 7.25 %/V) and 11.36 ps at ff, 125 C and 0.665 V (pushing 16.7 %/V, ckvco 10.97 ps), so the fast, hot, low-supply crossing leaves only 0.64 ps of margin, against 1.6 ps with the bias of before. Bench vco there read 3.31 to 8.17 GHz with the smallest overlap 25.7 % and the control pole at 256 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep (band 0 and band 1 at 0.34 V) converged only at their retries, which signoff reads as a failure, although every point gave a frequency. These are `signoff sim ... --at` hand runs on commits 4075ca6 (bench vco at ff, bench tie at ff) and f9299e7 (bench vco and bench tie at ss), and the retry stands in `signoff/pending` under crossings. With the bias of before, the same runs on commit 702c766 read 4.09 ps and 10.37 ps.
+At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings.
 
 ### Model rows
 
@@ -175,7 +175,7 @@ The figures come from the sign-off run of commit 6d33ef2 in a clean clone, and t
 
 ![phase noise by source at ss](doc/plots/phase_noise.png)
 
-Bench budget also prints the oscillator-bias line by source (`jitter_bias_<group>_ps`: the ring tail, the replica amplifier, the replica branch, the cascode gate, the quiet supply, the bias input and the bias block, each group's share of the tail current's noise through the same df/dI and loop transfer), and `BUDGET_ONLY=bias` runs only the lock point, the gain runs, the bias deck, the pump and the filter to print that split without the impulse-sensitivity runs. At ss the replica branch holds 3.43 ps of the line's 3.90 and the replica amplifier 1.75 ps (hand run of `BUDGET_ONLY=bias` on commit 395263f). Five redesigns of the bias are recorded in `doc/failures.rst`. The best brought the total at ss to 2.15 ps but could not be started by bench model's quiet-supply deck, so the oscillator stays as drawn and jitter_stretch stays in `signoff/pending`.
+Bench budget also prints the oscillator-bias line by source (`jitter_bias_<group>_ps`: the ring tail, the replica amplifier, the replica branch, the cascode gate, the quiet supply, the bias input and the bias block, each group's share of the tail current's noise through the same df/dI and loop transfer), and `BUDGET_ONLY=bias` runs only the lock point, the gain runs, the bias deck, the pump and the filter to print that split without the impulse-sensitivity runs. At ss the replica branch holds 3.43 ps of the line's 3.90 and the replica amplifier 1.75 ps (hand run of `BUDGET_ONLY=bias` on commit 395263f). Six redesigns of the bias are recorded in `doc/failures.rst`. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the ring tail's gate at vdd, went through the whole sign-off run of commit 10c7dfd, where bench budget gave 1.878, 2.148 and 1.774 ps in total at tt, ss and ff, with the whole oscillator at -86.8, -84.6 and -88.9 dBc/Hz at 1 MHz and a figure of merit of -152.0, -151.6 and -152.5 dBc/Hz at 7.8, 5.1 and 11.5 mW. That run missed pfd_lock_pp at tt and ff (3.32 and 3.68 ps against 2.6) and bench model's quiet-supply deck stopped at ss, so the oscillator stays as drawn and jitter_stretch stays in `signoff/pending`.
 
 #### The model's noise
 
