@@ -282,7 +282,7 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 37
      - The run's CPU with every bench still to come would pass what a 2-core machine can fit in CI.
      - high
-     - The whole specification's run is capped at 170 CPU minutes on the machine that measured 130.5, and each landing brings savings before it adds a bench. This one shortened the whole-loop runs' tails, replaced a whole loop's first dry run with a 5 ps run for the quiet supply's operating point, refined the start voltage on the curve's local slope, and ran bench ``tie``'s ripple deck at the default reltol.
+     - The whole specification's run is capped at 170 CPU minutes on the machine that measured 130.5, and each landing brings savings before it adds a bench. This one shortened the whole-loop runs' tails, replaced a whole loop's first dry run with a 5 ps run for the quiet supply's operating point, refined the start voltage on the curve's local slope, and ran bench ``tie``'s ripple deck at the default reltol. The next put the impulse sensitivity's kicks into two runs of ten slots against one reference, about 3 CPU minutes over the run, and its run of commit 5168a48 took 204.9 CPU minutes on a machine running 10 to 18 % slower than for the 180.9 of commit 5cdaf43, about 100 minutes on 2 cores, so the next bench needs savings first.
      - The README's CPU table at every landing, with the run's total and its 2-core estimate.
    * - 39
      - The replica amplifier's input noise reaches the tail unchanged by the replica's share of the current, so that share alone cannot bring the bias line below the ring's.

@@ -69,28 +69,28 @@ At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushi
 
 ### Model rows
 
-Bench `model` characterises its corner, measures the noise budget there (below, under Noise budget) and runs the real-number model around the real logic (below) with its noise sized from that budget. Its rows, from the sign-off run of commit 702c766 in a clean clone, with the sign-off run of commit 896ad64, whose model carried the plan's noise, in brackets:
+Bench `model` characterises its corner, measures the noise budget there (below, under Noise budget) and runs the real-number model around the real logic (below) with its noise sized from that budget. Its rows, from the sign-off run of commit 5168a48 in a clean clone, with the sign-off run of commit 896ad64, whose model carried the plan's noise, in brackets:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.60 (2.41) | 4.21 (3.87) | 2.65 (2.47) |
-| peaking, dB | 2 or less | 0.82 (0.88) | 0.46 (0.49) | 1.04 (1.11) |
-| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -45.2 (-46.3) | -44.0 (-45.9) | -44.9 (-45.3) |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -57.3 (-60.6) | -57.1 (-60.6) | -58.7 (-60.4) |
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.58 (2.41) | 4.15 (3.87) | 2.68 (2.47) |
+| peaking, dB | 2 or less | 0.82 (0.88) | 0.47 (0.49) | 1.04 (1.11) |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -45.2 (-46.3) | -44.1 (-45.9) | -44.9 (-45.3) |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -57.4 (-60.6) | -57.1 (-60.6) | -58.7 (-60.4) |
 | monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 (0.0073) | 0.0073 (0.0073) | 0.0073 (0.0073) |
 | monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 (0.69) | 0.69 (0.69) | 0.69 (0.69) |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.931) | 10.483 (10.671) | 9.399 (9.403) |
-| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0050 (0.0034) | 0.0042 (0.0031) | 0.0059 (0.0048) |
-| model_noise, the model's integrated jitter over the budget's total, less one, % (project row) | 25 or less | 1.08 | 0.05 | 1.79 |
-| the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 3.998 | 4.339 | 3.642 |
-| the noise budget's total at the same corner, ps | | 3.955 | 4.337 | 3.578 |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.931) | 10.515 (10.671) | 9.399 (9.403) |
+| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0011 (0.0034) | 0.0014 (0.0031) | 0.0008 (0.0048) |
+| model_noise, the model's integrated jitter over the budget's total, less one, % (project row) | 25 or less | 1.19 | 0.06 | 1.86 |
+| the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 4.003 | 4.340 | 3.643 |
+| the noise budget's total at the same corner, ps | | 3.956 | 4.337 | 3.577 |
 | converged gain and skew codes at 20+1/64 | | 23, 19 | 35, 20 | 37, 18 |
 | converged gain and skew codes at 20.4375 | | 19, 20 | 32, 20 | 34, 19 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 19 | 1, 33 | 1, 34 |
-| pump, effective up and down current at vctrl 0.22 V, uA | | 21.5, 21.4 | 24.8, 25.1 | 19.8, 19.9 |
-| pump, effective up and down current at vctrl 0.31 V, uA | | 21.2, 21.4 | 24.1, 24.7 | 19.6, 19.0 |
-| pump, effective up and down current at vctrl 0.40 V, uA | | 21.0, 20.8 | 23.0, 23.8 | 18.9, 19.2 |
-| pump, net charge at zero phase error at 0.31 V, fC |  | +0.016 | +0.029 | -0.001 |
+| pump, effective up and down current at vctrl 0.22 V, uA | | 21.4, 21.4 | 24.9, 24.9 | 19.9, 19.8 |
+| pump, effective up and down current at vctrl 0.31 V, uA | | 21.2, 21.1 | 24.5, 24.4 | 19.6, 19.6 |
+| pump, effective up and down current at vctrl 0.40 V, uA | | 20.8, 20.7 | 23.5, 23.5 | 19.2, 19.1 |
+| pump, net charge at zero phase error at 0.31 V, fC |  | +0.013 | +0.022 | +0.005 |
 | BBPD flip point, ckfb minus ckref, ps |  | 2.59 | 3.38 | 2.11 |
 | ring settling time constant after power-up, us |  | 0.48 | 0.78 | 0.38 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
@@ -106,7 +106,7 @@ Every deck runs the circuit as drawn, with the specification's wire loads and no
 
 The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. A run of the same deck for 5 ps first gives its own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every dry run and the main run start the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). After each dry run, the start voltage is moved by the frequency error over the curve's local slope, the derivative of the parabola through the curve's three points nearest the start voltage, until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
-The figures below are from the sign-off run of commit 947e0ee, with the sign-off run of commit 5570b9a in brackets.
+The figures below are from the sign-off run of commit 5168a48 in a clean clone, with the sign-off run of commit 5570b9a in brackets. Every figure of bench loop but the pump's and model_agreement's, and every figure of benches top and power, is the same as in the sign-off runs of commits 947e0ee and 702c766, whose circuits are unchanged since.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -114,21 +114,23 @@ The figures below are from the sign-off run of commit 947e0ee, with the sign-off
 | loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.762 (1.111) | 2.085 (1.727) | 1.400 (1.878) |
 | loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 (-2.0) | -1.2 (+7.7) | -2.6 (-8.4) |
 | loop: frequency error over the first 10 cycles, % | 0.05 | 0.036 (0.033) | 0.029 (0.016) | 0.033 (0.040) |
-| loop: model_error_pct (row model_agreement) | 20 | 1.7 (3.5) | 1.8 (7.9) | 1.8 (3.9) |
-| loop: the model's settled PFD phase error, ps |  | -2.8 (-2.0) | -1.3 (+8.1) | -2.6 (-8.5) |
-| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.33 | 2.82 | 1.76 |
-| loop: the same pump's lock offset, ps |  | -1.6 (-0.9) | -0.5 (+8.5) | -1.0 (-6.6) |
-| top: start error of the whole loop's dry run, % (project row start_error; sign-off run of commit 702c766) | 0.005 | 0.00075 | 0.00174 | 0.00047 |
+| loop: model_error_pct (row model_agreement) | 20 | 1.7 (3.5) | 1.2 (7.9) | 1.6 (3.9) |
+| loop: the model's settled PFD phase error, ps |  | -2.7 (-2.0) | -1.0 (+8.1) | -2.6 (-8.5) |
+| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.41 | 0.14 | 0.22 |
+| loop: the same pump's lock offset, ps |  | -1.5 (-0.9) | -0.2 (+8.5) | -1.0 (-6.6) |
+| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.00075 | 0.00174 | 0.00047 |
 | top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
 | top: correction flag (row loop_correction) | 1 | 1 (1) | 1 (1) | 1 (1) |
 | top: pump balance over the first two comparisons, ps |  | 26.0 (11.2) | 29.5 (8.7) | 24.5 (10.8) |
 | power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 (3.87) | n/a | n/a |
-| loop: pump at the lock voltage, up and down current, uA | | 21.3, 21.4 | 23.8, 24.5 | 19.7, 19.4 |
+| loop: pump at the lock voltage, up and down current, uA | | 21.30, 21.21 | 24.12, 24.09 | 19.73, 19.68 |
 | loop: preset band, range, gain; lock voltage, V | | 4, 1, 19; 0.276 | 5, 1, 33; 0.342 | 3, 1, 34; 0.274 |
 | top: start voltage at the curve and after refinement, V | | 0.2759, 0.2756 | 0.3419, 0.3405 | 0.2743, 0.2734 |
 | top: the quiet supply's start above its operating point, mV | | 1.87 | 1.15 | 2.69 |
 
 `make loop`, the whole transistor loop for 64 cycles from the same start, ends in lock at every corner. At tt, ss and ff its first 10 cycles ran 0.040, 0.026 and 0.034 % off, its output TIE over the last 32 cycles was 7.73, 3.46 and 2.84 ps p-p and its PFD error 7.48, 3.24 and 2.85 ps p-p, settling at -15.0, +5.6 and -5.7 ps (hand runs on commit 947e0ee with the oscillator's bias and quiet-supply nodes saved as well; 41.3, 32.4 and 49.6 CPU minutes in the main run and 47.2, 37.3 and 61.2 for the bench, with up to 11 simulations sharing the 8 cores). On commit c21f8b0, whose pump's dummy capacitor was 160 fF, the same runs gave 7.95, 3.41 and 2.89 ps p-p. At tt the quiet supply still rose 0.47 mV over the run, because the whole loop's drop at the ring's start (2.7 mV) is larger than bench vco's circuit gives (1.9 mV), and the loop was still following it at the end.
+
+The pump deck that benches loop and model share lets ngspice's truncation-error test set its step, at a charge tolerance of 3e-16 C and a largest step of 16 ps, so that each comparison runs at a picosecond or less while the quiet rest of the cycle takes long steps, and a short run of the same deck first places its errors where the fit asks. At the fixed 4 ps step of before it read down 2.82 % stronger than up at ss, from the coarse grid alone (`doc/failures.rst`).
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
@@ -151,7 +153,7 @@ At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain err
 
 | line, ps (row jitter at ss, 5 ps; stretch 4 ps; project row jitter_every_corner, 5 ps) | tt | ss | ff |
 |---|---|---|---|
-| ring | 0.690 | 0.933 | 0.566 |
+| ring | 0.692 | 0.936 | 0.559 |
 | ring rail | 0.642 | 0.771 | 0.540 |
 | oscillator bias | 3.433 | 3.898 | 3.059 |
 | pump | 0.180 | 0.178 | 0.158 |
@@ -159,19 +161,20 @@ At FCW 20.4375 the fraction 7/16 is exact in 6 bits, so what the line's gain err
 | reference | 0.111 | 0.103 | 0.107 |
 | edges | 1.465 | 1.223 | 1.428 |
 | quantisation | 0.053 | 0.042 | 0.054 |
-| total | 3.955 | 4.337 | 3.578 |
+| total | 3.956 | 4.337 | 3.577 |
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| L(1 MHz) of the free-running ring's own devices, dBc/Hz | -92.6 | -90.5 | -94.6 |
+| L(1 MHz) of the free-running ring's own devices, dBc/Hz | -92.6 | -90.5 | -94.7 |
 | L(1 MHz) of the whole free-running oscillator, with its rail and bias, dBc/Hz | -76.2 | -75.7 | -77.4 |
+| the oscillator's supply power at the lock point, mW; its figure of merit, L(1 MHz) - 20 log(f / 1 MHz) + 10 log(P / 1 mW), dBc/Hz | 3.22; -145.3 | 2.23; -146.3 | 4.90; -144.7 |
 | edge jitter at the PFD, one comparison, fs | 7451 | 6712 | 7576 |
 | band; lock voltage, V; Kvco, GHz/V | 4; 0.2759; 5.95 | 5; 0.3419; 4.08 | 3; 0.2743; 6.83 |
 | pump up and down at the lock voltage, uA | 21.48, 21.51 | 24.25, 24.44 | 19.89, 19.91 |
 | R1, kOhm; C1, pF; C2, pF | 3.500; 160.0; 2.001 | 4.025; 184.0; 2.301 | 2.975; 136.0; 1.702 |
-| CPU, minutes | 4.04 | 3.85 | 4.45 |
+| CPU, minutes | 4.09 | 4.91 | 4.61 |
 
-The figures come from the sign-off run of commit 6d33ef2 in a clean clone, and the ss figures match the hand run on commit 8c25f85 to the last digit. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget at every corner. At ss its 3.9 ps alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the hand run on commit 8c25f85), which needs matplotlib.
+The figures come from the sign-off run of commit 5168a48 in a clean clone. Since the sign-off run of commit 6d33ef2 only the ring line has moved, by up to 1.1 %, and the total by 0.03 %, because the impulse sensitivity now comes from two kicked runs of ten slots. The row jitter is met at ss, and the stretch row misses (`signoff/pending`). The oscillator's bias holds the budget at every corner. At ss its 3.9 ps alone exceeds the plan's 3.5 ps for the whole ring, and the replica's share of the tail current is the circuit to change first when the budget must shrink. `make budget CORNER=ss` runs the bench, prints its figures and writes the plot below (from the hand run on commit 8c25f85), which needs matplotlib.
 
 ![phase noise by source at ss](doc/plots/phase_noise.png)
 
@@ -250,16 +253,18 @@ The figures come from the sign-off run of commit 6d33ef2, where bench budget pri
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 702c766 took 25.5 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 159.7 CPU minutes (9,537 s user and 47 s system). For most of it up to four hand simulations of other work shared the machine. That of 6d33ef2 took 22.3 minutes and 130.5 CPU minutes with the machine to itself, that of b7b6510, before bench budget ran at every corner, 23.7 minutes and 133.8 CPU minutes, and that of 896ad64 19.7 minutes and 120.9 CPU minutes. On a machine of 2 cores the run of 702c766 needs at least 80 minutes at this machine's speed, before the installs and pytest. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 702c766, with the run of 6d33ef2 in brackets.
+The sign-off run of commit 5168a48 took 31.0 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 204.9 CPU minutes (12,233 s user and 59 s system), with the machine to itself but for a few hand runs of a second or two. That of 5cdaf43 took 26.8 minutes and 180.9 CPU minutes, that of 702c766 25.5 minutes and 159.7 CPU minutes with up to four hand simulations beside it, and that of 6d33ef2 22.3 minutes and 130.5 CPU minutes. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 5168a48, with the run of 5cdaf43 in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 10.8 (9.8) | 10.8 (9.6) | 11.2 (10.0) |
-| top | 12.3 (12.4) | 9.8 (9.8) | 16.1 (19.5) |
-| model | 9.1 (4.8) | 9.4 (5.0) | 9.9 (4.9) |
-| power | 8.9 (11.7) | | |
-| budget | 3.8 (4.0) | 4.0 (3.8) | 4.1 (4.4) |
-| tie | 6.3 (none) | 6.1 (none) | 6.6 (none) |
+| loop | 12.1 (11.0) | 12.8 (11.1) | 14.0 (11.2) |
+| top | 16.9 (14.3) | 13.5 (12.0) | 21.1 (18.8) |
+| model | 12.3 (10.7) | 12.4 (10.4) | 12.6 (10.6) |
+| power | 13.1 (10.9) | | |
+| budget | 4.1 (4.3) | 4.9 (4.6) | 4.6 (4.3) |
+| tie | 8.2 (8.0) | 9.0 (7.5) | 8.9 (8.4) |
+
+The machine ran slower than in either earlier run. The settling run of bench loop, whose deck is unchanged, took 7.20, 7.50 and 8.09 CPU minutes at tt, ss and ff against 6.31, 6.81 and 6.83 in the run of 5cdaf43, 10 to 18 % more, and bench tie's ripple run, also unchanged, up to 19 % more. Scaled by the settling run, the run of 5168a48 comes to about 179 CPU minutes at the speed of the run of 5cdaf43, the same as that run. This landing changed three things that cost CPU. The impulse sensitivity's transients went from two of twenty slots to three of ten, 17 % less simulated time, about 3 CPU minutes over the run. The pump deck's step now follows the truncation-error test, and bench loop's pump characterisation took 25 to 33 % more CPU than in the run of 5cdaf43, of which the machine's speed accounts for all but about a tenth. Bench budget prints the oscillator's figure of merit from the gain runs that it already makes. The logic's split into one module a block costs nothing measurable. On a machine of 2 cores the run needs about 100 minutes at this run's speed, before the installs and pytest.
 
 A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, gave every figure to the last digit and took 26.8 minutes and 180.9 CPU minutes (10,802 s user and 50 s system) on the same 8 cores with the machine to itself but for a 25 s hand run. Every command bench took 10 to 28 % more CPU than in the run of 702c766 (bench tie 8.0, 7.5 and 8.4 CPU minutes), so this machine's speed moves by about an eighth from run to run, and a 2-core machine at the slower speed needs about 90 minutes for the run, before the installs and pytest.
 
