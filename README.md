@@ -27,8 +27,8 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | cp | leakage into vctrl with up and dn low, nA; supply power, uW | 0.003; 81.8 | 0.43; 89.4 | 0.002; 79.4 |
 | lf | impedance at vctrl at 3 MHz, ohm (row lf_z_3mhz, 2,600 to 4,500) | 3443 | 3927 | 2950 |
 | pfd | reset pulse, ps | 42.3 | 58.3 | 31.7 |
-| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1; sign-off run of commit 947e0ee) | 1.050 | 1.010 | 1.023 |
-| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA (sign-off run of commit 947e0ee) | 21.18, 21.17 | 24.44, 24.26 | 19.64, 19.22 |
+| pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1; sign-off runs of commits 947e0ee and 5168a48) | 1.050 | 1.010 | 1.023 |
+| pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA (sign-off runs of commits 947e0ee and 5168a48) | 21.18, 21.17 | 24.44, 24.26 | 19.64, 19.22 |
 | bbpd | decision offset against equal pump pulses, ps | +0.71 (-0.81) | +0.26 (-1.24) | +0.23 (-0.72) |
 | bbpd | phase window, ckfb late and early, ps | 99, 87 | 139, 127 | 73, 60 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
