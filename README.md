@@ -46,8 +46,8 @@ Every block is drawn at transistor level, the kit's cells included, and no deck 
 |---|---|---|---|---|
 | vco_low, lowest frequency, GHz | 4.0 or less | 3.43 | 3.08 | 3.64 |
 | vco_high, highest frequency, GHz | 6.0 or more | 7.91 | 6.58 | 9.34 |
-| vco_overlap, smallest band overlap, % | 15 or more | 28.6 | 36.2 | 22.6 |
-| Kvco / f at band 3 mid-range, 1/V | | 0.92 | 0.89 | 1.02 |
+| vco_overlap, smallest band overlap, % (sign-off run of commit 5168a48) | 15 or more | 28.7 | 36.2 | 22.4 |
+| Kvco / f at band 3 mid-range, 1/V (sign-off run of commit 5168a48) | | 0.92 | 0.88 | 1.02 |
 | control pole from vctrl to the ring rail, MHz | | 337 | 260 | 348 |
 | oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.19 |
 
