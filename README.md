@@ -264,7 +264,7 @@ The sign-off run of commit 5168a48 took 31.0 minutes of wall time for `.ci/run` 
 | budget | 4.1 (4.3) | 4.9 (4.6) | 4.6 (4.3) |
 | tie | 8.2 (8.0) | 9.0 (7.5) | 8.9 (8.4) |
 
-The machine ran slower than in either earlier run. The settling run of bench loop, whose deck is unchanged, took 7.20, 7.50 and 8.09 CPU minutes at tt, ss and ff against 6.31, 6.81 and 6.83 in the run of 5cdaf43, 10 to 18 % more, and bench tie's ripple run, also unchanged, up to 19 % more. Scaled by the settling run, the run of 5168a48 comes to about 179 CPU minutes at the speed of the run of 5cdaf43, the same as that run. This landing changed three things that cost CPU. The impulse sensitivity's transients went from two of twenty slots to three of ten, 17 % less simulated time, about 3 CPU minutes over the run. The pump deck's step now follows the truncation-error test, and bench loop's pump characterisation took 25 to 33 % more CPU than in the run of 5cdaf43, of which the machine's speed accounts for all but about a tenth. Bench budget prints the oscillator's figure of merit from the gain runs that it already makes. The logic's split into one module a block costs nothing measurable. On a machine of 2 cores the run needs about 100 minutes at this run's speed, before the installs and pytest.
+The machine ran slower than in either earlier run. The settling run of bench loop, whose deck is unchanged, took 7.20, 7.50 and 8.09 CPU minutes at tt, ss and ff against 6.31, 6.81 and 6.83 in the run of 5cdaf43, 10 to 18 % more, and bench tie's ripple run, also unchanged, up to 19 % more. Scaled by the settling run, the run of 5168a48 comes to about 179 CPU minutes at the speed of the run of 5cdaf43, the same as that run. This landing changed three things that cost CPU. The impulse sensitivity's transients went from two of twenty slots to three of ten, 17 % less simulated time, about 3 CPU minutes over the run. The pump deck's step now follows the truncation-error test, and bench loop's pump characterisation took 25 to 33 % more CPU than in the run of 5cdaf43, of which the machine's speed accounts for all but about a tenth. Bench budget prints the oscillator's figure of merit from the gain runs that it already makes. The logic's split into one module a block costs nothing measurable. On a machine of 2 cores the run needs about 100 minutes at this run's speed, before the installs and pytest. A second clean-clone run, of commit 8cc7ce1, whose decks are those of 5168a48, ended SIGNOFF OPEN with the same 34 of 38 items and took 26.7 minutes and 176.5 CPU minutes (10,543 s user and 50 s system) on the same 8 cores with the machine to itself, so the machine's speed again moved by about a seventh between runs.
 
 A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, gave every figure to the last digit and took 26.8 minutes and 180.9 CPU minutes (10,802 s user and 50 s system) on the same 8 cores with the machine to itself but for a 25 s hand run. Every command bench took 10 to 28 % more CPU than in the run of 702c766 (bench tie 8.0, 7.5 and 8.4 CPU minutes), so this machine's speed moves by about an eighth from run to run, and a 2-core machine at the slower speed needs about 90 minutes for the run, before the installs and pytest.
 
