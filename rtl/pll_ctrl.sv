@@ -44,9 +44,10 @@ module pll_ctrl
   logic        ref_fresh;
   logic [24:0] ref_fcw;
   logic [24:0] ref_fcw_q;
-  logic        commit;
-  logic        commit_accept;
+  logic        commit_restart;
+  logic        commit_pending;
   logic        commit_toggle_q;
+  logic        ramp_q;
   logic        dither_en_q;
   logic        hold_gain_q;
   logic        hold_offset_q;
@@ -104,9 +105,10 @@ module pll_ctrl
     .strap_gain     (strap_gain),
     .strap_skew     (strap_skew),
     .ack            (ack),
-    .commit         (commit),
-    .commit_accept  (commit_accept),
+    .commit_restart (commit_restart),
+    .commit_pending (commit_pending),
     .commit_toggle_q(commit_toggle_q),
+    .ramp_q         (ramp_q),
     .fcw            (ref_fcw),
     .fcw_q          (ref_fcw_q),
     .dither_en_q    (dither_en_q),
@@ -127,8 +129,7 @@ module pll_ctrl
     .rst_n         (rst_n),
     .fresh         (ref_fresh),
     .strap_preset  (strap_preset),
-    .commit        (commit),
-    .commit_accept (commit_accept),
+    .restart       (commit_restart),
     .search_restart(search_restart),
     .search_done   (search_done),
     .seq           (seq),
@@ -164,6 +165,7 @@ module pll_ctrl
     .ckref    (ckref),
     .rst_n    (rst_n),
     .seq      (seq),
+    .restart  (commit_pending),
     .ckpre_now(ckpre_now),
     .fcw      (ref_fcw),
     .mon_q    (mon_flag),
@@ -201,6 +203,7 @@ module pll_ctrl
     .hold_offset_q  (hold_offset_q),
     .mon_q          (mon_flag),
     .commit_toggle_q(commit_toggle_q),
+    .ramp_q         (ramp_q),
     .fcw_q          (ref_fcw_q),
     .fcw            (fb_fcw),
     .fb_ack         (fb_ack),

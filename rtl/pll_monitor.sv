@@ -4,6 +4,7 @@ module pll_monitor
   input  logic        ckref,
   input  logic        rst_n,
   input  seq_state_t  seq,
+  input  logic        restart,
   input  logic [11:0] ckpre_now,
   input  logic [24:0] fcw,
   output logic        mon_q,
@@ -40,7 +41,7 @@ module pll_monitor
       mon_q      <= 1'b0;
       for (int i = 0; i < 8; i++)
         sub_counts[i] <= 12'd0;
-    end else if (seq != SEQ_TRACK) begin
+    end else if (seq != SEQ_TRACK || restart) begin
       sub_timer  <= 9'd0;
       sub_start  <= ckpre_now;
       mon_sum    <= 16'd0;

@@ -17,9 +17,10 @@ module pll_regs
   input  logic [4:0]  strap_skew,
 
   input  logic        ack,
-  output logic        commit,
-  output logic        commit_accept,
+  output logic        commit_restart,
+  output logic        commit_pending,
   output logic        commit_toggle_q,
+  output logic        ramp_q,
   output logic [24:0] fcw,
   output logic [24:0] fcw_q,
 
@@ -60,6 +61,7 @@ module pll_regs
     logic        hold_gain;
     logic        commit_wanted;
     logic        commit_toggle;
+    logic        ramp;
     logic        fcw_refused;
     logic [1:0]  view_range;
     logic [5:0]  view_gain;
@@ -84,12 +86,24 @@ module pll_regs
   assign now = fresh ? strap : q;
 
   logic [24:0] staged_fcw;
-  logic        commit_pending;
+  logic        commit;
+  logic        commit_accept;
+  logic [24:0] fcw_change;
+  logic        change_fine;
+  logic        change_small;
+  logic        commit_fine;
 
   assign staged_fcw     = {now.staged_high, now.staged_low};
   assign commit_pending = now.commit_toggle != ack;
   assign commit         = now.commit_wanted && !commit_pending;
   assign commit_accept  = commit && staged_fcw >= FCW_LOWEST && staged_fcw <= FCW_HIGHEST;
+
+  // fine change: within 1 % of the running FCW, stepped up to 0.1 % and ramped above
+  assign fcw_change     = staged_fcw >= now.fcw ? staged_fcw - now.fcw : now.fcw - staged_fcw;
+  assign change_fine    = {10'd0, fcw_change} * 35'd100 <= {10'd0, now.fcw};
+  assign change_small   = {10'd0, fcw_change} * 35'd1000 <= {10'd0, now.fcw};
+  assign commit_fine    = commit_accept && seq == SEQ_TRACK && change_fine;
+  assign commit_restart = commit_accept && !commit_fine;
 
   // register port
   always_comb begin
@@ -112,12 +126,13 @@ module pll_regs
   always_comb begin
     d = now;
 
-    // commit, held off while the last word is still crossing
+    // commit, held off while the last word is still crossing or ramping
     if (commit) begin
       d.commit_wanted = 1'b0;
       if (commit_accept) begin
         d.fcw           = staged_fcw;
         d.commit_toggle = ~now.commit_toggle;
+        d.ramp          = commit_fine && !change_small;
         d.fcw_refused   = 1'b0;
       end else begin
         d.fcw_refused = 1'b1;
@@ -153,6 +168,7 @@ module pll_regs
   assign fcw             = now.fcw;
   assign fcw_q           = q.fcw;
   assign commit_toggle_q = q.commit_toggle;
+  assign ramp_q          = q.ramp;
   assign dither_en_q     = q.dither_en;
   assign hold_gain_q     = q.hold_gain;
   assign hold_offset_q   = q.hold_offset;

@@ -6,8 +6,7 @@ module pll_sequencer
   input  logic       fresh,
   input  logic       strap_preset,
 
-  input  logic       commit,
-  input  logic       commit_accept,
+  input  logic       restart,
   input  logic       search_restart,
   input  logic       search_done,
 
@@ -34,6 +33,7 @@ module pll_sequencer
     logic        cp_en;
     logic        lf_preset;
     logic        bias_pd;
+    logic        track;
   } sequencer_regs_t;
 
   sequencer_regs_t q, d, now, strap;
@@ -53,42 +53,42 @@ module pll_sequencer
 
   assign now = fresh ? strap : q;
 
-  // a commit, accepted or refused, holds the sequence for its cycle, and an
-  // accepted one restarts band search once the bias has settled
-  assign search_start = commit ? commit_accept && now.seq != SEQ_IDLE && now.seq != SEQ_SETTLE
-                               : now.seq == SEQ_SETTLE && now.count == 10'(BIAS_SETTLE_CYCLES - 1);
-  assign search_run   = !commit && now.seq == SEQ_SEARCH;
+  // A restart (an accepted commit beyond a fine change) starts band search
+  // again once the bias has settled. Other commits leave the sequence and its
+  // counts running, so a band-search count never stretches past its 128 cycles.
+  assign search_start = restart && now.seq != SEQ_IDLE && now.seq != SEQ_SETTLE ||
+                        now.seq == SEQ_SETTLE && now.count == 10'(BIAS_SETTLE_CYCLES - 1);
+  assign search_run   = now.seq == SEQ_SEARCH;
 
   always_comb begin
     d = now;
 
-    if (commit) begin
-      if (commit_accept && now.seq == SEQ_IDLE) begin
-        d.seq   = SEQ_SETTLE;
-        d.count = 10'd0;
+    case (now.seq)
+      SEQ_IDLE:
+        if (restart) begin
+          d.seq   = SEQ_SETTLE;
+          d.count = 10'd0;
+        end
+
+      SEQ_SETTLE:
+        d.count = now.count + 10'd1;
+
+      SEQ_SEARCH: begin
+        d.count = now.count + 10'd1;
+        if (search_restart)
+          d.count = 10'd0;
+        if (search_done)
+          d.seq = SEQ_ACQUIRE;
       end
-    end else begin
-      case (now.seq)
-        SEQ_SETTLE:
-          d.count = now.count + 10'd1;
 
-        SEQ_SEARCH: begin
-          d.count = now.count + 10'd1;
-          if (search_restart)
-            d.count = 10'd0;
-          if (search_done)
-            d.seq = SEQ_ACQUIRE;
-        end
+      SEQ_ACQUIRE: begin
+        d.count = now.count + 10'd1;
+        if (now.count == 10'(LMS_SETTLE_CYCLES - 1))
+          d.seq = SEQ_TRACK;
+      end
 
-        SEQ_ACQUIRE: begin
-          d.count = now.count + 10'd1;
-          if (now.count == 10'(LMS_SETTLE_CYCLES - 1))
-            d.seq = SEQ_TRACK;
-        end
-
-        default: ;
-      endcase
-    end
+      default: ;
+    endcase
 
     if (search_start) begin
       d.seq   = SEQ_SEARCH;
@@ -98,6 +98,8 @@ module pll_sequencer
     d.cp_en     = now.seq == SEQ_ACQUIRE || now.seq == SEQ_TRACK;
     d.lf_preset = !d.cp_en;
     d.bias_pd   = now.seq == SEQ_IDLE;
+    // registered, so that the state compare never reaches the ckfb synchroniser
+    d.track     = d.seq == SEQ_TRACK;
   end
 
   always_ff @(posedge ckref or negedge rst_n) begin
@@ -108,7 +110,7 @@ module pll_sequencer
   end
 
   assign seq       = now.seq;
-  assign track_q   = q.seq == SEQ_TRACK;
+  assign track_q   = q.track;
   assign count     = now.count;
   assign cp_en     = now.cp_en;
   assign cp_en_q   = q.cp_en;
