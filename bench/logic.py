@@ -244,6 +244,72 @@ def refused_case(params, folder):
     return "24.5 and 15.5 refused, lock and FCW kept"
 
 
+# fine rate changes (design review, findings 21 and 36)
+
+RATE_FCW = 20.4375
+RATE_SETTLE_CYCLES = 2000
+RATE_FREQUENCY_CYCLES = 256
+RATE_AFTER_CYCLES = 7168
+
+
+def rate_target(change):
+    """The FCW after a change of the running 20.4375: one LSB when change is None, else a fraction."""
+    if change is None:
+        return RATE_FCW + 1 / FRACTION
+    return round(RATE_FCW * (1 + change) * FRACTION) / FRACTION
+
+
+def rate_run(params, folder, target, tail):
+    head = preset_head(params, RATE_FCW, folder)
+    return run_script(params, folder, head[:1] + [f"watch {STATUS}"] + head[1:]
+                      + ["cycles 1024", f"write {model.CONTROL} 0", f"until lock {LOCK_LIMIT}", "cycles 1024"]
+                      + commit_lines(target) + tail)
+
+
+def rate_commit(run, name):
+    commits = [write for write in control_writes(run) if write[2] & model.COMMIT]
+    check(len(commits) == 1, f"{name}: {len(commits)} commits logged")
+    cycles = run.cycles
+    check(cycles["lock"][cycles["cycle"] == commits[0][0] - 1].all(), f"{name}: not locked before the commit")
+    return commits[0]
+
+
+def rate_fine_case(params, folder, change):
+    name = folder.name
+    target = rate_target(change)
+    run = rate_run(params, folder, target, [f"cycles {RATE_AFTER_CYCLES}", "finish"])
+    cycle, instant, _ = rate_commit(run, name)
+    cycles = run.cycles
+    after = cycles["instant"] > instant
+    check(cycles["lock"][after].all(), f"{name}: lock dropped after the commit")
+    check(not cycles["mon_flag"].any(), f"{name}: the monitor flagged")
+    for column in ("band", "range"):
+        kept = cycles[column][cycles["cycle"] >= cycle - 1]
+        check(kept.min() == kept.max(), f"{name}: {column} moved")
+    states = sequencer(status_words(run, instant))
+    check(states.size > 0 and np.all(states == SEQ_TRACK), f"{name}: the sequencer left track")
+    stop = cycle + RATE_SETTLE_CYCLES
+    check_frequency(run, target, stop - RATE_FREQUENCY_CYCLES, stop, name)
+    pending = int(np.sum((status_words(run, instant) >> 4) & 1))
+    errors = np.abs(run.pfd["error"][run.pfd["reference"] > instant])
+    return (f"{RATE_FCW} -> {target:.6f}, lock held, peak phase error {1e12 * errors.max():.1f} ps, "
+            f"pending {pending} cycles, {frequency_ratio(run, stop - RATE_FREQUENCY_CYCLES, stop):.6f} "
+            f"at {RATE_SETTLE_CYCLES} cycles")
+
+
+def rate_coarse_case(params, folder, change):
+    name = folder.name
+    target = rate_target(change)
+    run = rate_run(params, folder, target, ["cycles 16", f"until lock {LOCK_LIMIT}", "cycles 4096", "finish"])
+    cycle, instant, _ = rate_commit(run, name)
+    states = sequencer(status_words(run, instant))
+    check(states.size > 0 and SEQ_SEARCH in states[:8], f"{name}: band search not restarted by the commit")
+    relocked = locked_at(run, target, name, after=instant)
+    end = int(run.cycles["cycle"][-1])
+    check_frequency(run, target, end - 3000, end, name)
+    return f"{RATE_FCW} -> {target:.6f}, band search restarted, locked again {relocked[0] - cycle} cycles later"
+
+
 # monitor and calibration failure
 
 def monitor_case(params, folder):
@@ -273,6 +339,13 @@ CASES = [
     ("offset_minus_10ps", lambda p, f: lms_case(p, f, 20 + 1 / 64, "mid", offset_s=-10e-12)),
     ("monitor_mid_window", monitor_case),
     ("cal_fail", cal_fail_case),
+]
+CASES += [
+    ("rate_plus_lsb", lambda p, f: rate_fine_case(p, f, None)),
+    ("rate_plus_0_05_pct", lambda p, f: rate_fine_case(p, f, 0.0005)),
+    ("rate_plus_0_9_pct", lambda p, f: rate_fine_case(p, f, 0.009)),
+    ("rate_minus_0_9_pct", lambda p, f: rate_fine_case(p, f, -0.009)),
+    ("rate_plus_5_pct", lambda p, f: rate_coarse_case(p, f, 0.05)),
 ]
 
 

@@ -19,6 +19,9 @@ ROWS = {
     "monitor": ("monitor_error_pct",),
     "monitor_flag": ("monitor_flag_windows",),
     "cold_start": ("cold_start_us",),
+    "rate_change": ("rate_window_ps", "rate_peak_error_ps_before", "rate_peak_error_ps_plus_lsb",
+                    "rate_peak_error_ps_plus_0_05_pct", "rate_peak_error_ps_plus_0_9_pct",
+                    "rate_peak_error_ps_minus_0_9_pct", "rate_lock_drops"),
 }
 
 

@@ -778,6 +778,66 @@ CASES = {"bandwidth": case_bandwidth, "spur_1_64": case_spur_1_64, "spur_7_16": 
 ROWS = ["bandwidth", "spur_1_64", "spur_7_16", "monitor", "monitor_flag", "cold_start", "cal_fail"]
 
 
+# fine rate changes: each commit is taken from the FCW that the one before left running
+RATE_CHANGES = (("plus_lsb", None), ("plus_0_05_pct", 0.0005), ("plus_0_9_pct", 0.009),
+                ("minus_0_9_pct", -0.009))
+
+
+def case_rate_change(params, folder, seed, fcw=20.4375, changes=RATE_CHANGES, settle_cycles=1024,
+                     converge_cycles=49152, gap_cycles=8192, noise=1.0, **_):
+    """Peak phase error at the PFD after fine commits in lock, against the BBPD's window.
+
+    One run presets lock at fcw, releases both calibration loops, and commits each change in turn,
+    gap_cycles apart, so that the monitor has refilled its windows before the next. A commit's lock
+    drops when lock falls or mon_flag rises before the next commit.
+    """
+    folder = Path(folder) / "rate_change"
+    preset = preset_lines(params, fcw, gain=MID_GAIN)
+    first_edge, release, _ = aligned_start(params, preset, folder, 0.0, seed, noise)
+    script = preset + [f"reference {first_edge:.6e}", f"release {release:.6e}", f"cycles {settle_cycles}",
+                       f"write {CONTROL} 0", f"cycles {converge_cycles}"]
+    targets = []
+    running = fcw
+    for _, change in changes:
+        running = running + 2.0 ** -FRACTION_BITS if change is None else running * (1 + change)
+        word = fcw_word(running)
+        running = word / (1 << FRACTION_BITS)
+        targets.append(running)
+        script += [f"write {FCW_LOW} {word & 0xffff}", f"write {FCW_HIGH} {word >> 16}",
+                   f"write {CONTROL} {COMMIT}", f"cycles {gap_cycles}"]
+    run = simulate(params, script + ["finish"], folder, seed, noise)
+
+    commits = [(cycle, instant) for event, cycle, instant, level in run.events
+               if event == "write" and level == f"{CONTROL} {COMMIT}"]
+    if len(commits) != len(changes):
+        raise ModelError(f"rate_change: {len(commits)} of {len(changes)} commits were made")
+    log = run.cycles
+    if not log["lock"][log["cycle"] == commits[0][0] - 1].all():
+        raise ModelError("rate_change: the loop was not locked before the first commit")
+    period = t_ref(params)
+    ends = [instant for _, instant in commits[1:]] + [commits[-1][1] + gap_cycles * period]
+    references, errors = run.pfd["reference"], np.abs(run.pfd["error"])
+    before = (references > commits[0][1] - gap_cycles * period) & (references < commits[0][1])
+    figures = {"rate_window_ps": params["bbpd"]["window_s"] * 1e12,
+               "rate_peak_error_ps_before": float(errors[before].max() * 1e12)}
+    drops = 0
+    for (name, _), (cycle, instant), end, target in zip(changes, commits, ends, targets):
+        after = (references > instant) & (references < end)
+        logged = (log["instant"] > instant) & (log["instant"] < end)
+        if not after.any() or not logged.any():
+            raise ModelError(f"rate_change: nothing logged after the commit of {name}")
+        figures[f"rate_peak_error_ps_{name}"] = float(errors[after].max() * 1e12)
+        if not log["lock"][logged].all() or log["mon_flag"][logged].any():
+            drops += 1
+    figures["rate_lock_drops"] = drops
+    figures["targets"] = targets
+    figures["cpu_s"] = run.cpu_s
+    return figures
+
+
+CASES["rate_change"] = case_rate_change
+
+
 def run_case(params, test, folder, seed=1, **options):
     """Run one case and return its figures, and its arrays where it has them."""
     if test not in CASES:
