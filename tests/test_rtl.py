@@ -114,6 +114,14 @@ def test_ctrl_features_catch_swapped_signs(tmp_path):
     assert int(summary.group(2)) >= 5, result.stdout
 
 
+def test_rate_change(tmp_path):
+    output = run_icarus(tmp_path, "tb_rate_change", CTRL + [BENCHES / "tb_rate_change.sv"], {})
+    assert_passed(output, "tb_rate_change")
+    for case in ("step +2^-20", "step at 0.1 %", "ramp just above 0.1 %", "ramp +0.9 %", "ramp -0.9 %",
+                 "ramp at 1 %", "restart just above 1 %", "search count"):
+        assert f"{case}: " in output, f"case {case} did not run:\n{output}"
+
+
 @pytest.mark.parametrize("sample_edge", [0, 1, 5, 13])
 def test_divider_bench(tmp_path, sample_edge):
     output = run_icarus(
