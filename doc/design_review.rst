@@ -182,8 +182,8 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 21
      - Every FCW commit restarts band search, so a fine rate change drops lock for about 5 us.
      - medium
-     - Not built yet.
-     - Not built yet.
+     - A commit in tracking within 1 % of the running FCW keeps band, range and both calibration loops, and the monitor restarts its windows. Up to 0.1 % it is applied at the next modulator step, and above that it ramps (finding 36). A larger commit restarts band search, and the README says what clkout does until lock. A refused or fine commit no longer holds the sequencer for a cycle, which had stretched a band-search count to 129 cycles.
+     - Logic bench: cases rate_plus_lsb, rate_plus_0_05_pct, rate_plus_0_9_pct and rate_minus_0_9_pct, which must hold lock with no monitor flag and reach 2e-4 of the target within 2,000 reference cycles, and rate_plus_5_pct, which must lock again. pytest ``tests/test_rtl.py``: the commit classes at their thresholds and a refused commit in band search (``tests/rtl/tb_rate_change.sv``).
    * - 22
      - The delay line's range rule was typed from tt and picks a range that cannot span one period at ss.
      - high
@@ -258,7 +258,7 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
 Review of the circuit as drawn and the noise budget
 ---------------------------------------------------
 
-The landings of the circuit as drawn and of the noise budget were read with a clean-clone rerun of the sign-off run, runs of bench pfd, ``make loop`` at tt and ss, model runs near whole-number FCWs, and a reading that hunted faults in the next steps. Findings 33 to 40 continue the numbering. Those of the logic, the skew trim and the layout (36, 38 and 40) are not built yet.
+The landings of the circuit as drawn and of the noise budget were read with a clean-clone rerun of the sign-off run, runs of bench pfd, ``make loop`` at tt and ss, model runs near whole-number FCWs, and a reading that hunted faults in the next steps. Findings 33 to 40 continue the numbering. Those of the skew trim and the layout (38 and 40) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,11 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
      - medium
      - Fixed in the deck, not the pump: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch was the deck's coarse time grid. The deck's step now follows ngspice's truncation-error test at a charge tolerance of 3e-16 C and up to 16 ps, which puts a step of a picosecond or less through each comparison at about the 4 ps deck's cost, and a short run places the first deck's errors. The row read 0.144, 0.411 and 0.219 % at ss, tt and ff (signoff sim of bench loop on commit b84e75a, ``doc/failures.rst``). The settling run still takes 4 ps steps.
      - The project's row pump_updn_match on bench ``loop`` at every corner.
+   * - 36
+     - A fine rate change of 0.9 % applied as a step walks ckfb 36 ps a reference cycle, and the phase error peaks at 374 to 580 ps against a window of 60 to 99 ps, so lock is lost.
+     - high
+     - A fine commit above 0.1 % ramps the FCW in ckfb by 128 units of 2^-20 an edge, 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges. The gain and offset loops hold through the ramp and 256 edges after it, and the monitor's windows restart when the ramp's toggle comes back to ckref. In the model at FCW 20.4375 (case rate_change at commit 05f779d, parameters of the sign-off run of commit 8cc7ce1) the loop lags the ramp by 40, 58 and 29 ps at tt, ss and ff, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps against the model's window of 100 ps. Against the 60 to 73 ps that the review gives for the transistor BBPD at ff, the ff peak leaves 3 to 16 ps.
+     - Bench ``model``: case rate_change prints the peak phase error after each commit against the window, and the project's row rate_change_lock counts the commits after which lock fell, at every corner. Logic bench: cases rate_plus_0_9_pct and rate_minus_0_9_pct.
    * - 37
      - The run's CPU with every bench still to come would pass what a 2-core machine can fit in CI.
      - high

@@ -307,12 +307,12 @@ model_error_pct compares bench loop's settling run with the model started from t
 |---|---|---|---|
 | `pll_ctrl_pkg` | `rtl/pll_ctrl_pkg.sv` | none | sequencer states and the rounding of the FCW to an integer ratio |
 | `pll_strap_load` | `rtl/pll_strap_load.sv` | ckref, ckfb | marks the first cycle after reset in each domain, when the registers read their straps |
-| `pll_regs` | `rtl/pll_regs.sv` | ckref | register port, staged and running FCW, commit or refusal, calibration view |
+| `pll_regs` | `rtl/pll_regs.sv` | ckref | register port, staged and running FCW, commit (fine or restart) or refusal, calibration view |
 | `pll_sequencer` | `rtl/pll_sequencer.sv` | ckref | sequencer state and cycle count, pump enable, filter preset and bias power-down |
 | `pll_band_search` | `rtl/pll_band_search.sv` | ckref | band from the ckpre counts, and the delay line's range from N and the band |
 | `pll_monitor` | `rtl/pll_monitor.sv` | ckref | frequency monitor over 8 sub-windows (mon_flag) |
 | `pll_sync_ref` | `rtl/pll_sync_ref.sv` | ckpre, ckfb, ckref | Gray-coded ckpre counter, posting of the calibration view, synchronisers into ckref |
-| `pll_sync_fb` | `rtl/pll_sync_fb.sv` | ckfb | synchronisers into ckfb, the ckfb copy of the FCW, the run and track enables |
+| `pll_sync_fb` | `rtl/pll_sync_fb.sv` | ckfb | synchronisers into ckfb, the ckfb copy of the FCW and its ramp, the run and track enables |
 | `pll_dsm2` | `rtl/pll_dsm2.sv` | ckfb | second-order error-feedback modulator with LFSR dither |
 | `pll_acc1` | `rtl/pll_acc1.sv` | ckfb | first-order accumulator, giving the MMD ratio and the DCDL code |
 | `pll_gain_loop` | `rtl/pll_gain_loop.sv` | ckfb | decision and residue registers, gain LMS, range step and cal_fail |
@@ -341,9 +341,19 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 | 6, 7 | RUN_FCW_LOW, RUN_FCW_HIGH | r | the running FCW |
 | 8 | SEARCH | r | the last band-search count |
 
-A commit moves the whole FCW into the ckfb domain by handshake and restarts band search. An FCW outside 16.0 to 24.0 is refused, with STATUS[3] set and the running FCW kept. The sequencer states are 0 idle, 1 bias settling, 2 band search, 3 acquisition and 4 tracking.
+A commit moves the whole FCW into the ckfb domain by a toggle handshake, and STATUS[4] reads 1 until the toggle has come back. A commit written meanwhile waits for it. An FCW outside 16.0 to 24.0 is refused, with STATUS[3] set and the running FCW kept. The sequencer states are 0 idle, 1 bias settling, 2 band search, 3 acquisition and 4 tracking. An accepted commit is classed in ckref at the commit by its change from the running FCW:
 
-The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, and a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`).
+| change from the running FCW | FCW in ckfb | sequencer, band and range | calibration loops | monitor |
+|---|---|---|---|---|
+| up to 0.1 %, in tracking | at the next modulator step | kept | run on | windows restarted |
+| 0.1 to 1 %, in tracking | ramps by 128 units of 2^-20 each ckfb edge | kept | held through the ramp and 256 edges after it | windows held restarted until the toggle is back |
+| beyond 1 %, or outside tracking | at the next modulator step | band search again (after bias settling when idle) | restarted at mid-code in acquisition | windows restarted |
+
+The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps against the model's window of 100 ps. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
+
+After a restart clkout is not usable until lock. Band search holds vctrl at vmid with the pump off and steps the oscillator through the bands that it probes, in four counts of 136 reference cycles (three when the third step keeps band 7). clkout then runs at each probed band's frequency at vmid, which lies between 3.4 GHz (band 0 at ss) and 8.7 GHz (band 7 at ff) in the sign-off run of commit 8cc7ce1. The loop acquires at the kept band with the gain and skew at mid-code, tracks after 256 reference cycles and sets lock after 512 in-window decisions. In the logic bench at commit 05f779d, a commit of +5 % from 20.4375 locked again 1,409 reference cycles (5.6 us) after it.
+
+The logic bench (`bench/logic.py`, bench `logic`) runs 18 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`), and commits in lock at 20.4375 of +2^-20, +0.05 %, +0.9 % and -0.9 %, which must hold lock with no monitor flag and reach 2e-4 of the target within 2,000 reference cycles, and of +5 %, which must lock again.
 
 ## Layout of the project
 
