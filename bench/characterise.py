@@ -1129,7 +1129,8 @@ TRIM_FCW = 20.4375
 QUIET_FCW = 19.2
 # bench model sizes the noise from the noise budget, and bench loop's comparison runs without it
 NO_NOISE = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
-SKEW_STEP = 1e-12
+# the skew trim's planned step, because the BBPD has no trim transistors to measure yet
+SKEW_STEP = 1.5e-12
 BBPD_WINDOW = 100e-12
 
 

@@ -22,19 +22,19 @@ aidle [vss vss vss] [ckpre early in_window] to_digital
 * dsm state 0x0c35 and 0x1a0f
 actrl [ ckref ckfb ckpre rst_n early in_window one one zero one zero zero zero one one one zero zero
 + zero zero zero zero zero zero zero zero zero zero zero zero zero zero one one zero zero
-+ one one zero zero one zero one zero zero one zero one one one zero one zero one
-+ zero zero one one zero zero zero zero one one zero one zero one zero one one zero
-+ one zero zero zero zero zero one one one one]
-+ [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 s4 s3 s2 s1 s0 cp_en lf_preset
-+ bias_pd lock cal_fail mon_flag spare] ctrl
++ one one zero zero one zero one zero zero one zero one one zero one zero one zero
++ one zero zero one one zero zero zero zero one one zero one zero one zero one one
++ zero one zero zero zero zero zero one one one one]
++ [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 s5 s4 s3 s2 s1 s0 cp_en
++ lf_preset bias_pd lock cal_fail mon_flag] ctrl
 .model ctrl d_cosim simulation="build/cosim/pll_ctrl_cosim.so" delay=1e-12
 
 * digital to analog
 aouts [ p4 p3 p2 p1 p0 c5 c4 c3 c2 c1 c0 g5 g4 g3 g2 g1 g0 r1 r0 b2 b1 b0 cp_en lf_preset bias_pd
-+ lock cal_fail mon_flag s4 s3 s2 s1 s0 spare]
++ lock cal_fail mon_flag s5 s4 s3 s2 s1 s0]
 + [ p4_a p3_a p2_a p1_a p0_a c5_a c4_a c3_a c2_a c1_a c0_a g5_a g4_a g3_a g2_a g1_a g0_a r1_a r0_a
-+ b2_a b1_a b0_a cp_en_a lf_preset_a bias_pd_a lock_a cal_fail_a mon_flag_a s4_a s3_a s2_a s1_a s0_a
-+ spare_a] to_analog
++ b2_a b1_a b0_a cp_en_a lf_preset_a bias_pd_a lock_a cal_fail_a mon_flag_a s5_a s4_a s3_a s2_a s1_a
++ s0_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 
 .control
@@ -118,12 +118,12 @@ while k < length(sample_index)
   let mismatches = mismatches + abs((v(lock_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(cal_fail_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(mon_flag_a)[i] gt level) - 0)
+  let mismatches = mismatches + abs((v(s5_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(s4_a)[i] gt level) - 1)
   let mismatches = mismatches + abs((v(s3_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(s2_a)[i] gt level) - 1)
   let mismatches = mismatches + abs((v(s1_a)[i] gt level) - 0)
   let mismatches = mismatches + abs((v(s0_a)[i] gt level) - 1)
-  let mismatches = mismatches + abs((v(spare_a)[i] gt level) - 0)
   if k > 1
     let ratio_sum = ratio_sum + ratio
   end

@@ -36,15 +36,15 @@ START_SETTLE = 4e-9
 OPERATING_STOP = 5e-12
 
 # d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
-# net with no load, as does the spare bit.
+# net with no load.
 CTRL_OUTPUTS = ["p4", "p3", "p2", "p1", "p0", "code5", "code4", "code3", "code2", "code1", "code0",
                 "gain5", "gain4", "gain3", "gain2", "gain1", "gain0", "range1", "range0",
-                "band2", "band1", "band0", "skew4", "skew3", "skew2", "skew1", "skew0",
-                "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail", "mon_flag", "spare"]
-UNBRIDGED = [name for name in CTRL_OUTPUTS if name.startswith("skew") or name == "spare"]
+                "band2", "band1", "band0", "skew5", "skew4", "skew3", "skew2", "skew1", "skew0",
+                "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail", "mon_flag"]
+UNBRIDGED = [name for name in CTRL_OUTPUTS if name.startswith("skew")]
 CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p") and name not in UNBRIDGED
              and name not in ("lock", "cal_fail", "mon_flag")]
-SKEW_MID = 16
+SKEW_MID = 32
 
 
 def bits(value, width):
@@ -54,7 +54,7 @@ def bits(value, width):
 def ctrl_inputs(fcw, band, trim_range, gain, code, skew=SKEW_MID):
     word = round(fcw * (1 << FRACTION_BITS))
     live = ["ckref_d", "ckfb_d", "ckpre_d", "rst_d", "early_d", "in_window_d", "one"] + bits(word, 25)
-    codes = bits(band, 3) + bits(trim_range, 2) + bits(gain, 6) + bits(code, 6) + bits(skew, 5)
+    codes = bits(band, 3) + bits(trim_range, 2) + bits(gain, 6) + bits(code, 6) + bits(skew, 6)
     dsm = bits(0, 28)
     return live + codes + dsm
 

@@ -8,11 +8,11 @@
 module model_bbpd #(
   parameter bit EARLY_WHEN_LATE   = 1'b1,
   parameter bit SKEW_RAISES_EARLY = 1'b1,
-  parameter int SKEW_CENTRE       = 16
+  parameter int SKEW_CENTRE       = 32
 ) (
   input  logic       ckref,
   input  logic       ckfb,
-  input  logic [4:0] skew,
+  input  logic [5:0] skew,
   output logic       early,
   output logic       in_window
 );

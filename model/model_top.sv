@@ -21,7 +21,7 @@ module model_top;
   logic [1:0]  strap_range = 2'd0;
   logic [5:0]  strap_gain = 6'd32;
   logic [5:0]  strap_code = 6'd0;
-  logic [4:0]  strap_skew = 5'(SKEW_MID);
+  logic [5:0]  strap_skew = 6'(SKEW_MID);
   logic [13:0] strap_dsm1 = 14'd0;
   logic [13:0] strap_dsm2 = 14'd0;
 
@@ -29,7 +29,7 @@ module model_top;
   logic [5:0]  dcdl_code, dcdl_gain;
   logic [1:0]  dcdl_range;
   logic [2:0]  band;
-  logic [4:0]  skew;
+  logic [5:0]  skew;
   logic        cp_en, lf_preset, bias_pd, lock, cal_fail, mon_flag;
 
   // analog
@@ -213,7 +213,7 @@ module model_top;
           strap_range = 2'(preset_range);
           strap_gain = 6'(preset_gain);
           strap_code = 6'(preset_code);
-          strap_skew = 5'(preset_skew);
+          strap_skew = 6'(preset_skew);
           filter.set_voltage(value);
         end
         else if (command == "voltage") begin

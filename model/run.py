@@ -35,7 +35,8 @@ CODES = 64
 RELEASE = 6e-9
 CHECK_CYCLES = 256
 MID_GAIN = 32
-MID_SKEW = 16
+MID_SKEW = 32
+SKEW_CODES = 64
 VMID_SEARCH = None
 
 # register map
@@ -589,7 +590,7 @@ def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settl
     if gains.max() - gains.min() > 3 or drift > 1.0:
         raise ModelError(f"{name}: the gain did not converge (codes {gains.min():.0f} to {gains.max():.0f} "
                          f"over the last {window_cycles} cycles, drift {drift:.2f} codes)")
-    if skews.min() <= 0 or skews.max() >= 31:
+    if skews.min() <= 0 or skews.max() >= SKEW_CODES - 1:
         raise ModelError(f"{name}: the skew trim sits at its rail ({skews.min():.0f} to {skews.max():.0f})")
     if run.cycles["cal_fail"][window].any():
         raise ModelError(f"{name}: cal_fail was set")

@@ -22,7 +22,7 @@ module pll_ctrl
   input  logic [1:0]  strap_range,
   input  logic [5:0]  strap_gain,
   input  logic [5:0]  strap_code,
-  input  logic [4:0]  strap_skew,
+  input  logic [5:0]  strap_skew,
   input  logic [13:0] strap_dsm1,
   input  logic [13:0] strap_dsm2,
 
@@ -31,7 +31,7 @@ module pll_ctrl
   output logic [5:0]  dcdl_gain,
   output logic [1:0]  dcdl_range,
   output logic [2:0]  band,
-  output logic [4:0]  skew,
+  output logic [5:0]  skew,
   output logic        cp_en,
   output logic        lf_preset,
   output logic        bias_pd,
@@ -64,7 +64,7 @@ module pll_ctrl
   logic        ack;
   logic        lock_seen;
   logic        view_load;
-  logic [13:0] view_word;
+  logic [14:0] view_word;
   logic [15:0] mon_sum;
 
   // ckfb

@@ -2,14 +2,13 @@
 // Verilated header. Verilator sorts that header by word size before
 // declaration order, and the ngspice shim sets bits with int shifts, so every
 // port here is 17 to 32 bits wide: one word size keeps declaration order, and
-// no bit lies above bit 31. The three inputs read as one 82-bit vector and the
-// two outputs as one 34-bit vector. The last output bit is a spare held low,
-// because 33 bits of controls cannot be split into two ports of 17 or more.
+// no bit lies above bit 31. The three inputs read as one 83-bit vector and the
+// two outputs as one 34-bit vector.
 module pll_ctrl_cosim #(
   parameter bit RATIO_AHEAD = 1'b1
 ) (
   input  logic [31:0] in_live,
-  input  logic [21:0] in_codes,
+  input  logic [22:0] in_codes,
   input  logic [27:0] in_dsm,
   output logic [16:0] out_codes,
   output logic [16:0] out_state
@@ -20,7 +19,7 @@ module pll_ctrl_cosim #(
   logic [5:0]  dcdl_gain;
   logic [1:0]  dcdl_range;
   logic [2:0]  band;
-  logic [4:0]  skew;
+  logic [5:0]  skew;
   logic        cp_en;
   logic        lf_preset;
   logic        bias_pd;
@@ -48,11 +47,11 @@ module pll_ctrl_cosim #(
     .cfg_rdata   (cfg_rdata),
     .strap_preset(in_live[25]),
     .strap_fcw   (in_live[24:0]),
-    .strap_band  (in_codes[21:19]),
-    .strap_range (in_codes[18:17]),
-    .strap_gain  (in_codes[16:11]),
-    .strap_code  (in_codes[10:5]),
-    .strap_skew  (in_codes[4:0]),
+    .strap_band  (in_codes[22:20]),
+    .strap_range (in_codes[19:18]),
+    .strap_gain  (in_codes[17:12]),
+    .strap_code  (in_codes[11:6]),
+    .strap_skew  (in_codes[5:0]),
     .strap_dsm1  (in_dsm[27:14]),
     .strap_dsm2  (in_dsm[13:0]),
     .mmd_p       (mmd_p),
@@ -70,6 +69,6 @@ module pll_ctrl_cosim #(
   );
 
   assign out_codes = {mmd_p, dcdl_code, dcdl_gain};
-  assign out_state = {dcdl_range, band, skew, cp_en, lf_preset, bias_pd, lock, cal_fail, mon_flag, 1'b0};
+  assign out_state = {dcdl_range, band, skew, cp_en, lf_preset, bias_pd, lock, cal_fail, mon_flag};
 
 endmodule

@@ -2,23 +2,23 @@ module pll_offset_loop (
   input  logic       ckfb,
   input  logic       rst_n,
   input  logic       fresh,
-  input  logic [4:0] strap_skew,
+  input  logic [5:0] strap_skew,
 
   input  logic       run,
   input  logic       track,
   input  logic       hold_offset,
   input  logic       lms_early,
-  output logic [4:0] skew
+  output logic [5:0] skew
 );
 
   `include "pll_signs.svh"
 
-  // 5 code bits over 9 fraction bits, so the skew moves at most 1 ps in 512
+  // 6 code bits over 9 fraction bits, so the skew moves at most 1.5 ps in 512
   // decisions. That is 8 periods of the slowest residue pattern the gain loop
   // reads (64 edges at 20+1/64), so the threshold cannot follow the pattern and
   // eat the gain loop's gradient.
-  localparam int SKEW_BITS = 14;
-  localparam logic [SKEW_BITS-1:0] SKEW_CENTRE = {5'(SKEW_MID), 9'h100};
+  localparam int SKEW_BITS = 15;
+  localparam logic [SKEW_BITS-1:0] SKEW_CENTRE = {6'(SKEW_MID), 9'h100};
 
   logic [SKEW_BITS-1:0] skew_q, skew_d, skew_now, skew_strap;
 
@@ -40,9 +40,9 @@ module pll_offset_loop (
       skew_d = SKEW_CENTRE;
     end else if (skew_run) begin
       if (skew_up && !(&skew_now))
-        skew_d = skew_now + 14'd1;
+        skew_d = skew_now + 15'd1;
       else if (!skew_up && |skew_now)
-        skew_d = skew_now - 14'd1;
+        skew_d = skew_now - 15'd1;
     end
   end
 
@@ -53,6 +53,6 @@ module pll_offset_loop (
       skew_q <= skew_d;
   end
 
-  assign skew = skew_now[13:9];
+  assign skew = skew_now[14:9];
 
 endmodule

@@ -14,7 +14,7 @@ module pll_regs
   input  logic [24:0] strap_fcw,
   input  logic [1:0]  strap_range,
   input  logic [5:0]  strap_gain,
-  input  logic [4:0]  strap_skew,
+  input  logic [5:0]  strap_skew,
 
   input  logic        ack,
   output logic        commit,
@@ -28,7 +28,7 @@ module pll_regs
   output logic        hold_offset_q,
 
   input  logic        view_load,
-  input  logic [13:0] view_word,
+  input  logic [14:0] view_word,
 
   input  seq_state_t  seq,
   input  logic [2:0]  band,
@@ -63,7 +63,7 @@ module pll_regs
     logic        fcw_refused;
     logic [1:0]  view_range;
     logic [5:0]  view_gain;
-    logic [4:0]  view_skew;
+    logic [5:0]  view_skew;
     logic        view_cal_fail;
   } regs_t;
 
@@ -100,7 +100,7 @@ module pll_regs
       ADDR_STATUS:       cfg_rdata = {3'd0, now.view_range, band, seq,
                                       now.commit_wanted | commit_pending, now.fcw_refused,
                                       mon_flag, now.view_cal_fail, lock};
-      ADDR_CAL:          cfg_rdata = {3'd0, now.view_skew, 2'd0, now.view_gain};
+      ADDR_CAL:          cfg_rdata = {2'd0, now.view_skew, 2'd0, now.view_gain};
       ADDR_MONITOR:      cfg_rdata = mon_sum;
       ADDR_RUN_FCW_LOW:  cfg_rdata = now.fcw[15:0];
       ADDR_RUN_FCW_HIGH: cfg_rdata = {7'd0, now.fcw[24:16]};

@@ -14,13 +14,15 @@
 // | SIGN_SKEW_RAISES_EARLY| 1     | not measured: the BBPD has no trim transistors yet, so    |
 // |                       |       | this is the plan's value (a higher code delays ckfb's     |
 // |                       |       | clock path and makes early = 1 more likely)               |
-// | SKEW_MID, SKEW_STEP_S | 16, 1 ps | not measured, the plan's mid-code and step             |
+// | SKEW_MID              | 32    | the plan's mid-code of the 6-bit trim                     |
+// | SKEW_STEP_S           | 1.5 ps| not measured: the trim's planned step, as the BBPD has no |
+// |                       |       | trim transistors yet                                      |
 
 /* verilator lint_off UNUSEDPARAM */
 localparam bit  SIGN_EARLY_FB_LATE     = 1'b1;
 localparam bit  SIGN_GAIN_LENGTHENS    = 1'b1;
 localparam bit  SIGN_RANGE_LENGTHENS   = 1'b1;
 localparam bit  SIGN_SKEW_RAISES_EARLY = 1'b1;
-localparam int  SKEW_MID               = 16;
-localparam real SKEW_STEP_S            = 1.0e-12;
+localparam int  SKEW_MID               = 32;
+localparam real SKEW_STEP_S            = 1.5e-12;
 /* verilator lint_on UNUSEDPARAM */

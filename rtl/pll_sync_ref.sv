@@ -8,14 +8,14 @@ module pll_sync_ref (
   input  logic        lock_q,
   input  logic [1:0]  view_range,
   input  logic [5:0]  view_gain,
-  input  logic [4:0]  view_skew,
+  input  logic [5:0]  view_skew,
   input  logic        view_cal_fail,
 
   output logic [11:0] ckpre_now,
   output logic        ack,
   output logic        lock,
   output logic        view_load,
-  output logic [13:0] view_word
+  output logic [14:0] view_word
 );
 
   function automatic logic [11:0] gray_to_binary(input logic [11:0] gray);
@@ -52,7 +52,7 @@ module pll_sync_ref (
     if (!rst_n) begin
       view_count  <= 4'd0;
       view_toggle <= 1'b0;
-      view_word   <= 14'd0;
+      view_word   <= 15'd0;
     end else begin
       view_count <= view_count + 4'd1;
       if (view_count == 4'd0) begin

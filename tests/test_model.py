@@ -250,10 +250,10 @@ def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
             "cycles 20000", "finish"])["run"]
         return result.cycles["skew"][-4000:].mean()
 
-    # the threshold is offset - (skew - 16) x 1 ps, so 10 ps less offset needs 10 codes less skew
+    # the threshold is offset - (skew - 32) x step, so 10 ps less offset needs 10 ps / step less skew
     centre = skew(params["bbpd"]["offset_s"])
     lower = skew(params["bbpd"]["offset_s"] - 10e-12)
-    assert centre - lower == pytest.approx(10.0, abs=1.5)
+    assert centre - lower == pytest.approx(10e-12 / params["bbpd"]["skew_step_s"], abs=1.5)
 
 
 # cases of the rows

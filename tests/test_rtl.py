@@ -68,7 +68,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 # without a reset every output bit must be counted, or the check sees nothing
 def test_reset_bench_counts_unknown_outputs(tmp_path):
     output = run_icarus(tmp_path, "tb_reset", CTRL + [BENCHES / "tb_reset.sv"], {"APPLY_RESET": 0})
-    assert unknown_outputs(output) == 49, output
+    assert unknown_outputs(output) == 50, output
 
 
 @pytest.mark.parametrize("text", ["", "unknown_outputs = 3\nunknown_outputs = 0\n", "unknown_outputs = x\n"])
@@ -170,7 +170,7 @@ def test_cosim_port_order(tmp_path):
     ports = ports_in_header(tmp_path, "pll_ctrl_cosim", [RTL / "pll_ctrl_cosim.sv"] + CTRL)
     assert ports == [
         ("IN", "in_live", "31", "0"),
-        ("IN", "in_codes", "21", "0"),
+        ("IN", "in_codes", "22", "0"),
         ("IN", "in_dsm", "27", "0"),
         ("OUT", "out_codes", "16", "0"),
         ("OUT", "out_state", "16", "0"),

@@ -26,14 +26,14 @@ module tb_ctrl_features;
   logic [1:0]  strap_range = 2'd0;
   logic [5:0]  strap_gain = 6'd32;
   logic [5:0]  strap_code = 6'd0;
-  logic [4:0]  strap_skew = 5'd16;
+  logic [5:0]  strap_skew = 6'd32;
 
   logic [4:0]  mmd_p;
   logic [5:0]  dcdl_code;
   logic [5:0]  dcdl_gain;
   logic [1:0]  dcdl_range;
   logic [2:0]  band;
-  logic [4:0]  skew;
+  logic [5:0]  skew;
   logic        cp_en, lf_preset, bias_pd, lock, cal_fail, mon_flag;
 
   pll_ctrl dut (
@@ -161,7 +161,7 @@ module tb_ctrl_features;
     #1.0;
     expect_true(int'(dcdl_range) == expect_range,
                 $sformatf("%s: range %0d, expected %0d", name, dcdl_range, expect_range));
-    expect_true(dcdl_gain == 6'd32 && skew == 5'd16, {name, ": gain and skew at mid-code"});
+    expect_true(dcdl_gain == 6'd32 && skew == 6'd32, {name, ": gain and skew at mid-code"});
 
     // the last count is the fourth, of band b + 1 (band 0 when every step went high)
     read_register(4'd8, count);
@@ -288,7 +288,7 @@ module tb_ctrl_features;
     error_ps = (real'(dcdl_code) - 31.5) * (full_scale - 1.0) * 196.0 / 64.0 + offset_ps
                + real'($dist_uniform(noise_seed, -500, 500)) * 1.0e-3;
     // a higher skew delays ckfb inside the BBPD
-    error_ps += (real'(skew) - 16.0) * 1.0;
+    error_ps += (real'(skew) - 32.0) * 1.5;
     early <= #300.0 error_ps > 0.0;
   end
 
@@ -309,7 +309,7 @@ module tb_ctrl_features;
     repeat (edges) @(posedge ckfb);
     #1.0;
     gain_now = dcdl_gain;
-    skew_expected = 16.0 - offset;
+    skew_expected = 32.0 - offset / 1.5;
     if (expect_fail) begin
       expect_true(cal_fail, {name, ": cal_fail set"});
     end else begin
