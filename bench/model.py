@@ -19,6 +19,8 @@ ROWS = {
     "monitor": ("monitor_error_pct",),
     "monitor_flag": ("monitor_flag_windows",),
     "cold_start": ("cold_start_us",),
+    "offset_reach": ("offset_reach_failures", "offset_reach_skew_plus20", "offset_reach_spur_plus20_dbc",
+                     "offset_reach_skew_minus20", "offset_reach_spur_minus20_dbc"),
 }
 
 

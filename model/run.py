@@ -37,6 +37,8 @@ CHECK_CYCLES = 256
 MID_GAIN = 32
 MID_SKEW = 32
 SKEW_CODES = 64
+# the specification's limit on a fractional spur
+SPUR_LIMIT_DBC = -35.0
 VMID_SEARCH = None
 
 # register map
@@ -567,7 +569,7 @@ def case_bandwidth(params, folder, seed, fcw=20.0, spread=(16.0, 24.0), step=10e
 
 
 def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settle_cycles=1024,
-              converge_cycles=81920, window_cycles=16384, noise=1.0, **_):
+              converge_cycles=81920, window_cycles=16384, noise=1.0, rail_fails=True, **_):
     folder = Path(folder) / name
     preset = preset_lines(params, fcw, gain=gain)
     first_edge, release, _ = aligned_start(params, preset, folder, 0.0, seed, noise)
@@ -590,7 +592,7 @@ def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settl
     if gains.max() - gains.min() > 3 or drift > 1.0:
         raise ModelError(f"{name}: the gain did not converge (codes {gains.min():.0f} to {gains.max():.0f} "
                          f"over the last {window_cycles} cycles, drift {drift:.2f} codes)")
-    if skews.min() <= 0 or skews.max() >= SKEW_CODES - 1:
+    if rail_fails and (skews.min() <= 0 or skews.max() >= SKEW_CODES - 1):
         raise ModelError(f"{name}: the skew trim sits at its rail ({skews.min():.0f} to {skews.max():.0f})")
     if run.cycles["cal_fail"][window].any():
         raise ModelError(f"{name}: cal_fail was set")
@@ -606,7 +608,8 @@ def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settl
     return {f"{name}_dbc": level, f"{name}_hz": frequency, f"{name}_floor_dbc": floor,
             f"{name}_jitter_ps": jitter * 1e12,
             f"gain_code_{name[5:]}": float(np.round(gains.mean())),
-            f"skew_code_{name[5:]}": float(np.round(skews.mean())), "levels": levels, "cpu_s": run.cpu_s}
+            f"skew_code_{name[5:]}": float(np.round(skews.mean())), "levels": levels, "cpu_s": run.cpu_s,
+            f"skew_low_{name[5:]}": float(skews.min()), f"skew_high_{name[5:]}": float(skews.max())}
 
 
 def case_spur_1_64(params, folder, seed, **options):
@@ -615,6 +618,22 @@ def case_spur_1_64(params, folder, seed, **options):
 
 def case_spur_7_16(params, folder, seed, **options):
     return case_spur(params, folder, seed, 20.4375, 16, "spur_7_16", **options)
+
+
+def case_offset_reach(params, folder, seed, moves=(("plus20", 20e-12), ("minus20", -20e-12)), **options):
+    """The spur at 20.4375 with the BBPD's flip point moved both ways, counting runs that rail the skew."""
+    figures = {"offset_reach_failures": 0, "cpu_s": 0.0}
+    for tag, move in moves:
+        moved = json.loads(json.dumps(params))
+        moved["bbpd"]["offset_s"] += move
+        found = case_spur(moved, Path(folder) / tag, seed, 20.4375, 16, "spur_7_16", rail_fails=False, **options)
+        railed = found["skew_low_7_16"] <= 0 or found["skew_high_7_16"] >= SKEW_CODES - 1
+        if railed or found["spur_7_16_dbc"] > SPUR_LIMIT_DBC:
+            figures["offset_reach_failures"] += 1
+        figures[f"offset_reach_skew_{tag}"] = found["skew_code_7_16"]
+        figures[f"offset_reach_spur_{tag}_dbc"] = found["spur_7_16_dbc"]
+        figures["cpu_s"] += found["cpu_s"]
+    return figures
 
 
 def case_monitor(params, folder, seed, fcws=(16.3, 20.4375, 23.7), cycles=10240, noise=1.0, **_):
@@ -777,6 +796,8 @@ CASES = {"bandwidth": case_bandwidth, "spur_1_64": case_spur_1_64, "spur_7_16": 
          "monitor": case_monitor, "monitor_flag": case_monitor_flag, "cold_start": case_cold_start,
          "settle": case_settle, "cal_fail": case_cal_fail, "script": case_script}
 ROWS = ["bandwidth", "spur_1_64", "spur_7_16", "monitor", "monitor_flag", "cold_start", "cal_fail"]
+CASES["offset_reach"] = case_offset_reach
+ROWS.append("offset_reach")
 
 
 def run_case(params, test, folder, seed=1, **options):

@@ -256,6 +256,20 @@ def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
     assert centre - lower == pytest.approx(10e-12 / params["bbpd"]["skew_step_s"], abs=1.5)
 
 
+def test_offset_reach_moves_the_skew_both_ways(params, tmp_path):
+    figures = run.run_case(params, "offset_reach", tmp_path)
+    assert figures["offset_reach_failures"] == 0
+    moved = figures["offset_reach_skew_plus20"] - figures["offset_reach_skew_minus20"]
+    assert moved == pytest.approx(40e-12 / params["bbpd"]["skew_step_s"], abs=2)
+
+
+def test_offset_beyond_reach_counts_a_failure(params, tmp_path):
+    # 60 ps is 40 codes of 1.5 ps, past the top rail, and the spur alone can still pass
+    figures = run.run_case(params, "offset_reach", tmp_path, moves=(("plus60", 60e-12),))
+    assert figures["offset_reach_failures"] == 1
+    assert figures["offset_reach_skew_plus60"] == run.SKEW_CODES - 1
+
+
 # cases of the rows
 
 def test_cold_start_locks(params, tmp_path):
