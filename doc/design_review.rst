@@ -112,8 +112,8 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
    * - 10
      - The loop locks with ckfb a few picoseconds off ckref from the pump's net charge, so every BBPD decision falls on one side and the gain LMS sees no gradient for gain errors below 2 to 4 %.
      - high
-     - An offset loop integrates the decisions minus one half into a 5-bit skew trim of the BBPD, so the decision threshold follows the loop's lock phase.
-     - Logic bench: cases offset_plus_10ps and offset_minus_10ps (skew settles 10 codes either side and the gain still converges within 0.7 % at 20+1/64). The trim's transistors are not built yet, so the model uses the plan's 1 ps step and sign, and ``bbpd_skew_trim`` stands in ``signoff/pending``.
+     - An offset loop integrates the decisions minus one half into a 6-bit skew trim of the BBPD, so the decision threshold follows the loop's lock phase.
+     - Logic bench: cases offset_plus_10ps and offset_minus_10ps (skew settles 10 ps, about 6.7 codes, either side and the gain still converges within 0.7 % at 20+1/64). The trim's transistors are not built yet, so the model uses the trim's planned 1.5 ps step and the plan's sign, and ``bbpd_skew_trim`` stands in ``signoff/pending``.
    * - 11
      - The LMS update had no stated direction, and a model written with the same assumption would pass while the logic walked the gain to a rail.
      - high
@@ -202,8 +202,8 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 25
      - The model's skew trim spans 16 ps either side of mid, less than the loop's static phase plus mismatch.
      - medium
-     - Not built yet.
-     - Not built yet.
+     - The skew port is 6 bits with mid-code 32, so at the trim's planned 1.5 ps step it spans 48 ps below mid and 46.5 ps above. The trim's transistors are not built yet (``bbpd_skew_trim`` in ``signoff/pending``).
+     - Bench ``model``: the project's row offset_reach at every corner, the spur_7_16 run with the BBPD's flip point moved by +20 and -20 ps.
    * - 26
      - A clean-clone ``.ci/run`` took 104 minutes and 482 CPU minutes on a slower 8-core machine, with bench loop at 37 to 39 CPU minutes a corner, and the circuit fault rerunning bench ``model`` at every corner.
      - high

@@ -98,6 +98,18 @@ Bench `model` characterises its corner, measures the noise budget there (below, 
 
 The spur rows read 0.4 to 4 dB higher than with the plan's noise. At tt, the model on one characterisation gave -61.1 dBc at FCW 20.4375 with the plan's noise and -57.3 dBc with the budget's, which puts 7.5 ps on every feedback edge and 0.57 ps on every reference edge where the plan had 5.1 ps on each (hand runs of the model on the parameters of bench model at tt on commit 4c9f402). With seeds 2 and 3 in place of 1 the same run read -66.6 and -53.8 dBc, so a reading moves by several dB with the seed. Every row is still met with the noise in. Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop.
 
+The project's row offset_reach (design review, finding 25) repeats the spur_7_16 run with the BBPD's flip point moved by +20 and by -20 ps, the loop's static phase plus 3 sigma of pump and flop mismatch. It counts the runs whose skew ends at a rail (0 or 63) or whose spur exceeds -35 dBc. The skew codes in the table above are those of the earlier 5-bit trim (mid-code 16, 1 ps step). On the parameters of the sign-off run of commit 8cc7ce1 with the skew step set to the trim's planned 1.5 ps, the 6-bit trim gave these figures (hand runs of `model/run.py` on commit 7c0a8ee, and on commit 38e574a for the 5-bit trim):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| offset_reach, runs that rail the skew or miss the spur limit | 0 | 0 | 0 |
+| skew code with the flip point moved +20 ps, -20 ps, not moved | 48, 21, 35 | 48, 21, 34 | 47, 21, 34 |
+| spur_7_16 with the flip point moved +20 ps, -20 ps, dBc | -57.4, -57.4 | -57.1, -57.1 | -58.7, -58.7 |
+| spur_1_64, dBc, 6-bit trim (5-bit trim) | -45.2 (-45.2) | -43.8 (-44.1) | -46.1 (-44.9) |
+| spur_7_16, dBc, 6-bit trim (5-bit trim) | -57.4 (-57.4) | -57.1 (-57.1) | -58.7 (-58.7) |
+
+The spur at 20.4375 hardly moves with the flip point, because over the last window the gain sits on one code at ss and ff and on one code but for a few cycles at tt, and the skew acts on the decisions alone.
+
 ### Closed loop
 
 Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
@@ -319,7 +331,7 @@ model_error_pct compares bench loop's settling run with the model started from t
 | `pll_offset_loop` | `rtl/pll_offset_loop.sv` | ckfb | skew trim of the BBPD |
 | `pll_lock_detect` | `rtl/pll_lock_detect.sv` | ckfb | lock from consecutive in-window decisions |
 
-Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 14-bit accumulator whose top 5 bits are the skew trim, so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC, by gain -= sign(e) x sign(r' - m), where r' is the residue of the decision's own edge and m its running mean. It holds while fewer than 32 of the last 256 residues lie 8 codes or more from the mean, as at a whole-number FCW. A DAC rail steps the range once toward it and recentres the gain, and a second rail sets cal_fail. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
+Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 15-bit accumulator whose top 6 bits are the skew trim (mid-code 32), so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC, by gain -= sign(e) x sign(r' - m), where r' is the residue of the decision's own edge and m its running mean. It holds while fewer than 32 of the last 256 residues lie 8 codes or more from the mean, as at a whole-number FCW. A DAC rail steps the range once toward it and recentres the gain, and a second rail sets cal_fail. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
 
 The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and offset loops and the model include:
 
@@ -329,6 +341,7 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 | full scale grows with the gain code | 1 | bench dcdl, full scale against gain |
 | full scale grows with the range code | 1 | bench dcdl, full scale against range |
 | a higher skew code makes early = 1 more likely | 1 | not measured: the BBPD's trim is not built, so this is the plan's value |
+| skew trim's mid-code and step | 32, 1.5 ps | not measured: the plan's mid-code and the trim's planned step |
 
 | address | register | access | bits |
 |---|---|---|---|
@@ -336,7 +349,7 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 | 1 | FCW_HIGH | rw | staged fcw[24:16] in [8:0] |
 | 2 | CONTROL | rw | [0] dither, [1] hold offset loop, [2] hold gain loop, [3] commit (write 1) |
 | 3 | STATUS | r | [0] lock, [1] cal_fail, [2] mon_flag, [3] FCW refused, [4] commit pending, [7:5] sequencer state, [10:8] band, [12:11] range |
-| 4 | CAL | r | [5:0] gain, [12:8] skew |
+| 4 | CAL | r | [5:0] gain, [13:8] skew |
 | 5 | MONITOR | r | ckpre count over the last 4,096 reference cycles (FCW x 512 expected) |
 | 6, 7 | RUN_FCW_LOW, RUN_FCW_HIGH | r | the running FCW |
 | 8 | SEARCH | r | the last band-search count |
