@@ -22,6 +22,8 @@ ROWS = {
     "rate_change": ("rate_window_ps", "rate_peak_error_ps_before", "rate_peak_error_ps_plus_lsb",
                     "rate_peak_error_ps_plus_0_05_pct", "rate_peak_error_ps_plus_0_9_pct",
                     "rate_peak_error_ps_minus_0_9_pct", "rate_lock_drops"),
+    "offset_reach": ("offset_reach_failures", "offset_reach_skew_plus20", "offset_reach_spur_plus20_dbc",
+                     "offset_reach_skew_minus20", "offset_reach_spur_minus20_dbc"),
 }
 
 

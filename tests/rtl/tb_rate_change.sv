@@ -22,7 +22,7 @@ module tb_rate_change;
   logic [5:0]  dcdl_gain;
   logic [1:0]  dcdl_range;
   logic [2:0]  band;
-  logic [4:0]  skew;
+  logic [5:0]  skew;
   logic        cp_en, lf_preset, bias_pd, lock, cal_fail, mon_flag;
 
   function automatic logic [24:0] fcw_word(input real value);
@@ -34,7 +34,7 @@ module tb_rate_change;
     .early(early), .in_window(in_window),
     .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata),
     .strap_preset(1'b1), .strap_fcw(fcw_word(20.4375)), .strap_band(3'd4), .strap_range(2'd1),
-    .strap_gain(6'd32), .strap_code(6'd0), .strap_skew(5'd16), .strap_dsm1(14'd0), .strap_dsm2(14'd0),
+    .strap_gain(6'd32), .strap_code(6'd0), .strap_skew(6'd32), .strap_dsm1(14'd0), .strap_dsm2(14'd0),
     .mmd_p(mmd_p), .dcdl_code(dcdl_code), .dcdl_gain(dcdl_gain), .dcdl_range(dcdl_range),
     .band(band), .skew(skew), .cp_en(cp_en), .lf_preset(lf_preset), .bias_pd(bias_pd),
     .lock(lock), .cal_fail(cal_fail), .mon_flag(mon_flag)
