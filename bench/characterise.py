@@ -10,7 +10,7 @@ from spicerun import (OP_FAILED, ROOT, SimulationError, StepTimes, cpu_seconds, 
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from measure import crossings, read_wrdata  # noqa: E402
+from measure import MeasurementError, crossings, read_wrdata  # noqa: E402
 
 F_REF = 250e6
 VMID = 0.31
@@ -1041,10 +1041,10 @@ wrdata {name} {' '.join(names)}
     return table
 
 
-# bench bbpd's search for the decision's flip alone, without its window and power runs, on bench
-# bbpd's circuit
+# bench bbpd's search for the decision's flip and the window's two edges, without its power run, on
+# bench bbpd's circuit
 BBPD_SEARCH = """
-.save v(ckref) v(ckfb) v(early)
+.save v(ckref) v(ckfb) v(early) v(xbbpd.laten) v(xbbpd.soonn)
 .control
 let vhalf = {vdd}/2
 let nbad = 0
@@ -1100,10 +1100,71 @@ if pinlo = 0 | pinhi = 0
   let nbad = nbad + 1
 end
 let flip = (pinlo + pinhi)/2
+
+* window edges, 2 ps apart after six steps over 40 to 168 ps of skew either way
+let side = 0
+let wlate = 0
+let wsoon = 0
+while side < 2
+  let lo = 40
+  let hi = 168
+  let pinlo = 0
+  let pinhi = 0
+  let n = 0
+  while n < 6
+    let mid = (lo + hi)/2
+    let skew = mid*(1 - 2*side)
+    let tdref = 0.2e-9 - 1e-12*skew*(skew lt 0)
+    let tdfb = 0.2e-9 + 1e-12*skew*(skew gt 0)
+    let vs = {vdd}
+    alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+    alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+    tran 1p 0.6n 0 {step} uic
+    if time[length(time)-1] < 0.59e-9
+      let const.nbad = const.nbad + 1
+    end
+    let tref = -1e30
+    let tfb = -1e30
+    meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+    meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+    if tref < -1e29 | tfb < -1e29
+      let const.nbad = const.nbad + 1
+    end
+    let const.pin = (tfb - tref)*1e12
+    * each window flop's output is low while ckfb lies inside its side of the window
+    if const.side = 0
+      let const.late = v(xbbpd.laten)[length(v(xbbpd.laten))-1] gt const.vhalf
+    else
+      let const.late = v(xbbpd.soonn)[length(v(xbbpd.soonn))-1] gt const.vhalf
+    end
+    setplot const
+    echo window search side $&side step $&n: skew $&skew ps, pin offset $&pin ps, outside $&late
+    if late
+      let hi = mid
+      let pinhi = pin
+    else
+      let lo = mid
+      let pinlo = pin
+    end
+    let n = n + 1
+  end
+  if pinlo = 0 | pinhi = 0
+    let nbad = nbad + 1
+  end
+  if side = 0
+    let wlate = (pinlo + pinhi)/2
+  else
+    let wsoon = 0 - (pinlo + pinhi)/2
+  end
+  let side = side + 1
+end
+
 if nbad > 0
   echo "bbpd search: an edge or a decision was not found"
 else
   echo "flip_ps = $&flip"
+  echo "window_late_ps = $&wlate"
+  echo "window_soon_ps = $&wsoon"
 end
 .endc
 .end
@@ -1113,13 +1174,19 @@ BBPD_STEP = "2p"
 
 
 def bbpd_offset(corner):
-    """ckfb's edge less ckref's at which the BBPD's decision flips, searched on bench bbpd's circuit."""
+    """The BBPD's flip point and its window's edges as ckfb's edge less ckref's, on bench bbpd's circuit.
+
+    The window is returned as its late and soon reach from zero skew, both positive: the window flops
+    report ckfb inside it while -soon < ckfb - ckref < late.
+    """
     circuit = bench_circuit("bbpd")
     deck = (corner.preamble(f"bbpd decision at {corner.name}") + circuit
             + BBPD_SEARCH.format(vdd=corner.vdd, step=BBPD_STEP))
     figures, _ = run(corner, "bbpd_offset", deck)
-    flip, = need(figures, "flip_ps")
-    return flip * 1e-12
+    flip, late, soon = need(figures, "flip_ps", "window_late_ps", "window_soon_ps")
+    if not (late > 0 and soon > 0):
+        raise MeasurementError(f"bbpd window edges {late:.1f} and {-soon:.1f} ps do not bracket zero")
+    return {"offset_s": flip * 1e-12, "window_late_s": late * 1e-12, "window_soon_s": soon * 1e-12}
 
 
 # the real-number model's parameters
@@ -1131,7 +1198,6 @@ QUIET_FCW = 19.2
 NO_NOISE = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
 # the skew trim's planned step, because the BBPD has no trim transistors to measure yet
 SKEW_STEP = 1.5e-12
-BBPD_WINDOW = 100e-12
 
 
 def git(*words):
@@ -1165,7 +1231,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
                       choose_band(curves, QUIET_FCW * F_REF))
     table = timed("dcdl", dcdl_model_table, corner, 1 / (fcw * F_REF))
     pump = timed("pump", pump_charge_in_loop, corner, table, pump_volts)
-    offset = timed("bbpd", bbpd_offset, corner)
+    decision = timed("bbpd", bbpd_offset, corner)
     fitted = timed("filter", loop_filter, corner)
     line = {key: table[key] for key in ("ranges", "inl_lsb", "trim_range", "trim_gain")}
 
@@ -1176,7 +1242,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
                   f"{quiet['band']}, " if oscillator else "no oscillator, ")
                + f"pump currents, zero-error charge and enable charge from the whole analog cell driven as in "
                f"the loop at vctrl {', '.join(f'{volt:.2f}' for volt in pump_volts)} V, "
-               f"BBPD offset from bench bbpd's search without it, R1, C1 and C2 fitted to the lf cell's impedance "
+               f"BBPD flip point and window edges from bench bbpd's searches, R1, C1 and C2 fitted to the lf cell's impedance "
                f"from {start:.0e} to {stop:.0e} Hz (fit error {100 * fitted['fit_error']:.3f} %), vmid from "
                f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, "
                f"at the trim for FCW {fcw}; no noise",
@@ -1185,7 +1251,8 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         "filter": {"r1_ohm": fitted["r1_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"],
                    "vmid_v": pump["vmid_v"]},
         "dcdl": line,
-        "bbpd": {"offset_s": offset, "skew_step_s": SKEW_STEP, "window_s": BBPD_WINDOW},
+        "bbpd": {"offset_s": decision["offset_s"], "skew_step_s": SKEW_STEP,
+                 "window_late_s": decision["window_late_s"], "window_soon_s": decision["window_soon_s"]},
         "jitter": dict(NO_NOISE),
     }
     figures = {}
@@ -1201,7 +1268,9 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
     figures["pump_skew_cpu_s"] = pump["skew_cpu_s"]
     figures.update({
         "vmid_v": pump["vmid_v"],
-        "bbpd_flip_ps": offset * 1e12,
+        "bbpd_flip_ps": decision["offset_s"] * 1e12,
+        "bbpd_window_late_ps": decision["window_late_s"] * 1e12,
+        "bbpd_window_soon_ps": decision["window_soon_s"] * 1e12,
         "lf_r1_kohm": fitted["r1_ohm"] / 1e3,
         "lf_c1_pf": fitted["c1_f"] * 1e12,
         "lf_c2_pf": fitted["c2_f"] * 1e12,

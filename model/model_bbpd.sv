@@ -3,8 +3,8 @@
 // The flop samples ckref on ckfb, and early = 1 when ckref rose before ckfb by
 // more than the threshold, which is the measured offset less the skew trim.
 // A negative threshold moves the sampling instant past the ckfb edge, so the
-// decision is taken there. The window flops report a ckref edge near the
-// window on either side of ckfb.
+// decision is taken there. The window flops report ckfb inside the window,
+// from soon before ckref to late after it, with both edges measured.
 module model_bbpd #(
   parameter bit EARLY_WHEN_LATE   = 1'b1,
   parameter bit SKEW_RAISES_EARLY = 1'b1,
@@ -49,10 +49,10 @@ module model_bbpd #(
     #(delay_until(feedback + CLOCK_TO_OUTPUT));
     early = decision == EARLY_WHEN_LATE;
 
-    #(delay_until(feedback + bbpd_window));
-    near = (reference_last - feedback < bbpd_window && feedback - reference_last < bbpd_window)
-          || (reference_before - feedback < bbpd_window && feedback - reference_before < bbpd_window);
-    #(delay_until(feedback + bbpd_window + CLOCK_TO_OUTPUT));
+    #(delay_until(feedback + bbpd_window_soon));
+    near = (reference_last - feedback < bbpd_window_soon && feedback - reference_last < bbpd_window_late)
+          || (reference_before - feedback < bbpd_window_soon && feedback - reference_before < bbpd_window_late);
+    #(delay_until(feedback + bbpd_window_soon + CLOCK_TO_OUTPUT));
     in_window = near;
   end
 

@@ -43,7 +43,7 @@ package model_pkg;
   real line_delay0     [0:RANGES-1][0:CODES-1];
   real line_inl        [0:CODES-1];
 
-  real bbpd_offset, skew_step, bbpd_window;
+  real bbpd_offset, skew_step, bbpd_window_late, bbpd_window_soon;
 
   real jitter_vco, jitter_ref, jitter_feedback, jitter_pump;
 
@@ -152,7 +152,8 @@ package model_pkg;
 
     bbpd_offset = scalar_row(fd, "bbpd_offset_s");
     skew_step   = scalar_row(fd, "bbpd_skew_step_s");
-    bbpd_window = scalar_row(fd, "bbpd_window_s");
+    bbpd_window_late = scalar_row(fd, "bbpd_window_late_s");
+    bbpd_window_soon = scalar_row(fd, "bbpd_window_soon_s");
 
     jitter_vco      = scalar_row(fd, "jitter_vco_cycle_s");
     jitter_ref      = scalar_row(fd, "jitter_ref_edge_s");

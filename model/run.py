@@ -139,8 +139,11 @@ def check_params(params):
     for key in ("trim_range", "trim_gain"):
         _number(_key(dcdl, key, "dcdl."), f"dcdl.{key}")
     bbpd = _key(params, "bbpd", "")
-    for key in ("offset_s", "skew_step_s", "window_s"):
+    for key in ("offset_s", "skew_step_s", "window_late_s", "window_soon_s"):
         _number(_key(bbpd, key, "bbpd."), f"bbpd.{key}")
+    for key in ("window_late_s", "window_soon_s"):
+        if bbpd[key] <= 0:
+            raise ModelError(f"parameter bbpd.{key} must be positive")
     jitter = _key(params, "jitter", "")
     for key in ("vco_cycle_s", "ref_edge_s", "feedback_edge_s", "pump_q_c"):
         if _number(_key(jitter, key, "jitter."), f"jitter.{key}") < 0:
@@ -192,7 +195,7 @@ def parameter_text(params, noise=1.0):
         rows += [row(f"dcdl_full_scale_{index}", full_scale[index]), row(f"dcdl_delay0_{index}", delay0[index])]
     rows += [row("dcdl_inl_lsb", params["dcdl"]["inl_lsb"]),
              row("bbpd_offset_s", bbpd["offset_s"]), row("bbpd_skew_step_s", bbpd["skew_step_s"]),
-             row("bbpd_window_s", bbpd["window_s"])]
+             row("bbpd_window_late_s", bbpd["window_late_s"]), row("bbpd_window_soon_s", bbpd["window_soon_s"])]
     rows += [row(f"jitter_{key}", noise * jitter[key])
              for key in ("vco_cycle_s", "ref_edge_s", "feedback_edge_s", "pump_q_c")]
     rows.append(row("end", 0))
@@ -838,10 +841,15 @@ def case_rate_change(params, folder, seed, fcw=20.4375, changes=RATE_CHANGES, se
         raise ModelError("rate_change: the loop was not locked before the first commit")
     period = t_ref(params)
     ends = [instant for _, instant in commits[1:]] + [commits[-1][1] + gap_cycles * period]
-    references, errors = run.pfd["reference"], np.abs(run.pfd["error"])
+    references, signed = run.pfd["reference"], run.pfd["error"]
+    errors = np.abs(signed)
+    late, soon = params["bbpd"]["window_late_s"], params["bbpd"]["window_soon_s"]
+    # the nearer window edge, ckfb late against the late edge and early against the soon edge
+    margins = np.minimum(late - signed, soon + signed)
     before = (references > commits[0][1] - gap_cycles * period) & (references < commits[0][1])
-    figures = {"rate_window_ps": params["bbpd"]["window_s"] * 1e12,
-               "rate_peak_error_ps_before": float(errors[before].max() * 1e12)}
+    figures = {"rate_window_late_ps": late * 1e12, "rate_window_soon_ps": soon * 1e12,
+               "rate_peak_error_ps_before": float(errors[before].max() * 1e12),
+               "rate_margin_ps_before": float(margins[before].min() * 1e12)}
     drops = 0
     for (name, _), (cycle, instant), end, target in zip(changes, commits, ends, targets):
         after = (references > instant) & (references < end)
@@ -849,6 +857,7 @@ def case_rate_change(params, folder, seed, fcw=20.4375, changes=RATE_CHANGES, se
         if not after.any() or not logged.any():
             raise ModelError(f"rate_change: nothing logged after the commit of {name}")
         figures[f"rate_peak_error_ps_{name}"] = float(errors[after].max() * 1e12)
+        figures[f"rate_margin_ps_{name}"] = float(margins[after].min() * 1e12)
         if not log["lock"][logged].all() or log["mon_flag"][logged].any():
             drops += 1
     figures["rate_lock_drops"] = drops

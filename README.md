@@ -301,7 +301,7 @@ Bench `model` measures every parameter at its corner from short transistor decks
 | band curves and replica-bias pole | bench vco's own sweep, 8 bands x 7 control voltages |
 | quiet-supply settling | the quiet supply run for 3 us from a supply ramp with the ring still, then the ring's frequency at the supply of 1.0, 1.5, 2.0 and 2.5 us |
 | pump currents, net charge at zero error, enable charge | the whole analog cell driven as in the loop (reference through 1 kohm, ckdiv through the loop's two inverters into the delay line at the trim, 4 ns cycles) with vctrl held at 0.22, 0.31 and 0.40 V: a cycle whose reference edge raises the enable through the logic's bridges, the comparison at +20 ps that the PFD then passes first, and comparisons at 0, +-20 and +-10 ps. Each deck takes the skew between ckdiv and the reference that the deck before it measured |
-| BBPD flip point | bench bbpd's bisection |
+| BBPD flip point and window edges | bench bbpd's bisections, the flip point to 0.25 ps and each window edge to 2 ps |
 | R1, C1, C2 | the lf cell's impedance from 10 kHz to 1 GHz, fitted |
 | delay-line tables and INL | the line driven as the loop drives it, ends and middle of every range, the gains around the trim, and all 64 codes at the trim |
 
@@ -362,7 +362,7 @@ A commit moves the whole FCW into the ckfb domain by a toggle handshake, and STA
 | 0.1 to 1 %, in tracking | ramps by 128 units of 2^-20 each ckfb edge | kept | held through the ramp and 256 edges after it | windows held restarted until the toggle is back |
 | beyond 1 %, or outside tracking | at the next modulator step | band search again (after bias settling when idle) | restarted at mid-code in acquisition | windows restarted |
 
-The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps against the model's window of 100 ps. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
+The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. Against the window that the characterisation measures (ckfb late by 103, 145 and 73 ps, early by 85, 125 and 59 ps at tt, ss and ff) the nearest approach after the -0.9 % commit leaves 15, 41 and 2.5 ps to the early edge (hand runs of case rate_change on the same parameters with the measured windows). Lock held, since it needs four misses in a row, but at ff the peak margin is thin; the mean lag there leaves about 25 ps, three times the noise's rms. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
 
 After a restart clkout is not usable until lock. Band search holds vctrl at vmid with the pump off and steps the oscillator through the bands that it probes, in four counts of 136 reference cycles (three when the third step keeps band 7). clkout then runs at each probed band's frequency at vmid, which lies between 3.4 GHz (band 0 at ss) and 8.7 GHz (band 7 at ff) in the sign-off run of commit 8cc7ce1. The loop acquires at the kept band with the gain and skew at mid-code, tracks after 256 reference cycles and sets lock after 512 in-window decisions. In the logic bench at commit 05f779d, a commit of +5 % from 20.4375 locked again 1,409 reference cycles (5.6 us) after it.
 
