@@ -772,10 +772,142 @@ def case_script(params, folder, seed, script=None, noise=1.0, **_):
     return {"run": run, "cpu_s": run.cpu_s}
 
 
+def range_rule(fcw, band):
+    """The delay-line range that band search picks for FCW and the band kept, as pll_band_search does."""
+    ratio = min(max(math.floor(fcw + 0.5), 16), 24)
+    if ratio == 16:
+        return 2
+    if ratio in (17, 18):
+        return 1 if band == 2 or (ratio == 18 and band == 3) else 2
+    if ratio <= 21:
+        return 1
+    if ratio == 22:
+        return 0 if band == 5 else 1
+    if ratio == 23:
+        return 0 if band in (5, 7) else 1
+    return 0
+
+
+def fcw_tag(fcw):
+    return f"{fcw:g}".replace(".", "p")
+
+
+def line_gain(params, line_range, period):
+    """Gain code (fractional) of line_range whose full scale is period, or None outside the range."""
+    full_scale, _ = line_tables(params)
+    span = full_scale[int(line_range)]
+    if not span.min() <= period <= span.max():
+        return None
+    return float(np.interp(period, span, np.arange(CODES)))
+
+
+def case_cold_converge(params, folder, seed, fcws=(16.3, 18.2, 20.4375, 22.3, 23.7), limit_cycles=15000,
+                       converge_cycles=57344, window_cycles=8192, noise=1.0, **_):
+    """Cold starts through band search, the range rule and LMS convergence, judged on the last window.
+
+    A start fails on cal_fail, on a gain at a rail, on a gain or range still moving in the window
+    (judged as case_spur does), or on a full scale more than 2 % from one period.
+    """
+    figures = {}
+    failures = 0
+    cpu = 0.0
+    for fcw in fcws:
+        tag = fcw_tag(fcw)
+        lines = cold_lines(fcw)
+        run = simulate(params, [lines[0], f"watch {STATUS}"] + lines[1:]
+                       + [f"until lock {limit_cycles}", f"cycles {converge_cycles + window_cycles}", "finish"],
+                       Path(folder) / f"cold_converge_{tag}", seed, noise)
+        cpu += run.cpu_s
+        log = run.cycles
+        stop = int(log["cycle"][-1])
+        start = stop - window_cycles
+        window = (log["cycle"] >= start) & (log["cycle"] < stop)
+        before = (log["cycle"] >= start - window_cycles) & (log["cycle"] < start)
+        gains, ranges = log["gain"][window], log["range"][window]
+        halves = np.array_split(gains, 2)
+        drift = max(abs(halves[0].mean() - halves[1].mean()), abs(gains.mean() - log["gain"][before].mean()))
+        line_range = int(ranges[-1])
+        period = 1 / (fcw * params["f_ref_hz"])
+        full_scale, _ = line_tables(params)
+        error = 100 * (float(np.interp(gains.mean(), np.arange(CODES), full_scale[line_range])) / period - 1)
+        trim = line_gain(params, line_range, period)
+        failed = (run.first("lock") is None or log["cal_fail"].any() or gains.min() <= 0
+                  or gains.max() >= CODES - 1 or ranges.min() != ranges.max() or gains.max() - gains.min() > 3
+                  or drift > 1.0 or abs(error) > 2.0)
+        failures += int(failed)
+        figures[f"cold_converge_range_{tag}"] = line_range
+        figures[f"cold_converge_gain_{tag}"] = float(gains.mean())
+        figures[f"cold_converge_trim_{tag}"] = float("nan") if trim is None else trim
+        figures[f"cold_converge_error_pct_{tag}"] = error
+        figures[f"cold_converge_converged_{tag}"] = int((int(log["rdata"][window][-1]) >> 13) & 1)
+    figures["cold_converge_failures"] = failures
+    figures["cpu_s"] = cpu
+    return figures
+
+
+NEAR_WHOLE_FCWS = ((20 + 2 ** -10, "1_1024"), (20.001, "20p001"), (22 - 2 ** -9, "22m1_512"),
+                   (20 + 1 / 128, "1_128"))
+
+
+def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, settle_cycles=1024,
+                    converge_cycles=81920, window_cycles=16384, noise=1.0, **_):
+    """Largest spur over FCWs near a whole number, after the gain loop reports convergence.
+
+    The spurs lie at multiples of the FCW's distance from the nearest whole number times the
+    reference, read through the window at their own frequencies, since 20.001 is not a whole
+    number of cycles in any window.
+    """
+    figures = {}
+    worst = -math.inf
+    cpu = 0.0
+    for fcw, tag in fcws:
+        place = Path(folder) / f"spur_whole_{tag}"
+        preset = preset_lines(params, fcw, gain=gain)
+        first_edge, release, _ = aligned_start(params, preset, place, 0.0, seed, noise)
+        script = preset + [f"watch {STATUS}", f"reference {first_edge:.6e}", f"release {release:.6e}",
+                           f"cycles {settle_cycles}", f"write {CONTROL} 0",
+                           f"cycles {converge_cycles + window_cycles}", "finish"]
+        run = simulate(params, script, place, seed, noise)
+        cpu += run.cpu_s
+        log = run.cycles
+        stop = int(log["cycle"][-1])
+        start = stop - window_cycles
+        window = (log["cycle"] >= start) & (log["cycle"] < stop)
+        opening = np.flatnonzero(log["cycle"] == start - 1)
+        if opening.size != 1 or log["watch"][opening[0]] != STATUS:
+            raise ModelError(f"spur_whole at FCW {fcw:.6f}: STATUS was not read when the window opened")
+        if not (int(log["rdata"][opening[0]]) >> 13) & 1:
+            raise ModelError(f"spur_whole at FCW {fcw:.6f}: the gain loop did not report convergence "
+                             f"before the window (gain {log['gain'][opening[0]]:.0f})")
+        if log["cal_fail"][window].any():
+            raise ModelError(f"spur_whole at FCW {fcw:.6f}: cal_fail was set")
+        ranges = log["range"][window]
+        if ranges.min() != ranges.max():
+            raise ModelError(f"spur_whole at FCW {fcw:.6f}: the range moved in the window")
+        phase = output_phase(run, fcw, start, stop)
+        word = fcw_word(fcw)
+        offset = abs(word - round(word / (1 << FRACTION_BITS)) * (1 << FRACTION_BITS)) / (1 << FRACTION_BITS)
+        tone = offset * params["f_ref_hz"]
+        level = max(spur_dbc(phase, params["f_ref_hz"], multiple * tone)
+                    for multiple in range(1, int(0.5 / offset) + 1) if multiple * tone < params["f_ref_hz"] / 2)
+        worst = max(worst, level)
+        _, trim = trim_line(params, 1 / (fcw * params["f_ref_hz"]))
+        figures[f"spur_near_whole_dbc_{tag}"] = level
+        figures[f"near_whole_gain_{tag}"] = float(log["gain"][window].mean())
+        figures[f"near_whole_trim_{tag}"] = trim
+        figures[f"near_whole_range_{tag}"] = int(ranges[0])
+    figures["spur_near_whole_dbc"] = worst
+    figures["cpu_s"] = cpu
+    return figures
+
+
 CASES = {"bandwidth": case_bandwidth, "spur_1_64": case_spur_1_64, "spur_7_16": case_spur_7_16,
          "monitor": case_monitor, "monitor_flag": case_monitor_flag, "cold_start": case_cold_start,
          "settle": case_settle, "cal_fail": case_cal_fail, "script": case_script}
 ROWS = ["bandwidth", "spur_1_64", "spur_7_16", "monitor", "monitor_flag", "cold_start", "cal_fail"]
+CASES["cold_converge"] = case_cold_converge
+CASES["spur_whole"] = case_spur_whole
+ROWS += ["cold_converge", "spur_whole"]
 
 
 def run_case(params, test, folder, seed=1, **options):

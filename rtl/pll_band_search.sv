@@ -41,28 +41,22 @@ module pll_band_search
   } search_regs_t;
 
   // dcdl range from N and band
-  // The line must span one VCO period, 4 ns / N, with the gain near
-  // mid-code. Bench dcdl trims 4 GHz to range 2 at tt and ss and 6 GHz to
-  // range 0, but ff needs one range more (6 GHz at range 1). The ss line is
-  // no longer than the tt line at range 1, so a slow part keeps the typical
-  // column. A part is fast when band search keeps a band below the lowest
-  // band that tt keeps for this N (bench vco at vmid).
+  // Taken from the delay-line and band tables of tt, ss and ff, so that the
+  // line spans 4 ns / FCW at every corner for FCW within half a unit of N.
+  // The tt line is the longest of the three, and tt keeps band 2 at N = 17
+  // and 18 and band 5 at N = 22 and 23, where it takes a shorter range than
+  // the slow and fast parts on either side.
   function automatic logic [1:0] range_for(input logic [4:0] n, input logic [2:0] band_kept);
-    logic [2:0] typical_low_band;
-    logic [1:0] typical_range;
-    logic [1:0] fast_range;
     case (n)
-      5'd16:   begin typical_low_band = 3'd1; typical_range = 2'd2; fast_range = 2'd3; end
-      5'd17:   begin typical_low_band = 3'd1; typical_range = 2'd1; fast_range = 2'd2; end
-      5'd18:   begin typical_low_band = 3'd2; typical_range = 2'd1; fast_range = 2'd2; end
-      5'd19:   begin typical_low_band = 3'd2; typical_range = 2'd1; fast_range = 2'd2; end
-      5'd20:   begin typical_low_band = 3'd3; typical_range = 2'd1; fast_range = 2'd1; end
-      5'd21:   begin typical_low_band = 3'd4; typical_range = 2'd1; fast_range = 2'd1; end
-      5'd22:   begin typical_low_band = 3'd4; typical_range = 2'd0; fast_range = 2'd1; end
-      5'd23:   begin typical_low_band = 3'd5; typical_range = 2'd0; fast_range = 2'd1; end
-      default: begin typical_low_band = 3'd5; typical_range = 2'd0; fast_range = 2'd1; end
+      5'd16:        return 2'd2;
+      5'd17:        return band_kept == 3'd2 ? 2'd1 : 2'd2;
+      5'd18:        return band_kept == 3'd2 || band_kept == 3'd3 ? 2'd1 : 2'd2;
+      5'd19, 5'd20,
+      5'd21:        return 2'd1;
+      5'd22:        return band_kept == 3'd5 ? 2'd0 : 2'd1;
+      5'd23:        return band_kept == 3'd5 || band_kept == 3'd7 ? 2'd0 : 2'd1;
+      default:      return 2'd0;
     endcase
-    return band_kept < typical_low_band ? fast_range : typical_range;
   endfunction
 
   function automatic search_regs_t search_end(input search_regs_t regs, input logic [2:0] band_value,
@@ -168,8 +162,10 @@ module pll_band_search
       q <= d;
   end
 
+  // The range crosses into ckfb unsynchronised. It is a flop that holds from
+  // search_done on, and the gain loop loads it only until the acquire sync rises.
   assign band         = now.band;
-  assign range        = now.range;
+  assign range        = q.range;
   assign search_count = now.search_count;
 
 endmodule

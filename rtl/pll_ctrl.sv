@@ -63,6 +63,7 @@ module pll_ctrl
   logic [11:0] ckpre_now;
   logic        ack;
   logic        lock_seen;
+  logic        converged_seen;
   logic        view_load;
   logic [13:0] view_word;
   logic [15:0] mon_sum;
@@ -81,6 +82,7 @@ module pll_ctrl
   logic        lms_early;
   logic        lms_window;
   logic        lock_q;
+  logic        gain_converged;
 
   pll_strap_load strap_load (
     .ckref    (ckref),
@@ -118,6 +120,7 @@ module pll_ctrl
     .band           (band),
     .search_count   (search_count),
     .lock           (lock_seen),
+    .converged      (converged_seen),
     .mon_flag       (mon_flag),
     .mon_sum        (mon_sum)
   );
@@ -177,6 +180,7 @@ module pll_ctrl
     .rst_n        (rst_n),
     .fb_ack       (fb_ack),
     .lock_q       (lock_q),
+    .converged_q  (gain_converged),
     .view_range   (dcdl_range),
     .view_gain    (dcdl_gain),
     .view_skew    (skew),
@@ -184,6 +188,7 @@ module pll_ctrl
     .ckpre_now    (ckpre_now),
     .ack          (ack),
     .lock         (lock_seen),
+    .converged    (converged_seen),
     .view_load    (view_load),
     .view_word    (view_word)
   );
@@ -257,7 +262,8 @@ module pll_ctrl
     .lms_window (lms_window),
     .gain       (dcdl_gain),
     .range      (dcdl_range),
-    .cal_fail   (cal_fail)
+    .cal_fail   (cal_fail),
+    .converged  (gain_converged)
   );
 
   pll_offset_loop offset_loop (

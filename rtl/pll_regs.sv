@@ -34,6 +34,7 @@ module pll_regs
   input  logic [2:0]  band,
   input  logic [11:0] search_count,
   input  logic        lock,
+  input  logic        converged,
   input  logic        mon_flag,
   input  logic [15:0] mon_sum
 );
@@ -97,7 +98,7 @@ module pll_regs
       ADDR_FCW_LOW:      cfg_rdata = now.staged_low;
       ADDR_FCW_HIGH:     cfg_rdata = {7'd0, now.staged_high};
       ADDR_CONTROL:      cfg_rdata = {13'd0, now.hold_gain, now.hold_offset, now.dither_en};
-      ADDR_STATUS:       cfg_rdata = {3'd0, now.view_range, band, seq,
+      ADDR_STATUS:       cfg_rdata = {2'd0, converged, now.view_range, band, seq,
                                       now.commit_wanted | commit_pending, now.fcw_refused,
                                       mon_flag, now.view_cal_fail, lock};
       ADDR_CAL:          cfg_rdata = {3'd0, now.view_skew, 2'd0, now.view_gain};

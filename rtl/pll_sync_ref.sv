@@ -6,6 +6,7 @@ module pll_sync_ref (
 
   input  logic        fb_ack,
   input  logic        lock_q,
+  input  logic        converged_q,
   input  logic [1:0]  view_range,
   input  logic [5:0]  view_gain,
   input  logic [4:0]  view_skew,
@@ -14,6 +15,7 @@ module pll_sync_ref (
   output logic [11:0] ckpre_now,
   output logic        ack,
   output logic        lock,
+  output logic        converged,
   output logic        view_load,
   output logic [13:0] view_word
 );
@@ -66,6 +68,7 @@ module pll_sync_ref (
   logic [11:0] pre_sync1, pre_sync2;
   logic [1:0]  ack_sync;
   logic [1:0]  lock_sync;
+  logic [1:0]  converged_sync;
   logic [1:0]  view_sync;
   logic        view_seen;
 
@@ -76,6 +79,7 @@ module pll_sync_ref (
       ckpre_now <= 12'd0;
       ack_sync  <= 2'b00;
       lock_sync <= 2'b00;
+      converged_sync <= 2'b00;
       view_sync <= 2'b00;
       view_seen <= 1'b0;
     end else begin
@@ -84,6 +88,7 @@ module pll_sync_ref (
       ckpre_now <= gray_to_binary(pre_sync2);
       ack_sync  <= {ack_sync[0], fb_ack};
       lock_sync <= {lock_sync[0], lock_q};
+      converged_sync <= {converged_sync[0], converged_q};
       view_sync <= {view_sync[0], view_toggle};
       view_seen <= view_sync[1];
     end
@@ -91,6 +96,7 @@ module pll_sync_ref (
 
   assign ack       = ack_sync[1];
   assign lock      = lock_sync[1];
+  assign converged = converged_sync[1];
   assign view_load = view_sync[1] != view_seen;
 
 endmodule

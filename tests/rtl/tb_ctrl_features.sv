@@ -340,11 +340,11 @@ module tb_ctrl_features;
     if (PART == 0 || PART == 1) begin
       // bands 3.72 GHz x 1.1^b at vmid
       search_case("search 20.4375", 20.4375, 1.0, 3, 1);
-      search_case("search 21.5", 21.5, 1.0, 4, 0);
+      search_case("search 21.5", 21.5, 1.0, 4, 1);
       search_case("search 16.0", 16.0, 1.0, 1, 2);
       search_case("search 24.0", 24.0, 1.0, 5, 0);
-      search_case("search 24.0, fast part", 24.0, 1.15, 4, 1);
-      search_case("search 16.0, every band fast", 16.0, 1.5, 0, 3);
+      search_case("search 24.0, fast part", 24.0, 1.15, 4, 0);
+      search_case("search 16.0, every band fast", 16.0, 1.5, 0, 2);
       search_case("search 24.0, every band slow", 24.0, 0.5, 7, 0);
     end
     if (PART == 0 || PART == 2)
