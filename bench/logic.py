@@ -185,6 +185,28 @@ def hold_case(params, folder, fcw):
     return f"locked after {1e6 * (locked[1] - run.first('release')[1]):.1f} us, gain held at {model.MID_GAIN}"
 
 
+def cold_whole_case(params, folder, fcw):
+    """A cold start at a whole-number FCW keeps the gain at mid-code and the range the rule picked."""
+    name = folder.name
+    run = cold_run(params, folder, fcw, [f"until lock {LOCK_LIMIT}", "cycles 24576", "finish"])
+    locked = locked_at(run, fcw, name)
+    cycles = run.cycles
+    after = cycles["instant"] > locked[1]
+    check(not cycles["cal_fail"].any(), f"{name}: cal_fail set")
+    check(cycles["lock"][after][-1] == 1, f"{name}: lock lost")
+    gains, ranges = cycles["gain"][after], cycles["range"][after]
+    check(gains.min() == gains.max() == model.MID_GAIN,
+          f"{name}: gain moved ({gains.min():.0f} to {gains.max():.0f}) at a whole-number FCW")
+    band = model.choose_band(params, fcw * params["f_ref_hz"])
+    picked = model.range_rule(fcw, band)
+    check(ranges.min() == ranges.max() == picked,
+          f"{name}: range {ranges.min():.0f} to {ranges.max():.0f}, the rule picks {picked} for band {band}")
+    check(not np.any((status_words(run, locked[1]) >> 13) & 1), f"{name}: STATUS reports a converged gain")
+    end = int(cycles["cycle"][-1])
+    check_frequency(run, fcw, end - 4096, end, name)
+    return f"gain held at {model.MID_GAIN}, range {picked} (band {band}), lock held, no cal_fail"
+
+
 def commit_locked_case(params, folder):
     name = folder.name
     first, second = 20.4375, 21.3
@@ -273,6 +295,7 @@ CASES = [
     ("offset_minus_10ps", lambda p, f: lms_case(p, f, 20 + 1 / 64, "mid", offset_s=-10e-12)),
     ("monitor_mid_window", monitor_case),
     ("cal_fail", cal_fail_case),
+    ("cold_whole_22", lambda p, f: cold_whole_case(p, f, 22.0)),
 ]
 
 

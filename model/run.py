@@ -850,12 +850,13 @@ NEAR_WHOLE_FCWS = ((20 + 2 ** -10, "1_1024"), (20.001, "20p001"), (22 - 2 ** -9,
 
 
 def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, settle_cycles=1024,
-                    converge_cycles=81920, window_cycles=16384, noise=1.0, **_):
+                    converge_cycles=81920, window_cycles=16384, spare_cycles=24576, noise=1.0, **_):
     """Largest spur over FCWs near a whole number, after the gain loop reports convergence.
 
-    The spurs lie at multiples of the FCW's distance from the nearest whole number times the
-    reference, read through the window at their own frequencies, since 20.001 is not a whole
-    number of cycles in any window.
+    The window opens at the first cycle after converge_cycles at which STATUS reports a converged
+    gain, and the run holds spare_cycles more for it. The spurs lie at multiples of the FCW's
+    distance from the nearest whole number times the reference, read through the window at their
+    own frequencies, since 20.001 is not a whole number of cycles in any window.
     """
     figures = {}
     worst = -math.inf
@@ -866,19 +867,23 @@ def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, s
         first_edge, release, _ = aligned_start(params, preset, place, 0.0, seed, noise)
         script = preset + [f"watch {STATUS}", f"reference {first_edge:.6e}", f"release {release:.6e}",
                            f"cycles {settle_cycles}", f"write {CONTROL} 0",
-                           f"cycles {converge_cycles + window_cycles}", "finish"]
+                           f"cycles {converge_cycles + window_cycles + spare_cycles}", "finish"]
         run = simulate(params, script, place, seed, noise)
         cpu += run.cpu_s
         log = run.cycles
-        stop = int(log["cycle"][-1])
-        start = stop - window_cycles
+        written = run.first("write", value=f"{CONTROL} 0")
+        if written is None:
+            raise ModelError("the calibration loops were not released")
+        last = int(log["cycle"][-1])
+        watched = (log["watch"] == STATUS) & (log["cycle"] >= written[0] + converge_cycles) & (
+            log["cycle"] < last - window_cycles)
+        reported = np.flatnonzero(watched & ((log["rdata"].astype(int) >> 13) & 1 == 1))
+        if reported.size == 0:
+            raise ModelError(f"spur_whole at FCW {fcw:.6f}: the gain loop did not report convergence within "
+                             f"{converge_cycles + spare_cycles} cycles of release")
+        start = int(log["cycle"][reported[0]]) + 1
+        stop = start + window_cycles
         window = (log["cycle"] >= start) & (log["cycle"] < stop)
-        opening = np.flatnonzero(log["cycle"] == start - 1)
-        if opening.size != 1 or log["watch"][opening[0]] != STATUS:
-            raise ModelError(f"spur_whole at FCW {fcw:.6f}: STATUS was not read when the window opened")
-        if not (int(log["rdata"][opening[0]]) >> 13) & 1:
-            raise ModelError(f"spur_whole at FCW {fcw:.6f}: the gain loop did not report convergence "
-                             f"before the window (gain {log['gain'][opening[0]]:.0f})")
         if log["cal_fail"][window].any():
             raise ModelError(f"spur_whole at FCW {fcw:.6f}: cal_fail was set")
         ranges = log["range"][window]
@@ -896,6 +901,7 @@ def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, s
         figures[f"near_whole_gain_{tag}"] = float(log["gain"][window].mean())
         figures[f"near_whole_trim_{tag}"] = trim
         figures[f"near_whole_range_{tag}"] = int(ranges[0])
+        figures[f"near_whole_converged_cycle_{tag}"] = start - 1 - written[0]
     figures["spur_near_whole_dbc"] = worst
     figures["cpu_s"] = cpu
     return figures

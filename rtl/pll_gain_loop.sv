@@ -34,14 +34,22 @@ module pll_gain_loop (
   localparam int ACTIVE_SPREAD  = 8;
 
   // The gain has converged when its code spans no more than CONVERGED_SPAN
-  // over a window of CONVERGED_WINDOW edges in which the loop ran throughout.
+  // and ends within a code of where it began, over a window of
+  // CONVERGED_WINDOW edges in which the loop ran throughout.
   localparam int CONVERGED_WINDOW = 8192;
   localparam int CONVERGED_SPAN   = 3;
 
   // A wrap of r' also votes, weighted by the edges since the last wrap over
   // 2^WRAP_SHIFT, so that a slow ramp moves the gain as fast as a busy residue.
+  // It votes only when the decision changes across the wrap, because the
+  // loop's lag on the ramp holds the edges before a wrap off centre.
   localparam int WRAP_SHIFT = 3;
   localparam int WRAP_GAP_MAX = 1023;
+
+  // Once r' goes SLOW_GAP edges or more between wraps, the loop follows its
+  // ramp and the decisions between wraps carry no gradient, only noise and
+  // bias. The centre vote then stops and the wraps alone move the gain.
+  localparam int SLOW_GAP = 128;
 
   // 6 code bits over 8 fraction bits
   localparam int GAIN_BITS = 14;
@@ -69,11 +77,13 @@ module pll_gain_loop (
     logic        range_lengthened;
     logic        cal_fail;
     logic [9:0]  wrap_gap;
+    logic        residue_slow;
     logic [5:0]  residue_low;
     logic [5:0]  residue_high;
     logic [7:0]  window_edges;
     logic        active;
     logic [12:0] converged_edges;
+    logic [5:0]  gain_first;
     logic [5:0]  gain_low;
     logic [5:0]  gain_high;
     logic        window_held;
@@ -88,6 +98,7 @@ module pll_gain_loop (
     strap.range = strap_range;
     strap.residue_low  = strap_code;
     strap.residue_high = strap_code;
+    strap.gain_first  = strap_gain;
     strap.gain_low    = strap_gain;
     strap.gain_high   = strap_gain;
     strap.window_held = 1'b1;
@@ -101,18 +112,21 @@ module pll_gain_loop (
   logic [5:0] code_hist1;
   logic [5:0] lms_code;
   logic [5:0] lms_code_last;
+  logic       lms_early_last;
 
   always_ff @(posedge ckfb or negedge rst_n) begin
     if (!rst_n) begin
       code_hist1    <= 6'd0;
       lms_code      <= 6'd0;
       lms_code_last <= 6'd0;
+      lms_early_last <= 1'b0;
       lms_early     <= 1'b0;
       lms_window    <= 1'b0;
     end else begin
       code_hist1    <= code;
       lms_code      <= code_hist1;
       lms_code_last <= lms_code;
+      lms_early_last <= lms_early;
       lms_early     <= early;
       lms_window    <= in_window;
     end
@@ -130,8 +144,9 @@ module pll_gain_loop (
   logic        wrapped;
   logic        wrapped_up;
   logic        wrap_gain_up;
-  logic [6:0]  wrap_weight;
-  logic signed [8:0]  gain_step;
+  logic [7:0]  wrap_weight;
+  logic        centre_vote;
+  logic signed [9:0]  gain_step;
   logic signed [15:0] gain_sum;
   logic        gain_rail;
   logic        range_up;
@@ -151,8 +166,9 @@ module pll_gain_loop (
   assign wrapped      = residue_step >= 7'sd32 || residue_step <= -7'sd32;
   assign wrapped_up   = lms_code > lms_code_last;
   assign wrap_gain_up = (fb_late == wrapped_up) != SIGN_GAIN_LENGTHENS;
-  assign wrap_weight  = wrapped ? 7'(now.wrap_gap >> WRAP_SHIFT) : 7'd0;
-  assign gain_step    = (gain_up ? 9'sd1 : -9'sd1) +
+  assign wrap_weight  = wrapped && lms_early != lms_early_last ? 8'(now.wrap_gap >> WRAP_SHIFT) : 8'd0;
+  assign centre_vote  = !now.residue_slow && now.wrap_gap < 10'(SLOW_GAP);
+  assign gain_step    = (!centre_vote ? 10'sd0 : gain_up ? 10'sd1 : -10'sd1) +
                         (wrap_gain_up ? $signed({2'b0, wrap_weight}) : -$signed({2'b0, wrap_weight}));
   assign gain_sum     = $signed({2'b0, now.gain}) + 16'(gain_step);
   assign gain_rail    = gain_sum < 0 || gain_sum > $signed({2'b0, {GAIN_BITS{1'b1}}});
@@ -177,11 +193,13 @@ module pll_gain_loop (
       d.range_lengthened = 1'b0;
       d.cal_fail         = 1'b0;
       d.wrap_gap         = 10'd0;
+      d.residue_slow     = 1'b0;
       d.residue_low      = lms_code;
       d.residue_high     = lms_code;
       d.window_edges     = 8'd0;
       d.active           = 1'b0;
       d.converged_edges  = 13'd0;
+      d.gain_first       = 6'd32;
       d.gain_low         = 6'd32;
       d.gain_high        = 6'd32;
       d.window_held      = 1'b1;
@@ -199,10 +217,14 @@ module pll_gain_loop (
         d.residue_high = lms_code;
       end
 
-      if (wrapped)
-        d.wrap_gap = 10'd0;
+      if (wrapped) begin
+        d.wrap_gap     = 10'd0;
+        d.residue_slow = now.wrap_gap >= 10'(SLOW_GAP);
+      end
       else if (now.wrap_gap != 10'(WRAP_GAP_MAX))
         d.wrap_gap = now.wrap_gap + 10'd1;
+      if (!wrapped && now.wrap_gap >= 10'(SLOW_GAP))
+        d.residue_slow = 1'b1;
 
       if (gain_run) begin
         if (!gain_rail) begin
@@ -227,7 +249,9 @@ module pll_gain_loop (
       if (!gain_run)
         d.window_held = 1'b1;
       if (now.converged_edges == 13'(CONVERGED_WINDOW - 1)) begin
-        d.converged   = !d.window_held && d.gain_high - d.gain_low <= 6'(CONVERGED_SPAN);
+        d.converged   = !d.window_held && d.gain_high - d.gain_low <= 6'(CONVERGED_SPAN) &&
+                        gain_code - now.gain_first + 6'd1 <= 6'd2;
+        d.gain_first  = gain_code;
         d.gain_low    = gain_code;
         d.gain_high   = gain_code;
         d.window_held = !gain_run;
