@@ -21,6 +21,14 @@ ROWS = {
     "cold_start": ("cold_start_us",),
 }
 
+# cold starts through LMS convergence, and spurs near a whole-number FCW (design review, findings 22 and 24)
+ROWS["cold_converge"] = ("cold_converge_failures",) + tuple(
+    f"cold_converge_{figure}_{model.fcw_tag(fcw)}" for fcw in (16.3, 18.2, 20.4375, 22.3, 23.7)
+    for figure in ("range", "gain", "trim", "error_pct"))
+ROWS["spur_whole"] = ("spur_near_whole_dbc",) + tuple(
+    f"{figure}_{tag}" for _, tag in model.NEAR_WHOLE_FCWS
+    for figure in ("spur_near_whole_dbc", "near_whole_gain", "near_whole_trim", "near_whole_range"))
+
 
 def budget_noise(corner, params):
     """The noise budget at the corner, and the model's seeded noise sized from it."""
@@ -67,6 +75,8 @@ def main():
             raise model.ModelError(f"case {test} gave no " + ", ".join(missing))
         for name in names:
             print(f"{name} = {float(outcome[name]):.6g}", flush=True)
+        if test in ("cold_converge", "spur_whole"):
+            print(f"{test}_cpu_s = {outcome['cpu_s']:.2f}", flush=True)
         if test == "spur_7_16":
             # the budget's own FCW, with both calibration loops converged
             jitter = outcome["spur_7_16_jitter_ps"]

@@ -187,8 +187,8 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 22
      - The delay line's range rule was typed from tt and picks a range that cannot span one period at ss.
      - high
-     - Not built yet.
-     - Not built yet.
+     - The range rule is taken from the delay-line and band tables of tt, ss and ff. At a rail the gain loop steps the range toward it and restarts the gain at the same full scale in the new range, never against an earlier step, and sets cal_fail when no range is left.
+     - Bench ``model``: the project's row cold_start_converge at every corner. Bench ``logic``: cal_fail. ``tests/test_rtl.py``: the band-search and range-step cases of ``tb_ctrl_features``.
    * - 23
      - The pump turned its sources off while disabled, so the comparison that turns it on carried 0.2 to 1.3 fC beyond its phase error.
      - medium
@@ -197,8 +197,8 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 24
      - Near a whole-number FCW the gain loop does not converge, and nothing reports it.
      - high
-     - Not built yet.
-     - Not built yet.
+     - A fixed centre in place of the running mean, votes at the residue's wraps weighted by the edges between them, and STATUS[13] for a converged gain.
+     - Bench ``model``: the project's row spur_near_whole at every corner, which still misses (``signoff/pending``).
    * - 25
      - The model's skew trim spans 16 ps either side of mid, less than the loop's static phase plus mismatch.
      - medium
@@ -258,7 +258,7 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
 Review of the circuit as drawn and the noise budget
 ---------------------------------------------------
 
-The landings of the circuit as drawn and of the noise budget were read with a clean-clone rerun of the sign-off run, runs of bench pfd, ``make loop`` at tt and ss, model runs near whole-number FCWs, and a reading that hunted faults in the next steps. Findings 33 to 40 continue the numbering. Those of the logic, the skew trim and the layout (36, 38 and 40) are not built yet.
+The landings of the circuit as drawn and of the noise budget were read with a clean-clone rerun of the sign-off run, runs of bench pfd, ``make loop`` at tt and ss, model runs near whole-number FCWs, and a reading that hunted faults in the next steps. Findings 33 to 40 continue the numbering. Those of the logic and the layout (36 and 40) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -284,6 +284,11 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
      - high
      - The whole specification's run is capped at 170 CPU minutes on the machine that measured 130.5, and each landing brings savings before it adds a bench. This one shortened the whole-loop runs' tails, replaced a whole loop's first dry run with a 5 ps run for the quiet supply's operating point, refined the start voltage on the curve's local slope, and ran bench ``tie``'s ripple deck at the default reltol. The next put the impulse sensitivity's kicks into two runs of ten slots against one reference, about 3 CPU minutes over the run, and its run of commit 5168a48 took 204.9 CPU minutes on a machine running 10 to 18 % slower than for the 180.9 of commit 5cdaf43, about 100 minutes on 2 cores, so the next bench needs savings first.
      - The README's CPU table at every landing, with the run's total and its 2-core estimate.
+   * - 38
+     - The cold-start convergence row included FCW 22, a whole number, where the gain holds at mid-code by design and the 2 % test fails on a healthy part.
+     - medium
+     - The row takes FCW 22.3 in place of 22, and a whole-number FCW is judged by the hold.
+     - Bench ``model``: the project's row cold_start_converge at every corner. Bench ``logic``: cold_whole_22 (gain at mid-code, range as the rule picked, lock held, no cal_fail) and whole_fcw_20.
    * - 39
      - The replica amplifier's input noise reaches the tail unchanged by the replica's share of the current, so that share alone cannot bring the bias line below the ring's.
      - medium

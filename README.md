@@ -315,11 +315,31 @@ model_error_pct compares bench loop's settling run with the model started from t
 | `pll_sync_fb` | `rtl/pll_sync_fb.sv` | ckfb | synchronisers into ckfb, the ckfb copy of the FCW, the run and track enables |
 | `pll_dsm2` | `rtl/pll_dsm2.sv` | ckfb | second-order error-feedback modulator with LFSR dither |
 | `pll_acc1` | `rtl/pll_acc1.sv` | ckfb | first-order accumulator, giving the MMD ratio and the DCDL code |
-| `pll_gain_loop` | `rtl/pll_gain_loop.sv` | ckfb | decision and residue registers, gain LMS, range step and cal_fail |
+| `pll_gain_loop` | `rtl/pll_gain_loop.sv` | ckfb | decision and residue registers, gain LMS, range steps, cal_fail and the converged bit |
 | `pll_offset_loop` | `rtl/pll_offset_loop.sv` | ckfb | skew trim of the BBPD |
 | `pll_lock_detect` | `rtl/pll_lock_detect.sv` | ckfb | lock from consecutive in-window decisions |
 
-Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 14-bit accumulator whose top 5 bits are the skew trim, so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC, by gain -= sign(e) x sign(r' - m), where r' is the residue of the decision's own edge and m its running mean. It holds while fewer than 32 of the last 256 residues lie 8 codes or more from the mean, as at a whole-number FCW. A DAC rail steps the range once toward it and recentres the gain, and a second rail sets cal_fail. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
+Band search counts ckpre over 128 reference cycles (FCW x 16 expected), after 8 cycles of settling at each band. Three binary steps find the bracketing bands and a fourth count measures the upper one, and the nearer is kept. The offset loop adds the registered BBPD decision minus one half into a 14-bit accumulator whose top 5 bits are the skew trim, so the decision threshold follows the loop's lock phase. The gain LMS moves a 14-bit accumulator, whose top 6 bits drive the delay line's DAC. It is described below. Lock is 512 consecutive in-window decisions, and 4 misses in a row or a monitor flag clear it. The monitor compares the ckpre count of the last 8 sub-windows of 512 reference cycles with FCW x 512 after each sub-window and flags an error above 0.3 %.
+
+Band search picks the delay line's range from N (the FCW rounded to a whole number) and the band it keeps. The rule is taken from the delay-line and band tables of tt, ss and ff (sign-off run of commit 8cc7ce1), so that the line spans one period for every FCW within half a unit of N with the gain at least 1.3 codes from its rails, and 8 codes or more in most places. The tt line is the longest of the three, so tt takes the shorter range where it keeps a band of its own.
+
+| N | 16 | 17 | 18 | 19 to 21 | 22 | 23 | 24 |
+|---|---|---|---|---|---|---|---|
+| range | 2 | 1 at band 2, else 2 | 1 at bands 2 and 3, else 2 | 1 | 0 at band 5, else 1 | 0 at bands 5 and 7, else 1 | 0 |
+
+| FCW | tt band, range, trim gain | ss band, range, trim gain | ff band, range, trim gain |
+|---|---|---|---|
+| 16.3 | 1, 2, 19.8 | 3, 2, 35.5 | 0, 2, 34.8 |
+| 18.2 | 2, 1, 40.0 | 4, 2, 12.2 | 1, 2, 12.5 |
+| 20.4375 | 4, 1, 19.1 | 5, 1, 32.6 | 3, 1, 33.8 |
+| 22.3 | 5, 0, 53.7 | 6, 1, 12.6 | 4, 1, 15.6 |
+| 23.7 | 5, 0, 43.3 | 7, 0, 53.4 | 4, 0, 56.5 |
+
+The gain update is gain -= sign(e) x sign(r' - 31.5) on every edge, with r' the residue of the decision's own edge. The centre is fixed, because a running mean lags a residue that ramps slowly near a whole-number FCW, and the offset loop already keeps the decisions unbiased. A wrap of r' (a jump of 32 codes or more between edges) also votes when the decision changes across it, weighted by the edges since the previous wrap over 8 (at most 127 of the accumulator's 256 steps a code), so a slow ramp still moves the gain. Once r' goes 128 edges or more between wraps, the loop follows the ramp and the decisions between wraps carry no gradient, so only the wraps vote. The loop holds while r' spans fewer than 8 codes over a window of 256 edges, as at a whole-number FCW and at 20 + 2^-20.
+
+At a DAC rail the range steps toward it and the gain restarts at the code of the new range whose full scale is the rail just left (11, 25 and 33 stepping up into ranges 1, 2 and 3, and 53, 42 and 35 stepping down into ranges 0, 1 and 2, which agree within 1.3 codes at every corner). The gain must then cross the whole overlap, 11 to 35 codes, before it could rail the other way, and the range never steps against an earlier step of the same acquisition, so it cannot hunt. A rail with no range left in that direction sets cal_fail.
+
+The gain has converged (STATUS[13]) when, over a window of 8192 ckfb edges in which the loop ran on every edge, its code spans no more than 3 codes and ends within one code of where it began. The bit is a ckfb flop with its own two-flop synchroniser into ckref. It reads 0 while the loop holds, so a whole-number FCW never reports a converged gain.
 
 The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and offset loops and the model include:
 
@@ -335,7 +355,7 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 | 0 | FCW_LOW | rw | staged fcw[15:0] |
 | 1 | FCW_HIGH | rw | staged fcw[24:16] in [8:0] |
 | 2 | CONTROL | rw | [0] dither, [1] hold offset loop, [2] hold gain loop, [3] commit (write 1) |
-| 3 | STATUS | r | [0] lock, [1] cal_fail, [2] mon_flag, [3] FCW refused, [4] commit pending, [7:5] sequencer state, [10:8] band, [12:11] range |
+| 3 | STATUS | r | [0] lock, [1] cal_fail, [2] mon_flag, [3] FCW refused, [4] commit pending, [7:5] sequencer state, [10:8] band, [12:11] range, [13] gain converged |
 | 4 | CAL | r | [5:0] gain, [12:8] skew |
 | 5 | MONITOR | r | ckpre count over the last 4,096 reference cycles (FCW x 512 expected) |
 | 6, 7 | RUN_FCW_LOW, RUN_FCW_HIGH | r | the running FCW |
@@ -343,7 +363,7 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 
 A commit moves the whole FCW into the ckfb domain by handshake and restarts band search. An FCW outside 16.0 to 24.0 is refused, with STATUS[3] set and the running FCW kept. The sequencer states are 0 idle, 1 bias settling, 2 band search, 3 acquisition and 4 tracking.
 
-The logic bench (`bench/logic.py`, bench `logic`) runs 13 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, and a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`).
+The logic bench (`bench/logic.py`, bench `logic`) runs 14 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`), and a cold start at FCW 22, where the gain must hold at mid-code and the range stay as the rule picked, with lock held and no cal_fail.
 
 ## Layout of the project
 
