@@ -116,19 +116,19 @@ module pll_gain_loop (
 
   always_ff @(posedge ckfb or negedge rst_n) begin
     if (!rst_n) begin
-      code_hist1    <= 6'd0;
-      lms_code      <= 6'd0;
-      lms_code_last <= 6'd0;
+      code_hist1     <= 6'd0;
+      lms_code       <= 6'd0;
+      lms_code_last  <= 6'd0;
       lms_early_last <= 1'b0;
-      lms_early     <= 1'b0;
-      lms_window    <= 1'b0;
+      lms_early      <= 1'b0;
+      lms_window     <= 1'b0;
     end else begin
-      code_hist1    <= code;
-      lms_code      <= code_hist1;
-      lms_code_last <= lms_code;
+      code_hist1     <= code;
+      lms_code       <= code_hist1;
+      lms_code_last  <= lms_code;
       lms_early_last <= lms_early;
-      lms_early     <= early;
-      lms_window    <= in_window;
+      lms_early      <= early;
+      lms_window     <= in_window;
     end
   end
 
