@@ -47,9 +47,18 @@ module pll_gain_loop (
   localparam int WRAP_GAP_MAX = 1023;
 
   // Once r' goes SLOW_GAP edges or more between wraps, the loop follows its
-  // ramp and the decisions between wraps carry no gradient, only noise and
-  // bias. The centre vote then stops and the wraps alone move the gain.
-  localparam int SLOW_GAP = 128;
+  // ramp, and the decisions carry the gain error only in the 20 to 30 edges
+  // after a wrap, before the loop responds and overshoots. The vote then
+  // takes sign(r' - s), with s a mean of r' over about as many edges, and
+  // only while r' lies SLOW_DEAD codes or more from s.
+  localparam int SLOW_GAP    = 256;
+  localparam int SLOW_SHIFT  = 4;
+  localparam int SLOW_DEAD   = 16;
+  localparam int SLOW_WEIGHT = 8;
+
+  // DSM2 flips r' back and forth across a wrap up to 6 times at 2^-10, so a
+  // slow residue is left only after SLOW_FLIPS wraps in a row come early.
+  localparam int SLOW_FLIPS  = 15;
 
   // 6 code bits over 8 fraction bits
   localparam int GAIN_BITS = 14;
@@ -78,6 +87,8 @@ module pll_gain_loop (
     logic        cal_fail;
     logic [9:0]  wrap_gap;
     logic        residue_slow;
+    logic [3:0]  residue_flips;
+    logic [9:0]  residue_short;
     logic [5:0]  residue_low;
     logic [5:0]  residue_high;
     logic [7:0]  window_edges;
@@ -97,6 +108,7 @@ module pll_gain_loop (
     strap.gain  = {strap_gain, 8'h80};
     strap.range = strap_range;
     strap.residue_low  = strap_code;
+    strap.residue_short = {strap_code, 4'd0};
     strap.residue_high = strap_code;
     strap.gain_first  = strap_gain;
     strap.gain_low    = strap_gain;
@@ -146,6 +158,10 @@ module pll_gain_loop (
   logic        wrap_gain_up;
   logic [7:0]  wrap_weight;
   logic        centre_vote;
+  logic signed [10:0] short_error;
+  logic        short_far;
+  logic        short_high;
+  logic        short_gain_up;
   logic signed [9:0]  gain_step;
   logic signed [15:0] gain_sum;
   logic        gain_rail;
@@ -166,9 +182,20 @@ module pll_gain_loop (
   assign wrapped      = residue_step >= 7'sd32 || residue_step <= -7'sd32;
   assign wrapped_up   = lms_code > lms_code_last;
   assign wrap_gain_up = (fb_late == wrapped_up) != SIGN_GAIN_LENGTHENS;
-  assign wrap_weight  = wrapped && lms_early != lms_early_last ? 8'(now.wrap_gap >> WRAP_SHIFT) : 8'd0;
   assign centre_vote  = !now.residue_slow && now.wrap_gap < 10'(SLOW_GAP);
-  assign gain_step    = (!centre_vote ? 10'sd0 : gain_up ? 10'sd1 : -10'sd1) +
+  assign wrap_weight  = wrapped && lms_early != lms_early_last && centre_vote ?
+                        8'(now.wrap_gap >> WRAP_SHIFT) : 8'd0;
+
+  // slow residue
+  assign short_error  = $signed({1'b0, lms_code, 4'd0}) - $signed({1'b0, now.residue_short});
+  assign short_far    = short_error >= $signed(11'(SLOW_DEAD * 16)) ||
+                        short_error <= -$signed(11'(SLOW_DEAD * 16));
+  assign short_high   = short_error > 0;
+  assign short_gain_up = (fb_late == short_high) != SIGN_GAIN_LENGTHENS;
+
+  assign gain_step    = (centre_vote ? (gain_up ? 10'sd1 : -10'sd1) :
+                         !now.residue_slow || !short_far ? 10'sd0 :
+                         short_gain_up ? 10'(SLOW_WEIGHT) : -10'(SLOW_WEIGHT)) +
                         (wrap_gain_up ? $signed({2'b0, wrap_weight}) : -$signed({2'b0, wrap_weight}));
   assign gain_sum     = $signed({2'b0, now.gain}) + 16'(gain_step);
   assign gain_rail    = gain_sum < 0 || gain_sum > $signed({2'b0, {GAIN_BITS{1'b1}}});
@@ -194,6 +221,8 @@ module pll_gain_loop (
       d.cal_fail         = 1'b0;
       d.wrap_gap         = 10'd0;
       d.residue_slow     = 1'b0;
+      d.residue_flips    = 4'd0;
+      d.residue_short    = {lms_code, 4'd0};
       d.residue_low      = lms_code;
       d.residue_high     = lms_code;
       d.window_edges     = 8'd0;
@@ -217,14 +246,20 @@ module pll_gain_loop (
         d.residue_high = lms_code;
       end
 
-      if (wrapped) begin
-        d.wrap_gap     = 10'd0;
-        d.residue_slow = now.wrap_gap >= 10'(SLOW_GAP);
-      end
-      else if (now.wrap_gap != 10'(WRAP_GAP_MAX))
+      // wraps and the slow residue
+      d.residue_short = now.residue_short + 10'(short_error >>> SLOW_SHIFT);
+      if (!wrapped && now.wrap_gap != 10'(WRAP_GAP_MAX))
         d.wrap_gap = now.wrap_gap + 10'd1;
-      if (!wrapped && now.wrap_gap >= 10'(SLOW_GAP))
-        d.residue_slow = 1'b1;
+      if (wrapped)
+        d.wrap_gap = 10'd0;
+      if (now.wrap_gap >= 10'(SLOW_GAP)) begin
+        d.residue_slow  = 1'b1;
+        d.residue_flips = 4'd0;
+      end else if (wrapped && now.residue_flips != 4'(SLOW_FLIPS)) begin
+        d.residue_flips = now.residue_flips + 4'd1;
+      end else if (wrapped) begin
+        d.residue_slow  = 1'b0;
+      end
 
       if (gain_run) begin
         if (!gain_rail) begin
