@@ -39,10 +39,10 @@ module pll_gain_loop (
   localparam int CONVERGED_WINDOW = 8192;
   localparam int CONVERGED_SPAN   = 3;
 
-  // A wrap of r' also votes, weighted by the edges since the last wrap over
-  // 2^WRAP_SHIFT, so that a slow ramp moves the gain as fast as a busy residue.
-  // It votes only when the decision changes across the wrap, because the
-  // loop's lag on the ramp holds the edges before a wrap off centre.
+  // On a busy residue a wrap of r' also votes, weighted by the edges since
+  // the last wrap over 2^WRAP_SHIFT. It votes only when the decision changes
+  // across the wrap, because the loop's lag on a ramp holds the edges before
+  // a wrap off centre.
   localparam int WRAP_SHIFT = 3;
   localparam int WRAP_GAP_MAX = 1023;
 

@@ -335,7 +335,7 @@ Band search picks the delay line's range from N (the FCW rounded to a whole numb
 | 22.3 | 5, 0, 53.7 | 6, 1, 12.6 | 4, 1, 15.6 |
 | 23.7 | 5, 0, 43.3 | 7, 0, 53.4 | 4, 0, 56.5 |
 
-The gain update is gain -= sign(e) x sign(r' - 31.5) on every edge, with r' the residue of the decision's own edge. The centre is fixed, because a running mean lags a residue that ramps slowly near a whole-number FCW, and the offset loop already keeps the decisions unbiased. A wrap of r' (a jump of 32 codes or more between edges) also votes when the decision changes across it, weighted by the edges since the previous wrap over 8 (at most 127 of the accumulator's 256 steps a code), so a slow ramp still moves the gain. Once r' goes 128 edges or more between wraps, the loop follows the ramp and the decisions between wraps carry no gradient, so only the wraps vote. The loop holds while r' spans fewer than 8 codes over a window of 256 edges, as at a whole-number FCW and at 20 + 2^-20.
+The gain update is gain -= sign(e) x sign(r' - 31.5) on every edge, with r' the residue of the decision's own edge. The centre is fixed, because a running mean lags a residue that ramps slowly near a whole-number FCW, and the offset loop already keeps the decisions unbiased. A wrap of r' (a jump of 32 codes or more between edges) also votes when the decision changes across it, weighted by the edges since the previous wrap over 8. Once 256 edges pass without a wrap, the residue is slow. The loop then follows the ramp, and the decisions carry the gain error only in the 20 to 30 edges after a wrap, before the loop responds and overshoots, so a vote over every edge sums to nearly nothing. On a slow residue the update is therefore gain -= 8 x sign(e) x sign(r' - s), in steps of the accumulator's 256 a code, with s a mean of r' over 16 edges, and only on edges where r' lies 16 codes or more from s. DSM2 flips r' back and forth across a wrap up to 6 times at 20 + 2^-10, so the residue is no longer slow only after 15 wraps in a row come less than 256 edges apart. The loop holds while r' spans fewer than 8 codes over a window of 256 edges, as at a whole-number FCW and at 20 + 2^-20.
 
 At a DAC rail the range steps toward it and the gain restarts at the code of the new range whose full scale is the rail just left (11, 25 and 33 stepping up into ranges 1, 2 and 3, and 53, 42 and 35 stepping down into ranges 0, 1 and 2, which agree within 1.3 codes at every corner). The gain must then cross the whole overlap, 11 to 35 codes, before it could rail the other way, and the range never steps against an earlier step of the same acquisition, so it cannot hunt. A rail with no range left in that direction sets cal_fail.
 
