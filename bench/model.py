@@ -34,7 +34,8 @@ ROWS["cold_converge"] = ("cold_converge_failures",) + tuple(
     for figure in ("range", "gain", "trim", "error_pct"))
 ROWS["spur_whole"] = ("spur_near_whole_dbc",) + tuple(
     f"{figure}_{tag}" for _, tag in model.NEAR_WHOLE_FCWS
-    for figure in ("spur_near_whole_dbc", "near_whole_gain", "near_whole_trim", "near_whole_range"))
+    for figure in ("spur_near_whole_dbc", "near_whole_floor_dbc", "near_whole_gain", "near_whole_trim",
+                   "near_whole_range"))
 
 
 def budget_noise(corner, params):

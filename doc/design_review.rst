@@ -198,7 +198,7 @@ The logic, the model and their benches were read at their landing, with a clean-
      - Near a whole-number FCW the gain loop does not converge, and nothing reports it.
      - high
      - A fixed centre in place of the running mean on a busy residue, and on a slow one a vote on sign(r' - s) with s a 16-edge mean, taken only in the edges after a wrap. STATUS[13] reports a converged gain.
-     - Bench ``model``: the project's row spur_near_whole at every corner, which still misses at tt and ff on a 977 kHz tone that the gain loop does not set (``signoff/pending``).
+     - Bench ``model``: the project's row spur_near_whole at every corner, read over 65,536 cycles once STATUS[13] is set, and the noise beside its largest tone. Bench ``logic``: whole_fcw_20, fcw_20_plus_lsb and cold_whole_22 for the hold.
    * - 25
      - The model's skew trim spans 16 ps either side of mid, less than the loop's static phase plus mismatch.
      - medium

@@ -873,13 +873,16 @@ NEAR_WHOLE_FCWS = ((20 + 2 ** -10, "1_1024"), (20.001, "20p001"), (22 - 2 ** -9,
 
 
 def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, settle_cycles=1024,
-                    converge_cycles=81920, window_cycles=16384, spare_cycles=24576, noise=1.0, **_):
+                    converge_cycles=81920, window_cycles=65536, spare_cycles=24576, noise=1.0, **_):
     """Largest spur over FCWs near a whole number, after the gain loop reports convergence.
 
     The window opens at the first cycle after converge_cycles at which STATUS reports a converged
     gain, and the run holds spare_cycles more for it. The spurs lie at multiples of the FCW's
     distance from the nearest whole number times the reference, read through the window at their
-    own frequencies, since 20.001 is not a whole number of cycles in any window.
+    own frequencies, since 20.001 is not a whole number of cycles in any window. The window is 64
+    periods of the slowest tone, because near 1 MHz the oscillator's noise is barely suppressed by
+    the loop and a 16,384-cycle window read it as a tone of -34 dBc. The noise is read the same way
+    half a tone's spacing either side of the largest tone.
     """
     figures = {}
     worst = -math.inf
@@ -916,11 +919,16 @@ def case_spur_whole(params, folder, seed, fcws=NEAR_WHOLE_FCWS, gain=MID_GAIN, s
         word = fcw_word(fcw)
         offset = abs(word - round(word / (1 << FRACTION_BITS)) * (1 << FRACTION_BITS)) / (1 << FRACTION_BITS)
         tone = offset * params["f_ref_hz"]
-        level = max(spur_dbc(phase, params["f_ref_hz"], multiple * tone)
-                    for multiple in range(1, int(0.5 / offset) + 1) if multiple * tone < params["f_ref_hz"] / 2)
+        multiples = [multiple for multiple in range(1, int(0.5 / offset) + 1)
+                     if (multiple + 0.5) * tone < params["f_ref_hz"] / 2]
+        levels = {multiple: spur_dbc(phase, params["f_ref_hz"], multiple * tone) for multiple in multiples}
+        largest = max(levels, key=levels.get)
+        level = levels[largest]
+        floor = max(spur_dbc(phase, params["f_ref_hz"], (largest + side) * tone) for side in (-0.5, 0.5))
         worst = max(worst, level)
         _, trim = trim_line(params, 1 / (fcw * params["f_ref_hz"]))
         figures[f"spur_near_whole_dbc_{tag}"] = level
+        figures[f"near_whole_floor_dbc_{tag}"] = floor
         figures[f"near_whole_gain_{tag}"] = float(log["gain"][window].mean())
         figures[f"near_whole_trim_{tag}"] = trim
         figures[f"near_whole_range_{tag}"] = int(ranges[0])
