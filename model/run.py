@@ -592,10 +592,13 @@ def case_spur(params, folder, seed, fcw, denominator, name, gain=MID_GAIN, settl
     # the sign-sign LMS dithers by about a code under the budget's jitter, so convergence is judged
     # on the means of the window's halves and of the window before it
     drift = max(abs(halves[0].mean() - halves[1].mean()), abs(gains.mean() - run.cycles["gain"][before].mean()))
-    if gains.max() - gains.min() > 3 or drift > 1.0:
+    railed = skews.min() <= 0 or skews.max() >= SKEW_CODES - 1
+    # a run that counts a railed skew as its failure gives its figures even when the rail keeps the
+    # gain from settling
+    if (gains.max() - gains.min() > 3 or drift > 1.0) and (rail_fails or not railed):
         raise ModelError(f"{name}: the gain did not converge (codes {gains.min():.0f} to {gains.max():.0f} "
                          f"over the last {window_cycles} cycles, drift {drift:.2f} codes)")
-    if rail_fails and (skews.min() <= 0 or skews.max() >= SKEW_CODES - 1):
+    if rail_fails and railed:
         raise ModelError(f"{name}: the skew trim sits at its rail ({skews.min():.0f} to {skews.max():.0f})")
     if run.cycles["cal_fail"][window].any():
         raise ModelError(f"{name}: cal_fail was set")
