@@ -382,11 +382,11 @@ A commit moves the whole FCW into the ckfb domain by a toggle handshake, and STA
 | 0.1 to 1 %, in tracking | ramps by 128 units of 2^-20 each ckfb edge | kept | held through the ramp and 256 edges after it | windows held restarted until the toggle is back |
 | beyond 1 %, or outside tracking | at the next modulator step | band search again (after bias settling when idle) | restarted at mid-code in acquisition | windows restarted |
 
-The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. Against the window that the characterisation measures (ckfb late by 103, 145 and 73 ps, early by 85, 125 and 59 ps at tt, ss and ff) the nearest approach after the -0.9 % commit leaves 15, 41 and 2.5 ps to the early edge (hand runs of case rate_change on the same parameters with the measured windows). Lock held, since it needs four misses in a row, but at ff the peak margin is thin; the mean lag there leaves about 25 ps, three times the noise's rms. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
+The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. Against the window that the characterisation measures (ckfb late by 103, 145 and 73 ps, early by 85, 125 and 59 ps at tt, ss and ff) the nearest approach after the -0.9 % commit leaves 15, 41 and 2.5 ps to the early edge (hand runs of case rate_change on the same parameters with the measured windows). Lock held, since it needs four misses in a row. At ff the peak margin is thin, while the mean lag there leaves about 25 ps, three times the noise's rms. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
 
 After a restart clkout is not usable until lock. Band search holds vctrl at vmid with the pump off and steps the oscillator through the bands that it probes, in four counts of 136 reference cycles (three when the third step keeps band 7). clkout then runs at each probed band's frequency at vmid, which lies between 3.4 GHz (band 0 at ss) and 8.7 GHz (band 7 at ff) in the sign-off run of commit 8cc7ce1. The loop acquires at the kept band with the gain and skew at mid-code, tracks after 256 reference cycles and sets lock after 512 in-window decisions. In the logic bench at commit 05f779d, a commit of +5 % from 20.4375 locked again 1,409 reference cycles (5.6 us) after it.
 
-The logic bench (`bench/logic.py`, bench `logic`) runs 19 self-checking cases around the model at the parameters typed from a tt run of bench model (`tests/cases/model_tt.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`), and commits in lock at 20.4375 of +2^-20, +0.05 %, +0.9 % and -0.9 %, which must hold lock with no monitor flag and reach 2e-4 of the target within 2,000 reference cycles, and of +5 %, which must lock again, and a cold start at FCW 22, where the gain must hold at mid-code and the range stay as the rule picked, with lock held and no cal_fail.
+The logic bench (`bench/logic.py`, bench `logic`) runs 19 self-checking cases around the model at the parameters of bench model at tt on commit 33bde4f (`tests/cases/model_tt.json`, copied whole from that run's `model_params.json`), and the Icarus reset test (`tests/rtl/tb_reset.sv`) checks every output bit for 64 cycles after reset. Its cases are the gain LMS at 20.4375 and 20+1/64 from mid-code and from a gain 8 % high (within 0.7 % of one period), FCW 20 and 20 + 2^-20 with no cal_fail, a commit while locked and one in band search, a refused FCW, the offset loop from +-10 ps, a mid-window monitor error, a line that cannot span one period, where cal_fail must be set (also `make model TEST=cal_fail`), and commits in lock at 20.4375 of +2^-20, +0.05 %, +0.9 % and -0.9 %, which must hold lock with no monitor flag and reach 2e-4 of the target within 2,000 reference cycles, and of +5 %, which must lock again, and a cold start at FCW 22, where the gain must hold at mid-code and the range stay as the rule picked, with lock held and no cal_fail.
 
 ## Layout of the project
 
