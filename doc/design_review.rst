@@ -282,7 +282,7 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 36
      - A fine rate change of 0.9 % applied as a step walks ckfb 36 ps a reference cycle, and the phase error peaks at 374 to 580 ps against a window of 60 to 99 ps, so lock is lost.
      - high
-     - A fine commit above 0.1 % ramps the FCW in ckfb by 128 units of 2^-20 an edge, 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges. The gain and offset loops hold through the ramp and 256 edges after it, and the monitor's windows restart when the ramp's toggle comes back to ckref. In the model at FCW 20.4375 (case rate_change at commit 05f779d, parameters of the sign-off run of commit 8cc7ce1) the loop lags the ramp by 40, 58 and 29 ps at tt, ss and ff, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. The characterisation now measures the window's edges on bench bbpd's circuit (ckfb late by 103, 145 and 73 ps and early by 85, 125 and 59 ps at tt, ss and ff), and the model's window flops use them. Against them the nearest approach after the -0.9 % commit leaves 15, 41 and 2.5 ps, and lock held at every corner.
+     - A fine commit above 0.1 % ramps the FCW in ckfb by 128 units of 2^-20 an edge, 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges. The gain and offset loops hold through the ramp and 256 edges after it, and the monitor's windows restart when the ramp's toggle comes back to ckref. In the model at FCW 20.4375 (case rate_change at commit 05f779d, parameters of the sign-off run of commit 8cc7ce1) the loop lags the ramp by 40, 58 and 29 ps at tt, ss and ff, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. The characterisation now measures the window's edges on bench bbpd's circuit (ckfb late by 103, 145 and 73 ps and early by 85, 125 and 59 ps at tt, ss and ff), and the model's window flops use them. Against them the nearest approach after the -0.9 % commit left 15.1, 40.8 and 1.9 ps in the sign-off run of commit 63c14cf, and lock held at every corner.
      - Bench ``model``: case rate_change prints the peak phase error after each commit and its margin to the nearer window edge, and the project's row rate_change_lock counts the commits after which lock fell, at every corner. Logic bench: cases rate_plus_0_9_pct and rate_minus_0_9_pct.
    * - 37
      - The run's CPU with every bench still to come would pass what a 2-core machine can fit in CI.

@@ -69,44 +69,64 @@ At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushi
 
 ### Model rows
 
-Bench `model` characterises its corner, measures the noise budget there (below, under Noise budget) and runs the real-number model around the real logic (below) with its noise sized from that budget. Its rows, from the sign-off run of commit 5168a48 in a clean clone, with the sign-off run of commit 896ad64, whose model carried the plan's noise, in brackets:
+Bench `model` characterises its corner, measures the noise budget there (below, under Noise budget) and runs the real-number model around the real logic (below) with its noise sized from that budget. Its rows, from the sign-off run of commit 63c14cf in a clean clone, with the sign-off run of commit 5168a48, before the logic's repairs, the 6-bit skew trim and the measured BBPD window, in brackets:
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.58 (2.41) | 4.15 (3.87) | 2.68 (2.47) |
-| peaking, dB | 2 or less | 0.82 (0.88) | 0.47 (0.49) | 1.04 (1.11) |
-| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -45.2 (-46.3) | -44.1 (-45.9) | -44.9 (-45.3) |
-| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -57.4 (-60.6) | -57.1 (-60.6) | -58.7 (-60.4) |
+| bandwidth, closed-loop -3 dB at FCW 20, MHz | 1.5 to 7.5 | 2.58 (2.58) | 4.15 (4.15) | 2.68 (2.68) |
+| peaking, dB | 2 or less | 0.82 (0.82) | 0.47 (0.47) | 1.04 (1.04) |
+| spur_1_64, largest fractional spur at FCW 20+1/64 after convergence, dBc | -35 or less | -45.2 (-45.2) | -44.5 (-44.1) | -46.1 (-44.9) |
+| spur_7_16, the same at FCW 20.4375, dBc | -35 or less | -57.4 (-57.4) | -57.1 (-57.1) | -58.7 (-58.7) |
 | monitor_accuracy, worst reading error at FCW 16.3, 20.4375, 23.7, % | 0.1 or less | 0.0073 (0.0073) | 0.0073 (0.0073) | 0.0073 (0.0073) |
 | monitor_flag, windows to flag a 0.5 % error applied mid-window | 1 or less | 0.69 (0.69) | 0.69 (0.69) | 0.69 (0.69) |
-| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 9.931 (9.931) | 10.515 (10.671) | 9.399 (9.403) |
-| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0011 (0.0034) | 0.0014 (0.0031) | 0.0008 (0.0048) |
-| model_noise, the model's integrated jitter over the budget's total, less one, % (project row) | 25 or less | 1.19 | 0.06 | 1.86 |
-| the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 4.003 | 4.340 | 3.643 |
+| cold_start (stretch), reset release to lock over 10 FCW values, us | 10 or less | 10.143 (9.931) | 10.267 (10.515) | 9.591 (9.399) |
+| pump_enable_charge, largest charge of the comparison that turns the pump on, beyond its phase error, at vctrl 0.22, 0.31 and 0.40 V, fC (project row) | 0.1 or less | 0.0011 (0.0011) | 0.0014 (0.0014) | 0.0008 (0.0008) |
+| model_noise, the model's integrated jitter over the budget's total, less one, % (project row) | 25 or less | 1.12 (1.19) | 0.06 (0.06) | 1.86 (1.86) |
+| rate_change_lock, fine commits of +2^-20, +0.05 %, +0.9 % and -0.9 % in lock after which lock fell or the monitor flagged (project row) | 0 | 0 | 0 | 0 |
+| offset_reach, runs with the BBPD's flip point moved by +-20 ps that rail the skew or miss the spur limit (project row) | 0 | 0 | 0 | 0 |
+| cold_start_converge, cold starts at FCW 16.3, 18.2, 20.4375, 22.3, 23.7 ending with cal_fail, a railed or moving gain, or a full scale over 2 % from one period (project row) | 0 | 0 | 0 | 0 |
+| spur_near_whole, largest spur at 20 + 2^-10, 20.001, 22 - 2^-9 and 20 + 1/128 after STATUS reports convergence, dBc (project row) | -35 or less | -37.9 | -35.6 | -38.2 |
+| the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 4.000 | 4.340 | 3.643 |
 | the noise budget's total at the same corner, ps | | 3.956 | 4.337 | 3.577 |
-| converged gain and skew codes at 20+1/64 | | 23, 19 | 35, 20 | 37, 18 |
-| converged gain and skew codes at 20.4375 | | 19, 20 | 32, 20 | 34, 19 |
+| converged gain and skew codes at 20+1/64 | | 23, 34 | 35, 35 | 37, 33 |
+| converged gain and skew codes at 20.4375 | | 19, 35 | 32, 34 | 34, 34 |
 | delay-line trim at FCW 20.4375, range and gain | | 1, 19 | 1, 33 | 1, 34 |
 | pump, effective up and down current at vctrl 0.22 V, uA | | 21.4, 21.4 | 24.9, 24.9 | 19.9, 19.8 |
 | pump, effective up and down current at vctrl 0.31 V, uA | | 21.2, 21.1 | 24.5, 24.4 | 19.6, 19.6 |
 | pump, effective up and down current at vctrl 0.40 V, uA | | 20.8, 20.7 | 23.5, 23.5 | 19.2, 19.1 |
 | pump, net charge at zero phase error at 0.31 V, fC |  | +0.013 | +0.022 | +0.005 |
 | BBPD flip point, ckfb minus ckref, ps |  | 2.59 | 3.38 | 2.11 |
+| BBPD window, ckfb late and early of ckref, ps |  | 102.7, 85.3 | 144.6, 125.4 | 72.7, 59.3 |
 | ring settling time constant after power-up, us |  | 0.48 | 0.78 | 0.38 |
 | ring frequency 1.0, 1.5, 2.0, 2.5 us after power-up, % of settled | | 87, 96, 99, 100 | 70, 87, 94, 98 | 96, 99, 100, 100 |
 | R1, C1, C2 fitted from the lf cell | | 3.50 kOhm, 160 pF, 2.00 pF | 4.02 kOhm, 184 pF, 2.30 pF | 2.98 kOhm, 136 pF, 1.70 pF |
 
+The skew codes are those of the 6-bit trim (mid-code 32, planned step 1.5 ps), in brackets' run those of the 5-bit trim (mid-code 16, 1 ps). The model's window flops now take the window that the characterisation measures in place of the plan's 100 ps, and lock after a cold start, 512 in-window decisions in a row, came 0.2 us later at tt and ff, where the window's early edge is nearer, and 0.25 us sooner at ss, where it is farther.
+
 The spur rows read 0.4 to 4 dB higher than with the plan's noise. At tt, the model on one characterisation gave -61.1 dBc at FCW 20.4375 with the plan's noise and -57.3 dBc with the budget's, which puts 7.5 ps on every feedback edge and 0.57 ps on every reference edge where the plan had 5.1 ps on each (hand runs of the model on the parameters of bench model at tt on commit 4c9f402). With seeds 2 and 3 in place of 1 the same run read -66.6 and -53.8 dBc, so a reading moves by several dB with the seed. Every row is still met with the noise in. Bench model and bench loop take the pump from one deck, the whole analog cell driven as in the loop.
 
-The project's row offset_reach (design review, finding 25) repeats the spur_7_16 run with the BBPD's flip point moved by +20 and by -20 ps, the loop's static phase plus 3 sigma of pump and flop mismatch. It counts the runs whose skew ends at a rail (0 or 63) or whose spur exceeds -35 dBc. The skew codes in the table above are those of the earlier 5-bit trim (mid-code 16, 1 ps step). On the parameters of the sign-off run of commit 8cc7ce1 with the skew step set to the trim's planned 1.5 ps, the 6-bit trim gave these figures (hand runs of `model/run.py` on commit 7c0a8ee, and on commit 38e574a for the 5-bit trim):
+The project's row offset_reach (design review, finding 25) repeats the spur_7_16 run with the BBPD's flip point moved by +20 and by -20 ps, the loop's static phase plus 3 sigma of pump and flop mismatch. It counts the runs whose skew ends at a rail (0 or 63) or whose spur exceeds -35 dBc. In the sign-off run of commit 63c14cf the skew settled at 48, 48 and 47 with the flip point moved +20 ps and at 21 at every corner with it moved -20 ps, against 35, 34 and 34 unmoved, and the spur read -57.4, -57.1 and -58.7 dBc both ways.
 
-| figure | tt | ss | ff |
+The project's row cold_start_converge (design review, findings 22 and 38) starts the loop cold at five FCWs and runs it through LMS convergence. In the same run every start ended in the range that the rule picks, with the gain within 1.6 codes of its trim:
+
+| FCW | tt range, gain (trim), full-scale error | ss | ff |
 |---|---|---|---|
-| offset_reach, runs that rail the skew or miss the spur limit | 0 | 0 | 0 |
-| skew code with the flip point moved +20 ps, -20 ps, not moved | 48, 21, 35 | 48, 21, 34 | 47, 21, 34 |
-| spur_7_16 with the flip point moved +20 ps, -20 ps, dBc | -57.4, -57.4 | -57.1, -57.1 | -58.7, -58.7 |
-| spur_1_64, dBc, 6-bit trim (5-bit trim) | -45.2 (-45.2) | -43.8 (-44.1) | -46.1 (-44.9) |
-| spur_7_16, dBc, 6-bit trim (5-bit trim) | -57.4 (-57.4) | -57.1 (-57.1) | -58.7 (-58.7) |
+| 16.3 | 2, 19.0 (19.8), -0.37 % | 2, 35.0 (35.5), -0.30 % | 2, 35.0 (34.8), +0.15 % |
+| 18.2 | 1, 40.7 (40.0), +0.47 % | 2, 13.0 (12.2), +0.38 % | 2, 13.2 (12.5), +0.32 % |
+| 20.4375 | 1, 18.6 (19.1), -0.24 % | 1, 32.0 (32.6), -0.33 % | 1, 33.9 (33.8), +0.06 % |
+| 22.3 | 0, 54.0 (53.7), +0.19 % | 1, 11.1 (12.6), -0.70 % | 1, 16.0 (15.6), +0.19 % |
+| 23.7 | 0, 43.0 (43.3), -0.17 % | 0, 52.4 (53.4), -0.50 % | 0, 57.0 (56.5), +0.29 % |
+
+The project's row spur_near_whole (design review, finding 24) reads the largest spur at four FCWs near a whole number over 65,536 cycles, once STATUS[13] reports a converged gain. The case prints the noise read half a tone's spacing either side of the largest tone, to show what each reading stands on. In the same run:
+
+| FCW | tt spur, noise beside it, dBc; gain (trim) | ss | ff |
+|---|---|---|---|
+| 20 + 2^-10 | -39.6, -46.8; 24.7 (23) | -42.7, -50.3; 36.9 (36) | -40.6, -47.3; 38.4 (38) |
+| 20.001 | -38.1, -40.2; 23.7 (23) | -40.7, -42.8; 36.3 (36) | -38.7, -41.2; 37.4 (38) |
+| 22 - 2^-9 | -44.9, -41.6; 56.8 (56) | -46.1, -42.7; 16.2 (16) | -45.4, -42.5; 19.1 (18) |
+| 20 + 1/128 | -37.9, -42.3; 23.9 (23) | -35.6, -46.0; 36.9 (36) | -38.2, -44.1; 38.2 (37) |
+
+At 20.001 and 22 - 2^-9 the reading lies within 2 to 3 dB of the noise beside it, or below it, so there the figure bounds the spur rather than measures it. The tone at 20 + 1/128 stands 4 to 10 dB clear of the noise and sets the row at every corner.
 
 The spur at 20.4375 hardly moves with the flip point, because over the last window the gain sits on one code at ss and ff and on one code but for a few cycles at tt, and the skew acts on the decisions alone.
 
@@ -265,18 +285,18 @@ The figures come from the sign-off run of commit 6d33ef2, where bench budget pri
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 5168a48 took 31.0 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 204.9 CPU minutes (12,233 s user and 59 s system), with the machine to itself but for a few hand runs of a second or two. That of 5cdaf43 took 26.8 minutes and 180.9 CPU minutes, that of 702c766 25.5 minutes and 159.7 CPU minutes with up to four hand simulations beside it, and that of 6d33ef2 22.3 minutes and 130.5 CPU minutes. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 5168a48, with the run of 5cdaf43 in brackets.
+The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 151.6 CPU minutes (9,049 s user and 47 s system), with the machine to itself. That of 8cc7ce1 took 26.7 minutes and 176.5 CPU minutes, that of 5168a48 31.0 minutes and 204.9 CPU minutes, that of 5cdaf43 26.8 minutes and 180.9, and that of 6d33ef2 22.3 minutes and 130.5. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 63c14cf, with the run of 8cc7ce1 in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 12.1 (11.0) | 12.8 (11.1) | 14.0 (11.2) |
-| top | 16.9 (14.3) | 13.5 (12.0) | 21.1 (18.8) |
-| model | 12.3 (10.7) | 12.4 (10.4) | 12.6 (10.6) |
-| power | 13.1 (10.9) | | |
-| budget | 4.1 (4.3) | 4.9 (4.6) | 4.6 (4.3) |
-| tie | 8.2 (8.0) | 9.0 (7.5) | 8.9 (8.4) |
+| loop | 10.2 (12.0) | 10.3 (12.0) | 10.7 (12.4) |
+| top | 11.0 (13.6) | 8.9 (10.9) | 14.9 (17.7) |
+| model | 9.5 (9.7) | 9.5 (9.4) | 10.1 (9.8) |
+| power | 8.2 (10.2) | | |
+| budget | 3.4 (4.0) | 3.3 (3.8) | 3.7 (4.0) |
+| tie | 5.9 (7.9) | 5.7 (7.1) | 6.2 (7.8) |
 
-The machine ran slower than in either earlier run. The settling run of bench loop, whose deck is unchanged, took 7.20, 7.50 and 8.09 CPU minutes at tt, ss and ff against 6.31, 6.81 and 6.83 in the run of 5cdaf43, 10 to 18 % more, and bench tie's ripple run, also unchanged, up to 19 % more. Scaled by the settling run, the run of 5168a48 comes to about 179 CPU minutes at the speed of the run of 5cdaf43, the same as that run. This landing changed three things that cost CPU. The impulse sensitivity's transients went from two of twenty slots to three of ten, 17 % less simulated time, about 3 CPU minutes over the run. The pump deck's step now follows the truncation-error test, and bench loop's pump characterisation took 25 to 33 % more CPU than in the run of 5cdaf43, of which the machine's speed accounts for all but about a tenth. Bench budget prints the oscillator's figure of merit from the gain runs that it already makes. The logic's split into one module a block costs nothing measurable. On a machine of 2 cores the run needs about 100 minutes at this run's speed, before the installs and pytest. A second clean-clone run, of commit 8cc7ce1, whose decks are those of 5168a48, ended SIGNOFF OPEN with the same 34 of 38 items and took 26.7 minutes and 176.5 CPU minutes (10,543 s user and 50 s system) on the same 8 cores with the machine to itself, so the machine's speed again moved by about a seventh between runs.
+The machine ran faster than for the run of 8cc7ce1. The settling run of bench loop, whose deck is unchanged, took 6.18, 6.06 and 6.30 CPU minutes at tt, ss and ff against 7.24, 7.48 and 7.56, about 17 % less, and bench tie's unchanged ripple run about 22 % less. Scaled by the settling run, the run of 8cc7ce1 would have taken about 147 CPU minutes at this speed, so this landing added about 5. The logic's repairs add four model cases at every corner, which took the model's rows from 0.20 to 1.31 CPU minutes at tt (model runs of 2.5 s for rate_change, 6.5 s for offset_reach, 11 s for cold_converge and 23 s for spur_near_whole a corner, and about 18 s of Python reading spur_near_whole's tones), and the BBPD's window search adds about 8 s to each characterisation, six in the run (benches model and loop). The logic bench runs six more cases, under a minute in all. On a machine of 2 cores the run needs about 76 minutes at this run's speed and about 100 at that of the run of 5168a48, before the installs and pytest.
 
 A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, gave every figure to the last digit and took 26.8 minutes and 180.9 CPU minutes (10,802 s user and 50 s system) on the same 8 cores with the machine to itself but for a 25 s hand run. Every command bench took 10 to 28 % more CPU than in the run of 702c766 (bench tie 8.0, 7.5 and 8.4 CPU minutes), so this machine's speed moves by about an eighth from run to run, and a 2-core machine at the slower speed needs about 90 minutes for the run, before the installs and pytest.
 
@@ -382,7 +402,7 @@ A commit moves the whole FCW into the ckfb domain by a toggle handshake, and STA
 | 0.1 to 1 %, in tracking | ramps by 128 units of 2^-20 each ckfb edge | kept | held through the ramp and 256 edges after it | windows held restarted until the toggle is back |
 | beyond 1 %, or outside tracking | at the next modulator step | band search again (after bias settling when idle) | restarted at mid-code in acquisition | windows restarted |
 
-The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 (case rate_change at commit 05f779d, on the parameters of the sign-off run of commit 8cc7ce1) the lag is 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it, and the peak phase error after a commit of +-0.9 % is 70, 85 and 57 ps. Against the window that the characterisation measures (ckfb late by 103, 145 and 73 ps, early by 85, 125 and 59 ps at tt, ss and ff) the nearest approach after the -0.9 % commit leaves 15, 41 and 2.5 ps to the early edge (hand runs of case rate_change on the same parameters with the measured windows). Lock held, since it needs four misses in a row. At ff the peak margin is thin, while the mean lag there leaves about 25 ps, three times the noise's rms. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
+The ramp's slope is 6.0e-6 of the FCW a reference cycle at 20.4375, so 0.9 % takes 1,507 edges, and with its tail the toggle comes back about 1,770 reference cycles after the commit. A type-II loop lags a frequency ramp of a Hz/s by 2 pi a / wn^2 at the output, and the loops hold so that they do not learn that lag as a gain or offset error. Lock detection runs throughout. In the model at FCW 20.4375 the loop lags the ramp by 40, 58 and 29 ps at tt, ss and ff, with about 8.5 ps rms of noise on it (case rate_change at commit 05f779d on the parameters of the sign-off run of commit 8cc7ce1). In the sign-off run of commit 63c14cf the peak phase error after a commit of +0.9 % was 66, 84 and 54 ps and after -0.9 % 70, 85 and 57 ps. Against the window that the characterisation measures (ckfb late by 103, 145 and 73 ps, early by 85, 125 and 59 ps) the nearest approach after the -0.9 % commit left 15.1, 40.8 and 1.9 ps to the early edge, and lock held at every corner, since it needs four misses in a row. At ff the peak margin is thin, while the mean lag there leaves about 25 ps, three times the noise's rms. Neither a refused nor a fine commit holds the sequencer, so a band-search count always spans its 128 cycles.
 
 After a restart clkout is not usable until lock. Band search holds vctrl at vmid with the pump off and steps the oscillator through the bands that it probes, in four counts of 136 reference cycles (three when the third step keeps band 7). clkout then runs at each probed band's frequency at vmid, which lies between 3.4 GHz (band 0 at ss) and 8.7 GHz (band 7 at ff) in the sign-off run of commit 8cc7ce1. The loop acquires at the kept band with the gain and skew at mid-code, tracks after 256 reference cycles and sets lock after 512 in-window decisions. In the logic bench at commit 05f779d, a commit of +5 % from 20.4375 locked again 1,409 reference cycles (5.6 us) after it.
 
