@@ -1013,6 +1013,7 @@ def case_rate_change(params, folder, seed, fcw=20.4375, changes=RATE_CHANGES, se
 
 
 CASES["rate_change"] = case_rate_change
+ROWS.append("rate_change")
 
 CASES["cold_converge"] = case_cold_converge
 CASES["spur_whole"] = case_spur_whole

@@ -371,7 +371,7 @@ The gain update is gain -= sign(e) x sign(r' - 31.5) on every edge, with r' the 
 
 At a DAC rail the range steps toward it and the gain restarts at the code of the new range whose full scale is the rail just left (11, 25 and 33 stepping up into ranges 1, 2 and 3, and 53, 42 and 35 stepping down into ranges 0, 1 and 2, which agree within 1.3 codes at every corner). The gain must then cross the whole overlap, 11 to 35 codes, before it could rail the other way, and the range never steps against an earlier step of the same acquisition, so it cannot hunt. A rail with no range left in that direction sets cal_fail.
 
-The gain has converged (STATUS[13]) when, over a window of 8192 ckfb edges in which the loop ran on every edge, its code spans no more than 3 codes and ends within one code of where it began. The bit is a ckfb flop with its own two-flop synchroniser into ckref. It reads 0 while the loop holds, so a whole-number FCW never reports a converged gain.
+The gain has converged (STATUS[13]) when, over a window of 8192 ckfb edges in which the loop ran on every edge, its code spans no more than 3 codes and ends within one code of where it began. The bit is a ckfb flop with its own two-flop synchroniser into ckref. It reads 0 while the loop holds, so a whole-number FCW never reports a converged gain. A gain that still drifts by less than a code in 8192 edges also reads as converged. Halving the step once the bit was set was tried and left the gain 3 codes off its trim at tt, so the step keeps its size.
 
 The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and offset loops and the model include:
 
