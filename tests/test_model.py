@@ -256,6 +256,31 @@ def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
     assert centre - lower == pytest.approx(10e-12 / params["bbpd"]["skew_step_s"], abs=1.5)
 
 
+def locks_with_window(params, folder, late, soon):
+    changed = copy.deepcopy(params)
+    changed["bbpd"]["window_late_s"] = late
+    changed["bbpd"]["window_soon_s"] = soon
+    preset = run.preset_lines(changed, 20.4375)
+    first_edge, release, _ = run.aligned_start(changed, preset, folder, 0.0, noise=0.0)
+    result = run.run_case(changed, "script", folder, noise=0.0, script=preset + [
+        f"reference {first_edge:.6e}", f"release {release:.6e}", "cycles 1500", "finish"])["run"]
+    return bool(result.cycles["lock"][-1]), float(np.mean(result.pfd["error"][-64:]))
+
+
+def test_window_edges_are_taken_each_on_its_side(params, tmp_path):
+    # the preset loop settles with ckfb a few ps early, so a 1 ps early edge keeps it out of the window
+    locked, settled = locks_with_window(params, tmp_path / "wide_early", 1e-12, 100e-12)
+    assert settled < -1e-12 and locked
+    locked, _ = locks_with_window(params, tmp_path / "narrow_early", 100e-12, 1e-12)
+    assert not locked
+
+
+def test_a_cold_start_converges_to_the_trim(params, tmp_path):
+    figures = run.run_case(params, "cold_converge", tmp_path, fcws=(20.4375,))
+    assert figures["cold_converge_failures"] == 0
+    assert abs(figures["cold_converge_gain_20p4375"] - figures["cold_converge_trim_20p4375"]) < 2
+
+
 def test_offset_reach_moves_the_skew_both_ways(params, tmp_path):
     figures = run.run_case(params, "offset_reach", tmp_path)
     assert figures["offset_reach_failures"] == 0
