@@ -1041,12 +1041,38 @@ wrdata {name} {' '.join(names)}
     return table
 
 
+# one trial of either search: the clocks' first edges skewed by the ps in var, their pin offset in pin
+BBPD_TRIAL = """let tdref = 0.2e-9 - 1e-12*{var}*({var} lt 0)
+let tdfb = 0.2e-9 + 1e-12*{var}*({var} gt 0)
+let vs = {{vdd}}
+alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
+alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
+tran 1p {stop}n 0 {{step}} uic
+if time[length(time)-1] < {last}e-9
+  let const.nbad = const.nbad + 1
+end
+let tref = -1e30
+let tfb = -1e30
+meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
+meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
+if tref < -1e29 | tfb < -1e29
+  let const.nbad = const.nbad + 1
+end
+let const.pin = (tfb - tref)*1e12
+"""
+
+
+def bbpd_trial(var, stop_ns, last_ns, indent):
+    text = BBPD_TRIAL.format(var=var, stop=stop_ns, last=last_ns)
+    return "".join(indent + line + "\n" for line in text.splitlines())
+
+
 # bench bbpd's search for the decision's flip and the window's two edges, without its power run, on
 # bench bbpd's circuit
-BBPD_SEARCH = """
+BBPD_SEARCH_STEPS = """
 .save v(ckref) v(ckfb) v(early) v(xbbpd.laten) v(xbbpd.soonn)
 .control
-let vhalf = {vdd}/2
+let vhalf = {{vdd}}/2
 let nbad = 0
 let lo = -8
 let hi = 8
@@ -1062,24 +1088,7 @@ while n < 7
   else
     let mid = (lo + hi)/2
   end
-  let tdref = 0.2e-9 - 1e-12*mid*(mid lt 0)
-  let tdfb = 0.2e-9 + 1e-12*mid*(mid gt 0)
-  let vs = {vdd}
-  alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
-  alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
-  tran 1p 0.45n 0 {step} uic
-  if time[length(time)-1] < 0.44e-9
-    let const.nbad = const.nbad + 1
-  end
-  let tref = -1e30
-  let tfb = -1e30
-  meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
-  meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
-  if tref < -1e29 | tfb < -1e29
-    let const.nbad = const.nbad + 1
-  end
-  let const.pin = (tfb - tref)*1e12
-  let const.late = v(early)[length(v(early))-1] gt const.vhalf
+{flip_trial}  let const.late = v(early)[length(v(early))-1] gt const.vhalf
   setplot const
   echo search step $&n: skew $&mid ps, pin offset $&pin ps, early $&late
   if n = 0
@@ -1114,24 +1123,7 @@ while side < 2
   while n < 6
     let mid = (lo + hi)/2
     let skew = mid*(1 - 2*side)
-    let tdref = 0.2e-9 - 1e-12*skew*(skew lt 0)
-    let tdfb = 0.2e-9 + 1e-12*skew*(skew gt 0)
-    let vs = {vdd}
-    alter @vref[pulse] = [ $&vs 0 $&tdref 15p 15p 0.5n 4n ]
-    alter @vfb[pulse] = [ $&vs 0 $&tdfb 15p 15p 0.5n 4n ]
-    tran 1p 0.6n 0 {step} uic
-    if time[length(time)-1] < 0.59e-9
-      let const.nbad = const.nbad + 1
-    end
-    let tref = -1e30
-    let tfb = -1e30
-    meas tran tref when v(ckref)=const.vhalf rise=1 from=0.15n > /dev/null
-    meas tran tfb when v(ckfb)=const.vhalf rise=1 from=0.15n > /dev/null
-    if tref < -1e29 | tfb < -1e29
-      let const.nbad = const.nbad + 1
-    end
-    let const.pin = (tfb - tref)*1e12
-    * each window flop's output is low while ckfb lies inside its side of the window
+{window_trial}    * each window flop's output is low while ckfb lies inside its side of the window
     if const.side = 0
       let const.late = v(xbbpd.laten)[length(v(xbbpd.laten))-1] gt const.vhalf
     else
@@ -1169,6 +1161,9 @@ end
 .endc
 .end
 """
+
+BBPD_SEARCH = BBPD_SEARCH_STEPS.format(flip_trial=bbpd_trial("mid", "0.45", "0.44", "  "),
+                                       window_trial=bbpd_trial("skew", "0.6", "0.59", "    "))
 
 BBPD_STEP = "2p"
 

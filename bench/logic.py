@@ -169,7 +169,8 @@ def check_frequency(run, fcw, start, stop, name):
     check(abs(ratio / fcw - 1) < 2e-4, f"{name}: runs at {ratio:.5f}, not {fcw}")
 
 
-def hold_case(params, folder, fcw):
+def held_run(params, folder, fcw, why):
+    """A cold start that must lock and then hold the gain at mid-code: the run, its lock and the cycles after."""
     name = folder.name
     run = cold_run(params, folder, fcw, [f"until lock {LOCK_LIMIT}", "cycles 24576", "finish"])
     locked = locked_at(run, fcw, name)
@@ -179,31 +180,27 @@ def hold_case(params, folder, fcw):
     check(cycles["lock"][after][-1] == 1, f"{name}: lock lost")
     gains = cycles["gain"][after]
     check(gains.min() == gains.max() == model.MID_GAIN,
-          f"{name}: gain moved ({gains.min():.0f} to {gains.max():.0f}) although r' barely moves")
+          f"{name}: gain moved ({gains.min():.0f} to {gains.max():.0f}) {why}")
     end = int(cycles["cycle"][-1])
     check_frequency(run, fcw, end - 4096, end, name)
+    return run, locked, after
+
+
+def hold_case(params, folder, fcw):
+    run, locked, _ = held_run(params, folder, fcw, "although r' barely moves")
     return f"locked after {1e6 * (locked[1] - run.first('release')[1]):.1f} us, gain held at {model.MID_GAIN}"
 
 
 def cold_whole_case(params, folder, fcw):
     """A cold start at a whole-number FCW keeps the gain at mid-code and the range the rule picked."""
     name = folder.name
-    run = cold_run(params, folder, fcw, [f"until lock {LOCK_LIMIT}", "cycles 24576", "finish"])
-    locked = locked_at(run, fcw, name)
-    cycles = run.cycles
-    after = cycles["instant"] > locked[1]
-    check(not cycles["cal_fail"].any(), f"{name}: cal_fail set")
-    check(cycles["lock"][after][-1] == 1, f"{name}: lock lost")
-    gains, ranges = cycles["gain"][after], cycles["range"][after]
-    check(gains.min() == gains.max() == model.MID_GAIN,
-          f"{name}: gain moved ({gains.min():.0f} to {gains.max():.0f}) at a whole-number FCW")
+    run, locked, after = held_run(params, folder, fcw, "at a whole-number FCW")
+    ranges = run.cycles["range"][after]
     band = model.choose_band(params, fcw * params["f_ref_hz"])
     picked = model.range_rule(fcw, band)
     check(ranges.min() == ranges.max() == picked,
           f"{name}: range {ranges.min():.0f} to {ranges.max():.0f}, the rule picks {picked} for band {band}")
     check(not np.any((status_words(run, locked[1]) >> 13) & 1), f"{name}: STATUS reports a converged gain")
-    end = int(cycles["cycle"][-1])
-    check_frequency(run, fcw, end - 4096, end, name)
     return f"gain held at {model.MID_GAIN}, range {picked} (band {band}), lock held, no cal_fail"
 
 
