@@ -238,7 +238,7 @@ The one-pump landing was read with a clean-clone rerun of the sign-off run, runs
      - The noise budget counted the tail's own devices and not the replica branch and amplifier, whose noise reaches the ring 19.6 times larger in power.
      - high
      - The tail current's whole noise comes from a ``.noise`` deck of the oscillator's bias (replica amplifier, replica branch, cascode gate, quiet supply and the bias cell), times the tail current's measured frequency sensitivity, and is its own line of the budget. It is the budget's largest line at every corner, 3.4, 3.9 and 3.1 ps at tt, ss and ff in the sign-off run of commit 6d33ef2. The replica's share of the current is unchanged, because the jitter row is met at ss.
-     - Bench ``budget``: the line ``jitter_oscillator_bias_ps`` at every corner, judged through the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner. pytest ``tests/test_budget_lines.py``.
+     - Bench ``budget``: the line ``jitter_oscillator_bias_ps`` at ss, judged through the rows jitter and jitter_stretch. Bench ``model``, which measures the same budget at every corner to size its noise: the line ``budget_oscillator_bias_ps``, judged through the project's row jitter_every_corner. pytest ``tests/test_budget_lines.py``.
    * - 30
      - A start error that meets 0.05 % is 2 ps of drift a reference cycle, twice bench top's preset over its ten cycles.
      - medium

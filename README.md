@@ -302,7 +302,7 @@ A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, g
 
 Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU minutes of the bench at tt, ss and ff), and bench tie is new (19.0 CPU minutes). Against them the run saved one dry run of bench power and one of bench top at ff, because the start voltage is refined on the curve's local slope and a whole loop's quiet-supply operating point now comes from a 5 ps run of its deck in place of a first dry run. It also stopped the whole-loop runs a tenth of a period past the last edge they read, stopped bench retime's runs after their last edge and started bench dcdl's operating points at gmin stepping. Without bench tie, the run came to 140.7 CPU minutes, within the noise budget's allowance of 5 CPU minutes a corner over the run before it (b7b6510 less bench budget at ss, 130.1), and with it the run stays within the 170 CPU minutes that the whole specification may take.
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at every corner, for the rows jitter and jitter_stretch at ss and the project's row jitter_every_corner, and took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
 ![tuning curves](doc/plots/tuning.png)
 
