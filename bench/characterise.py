@@ -514,6 +514,77 @@ def band_curve(corner, band, vmid_frequency):
     return list(zip(volts, freqs))
 
 
+# bench vco's control-path AC run, at one band and control voltage
+VCO_POLE = """
+.control
+let attempt = 0
+let fpole = -1
+while const.attempt < 4
+  if const.fpole < 0
+    reset
+    unset gminsteps
+    unset noopiter
+    alter eband0 gain={bit0}
+    alter eband1 gain={bit1}
+    alter eband2 gain={bit2}
+    if const.attempt > 0
+      echo retry band {band} vctrl {volt:.5f}
+      option gminsteps=50
+    end
+    if const.attempt = 2
+      option noopiter
+    end
+    if const.attempt = 3
+      alter vctrl_src dc={near:.5f}
+      op
+    end
+    alter vctrl_src dc={volt:.5f}
+    alter vctrl_src ac=1
+    set before = $curplot
+    ac dec 20 100k 10g
+    strcmp same $curplot $before
+    if $same ne 0
+      let hrail = vdb(xdut.rail) - vdb(vctrl)
+      let hdc = hrail[0]
+      let h3 = hdc - 3
+      let hpk = vecmax(hrail) - hdc
+      let fpole = -1
+      meas ac fpole when hrail=h3 fall=1 > /dev/null
+      if fpole > 0
+        let const.fpole = fpole
+        echo control path peaking $&hpk dB
+      end
+    end
+  end
+  let const.attempt = const.attempt + 1
+end
+setplot const
+if fpole > 0
+  let fpmhz = fpole/1e6
+  echo ctrl_pole_mhz = $&fpmhz
+else
+  echo control pole: no valid run
+end
+.endc
+.end
+"""
+
+
+def control_pole(corner, band, volt):
+    """The ring's control pole (Hz) in one band at one control voltage, from bench vco's circuit and AC run.
+
+    Only the AC run is made, not bench vco's sweep.
+    """
+    control = VCO_POLE.format(band=band, volt=volt, near=volt - 0.005,
+                              bit0=band & 1, bit1=(band >> 1) & 1, bit2=(band >> 2) & 1)
+    _, log = run(corner, "vco_pole", corner.preamble(f"oscillator control pole in band {band} at {corner.name}")
+                 + bench_circuit("vco") + control, retries_inside=True)
+    pole = POLE.findall(log)
+    if len(pole) != 1:
+        raise SimulationError(f"vco_pole: no control pole in band {band} at vctrl {volt:.4f} V")
+    return float(pole[0]) * 1e6
+
+
 QUIET_TIMES = (1.0e-6, 1.5e-6, 2.0e-6, 2.5e-6)
 QUIET_STOP = 3e-6
 

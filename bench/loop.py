@@ -124,7 +124,12 @@ xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 {characterise.vco_bias_load()}
 
 * behavioural oscillator fitted to the vco bench at this corner
-aosc vctrl ckvco_d vco_fit
+* the ring follows vctrl through its replica-bias pole, measured at this band and lock voltage
+* the pole's R and C take no rscale or cscale, as the measured pole already holds the corner's spread
+epole vctrl_copy 0 vctrl 0 1
+rpole vctrl_copy vctrl_ring 1k
+cpole vctrl_ring 0 {1 / (2 * np.pi * setup['pole_hz'] * 1e3):.6e}
+aosc vctrl_ring ckvco_d vco_fit
 .model vco_fit d_osc cntl_array=[{volts}] freq_array=[{freqs}] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12
 
@@ -134,7 +139,7 @@ adiv [ckvco_d p4_d p3_d p2_d p1_d p0_d] [ckdiv_d ckpre_d] divider
 + irreversible=2
 avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 {characterise.DIVIDER_DRIVE}{logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, False)}
-.ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f}
+.ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f} v(vctrl_ring)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
 {characterise.pump_nodeset('xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
 {run_lines(corner, first_edge, stop, probes)}"""
@@ -303,15 +308,18 @@ def comparison_params(params, setup):
     """Bench model's parameters with what the settling run holds differently put in their place.
 
     Each override is printed. The settling run's behavioural oscillator is its fitted curve in the
-    preset band, which every band slot carries because the run never leaves it. It follows vctrl at
-    once and starts settled, so the model gets no control pole and no quiet-supply settling
-    (vco_control_pole stays pending). The transistor run has no noise, so the model runs without it.
+    preset band, which every band slot carries because the run never leaves it. It follows vctrl
+    through the control pole measured at the preset band and lock voltage, and the model takes that
+    pole. It starts settled, so the model gets no quiet-supply settling. The transistor run has no
+    noise, so the model runs without it.
     """
     params = dict(params)
-    params["vco"] = {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": 1e12,
+    params["vco"] = {"bands": [[list(point) for point in setup["curve"]]] * 8, "pole_hz": setup["pole_hz"],
                      "quiet_tau_s": 1e-6, "quiet_start": 1.0}
     print(f"override: the oscillator is the settling run's fitted curve of band {setup['band']} in every band slot")
-    print("override: no control pole and no quiet-supply settling, as the behavioural oscillator follows vctrl at once")
+    print(f"override: the control pole is the settling run's, {setup['pole_hz'] / 1e6:.1f} MHz in band "
+          f"{setup['band']} at vctrl {setup['vlock']:.4f} V")
+    print("override: no quiet-supply settling, as the behavioural oscillator starts settled")
     print("override: no noise, as the transistor run has none")
     return params
 
@@ -440,6 +448,10 @@ def main():
     if args.mode == "loop":
         # bench model's own characterisation, the pump at the two voltages the model interpolates at lock
         oscillator = characterise.oscillator_setup(corner, fcw)
+        started = cpu_seconds()
+        oscillator["pole_hz"] = characterise.control_pole(corner, oscillator["band"], oscillator["vlock"])
+        print(f"ctrl_pole_mhz = {oscillator['pole_hz'] / 1e6:.6g}")
+        print(f"ctrl_pole_cpu_s = {cpu_seconds() - started:.1f}")
         params, figures, details = characterise.model_parameters(
             corner, fcw, characterise.pump_voltages(oscillator["vlock"]), oscillator=False)
         for name, value in figures.items():

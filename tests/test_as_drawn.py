@@ -33,7 +33,8 @@ class Corner:
 
 
 SETUP = {"fcw": 20.4375, "band": 3, "range": 2, "gain": 21, "code": 0, "vlock": 0.274,
-         "curve": [(0.22, 4.9e9), (0.31, 5.3e9), (0.40, 5.7e9)], "release": 6e-9, "whole": True}
+         "curve": [(0.22, 4.9e9), (0.31, 5.3e9), (0.40, 5.7e9)], "release": 6e-9, "whole": True,
+         "pole_hz": 337e6}
 
 
 @pytest.mark.parametrize("deck", [loop.split_deck, loop.whole_deck])

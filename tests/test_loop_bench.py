@@ -225,3 +225,33 @@ def test_a_run_that_misses_its_dry_run_start_is_repeated(monkeypatch, tmp_path):
     result = bench.settle(Corner, setup, True, 10e-12, 2, "top")
     assert runs["names"] == ["top", "top_again1"]
     assert result["start"] == pytest.approx(10.5e-9 - 10e-12, abs=1e-13)
+
+
+def test_the_behavioural_oscillator_follows_vctrl_through_the_measured_pole():
+    class Corner:
+        name = "tt"
+        vdd = 0.7
+
+        def preamble(self, title):
+            return title + "\n"
+
+    setup = {"fcw": 20.4375, "band": 4, "range": 1, "gain": 19, "code": 0, "vlock": 0.276, "curve": CURVE,
+             "pole_hz": 300e6}
+    deck = bench.split_deck(Corner(), setup, 1e-9, 6e-9, 60e-9, ["v(ckfb)"])
+    lines = deck.splitlines()
+    assert "aosc vctrl_ring ckvco_d vco_fit" in lines
+    assert "epole vctrl_copy 0 vctrl 0 1" in lines and "rpole vctrl_copy vctrl_ring 1k" in lines
+    capacitor = next(line for line in lines if line.startswith("cpole "))
+    assert capacitor.split()[1:3] == ["vctrl_ring", "0"]
+    assert 1e3 * float(capacitor.split()[3]) == pytest.approx(1 / (2 * 3.141592653589793 * 300e6), rel=1e-6)
+    start = next(line for line in lines if line.startswith(".ic v(vctrl)="))
+    assert "v(vctrl)=0.27600" in start and "v(vctrl_ring)=0.27600" in start
+    # vctrl feeds only the pole's controlled source and the analog cell
+    assert [line.split()[0] for line in lines if " vctrl " in f" {line} " and not line.startswith("*")] == ["xanalog", "epole"]
+
+
+def test_the_compared_model_takes_the_settling_run_pole(capsys):
+    setup = {"band": 4, "vlock": 0.276, "curve": CURVE, "pole_hz": 300e6}
+    params = bench.comparison_params({"jitter": {}}, setup)
+    assert params["vco"]["pole_hz"] == 300e6 and params["vco"]["quiet_start"] == 1.0
+    assert "control pole is the settling run's, 300.0 MHz in band 4" in capsys.readouterr().out
