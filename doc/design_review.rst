@@ -93,7 +93,7 @@ These cases came from a second reading of the plan and the specification. Each w
    * - 5
      - The replica-bias loop of the VCO adds a pole inside the PLL that no stability check includes.
      - The VCO bench measures the bandwidth from vctrl to the ring rail, which must lie well above the loop bandwidth.
-     - Bench ``vco`` prints the control pole (``ctrl_pole_mhz``), and bench ``model`` measures it at each corner and puts it between vctrl and the model's ring, where it enters bandwidth and peaking. The behavioural oscillator of the settling run still follows vctrl at once, which ``vco_control_pole`` in ``signoff/pending`` records.
+     - Bench ``vco`` prints the control pole (``ctrl_pole_mhz``), and bench ``model`` measures it at each corner and puts it between vctrl and the model's ring, where it enters bandwidth and peaking. Bench ``loop`` measures it in its own band and at its lock voltage, and its behavioural oscillator and compared model both follow vctrl through it.
 
 Review of the first loop
 ------------------------

@@ -132,7 +132,7 @@ The spur at 20.4375 hardly moves with the flip point, because over the last wind
 
 ### Closed loop
 
-Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. It starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
+Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. The behavioural oscillator follows vctrl through the ring's replica-bias pole, an RC behind a controlled source that copies vctrl, so vctrl carries no load, and the RC starts at the lock voltage, so the run starts settled. The pole is measured at the corner, in the chosen band and at the lock voltage, by bench vco's AC run alone on bench vco's circuit (`characterise.control_pole`, printed as `ctrl_pole_mhz`). The run starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
 
 Every deck runs the circuit as drawn, with the specification's wire loads and no node capacitance beyond them. The kit's standard cells arrive as extracted networks of tens to hundreds of sub-nodes joined by milliohm resistors, which made the closed-loop decks stiff at ff, and a 0.1 fF capacitance on every node that had been added to get through them slowed those cells five-fold (`doc/failures.rst`). Every gate and flop inside the blocks is therefore drawn at transistor level: the PFD with its flops, reset and enable latch, the BBPD with its flops and delay chains, the pump's switch drive, and every block's input buffers (`spice/inverter.sp`, `buffer.sp`, `nand2.sp`, `nor2.sp`, `pfd_flop.sp`, `pfd_latch.sp`, `bbpd_flop.sp`, `bbpd_delay.sp`). The BBPD alone went from 2,341 nodes and 4,479 devices to 60 nodes and 182 devices. The line, pump and closed-loop decks share one solver setting (`characterise.SOLVER`). A whole loop's operating point is still retried with the pump's drains started 10 mV either side of the lock voltage where it fails, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it, because in the sign-off run of commit 57374b6 a main run settled in another state of the flops than its dry run.
 
@@ -327,7 +327,9 @@ Bench `model` measures every parameter at its corner from short transistor decks
 
 The line's and the pump's decks run with the closed-loop decks' solver setting, and no deck carries a node capacitance. Every deck keeps only the vectors that it reads (`.save`). The model's bandwidth and peaking come from a 10 ps reference step at FCW 20 with the calibration loops held, read as the output phase over the reference phase. A pytest compares them with the closed-form loop equations at fixed parameters (within 3 % and 0.2 dB). The spurs are read from the output phase spectrum over the last 16,384 reference cycles after 81,920 cycles of LMS and offset-loop convergence.
 
-model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. Bench loop builds that model with bench model's own characterisation (`characterise.model_parameters`): the delay-line tables and INL at the trim, the BBPD's flip point, the loop filter's fit and the one pump deck. The pump runs only at the two of its three control voltages that bracket the lock voltage, because the model interpolates the pump linearly between them, so it reads the same pump as bench model's table. Only what the settling run holds differently is overridden, and the bench prints each override: the oscillator is the run's fitted curve of the preset band in every band slot, with no control pole and no quiet-supply settling (`vco_control_pole` in `signoff/pending`), and the model runs without noise, as the transistor run has none. Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
+model_error_pct compares bench loop's settling run with the model started from the same preset and the same 20 ps step. Bench loop builds that model with bench model's own characterisation (`characterise.model_parameters`): the delay-line tables and INL at the trim, the BBPD's flip point, the loop filter's fit and the one pump deck. The pump runs only at the two of its three control voltages that bracket the lock voltage, because the model interpolates the pump linearly between them, so it reads the same pump as bench model's table. Only what the settling run holds differently is overridden, and the bench prints each override: the oscillator is the run's fitted curve of the preset band in every band slot, with the settling run's own control pole and no quiet-supply settling, because the behavioural oscillator starts settled, and the model runs without noise, as the transistor run has none. Each run's PFD phase error (ckfb minus ckref, one value a reference cycle) is taken less its own settled value, the mean of its last 32 cycles. The figure is the RMS difference of the two sequences over the first 40 cycles, over the RMS of the transistor run's sequence, in percent.
+
+At tt the pole came to 289.3 MHz in band 4 at 0.2759 V, and its AC run took 0.2 CPU seconds. The same deck in band 3 at 0.31 V gave 336.661 MHz, which is the figure that bench vco's sweep printed in bench model's characterisation at tt on commit 1ba96a9, to the last digit. With the pole in both the settling run and the model, model_error_pct came to 1.289 % against 1.655 % without it, and the settling run gave an output TIE of 0.630 against 0.659 ps p-p, a PFD error of 0.735 against 0.762 ps p-p, a settled PFD error of -2.737 against -2.733 ps and a start frequency error of 0.036 % in both. The settling run took 369.8 against 380.0 CPU seconds and the bench 10.4 against 11.2 CPU minutes, a difference that lies within the machine's spread, since the unchanged delay-line decks differed by 16 s as well. These are hand runs of `signoff sim signoff/pll.toml loop --corner tt` on commit 7ef891b and, without the pole, on commit 1ba96a9, and the band 3 deck is a hand run of `characterise.control_pole` on the first run's header and netlist.
 
 ### Logic
 
