@@ -126,6 +126,8 @@ def lock_voltage(curve, target):
 SOLVER = "method=trap klu abstol=1e-11 rshunt=1e9 reltol=1e-4"
 
 DCDL_POWER_UP = 1e-9
+# 6 ps moved the INL by 0.09 LSB at tt and 8 ps stopped with a time step too small
+DCDL_STEP = 4e-12
 DCDL_REPEAT = 0.3e-12
 DCDL_HOLD = 150e-12
 DCDL_REST = 200e-12
@@ -201,7 +203,7 @@ acontrol [ckdiv_d {digital} finished_d] [ckdiv_src {' '.join(DCDL_CONTROLS)} fin
 .options {SOLVER}
 {saved("v(ckdiv)", "v(ckfb)", "v(finished)")}.control
 stop when v(finished) > {half}
-tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 4p
+tran 1p {power_up + (len(settings) + 1) * DCDL_PULSE_LIMIT:.5e} 0 {DCDL_STEP * 1e12:g}p
 {measures}
 .endc
 .end

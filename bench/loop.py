@@ -92,6 +92,12 @@ RESET_HOLD = (".ic v(early)=0 v(in_window)=0 v(xcore.xanalog.up)=0 v(xcore.xanal
               "v(ckdiv)=0 v(ckfb)=0 v(ckref)=0 v(ckpre)=0")
 
 
+# Maximum steps of the closed-loop decks, each deck's dry runs included. The settling run stays at 4 ps,
+# because at 8 ps its main run missed its dry run's ckfb edge and at 6 ps its figures moved. The whole
+# loop's transistor ring holds its step below 4 ps at tt, so a longer maximum saves it nothing.
+SPLIT_STEP = 4e-12
+WHOLE_STEP = 4e-12
+
 # The dry run ends just after the second ckfb edge from reset, which is all that settle() reads of it.
 # The main run holds the same flops, so that both decks solve one matrix for their operating point:
 # with them in the dry deck alone the main run settled in another state of the kit cells' flops.
@@ -102,12 +108,12 @@ adry_out [dry2] [dry_done] to_analog
 """
 
 
-def run_lines(corner, first_edge, stop, probes):
+def run_lines(corner, first_edge, stop, probes, step):
     """The control section: the dry run (first_edge None) stops at its second ckfb edge from reset."""
     dry = first_edge is None
     return (DRY_STOP + saved(*probes, "v(dry_done)") + ".control\n"
             + (f"stop when v(dry_done) > {corner.vdd / 2:.4f}\n" if dry else "")
-            + f"tran 1p {stop:.6e} 0 4p\nwrdata waves {' '.join(probes)}\n.endc\n.end\n")
+            + f"tran 1p {stop:.6e} 0 {step * 1e12:g}p\nwrdata waves {' '.join(probes)}\n.endc\n.end\n")
 
 
 def split_deck(corner, setup, first_edge, release, stop, probes, start=0.0):
@@ -142,7 +148,7 @@ avcoa [ckvco_d ckdiv_d] [ckvco ckdiv_src] to_analog
 .ic v(vctrl)={setup['vlock']:.5f} v(xanalog.xlf.vc1)={setup['vlock']:.5f} v(vctrl_ring)={setup['vlock']:.5f}
 {characterise.SPLIT_HOLD}
 {characterise.pump_nodeset('xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
-{run_lines(corner, first_edge, stop, probes)}"""
+{run_lines(corner, first_edge, stop, probes, SPLIT_STEP)}"""
 
 
 def whole_deck(corner, setup, first_edge, release, stop, probes, start=0.0):
@@ -160,7 +166,7 @@ cload clkout 0 20f
 .ic v(xcore.xanalog.xlf.vc1)={setup['vlock']:.5f}
 {RESET_HOLD}
 {characterise.pump_nodeset('xcore.xanalog', setup['vlock'] + start)}.options {characterise.SOLVER}
-{run_lines(corner, first_edge, stop, probes)}"""
+{run_lines(corner, first_edge, stop, probes, WHOLE_STEP)}"""
 
 
 # The operating point at ff was found or lost by changes to the deck as small as two added lines, so

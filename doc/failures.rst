@@ -251,3 +251,10 @@ Pump current's sign in the budget's noise deck
 
 Ring noise deck's first operating point at ff
    On the redrawn bias, bench model at ff stopped in the budget's ring noise deck, because the operating point of its first bias point failed through gmin and source stepping at the bias block's resistor node, while the eleven after it converged from their predecessor's solution (signoff sim of bench model at ff on commit bd02654). The ring and bias noise decks now carry nodesets at the levels of a converged operating point at ff. The same deck then ran without an error, and at tt and ss the noise tables came out as without the nodesets.
+
+Longer steps in the settling run and the delay line's decks
+   With the kit cells' extracted networks gone from the decks, the 4 ps maximum step was tried longer at tt (runs on the working tree of commit a0a6f36 with the step changed, against bench loop at tt on commit 7ef891b, whose decks are the same). At 8 ps the settling run's main run took 47,189 time points and 257 CPU seconds against 78,318 and 370, but it reached ckfb 0.515 ps from its dry run's edge, outside the 0.5 ps that it must meet. The repeat with the pump's drains started 10 mV higher missed as well, and the one 10 mV lower stopped with a time step too small at 19.8 ns (signoff sim of bench loop). At 6 ps it started 0.464 ps from the edge and took 56,971 time points and 263 CPU seconds, but its figures moved: lock_tie_pp_ps 0.571 against 0.630 ps, pfd_error_pp_ps 0.842 against 0.735 ps, the settled PFD error -2.634 against -2.737 ps and model_error_pct 2.568 against 1.289 %.
+
+   The delay line's decks at 8 ps stopped with a time step too small on ckdiv at 0.18 ns, during the supply's ramp, in the fine-gain deck at each of its five shifted starts, while the map deck before it ran through. At 6 ps they took 97 CPU seconds against 114 but moved the INL by up to 0.094 LSB (code 45), the full scale at the trim by 0.035 % and the code-0 delays by up to 0.23 ps (hand runs of ``characterise.dcdl_model_table`` at tt at each step). The settling run and the delay line's decks keep 4 ps.
+
+   The whole loop saves nothing from a longer step, because its transistor ring holds the step below 4 ps. Bench top's main run took 25,658 time points at 4 ps and 25,666 at 8 and at 16 ps, and read the same figures at each (start error 0.00075, 0.00071 and 0.00071 %, two dry runs, no count errors, correction flag 1, pump balance 26.117 ps), and bench power's main run took 13,272 time points and read 3.837 mW at 4 and 8 ps (signoff sim of benches top and power at tt). Bench top took 9.69 CPU minutes at 8 ps against 10.85 at 4 ps, but that difference was the shared machine's speed. Bench top's second dry run, repeated at 4 and 8 ps side by side on the same machine, took 5,007 and 5,003 accepted time points and 22,875 and 22,850 Newton iterations in 71.4 and 72.2 CPU seconds, where the bench runs had given 86.9 and 71.7. The whole-loop decks keep 4 ps.

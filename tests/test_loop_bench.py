@@ -76,8 +76,8 @@ def test_the_dry_run_stops_after_two_feedback_edges_and_both_decks_hold_the_same
     class Corner:
         vdd = 0.7
 
-    dry = bench.run_lines(Corner, None, 18e-9, ["v(ckfb)"])
-    main = bench.run_lines(Corner, 1e-9, 60e-9, ["v(ckfb)"])
+    dry = bench.run_lines(Corner, None, 18e-9, ["v(ckfb)"], 4e-12)
+    main = bench.run_lines(Corner, 1e-9, 60e-9, ["v(ckfb)"], 4e-12)
     assert "stop when v(dry_done) > 0.3500" in dry and "adry2 dry1 ckfb_d" in dry
     assert "stop when" not in main and "tran 1p 6.000000e-08 0 4p" in main
     assert dry.split(".control")[0] == main.split(".control")[0]

@@ -304,6 +304,8 @@ Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU 
 
 The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
 
+The closed-loop and delay-line decks keep their 4 ps maximum step. At tt the settling run missed its dry run's ckfb edge at 8 ps and its figures moved at 6 ps, and the delay line's decks stopped with a time step too small at 8 ps and moved the INL by 0.09 LSB at 6 ps. The whole loop's transistor ring holds its own step below 4 ps, so bench top took the same number of time points at 8 and 16 ps (runs on the working tree of commit a0a6f36, Design failures, under Closed-loop benches).
+
 ![tuning curves](doc/plots/tuning.png)
 
 ![settling at tt](doc/plots/lock.png)
