@@ -958,7 +958,7 @@ LOOP_PUMP_SKEW = 0.0
 # The pump deck's step is set by the truncation-error test. At ngspice's default chgtol of 1e-14 C the
 # test passes any step on these femtofarad nodes, so the deck ran on its maximum step, and at 4 ps the
 # switching transients of each comparison fell on that coarse grid (3.3 % between up and down at ss,
-# doc/failures.rst). At 3e-16 C the test takes the step to a picosecond or less through each edge and
+# Design failures). At 3e-16 C the test takes the step to a picosecond or less through each edge and
 # reset, and the quiet part of each cycle runs at up to 16 ps.
 PUMP_STEP = 16e-12
 PUMP_CHARGE_TOLERANCE = 3e-16

@@ -177,7 +177,7 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 20
      - The model behind the rows and the model that model_agreement compared were built from different pump decks, 25 to 35 % apart in current, and the compared model carried zero INL and no BBPD offset.
      - high
-     - One pump characterisation, the whole analog cell driven as in the loop, used by bench ``model`` and bench ``loop``. Bench ``loop`` builds its model with bench ``model``'s own characterisation (``characterise.model_parameters``) and overrides only the oscillator, which its settling run holds as a fitted curve, and the noise, printing each override. The standalone deck's extra quarter of current came from the PFD's runt pulses (``doc/failures.rst``).
+     - One pump characterisation, the whole analog cell driven as in the loop, used by bench ``model`` and bench ``loop``. Bench ``loop`` builds its model with bench ``model``'s own characterisation (``characterise.model_parameters``) and overrides only the oscillator, which its settling run holds as a fitted curve, and the noise, printing each override. The standalone deck's extra quarter of current came from the PFD's runt pulses (Design failures).
      - Bench ``loop``: model_agreement at every corner. Bench ``model``: bandwidth, peaking, spur_1_64 and spur_7_16 on the one pump.
    * - 21
      - Every FCW commit restarts band search, so a fine rate change drops lock for about 5 us.
@@ -272,12 +272,12 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 33
      - The oscillator's bias held 3.90 of the budget's 4.34 ps at ss, and the whole oscillator was 15 dB noisier at 1 MHz than its ring's own devices, so the stretch row missed.
      - high
-     - Not fixed. Six redesigns of the bias are recorded in ``doc/failures.rst``. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the tail gate at vdd, brought the total to 1.878, 2.148 and 1.774 ps at tt, ss and ff in the sign-off run of commit 10c7dfd, but that run missed pfd_lock_pp at tt and ff and bench ``model``'s quiet-supply deck stopped at ss, so it is not kept. jitter_stretch and the bias line's target stand in ``signoff/pending``.
+     - Not fixed. Six redesigns of the bias are recorded under Design failures. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the tail gate at vdd, brought the total to 1.878, 2.148 and 1.774 ps at tt, ss and ff in the sign-off run of commit 10c7dfd, but that run missed pfd_lock_pp at tt and ff and bench ``model``'s quiet-supply deck stopped at ss, so it is not kept. jitter_stretch and the bias line's target stand in ``signoff/pending``.
      - Bench ``budget``: the bias line at every corner and its split by source (``jitter_bias_<group>_ps``), with the rows jitter and jitter_stretch at ss. pytest ``tests/test_budget.py`` checks the split.
    * - 35
      - pump_updn_match read 2.82 % at ss against 3 %, and why down was the stronger there was not traced.
      - medium
-     - Fixed in the deck, not the pump: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch was the deck's coarse time grid. The deck's step now follows ngspice's truncation-error test at a charge tolerance of 3e-16 C and up to 16 ps, which puts a step of a picosecond or less through each comparison at about the 4 ps deck's cost, and a short run places the first deck's errors. The row read 0.144, 0.411 and 0.219 % at ss, tt and ff (signoff sim of bench loop on commit b84e75a, ``doc/failures.rst``). The settling run still takes 4 ps steps.
+     - Fixed in the deck, not the pump: hand runs of the pump deck at ss and 0.34 V gave 3.32 % at its 4 ps step, 0.31 % at 2 ps and 0.20 % at 1 ps, so the mismatch was the deck's coarse time grid. The deck's step now follows ngspice's truncation-error test at a charge tolerance of 3e-16 C and up to 16 ps, which puts a step of a picosecond or less through each comparison at about the 4 ps deck's cost, and a short run places the first deck's errors. The row read 0.144, 0.411 and 0.219 % at ss, tt and ff (signoff sim of bench loop on commit b84e75a, Design failures). The settling run still takes 4 ps steps.
      - The project's row pump_updn_match on bench ``loop`` at every corner.
    * - 36
      - A fine rate change of 0.9 % applied as a step walks ckfb 36 ps a reference cycle, and the phase error peaks at 374 to 580 ps against a window of 60 to 99 ps, so lock is lost.
@@ -297,5 +297,5 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
    * - 39
      - The replica amplifier's input noise reaches the tail unchanged by the replica's share of the current, so that share alone cannot bring the bias line below the ring's.
      - medium
-     - The amplifier's current and input devices were among the levers of the five redesigns (``doc/failures.rst``), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. That design is not kept (finding 33).
+     - The amplifier's current and input devices were among the levers of the five redesigns (Design failures), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. That design is not kept (finding 33).
      - Bench ``budget``: ``jitter_bias_replica_amplifier_ps`` at every corner.

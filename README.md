@@ -40,7 +40,7 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (`doc/failures.rst`). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
+Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (Design failures). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -134,7 +134,7 @@ The spur at 20.4375 hardly moves with the flip point, because over the last wind
 
 Ten reference cycles of the whole transistor loop took 26.6 CPU minutes at tt in the sign-off run of commit 55bfabc, which projects to about 290 minutes for 110 cycles. Bench `loop` therefore settles the loop with a behavioural oscillator fitted at the corner and a behavioural MMD and prescaler, with the bias, PFD, pump, loop filter, delay line and BBPD on transistors and the logic co-simulated through Verilator. The behavioural oscillator follows vctrl through the ring's replica-bias pole, an RC behind a controlled source that copies vctrl, so vctrl carries no load, and the RC starts at the lock voltage, so the run starts settled. The pole is measured at the corner, in the chosen band and at the lock voltage, by bench vco's AC run alone on bench vco's circuit (`characterise.control_pole`, printed as `ctrl_pole_mhz`). The run starts from the band that band search would pick, counted at vmid on transistors, the delay line's trim at FCW 20.4375, both filter capacitors at the lock voltage of the chosen band's curve, and the reference 20 ps ahead of ckfb, and runs 64 reference cycles with both calibration loops held. It then runs the model from the same preset and step (model_agreement). Bench `top` runs the whole transistor loop for 10 cycles at FCW 20.4375 from a +10 ps preset error, and bench `power` runs it in lock at FCW 20 and averages the supply current over three reference cycles after the comparison that turns the pump on. Each closed-loop run first runs the same deck with the pump off until the second ckfb edge after reset (the dry run), to place the reference. Each bench characterises what it needs at its corner, because benches share no results, and only the four bands that band search counts and seven points of the chosen band are run, not bench vco's whole sweep.
 
-Every deck runs the circuit as drawn, with the specification's wire loads and no node capacitance beyond them. The kit's standard cells arrive as extracted networks of tens to hundreds of sub-nodes joined by milliohm resistors, which made the closed-loop decks stiff at ff, and a 0.1 fF capacitance on every node that had been added to get through them slowed those cells five-fold (`doc/failures.rst`). Every gate and flop inside the blocks is therefore drawn at transistor level: the PFD with its flops, reset and enable latch, the BBPD with its flops and delay chains, the pump's switch drive, and every block's input buffers (`spice/inverter.sp`, `buffer.sp`, `nand2.sp`, `nor2.sp`, `pfd_flop.sp`, `pfd_latch.sp`, `bbpd_flop.sp`, `bbpd_delay.sp`). The BBPD alone went from 2,341 nodes and 4,479 devices to 60 nodes and 182 devices. The line, pump and closed-loop decks share one solver setting (`characterise.SOLVER`). A whole loop's operating point is still retried with the pump's drains started 10 mV either side of the lock voltage where it fails, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it, because in the sign-off run of commit 57374b6 a main run settled in another state of the flops than its dry run.
+Every deck runs the circuit as drawn, with the specification's wire loads and no node capacitance beyond them. The kit's standard cells arrive as extracted networks of tens to hundreds of sub-nodes joined by milliohm resistors, which made the closed-loop decks stiff at ff, and a 0.1 fF capacitance on every node that had been added to get through them slowed those cells five-fold (Design failures). Every gate and flop inside the blocks is therefore drawn at transistor level: the PFD with its flops, reset and enable latch, the BBPD with its flops and delay chains, the pump's switch drive, and every block's input buffers (`spice/inverter.sp`, `buffer.sp`, `nand2.sp`, `nor2.sp`, `pfd_flop.sp`, `pfd_latch.sp`, `bbpd_flop.sp`, `bbpd_delay.sp`). The BBPD alone went from 2,341 nodes and 4,479 devices to 60 nodes and 182 devices. The line, pump and closed-loop decks share one solver setting (`characterise.SOLVER`). A whole loop's operating point is still retried with the pump's drains started 10 mV either side of the lock voltage where it fails, and each run must reach its dry run's ckfb edge within 0.5 ps (printed as `start_shift_ps`), or it is repeated from the next start and fails where no start reaches it, because in the sign-off run of commit 57374b6 a main run settled in another state of the flops than its dry run.
 
 The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. A run of the same deck for 5 ps first gives its own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every dry run and the main run start the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). After each dry run, the start voltage is moved by the frequency error over the curve's local slope, the derivative of the parabola through the curve's three points nearest the start voltage, until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
@@ -162,7 +162,7 @@ The figures below are from the sign-off run of commit 5168a48 in a clean clone, 
 
 `make loop`, the whole transistor loop for 64 cycles from the same start, ends in lock at every corner. At tt, ss and ff its first 10 cycles ran 0.040, 0.026 and 0.034 % off, its output TIE over the last 32 cycles was 7.73, 3.46 and 2.84 ps p-p and its PFD error 7.48, 3.24 and 2.85 ps p-p, settling at -15.0, +5.6 and -5.7 ps (hand runs on commit 947e0ee with the oscillator's bias and quiet-supply nodes saved as well; 41.3, 32.4 and 49.6 CPU minutes in the main run and 47.2, 37.3 and 61.2 for the bench, with up to 11 simulations sharing the 8 cores). On commit c21f8b0, whose pump's dummy capacitor was 160 fF, the same runs gave 7.95, 3.41 and 2.89 ps p-p. At tt the quiet supply still rose 0.47 mV over the run, because the whole loop's drop at the ring's start (2.7 mV) is larger than bench vco's circuit gives (1.9 mV), and the loop was still following it at the end.
 
-The pump deck that benches loop and model share lets ngspice's truncation-error test set its step, at a charge tolerance of 3e-16 C and a largest step of 16 ps, so that each comparison runs at a picosecond or less while the quiet rest of the cycle takes long steps, and a short run of the same deck first places its errors where the fit asks. At the fixed 4 ps step of before it read down 2.82 % stronger than up at ss, from the coarse grid alone (`doc/failures.rst`).
+The pump deck that benches loop and model share lets ngspice's truncation-error test set its step, at a charge tolerance of 3e-16 C and a largest step of 16 ps, so that each comparison runs at a picosecond or less while the quiet rest of the cycle takes long steps, and a short run of the same deck first places its errors where the fit asks. At the fixed 4 ps step of before it read down 2.82 % stronger than up at ss, from the coarse grid alone (Design failures).
 
 model_agreement now compares the settling run with the model built on bench model's own characterisation, the pump included, with only the oscillator and the noise overridden (below, under Model). The pump of the earlier runs of bench loop, measured at the lock voltage only and with its sources cut while disabled, is gone, and so are the zero INL and zero BBPD offset of the compared model.
 
@@ -210,7 +210,7 @@ The figures come from the sign-off run of commit 5168a48 in a clean clone. Since
 
 ![phase noise by source at ss](doc/plots/phase_noise.png)
 
-Bench budget also prints the oscillator-bias line by source (`jitter_bias_<group>_ps`: the ring tail, the replica amplifier, the replica branch, the cascode gate, the quiet supply, the bias input and the bias block, each group's share of the tail current's noise through the same df/dI and loop transfer), and `BUDGET_ONLY=bias` runs only the lock point, the gain runs, the bias deck, the pump and the filter to print that split without the impulse-sensitivity runs. At ss the replica branch holds 3.43 ps of the line's 3.90 and the replica amplifier 1.75 ps (hand run of `BUDGET_ONLY=bias` on commit 395263f). Six redesigns of the bias are recorded in `doc/failures.rst`. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the ring tail's gate at vdd, went through the whole sign-off run of commit 10c7dfd, where bench budget gave 1.878, 2.148 and 1.774 ps in total at tt, ss and ff, with the whole oscillator at -86.8, -84.6 and -88.9 dBc/Hz at 1 MHz and a figure of merit of -152.0, -151.6 and -152.5 dBc/Hz at 7.8, 5.1 and 11.5 mW. That run missed pfd_lock_pp at tt and ff (3.32 and 3.68 ps against 2.6) and bench model's quiet-supply deck stopped at ss, so the oscillator stays as drawn and jitter_stretch stays in `signoff/pending`.
+Bench budget also prints the oscillator-bias line by source (`jitter_bias_<group>_ps`: the ring tail, the replica amplifier, the replica branch, the cascode gate, the quiet supply, the bias input and the bias block, each group's share of the tail current's noise through the same df/dI and loop transfer), and `BUDGET_ONLY=bias` runs only the lock point, the gain runs, the bias deck, the pump and the filter to print that split without the impulse-sensitivity runs. At ss the replica branch holds 3.43 ps of the line's 3.90 and the replica amplifier 1.75 ps (hand run of `BUDGET_ONLY=bias` on commit 395263f). Six redesigns of the bias are recorded under Design failures. The sixth, with the replica as large as the ring tail, the amplifier at 640 uA and a power-down that holds the ring tail's gate at vdd, went through the whole sign-off run of commit 10c7dfd, where bench budget gave 1.878, 2.148 and 1.774 ps in total at tt, ss and ff, with the whole oscillator at -86.8, -84.6 and -88.9 dBc/Hz at 1 MHz and a figure of merit of -152.0, -151.6 and -152.5 dBc/Hz at 7.8, 5.1 and 11.5 mW. That run missed pfd_lock_pp at tt and ff (3.32 and 3.68 ps against 2.6) and bench model's quiet-supply deck stopped at ss, so the oscillator stays as drawn and jitter_stretch stays in `signoff/pending`.
 
 #### The model's noise
 
@@ -302,7 +302,7 @@ A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, g
 
 Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU minutes of the bench at tt, ss and ff), and bench tie is new (19.0 CPU minutes). Against them the run saved one dry run of bench power and one of bench top at ff, because the start voltage is refined on the curve's local slope and a whole loop's quiet-supply operating point now comes from a 5 ps run of its deck in place of a first dry run. It also stopped the whole-loop runs a tenth of a period past the last edge they read, stopped bench retime's runs after their last edge and started bench dcdl's operating points at gmin stepping. Without bench tie, the run came to 140.7 CPU minutes, within the noise budget's allowance of 5 CPU minutes a corner over the run before it (b7b6510 less bench budget at ss, 130.1), and with it the run stays within the 170 CPU minutes that the whole specification may take.
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (`doc/failures.rst`).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (Design failures).
 
 The closed-loop and delay-line decks keep their 4 ps maximum step. At tt the settling run missed its dry run's ckfb edge at 8 ps and its figures moved at 6 ps, and the delay line's decks stopped with a time step too small at 8 ps and moved the INL by 0.09 LSB at 6 ps. The whole loop's transistor ring holds its own step below 4 ps, so bench top took the same number of time points at 8 and 16 ps (runs on the working tree of commit a0a6f36, Design failures, under Closed-loop benches).
 
