@@ -134,6 +134,13 @@ DCDL_SHIFTS = (0.0, 7e-12, 13e-12, 19e-12, 29e-12)
 DCDL_MAP_GAINS = (0, 32, 63)
 DCDL_FINE_RUNS = 5
 DCDL_CONTROLS = ["range0", "range1"] + [f"gain{bit}" for bit in range(6)] + [f"code{bit}" for bit in range(6)]
+# the BBPD's skew trim, held at mid-code in every deck without the logic
+SKEW_NETS = [f"skew{bit}" for bit in range(6)]
+SKEW_MID = 32
+
+
+def skew_lines(code=SKEW_MID):
+    return "".join(f"v{net} {net} 0 {'{vdd}' if (code >> bit) & 1 else '0'}\n" for bit, net in enumerate(SKEW_NETS))
 
 
 def dcdl_states(settings):
@@ -178,8 +185,8 @@ xdcdl ckdiv code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 ga
 * the line's loads as in the loop, each with its next stage: an unloaded gate output switched in
 * well under a picosecond and stopped the run with a time step too small
 xpfd 0 ckfb vdd up upb dn dnb ckref vdd 0 pfd
-xbbpd ckref ckfb early in_window vdd 0 bbpd
-vvctrl vctrl 0 {VMID}
+xbbpd ckref ckfb skew0 skew1 skew2 skew3 skew4 skew5 early in_window vdd 0 bbpd
+{skew_lines()}vvctrl vctrl 0 {VMID}
 xcp up upb dn dnb vctrl ib_cp vdd 0 cp
 {wires}
 * ckdiv, timed from ckfb
@@ -985,8 +992,8 @@ vdd vdd 0 {{vdd}}
 {reference_lines(first)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
-+ cp_en lf_preset bias_pd vdd 0 pll_analog
-{vco_bias_load()}
++ skew0 skew1 skew2 skew3 skew4 skew5 cp_en lf_preset bias_pd vdd 0 pll_analog
+{vco_bias_load()}{skew_lines()}
 * ckdiv with the bridge's 10 ps edges
 vdiv ckdiv_src 0 {divider_wave(lead)}
 {DIVIDER_DRIVE}* the trimmed range and gain, the preset switch open, the bias powered
@@ -1162,7 +1169,7 @@ end
 .end
 """
 
-BBPD_SEARCH = BBPD_SEARCH_STEPS.format(flip_trial=bbpd_trial("mid", "0.45", "0.44", "  "),
+BBPD_SEARCH = BBPD_SEARCH_STEPS.format(flip_trial=bbpd_trial("mid", "0.7", "0.69", "  "),
                                        window_trial=bbpd_trial("skew", "0.6", "0.59", "    "))
 
 BBPD_STEP = "2p"

@@ -217,8 +217,8 @@ xretime ckvco ckmod ckmod_last ckdiv vdd 0 retime
 
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
-+ cp_en lf_preset bias_pd vdd 0 pll_analog
-{characterise.vco_bias_load()}{control_sources(vdd)}vcp_en cp_en 0 {vdd:.4f}
++ skew0 skew1 skew2 skew3 skew4 skew5 cp_en lf_preset bias_pd vdd 0 pll_analog
+{characterise.vco_bias_load()}{characterise.skew_lines()}{control_sources(vdd)}vcp_en cp_en 0 {vdd:.4f}
 vlf_preset lf_preset 0 0
 vbias_pd bias_pd 0 0
 vvctrl vctrl 0 {characterise.VMID}

@@ -35,14 +35,12 @@ START_SETTLE = 4e-9
 # against 96 to 188 s a dry run).
 OPERATING_STOP = 5e-12
 
-# d_cosim takes each vector MSB first. The BBPD has no skew input yet, so skew stays a digital
-# net with no load.
+# d_cosim takes each vector MSB first.
 CTRL_OUTPUTS = ["p4", "p3", "p2", "p1", "p0", "code5", "code4", "code3", "code2", "code1", "code0",
                 "gain5", "gain4", "gain3", "gain2", "gain1", "gain0", "range1", "range0",
                 "band2", "band1", "band0", "skew5", "skew4", "skew3", "skew2", "skew1", "skew0",
                 "cp_en", "lf_preset", "bias_pd", "lock", "cal_fail", "mon_flag"]
-UNBRIDGED = [name for name in CTRL_OUTPUTS if name.startswith("skew")]
-CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p") and name not in UNBRIDGED
+CODE_NETS = [name for name in CTRL_OUTPUTS if not name.startswith("p")
              and name not in ("lock", "cal_fail", "mon_flag")]
 SKEW_MID = 32
 
@@ -66,8 +64,7 @@ def wrap(nodes, per_line=12):
 
 def logic_lines(fcw, band, trim_range, gain, code, release, whole):
     outputs = [f"{name}_d" for name in CTRL_OUTPUTS]
-    bridged = [f"{name}_d" for name in CTRL_OUTPUTS if name not in UNBRIDGED]
-    analog = [name if name in CODE_NETS else f"{name}_a" for name in CTRL_OUTPUTS if name not in UNBRIDGED]
+    analog = [name if name in CODE_NETS else f"{name}_a" for name in CTRL_OUTPUTS]
     return f"""
 * logic, compiled by verilator
 vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 20e-12:.4e} {{vdd}})
@@ -76,7 +73,7 @@ atie [vdd 0] [one zero] to_digital
 vzero zero_a 0 0
 actrl [ {wrap(ctrl_inputs(fcw, band, trim_range, gain, code))} ]
 + [ {wrap(outputs)} ] ctrl
-aout [ {wrap(bridged)} ]
+aout [ {wrap(outputs)} ]
 + [ {wrap(analog)} ] to_analog
 .model ctrl d_cosim simulation="{ROOT / 'build' / 'cosim' / 'pll_ctrl_cosim.so'}" delay=1e-12
 + irreversible=1
@@ -120,7 +117,7 @@ vdd vdd 0 {{vdd}}
 {characterise.reference_lines(first_edge)}
 xanalog ckref_in ckdiv ckref ckfb early in_window vctrl ib_vco
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
-+ cp_en lf_preset bias_pd vdd 0 pll_analog
++ skew0 skew1 skew2 skew3 skew4 skew5 cp_en lf_preset bias_pd vdd 0 pll_analog
 {characterise.vco_bias_load()}
 
 * behavioural oscillator fitted to the vco bench at this corner
@@ -148,7 +145,7 @@ vdd vdd 0 {{vdd}}
 xcore ckref_in clkout ckref ckfb ckpre early in_window vctrl ckvco ckdiv
 + p0_a p1_a p2_a p3_a p4_a band0 band1 band2
 + code0 code1 code2 code3 code4 code5 gain0 gain1 gain2 gain3 gain4 gain5 range0 range1
-+ cp_en lf_preset bias_pd vdd 0 pll_core
++ skew0 skew1 skew2 skew3 skew4 skew5 cp_en lf_preset bias_pd vdd 0 pll_core
 cload clkout 0 20f
 {logic_lines(setup['fcw'], setup['band'], setup['range'], setup['gain'], setup['code'], release, True)}
 {characterise.vco_start('xcore.xvco', setup['vlock'], setup.get('quiet_start'))}

@@ -1,4 +1,4 @@
-.subckt bbpd ckref ckfb early in_window vdd vss
+.subckt bbpd ckref ckfb skew0 skew1 skew2 skew3 skew4 skew5 early in_window vdd vss
 
 * input buffers
 xbufref1 ckref refn vdd vss inverter nfn=2 nfp=2
@@ -10,11 +10,17 @@ xloadref refn loadref vdd vss inverter nfn=9 nfp=9
 xbuffb1 ckfb fbn vdd vss inverter nfn=2 nfp=2
 xbuffb2 fbn fbs vdd vss inverter nfn=4 nfp=4
 
+* skew trim on the decision flop's clock, and its copy held at mid-code on the data, so that the
+* flip stays at the pfd's zero at mid-code and the window flops do not move with the code
+xtrimfb fbs fbt skew0 skew1 skew2 skew3 skew4 skew5 vdd vss bbpd_trim
+xtrimref refs reft vss vss vss vss vss vdd vdd vss bbpd_trim
+xloadfbt fbt loadfbt vdd vss inverter nfn=3 nfp=3
+
 * early = 1 when ckref rose before ckfb
-xffearly fbs refs earlyn vdd vss bbpd_flop
+xffearly fbt reft earlyn vdd vss bbpd_flop
 xinvearly earlyn early vdd vss inverter
-* mirror flop, so that refs and fbs carry the same pin load
-xffmirror refs fbs mirrorn vdd vss bbpd_flop
+* mirror flop, so that reft and fbt carry the same pin load
+xffmirror reft fbt mirrorn vdd vss bbpd_flop
 
 * copies of both clocks delayed by about 100 ps
 xdelref refs refd vdd vss bbpd_delay
@@ -30,6 +36,9 @@ cw_refs refs vss {0.15f*wire}
 cw_loadref loadref vss {0.15f*wire}
 cw_fbn fbn vss {0.15f*wire}
 cw_fbs fbs vss {0.15f*wire}
+cw_reft reft vss {0.15f*wire}
+cw_fbt fbt vss {0.15f*wire}
+cw_loadfbt loadfbt vss {0.15f*wire}
 cw_earlyn earlyn vss {0.15f*wire}
 cw_mirrorn mirrorn vss {0.15f*wire}
 cw_refd refd vss {0.15f*wire}
