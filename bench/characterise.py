@@ -1077,10 +1077,12 @@ def bbpd_trial(var, stop_ns, last_ns, indent):
 # bench bbpd's search for the decision's flip and the window's two edges, without its power run, on
 # bench bbpd's circuit
 BBPD_SEARCH_STEPS = """
-.save v(ckref) v(ckfb) v(early) v(xbbpd.laten) v(xbbpd.soonn)
+.save v(ckref) v(ckfb) v(early) v(xbbpd.laten) v(xbbpd.soonn) v(xbbpd.fbs) v(xbbpd.fbt)
 .control
 let vhalf = {{vdd}}/2
 let nbad = 0
+let trimdelay = 0
+let tstop = 0
 let lo = -8
 let hi = 8
 let pinlo = 0
@@ -1096,6 +1098,16 @@ while n < 7
     let mid = (lo + hi)/2
   end
 {flip_trial}  let const.late = v(early)[length(v(early))-1] gt const.vhalf
+  if const.n = 0
+    let tfbs = -1e30
+    let tfbt = -1e30
+    meas tran tfbs when v(xbbpd.fbs)=const.vhalf rise=1 from=0.15n > /dev/null
+    meas tran tfbt when v(xbbpd.fbt)=const.vhalf rise=1 from=0.15n > /dev/null
+    if tfbs < -1e29 | tfbt < -1e29
+      let const.nbad = const.nbad + 1
+    end
+    let const.trimdelay = (tfbt - tfbs)*1e12
+  end
   setplot const
   echo search step $&n: skew $&mid ps, pin offset $&pin ps, early $&late
   if n = 0
@@ -1116,6 +1128,7 @@ if pinlo = 0 | pinhi = 0
   let nbad = nbad + 1
 end
 let flip = (pinlo + pinhi)/2
+let flipskew = (lo + hi)/2
 
 * window edges, 2 ps apart after six steps over 40 to 168 ps of skew either way
 let side = 0
@@ -1158,37 +1171,100 @@ while side < 2
   let side = side + 1
 end
 
+* flips at codes 0 and 63, each searched from the mid-code flip moved by 0.26 to 0.46 of the
+* mid-code trim's delay (0.33 to 0.42 on bench bbpd at the three corners), 1/160 of that delay apart
+let side = 0
+let flip0 = 0
+let flip63 = 0
+while side < 2
+  let bit = {{vdd}}*side
+  alter @vskew0[pwl] = [ 0 $&bit ]
+  alter @vskew1[pwl] = [ 0 $&bit ]
+  alter @vskew2[pwl] = [ 0 $&bit ]
+  alter @vskew3[pwl] = [ 0 $&bit ]
+  alter @vskew4[pwl] = [ 0 $&bit ]
+  alter @vskew5[pwl] = [ 0 $&bit ]
+  let lo = flipskew + (1 - 2*side)*0.36*trimdelay - 0.1*trimdelay
+  let hi = lo + 0.2*trimdelay
+  let tstop = 0.4e-9 + (abs(lo) + 1.7*trimdelay)*1e-12
+  let pinlo = 0
+  let pinhi = 0
+  let n = 0
+  while n < 5
+    let mid = (lo + hi)/2
+{ends_trial}    let const.late = v(early)[length(v(early))-1] gt const.vhalf
+    setplot const
+    echo trim search side $&side step $&n: skew $&mid ps, pin offset $&pin ps, early $&late
+    if late
+      let hi = mid
+      let pinhi = pin
+    else
+      let lo = mid
+      let pinlo = pin
+    end
+    let n = n + 1
+  end
+  if pinlo = 0 | pinhi = 0
+    let nbad = nbad + 1
+  end
+  if side = 0
+    let flip0 = (pinlo + pinhi)/2
+  else
+    let flip63 = (pinlo + pinhi)/2
+  end
+  let side = side + 1
+end
+
 if nbad > 0
   echo "bbpd search: an edge or a decision was not found"
 else
   echo "flip_ps = $&flip"
   echo "window_late_ps = $&wlate"
   echo "window_soon_ps = $&wsoon"
+  echo "flip0_ps = $&flip0"
+  echo "flip63_ps = $&flip63"
+  echo "trim_delay_ps = $&trimdelay"
 end
 .endc
 .end
 """
 
+# a trial of the trim's end codes runs until tstop, which follows the skew and the trim's delay
+BBPD_ENDS_TRIAL = "".join("    " + line + "\n" for line in BBPD_TRIAL.format(var="mid", stop="0", last="0").replace(
+    "tran 1p 0n 0 {step} uic", "tran 1p $&tstop 0 {step} uic").replace(
+    "if time[length(time)-1] < 0e-9", "if time[length(time)-1] < const.tstop - 0.01e-9").splitlines())
+
 BBPD_SEARCH = BBPD_SEARCH_STEPS.format(flip_trial=bbpd_trial("mid", "0.7", "0.69", "  "),
-                                       window_trial=bbpd_trial("skew", "0.6", "0.59", "    "))
+                                       window_trial=bbpd_trial("skew", "0.6", "0.59", "    "),
+                                       ends_trial=BBPD_ENDS_TRIAL)
 
 BBPD_STEP = "2p"
 
 
 def bbpd_offset(corner):
-    """The BBPD's flip point and its window's edges as ckfb's edge less ckref's, on bench bbpd's circuit.
+    """The BBPD's flip point and its window's edges as ckfb's edge less ckref's, on bench bbpd's circuit,
+    and the skew trim's mean step below and above mid-code from the flips at codes 0 and 63.
 
     The window is returned as its late and soon reach from zero skew, both positive: the window flops
-    report ckfb inside it while -soon < ckfb - ckref < late.
+    report ckfb inside it while -soon < ckfb - ckref < late. The steps are magnitudes, and skew_sign is
+    +1 where a higher code lowers the flip point, so that early = 1 comes more often.
     """
     circuit = bench_circuit("bbpd")
     deck = (corner.preamble(f"bbpd decision at {corner.name}") + circuit
             + BBPD_SEARCH.format(vdd=corner.vdd, step=BBPD_STEP))
     figures, _ = run(corner, "bbpd_offset", deck)
-    flip, late, soon = need(figures, "flip_ps", "window_late_ps", "window_soon_ps")
+    flip, late, soon, low, high = need(figures, "flip_ps", "window_late_ps", "window_soon_ps", "flip0_ps",
+                                       "flip63_ps")
     if not (late > 0 and soon > 0):
         raise MeasurementError(f"bbpd window edges {late:.1f} and {-soon:.1f} ps do not bracket zero")
-    return {"offset_s": flip * 1e-12, "window_late_s": late * 1e-12, "window_soon_s": soon * 1e-12}
+    sign = 1 if low > high else -1
+    below, above = sign * (low - flip) / 32, sign * (flip - high) / 31
+    if not (below > 0 and above > 0):
+        raise MeasurementError(f"bbpd flip points {low:.2f}, {flip:.2f} and {high:.2f} ps at codes 0, 32 and 63 "
+                               "do not move one way")
+    return {"offset_s": flip * 1e-12, "window_late_s": late * 1e-12, "window_soon_s": soon * 1e-12,
+            "skew_step_low_s": below * 1e-12, "skew_step_high_s": above * 1e-12, "skew_sign": sign,
+            "trim_delay_s": need(figures, "trim_delay_ps")[0] * 1e-12}
 
 
 # the real-number model's parameters
@@ -1198,8 +1274,6 @@ TRIM_FCW = 20.4375
 QUIET_FCW = 19.2
 # bench model sizes the noise from the noise budget, and bench loop's comparison runs without it
 NO_NOISE = {"vco_cycle_s": 0.0, "ref_edge_s": 0.0, "feedback_edge_s": 0.0, "pump_q_c": 0.0}
-# the skew trim's planned step, because the BBPD has no trim transistors to measure yet
-SKEW_STEP = 1.5e-12
 
 
 def git(*words):
@@ -1244,7 +1318,7 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
                   f"{quiet['band']}, " if oscillator else "no oscillator, ")
                + f"pump currents, zero-error charge and enable charge from the whole analog cell driven as in "
                f"the loop at vctrl {', '.join(f'{volt:.2f}' for volt in pump_volts)} V, "
-               f"BBPD flip point and window edges from bench bbpd's searches, R1, C1 and C2 fitted to the lf cell's impedance "
+               f"BBPD flip point and window edges from bench bbpd's searches, the skew trim's steps below and above mid-code from its flips at codes 0 and 63, R1, C1 and C2 fitted to the lf cell's impedance "
                f"from {start:.0e} to {stop:.0e} Hz (fit error {100 * fitted['fit_error']:.3f} %), vmid from "
                f"the bias cell in the pump deck, delay-line tables and INL driven as in the loop, "
                f"at the trim for FCW {fcw}; no noise",
@@ -1253,8 +1327,8 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         "filter": {"r1_ohm": fitted["r1_ohm"], "c1_f": fitted["c1_f"], "c2_f": fitted["c2_f"],
                    "vmid_v": pump["vmid_v"]},
         "dcdl": line,
-        "bbpd": {"offset_s": decision["offset_s"], "skew_step_s": SKEW_STEP,
-                 "window_late_s": decision["window_late_s"], "window_soon_s": decision["window_soon_s"]},
+        "bbpd": {key: decision[key] for key in ("offset_s", "skew_step_low_s", "skew_step_high_s", "skew_sign",
+                                                "window_late_s", "window_soon_s")},
         "jitter": dict(NO_NOISE),
     }
     figures = {}
@@ -1273,6 +1347,11 @@ def model_parameters(corner, fcw=TRIM_FCW, pump_volts=PUMP_VOLTS, oscillator=Tru
         "bbpd_flip_ps": decision["offset_s"] * 1e12,
         "bbpd_window_late_ps": decision["window_late_s"] * 1e12,
         "bbpd_window_soon_ps": decision["window_soon_s"] * 1e12,
+        "bbpd_trim_step_low_ps": decision["skew_step_low_s"] * 1e12,
+        "bbpd_trim_step_high_ps": decision["skew_step_high_s"] * 1e12,
+        "bbpd_trim_span_low_ps": decision["skew_step_low_s"] * 32e12,
+        "bbpd_trim_span_high_ps": decision["skew_step_high_s"] * 31e12,
+        "bbpd_trim_sign": decision["skew_sign"],
         "lf_r1_kohm": fitted["r1_ohm"] / 1e3,
         "lf_c1_pf": fitted["c1_f"] * 1e12,
         "lf_c2_pf": fitted["c2_f"] * 1e12,

@@ -126,7 +126,7 @@ def skew_expected(params, run):
     """The skew at which the decisions split evenly at the run's own lock phase, from the bench's offset."""
     bbpd = params["bbpd"]
     errors = run.pfd["error"][-WINDOW_CYCLES:]
-    return model.MID_SKEW + (bbpd["offset_s"] - float(np.mean(errors))) / bbpd["skew_step_s"]
+    return model.skew_for_threshold(bbpd, float(np.mean(errors)))
 
 
 def lms_case(params, folder, fcw, start, offset_s=0.0):

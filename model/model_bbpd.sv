@@ -1,14 +1,15 @@
 `timescale 1fs / 1fs
 
 // The flop samples ckref on ckfb, and early = 1 when ckref rose before ckfb by
-// more than the threshold, which is the measured offset less the skew trim.
+// more than the threshold, which is the measured offset less the skew trim. The
+// trim moves the threshold by its measured step below or above mid-code, in the
+// direction measured on the transistors, which the logic's sign table must match.
 // A negative threshold moves the sampling instant past the ckfb edge, so the
 // decision is taken there. The window flops report ckfb inside the window,
 // from soon before ckref to late after it, with both edges measured.
 module model_bbpd #(
-  parameter bit EARLY_WHEN_LATE   = 1'b1,
-  parameter bit SKEW_RAISES_EARLY = 1'b1,
-  parameter int SKEW_CENTRE       = 32
+  parameter bit EARLY_WHEN_LATE = 1'b1,
+  parameter int SKEW_CENTRE     = 32
 ) (
   input  logic       ckref,
   input  logic       ckfb,
@@ -36,10 +37,11 @@ module model_bbpd #(
   end
 
   always @(posedge ckfb) begin
-    real feedback, threshold, sampling;
+    real feedback, threshold, sampling, step;
     bit  decision, near;
     feedback = now();
-    threshold = bbpd_offset - (SKEW_RAISES_EARLY ? 1.0 : -1.0) * skew_step * real'(int'(skew) - SKEW_CENTRE);
+    step = int'(skew) < SKEW_CENTRE ? skew_step_low : skew_step_high;
+    threshold = bbpd_offset - skew_sign * step * real'(int'(skew) - SKEW_CENTRE);
     sampling = feedback - threshold;
     if (sampling > feedback)
       #(delay_until(sampling));

@@ -43,7 +43,7 @@ package model_pkg;
   real line_delay0     [0:RANGES-1][0:CODES-1];
   real line_inl        [0:CODES-1];
 
-  real bbpd_offset, skew_step, bbpd_window_late, bbpd_window_soon;
+  real bbpd_offset, skew_step_low, skew_step_high, skew_sign, bbpd_window_late, bbpd_window_soon;
 
   real jitter_vco, jitter_ref, jitter_feedback, jitter_pump;
 
@@ -151,7 +151,9 @@ package model_pkg;
     for (int code = 0; code < CODES; code++) line_inl[code] = row[code];
 
     bbpd_offset = scalar_row(fd, "bbpd_offset_s");
-    skew_step   = scalar_row(fd, "bbpd_skew_step_s");
+    skew_step_low  = scalar_row(fd, "bbpd_skew_step_low_s");
+    skew_step_high = scalar_row(fd, "bbpd_skew_step_high_s");
+    skew_sign      = scalar_row(fd, "bbpd_skew_sign");
     bbpd_window_late = scalar_row(fd, "bbpd_window_late_s");
     bbpd_window_soon = scalar_row(fd, "bbpd_window_soon_s");
 

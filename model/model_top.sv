@@ -99,7 +99,7 @@ module model_top;
   );
 
   model_bbpd #(
-    .EARLY_WHEN_LATE(SIGN_EARLY_FB_LATE), .SKEW_RAISES_EARLY(SIGN_SKEW_RAISES_EARLY), .SKEW_CENTRE(SKEW_MID)
+    .EARLY_WHEN_LATE(SIGN_EARLY_FB_LATE), .SKEW_CENTRE(SKEW_MID)
   ) bbpd (
     .ckref(ckref), .ckfb(ckfb), .skew(skew), .early(early), .in_window(in_window)
   );

@@ -139,16 +139,24 @@ def check_params(params):
     for key in ("trim_range", "trim_gain"):
         _number(_key(dcdl, key, "dcdl."), f"dcdl.{key}")
     bbpd = _key(params, "bbpd", "")
-    for key in ("offset_s", "skew_step_s", "window_late_s", "window_soon_s"):
+    for key in ("offset_s", "skew_step_low_s", "skew_step_high_s", "skew_sign", "window_late_s", "window_soon_s"):
         _number(_key(bbpd, key, "bbpd."), f"bbpd.{key}")
-    for key in ("window_late_s", "window_soon_s"):
+    for key in ("skew_step_low_s", "skew_step_high_s", "window_late_s", "window_soon_s"):
         if bbpd[key] <= 0:
             raise ModelError(f"parameter bbpd.{key} must be positive")
+    if bbpd["skew_sign"] not in (1, -1):
+        raise ModelError("parameter bbpd.skew_sign must be 1 or -1")
     jitter = _key(params, "jitter", "")
     for key in ("vco_cycle_s", "ref_edge_s", "feedback_edge_s", "pump_q_c"):
         if _number(_key(jitter, key, "jitter."), f"jitter.{key}") < 0:
             raise ModelError(f"parameter jitter.{key} must not be negative")
     return params
+
+
+def skew_for_threshold(bbpd, threshold):
+    """The skew code that puts the BBPD's flip point at threshold, on the measured step either side of mid."""
+    move = bbpd["skew_sign"] * (bbpd["offset_s"] - threshold)
+    return MID_SKEW + move / (bbpd["skew_step_high_s"] if move >= 0 else bbpd["skew_step_low_s"])
 
 
 def load_params(path):
@@ -194,7 +202,8 @@ def parameter_text(params, noise=1.0):
     for index in range(RANGES):
         rows += [row(f"dcdl_full_scale_{index}", full_scale[index]), row(f"dcdl_delay0_{index}", delay0[index])]
     rows += [row("dcdl_inl_lsb", params["dcdl"]["inl_lsb"]),
-             row("bbpd_offset_s", bbpd["offset_s"]), row("bbpd_skew_step_s", bbpd["skew_step_s"]),
+             row("bbpd_offset_s", bbpd["offset_s"]), row("bbpd_skew_step_low_s", bbpd["skew_step_low_s"]),
+             row("bbpd_skew_step_high_s", bbpd["skew_step_high_s"]), row("bbpd_skew_sign", bbpd["skew_sign"]),
              row("bbpd_window_late_s", bbpd["window_late_s"]), row("bbpd_window_soon_s", bbpd["window_soon_s"])]
     rows += [row(f"jitter_{key}", noise * jitter[key])
              for key in ("vco_cycle_s", "ref_edge_s", "feedback_edge_s", "pump_q_c")]

@@ -46,6 +46,9 @@ def settled_phase(params, folder, fcw=20.4375, cycles=600):
     (("dcdl", "inl_lsb"), [0.0] * 63),
     (("jitter", "ref_edge_s"), None),
     (("bbpd", "offset_s"), float("inf")),
+    (("bbpd", "skew_step_low_s"), None),
+    (("bbpd", "skew_step_high_s"), -1.9e-12),
+    (("bbpd", "skew_sign"), 0),
 ])
 def test_bad_parameters_fail_loudly(params, path, value):
     broken = copy.deepcopy(params)
@@ -72,6 +75,8 @@ def test_parameter_rows_hold_every_value(params):
     assert int(rows["dcdl_inl_lsb"][0]) == 64
     assert int(rows["vco_band_7"][0]) == 2 * len(params["vco"]["bands"][7])
     assert float(rows["filter_c1_f"][1]) == pytest.approx(params["filter"]["c1_f"])
+    assert float(rows["bbpd_skew_step_high_s"][1]) == pytest.approx(params["bbpd"]["skew_step_high_s"])
+    assert float(rows["bbpd_skew_sign"][1]) == params["bbpd"]["skew_sign"]
     full_scale, _ = run.line_tables(params)
     entry = params["dcdl"]["ranges"][2]
     assert full_scale[2][entry["gain"][-1]] == pytest.approx(entry["full_scale_s"][-1])
@@ -239,6 +244,10 @@ def test_delay_line_cancels_the_divider(params, tmp_path):
     assert long > exact + 20
 
 
+def mean_step(params):
+    return (params["bbpd"]["skew_step_low_s"] + params["bbpd"]["skew_step_high_s"]) / 2
+
+
 def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
     def skew(offset):
         changed = copy.deepcopy(params)
@@ -253,7 +262,7 @@ def test_offset_loop_follows_the_bbpd_offset(params, tmp_path):
     # the threshold is offset - (skew - 32) x step, so 10 ps less offset needs 10 ps / step less skew
     centre = skew(params["bbpd"]["offset_s"])
     lower = skew(params["bbpd"]["offset_s"] - 10e-12)
-    assert centre - lower == pytest.approx(10e-12 / params["bbpd"]["skew_step_s"], abs=1.5)
+    assert centre - lower == pytest.approx(10e-12 / mean_step(params), abs=1.5)
 
 
 def locks_with_window(params, folder, late, soon):
@@ -285,7 +294,7 @@ def test_offset_reach_moves_the_skew_both_ways(params, tmp_path):
     figures = run.run_case(params, "offset_reach", tmp_path)
     assert figures["offset_reach_failures"] == 0
     moved = figures["offset_reach_skew_plus20"] - figures["offset_reach_skew_minus20"]
-    assert moved == pytest.approx(40e-12 / params["bbpd"]["skew_step_s"], abs=2)
+    assert moved == pytest.approx(40e-12 / mean_step(params), abs=2)
 
 
 def test_offset_beyond_reach_counts_a_failure(params, tmp_path):

@@ -37,7 +37,8 @@ def measured(monkeypatch):
         return dict(pump, vctrl_v=list(volts))
 
     def bbpd_offset(corner):
-        return {"offset_s": -1.5e-12, "window_late_s": 99e-12, "window_soon_s": 87e-12}
+        return {"offset_s": -1.5e-12, "window_late_s": 99e-12, "window_soon_s": 87e-12,
+                "skew_step_low_s": 1.8e-12, "skew_step_high_s": 1.9e-12, "skew_sign": 1, "trim_delay_s": 165e-12}
 
     def dcdl_model_table(corner, period):
         return table
@@ -62,6 +63,8 @@ def test_parameters_take_the_measurements(measured):
     assert params["pump"]["q_enable_c"] == pump["q_enable_c"]
     assert params["bbpd"]["offset_s"] == -1.5e-12
     assert params["bbpd"]["window_late_s"] == 99e-12 and params["bbpd"]["window_soon_s"] == 87e-12
+    assert params["bbpd"]["skew_step_low_s"] == 1.8e-12 and params["bbpd"]["skew_step_high_s"] == 1.9e-12
+    assert params["bbpd"]["skew_sign"] == 1
     assert params["vco"]["quiet_tau_s"] == 0.78e-6 and params["vco"]["quiet_start"] == 0.01
     assert params["jitter"] == characterise.NO_NOISE
     assert figures["pump_up_ua_31"] == pytest.approx(27.0) and figures["pump_dn_ua_31"] == pytest.approx(26.0)
