@@ -113,12 +113,12 @@ The first loop on transistors was read at its landing, netlists, benches, logic,
      - The loop locks with ckfb a few picoseconds off ckref from the pump's net charge, so every BBPD decision falls on one side and the gain LMS sees no gradient for gain errors below 2 to 4 %.
      - high
      - An offset loop integrates the decisions minus one half into a 6-bit skew trim of the BBPD, so the decision threshold follows the loop's lock phase.
-     - Logic bench: cases offset_plus_10ps and offset_minus_10ps (skew settles 10 ps, about 6.7 codes, either side and the gain still converges within 0.7 % at 20+1/64). The trim's transistors are not built yet, so the model uses the trim's planned 1.5 ps step and the plan's sign, and ``bbpd_skew_trim`` stands in ``signoff/pending``.
+     - Logic bench: cases offset_plus_10ps and offset_minus_10ps (skew settles 10 ps, about 6.7 codes, either side and the gain still converges within 0.7 % at 20+1/64). The model takes the trim's steps below and above mid-code and its sign from the characterisation's flips at codes 0 and 63, and bench bbpd measures the trim on transistors (rows skew_trim_span and skew_trim_monotonic).
    * - 11
      - The LMS update had no stated direction, and a model written with the same assumption would pass while the logic walked the gain to a rail.
      - high
      - gain -= sign(e) x sign(r' - mean). The signs are one table, ``rtl/pll_signs.svh``, which ``pll_ctrl`` and the model both include, each row naming its bench.
-     - Logic bench: LMS cases from a gain 8 % high at 20.4375 and 20+1/64, whose gain must fall to the trim. ``tests/test_rtl.py`` runs the calibration loops with both signs swapped and expects failures. A settling run on transistors with the LMS free was not made, because the BBPD has no skew trim yet.
+     - Logic bench: LMS cases from a gain 8 % high at 20.4375 and 20+1/64, whose gain must fall to the trim. ``tests/test_rtl.py`` runs the calibration loops with both signs swapped and expects failures. A settling run on transistors with the LMS free was not made.
    * - 12
      - The model's pump offset came from hand runs, while bench cp is a DC sweep.
      - high
@@ -202,7 +202,7 @@ The logic, the model and their benches were read at their landing, with a clean-
    * - 25
      - The model's skew trim spans 16 ps either side of mid, less than the loop's static phase plus mismatch.
      - medium
-     - The skew port is 6 bits with mid-code 32, so at the trim's planned 1.5 ps step it spans 48 ps below mid and 46.5 ps above. The trim's transistors are not built yet (``bbpd_skew_trim`` in ``signoff/pending``).
+     - The skew port is 6 bits with mid-code 32. On transistors the flip point moves 56.2 and 59.4 ps from mid-code to codes 0 and 63 at tt, 88.6 and 102.9 ps at ss and 33.6 and 32.8 ps at ff (bench bbpd on commit e864af5, row skew_trim_span at least 25 ps).
      - Bench ``model``: the project's row offset_reach at every corner, the spur_7_16 run with the BBPD's flip point moved by +20 and -20 ps.
    * - 26
      - A clean-clone ``.ci/run`` took 104 minutes and 482 CPU minutes on a slower 8-core machine, with bench loop at 37 to 39 CPU minutes a corner, and the circuit fault rerunning bench ``model`` at every corner.

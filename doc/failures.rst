@@ -39,6 +39,12 @@ Blocks
 MOS gate unit capacitors in the delay line
    The kit's corners change the oxide thickness, so gate capacitance ran from 0.08 to 0.14 fF a fin and the full scale differed by 2x between ss and ff. The unit capacitors are now ideal 0.5 fF scaled by ``cscale``, which leaves a spread of about 1.3x for the trim.
 
+BBPD skew trim driving the flop's clock from its load node
+   The first skew trim drove the decision flop's clock with one inverter straight from its switched load node, whose edge slows with the code. At tt the flip at code 63 then lay more than 8 ps further from mid-code than the clock's added delay (51.4 ps and beyond against 43.7 ps), because the flop's aperture follows its clock's slope (bench bbpd on a working tree of commit 1ba96a9). Two more inverters now square the edge up, and the flip moves within 3.0, 19.3 and 0.5 ps of the delay over the whole range at tt, ss and ff (bench bbpd on commit e864af5).
+
+BBPD offset balanced on the reference buffer's dummy gate
+   With the trim and its mid-code copy in place the decision flipped 3.7 ps towards a late ckfb at tt. Cutting the dummy gate on the reference buffer from 9 to 5 fins brought the flip to +0.13 ps (with units of 0.22 fF, a working tree of commit 1ba96a9) but moved the window flops' edges by 5 to 6 ps (92.6 and 92.2 ps against 98.7 and 86.2 ps at tt), since they share that buffer. The dummy gate stays at 9 fins, and a 3-fin dummy gate on the trimmed clock, which only the decision flop sees, brings the flip to +0.34, -0.12 and -0.10 ps at tt, ss and ff with the window where it was.
+
 Gain DAC compressed at ss
    With the DAC on the diode side behind cascodes, the cascodes carried unequal currents and the span fell to x1.29 at ss. The DAC legs now sit on the mirror output at one drain voltage.
 

@@ -11,12 +11,13 @@
 // |                       |       | fs_max_ps): a gain leg conducts while its bit is low      |
 // | SIGN_RANGE_LENGTHENS  | 1     | bench dcdl, full scale against range code: a range leg    |
 // |                       |       | adds fins to the starving mirror's diode                  |
-// | SIGN_SKEW_RAISES_EARLY| 1     | not measured: the BBPD has no trim transistors yet, so    |
-// |                       |       | this is the plan's value (a higher code delays ckfb's     |
-// |                       |       | clock path and makes early = 1 more likely)               |
+// | SIGN_SKEW_RAISES_EARLY| 1     | bench bbpd, trim_sign: a higher code delays the decision  |
+// |                       |       | flop's clock, and the flip point falls 56.2 ps from code  |
+// |                       |       | 0 to 32 and 59.4 ps from 32 to 63 at tt (commit e864af5)  |
 // | SKEW_MID              | 32    | the plan's mid-code of the 6-bit trim                     |
-// | SKEW_STEP_S           | 1.5 ps| not measured: the trim's planned step, as the BBPD has no |
-// |                       |       | trim transistors yet                                      |
+// | SKEW_STEP_S           | 1.835 | bench bbpd at tt, commit e864af5: 115.6 ps over 63 steps, |
+// |                       | ps    | the logic's nominal only, as the model takes each         |
+// |                       |       | corner's measured steps below and above mid-code          |
 
 /* verilator lint_off UNUSEDPARAM */
 localparam bit  SIGN_EARLY_FB_LATE     = 1'b1;
@@ -24,5 +25,5 @@ localparam bit  SIGN_GAIN_LENGTHENS    = 1'b1;
 localparam bit  SIGN_RANGE_LENGTHENS   = 1'b1;
 localparam bit  SIGN_SKEW_RAISES_EARLY = 1'b1;
 localparam int  SKEW_MID               = 32;
-localparam real SKEW_STEP_S            = 1.5e-12;
+localparam real SKEW_STEP_S            = 1.835e-12;
 /* verilator lint_on UNUSEDPARAM */

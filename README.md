@@ -29,8 +29,11 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | pfd | reset pulse, ps | 42.3 | 58.3 | 31.7 |
 | pfd | gain near zero: charge at +-1 and +-2 ps over the slope at +-20 ps (row pump_gain_near_zero, 0.9 to 1.1; sign-off runs of commits 947e0ee and 5168a48) | 1.050 | 1.010 | 1.023 |
 | pfd | the pump's up and down current as the PFD drives it, at +-20 ps, uA (sign-off runs of commits 947e0ee and 5168a48) | 21.18, 21.17 | 24.44, 24.26 | 19.64, 19.22 |
-| bbpd | decision offset against equal pump pulses, ps | +0.71 (-0.81) | +0.26 (-1.24) | +0.23 (-0.72) |
-| bbpd | phase window, ckfb late and early, ps | 99, 87 | 139, 127 | 73, 60 |
+| bbpd | decision offset against equal pump pulses at skew mid-code, ps (bench bbpd on commit e864af5) | +0.34 | -0.12 | -0.10 |
+| bbpd | phase window, ckfb late and early, ps (bench bbpd on commit e864af5) | 99, 86 | 139, 126 | 72, 60 |
+| bbpd | skew trim, flip point's move from mid-code to code 0 and to code 63, ps (row skew_trim_span, at least 25; bench bbpd on commit e864af5) | 56.2, 59.4 | 88.6, 102.9 | 33.6, 32.8 |
+| bbpd | skew trim, smallest and largest step of the decision flop's clock delay, ps, and steps of the wrong sign (row skew_trim_monotonic; bench bbpd on commit e864af5) | 1.57 to 2.70, 0 | 2.58 to 6.49, 0 | 0.87 to 1.23, 0 |
+| bbpd | supply power at 250 MHz, skew at mid-code, uW (bench bbpd on commit e864af5) | 6.89 | 6.78 | 6.18 |
 | bias | ib_cp, ib_dcdl, ib_vco, uA | 10.15 | 11.83 | 9.23 |
 | bias | vmid, V | 0.307 | 0.310 | 0.303 |
 | mmd | wrong ratios of 15 to 25 at 6.25 GHz, and wrong cycles in a 15-16-17-16-15-25-15 sequence (row mmd_sequence) | 0, 0 | 0, 0 | 0, 0 |
@@ -40,7 +43,11 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
-Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (`doc/failures.rst`). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
+Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (`doc/failures.rst`). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The skew trim's step spreads the same way, from about 1 ps at ff to about 3 ps at ss. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
+
+The BBPD's skew trim (`spice/bbpd_trim.sp`) delays the decision flop's clock by a binary-weighted switched load on a node driven by a one-fin inverter, 63 units of 0.26 fF, each with its switch to vdd and its plate wire, merged into one node a bit. Two inverters square the edge up again before the flop. A copy of the trim held at mid-code delays the flop's data, so the decision still flips at the PFD's zero at mid-code, and the window flops, which take the untrimmed clocks, do not move with the code. The dummy gate on the reference buffer is kept at 9 fins, which holds the window where it was, and a 3-fin dummy gate on the trimmed clock brings the flip back within 0.4 ps of the PFD's zero. The trim more than doubles the BBPD's power (2.33 uW at tt before it). A higher code delays the clock and lowers the flip point, so early = 1 comes more often, as the logic's sign table assumes.
+
+Bench bbpd bisects the flip at mid-code to 0.25 ps and the window's edges to 2 ps. For the trim it reads the delay from fbs to the decision flop's clock at each of the 64 codes, one short run a code at 3 ps steps, which agreed within about 0.1 ps with runs at 1 ps. These delays give the steps and their signs. It then bisects the flip at codes 0 and 63 to 0.25 ps in windows placed by the delays, which gives the spans. A bisection at every code would take about 64 x 6 runs of about 1.2 CPU s. Over the whole range the flip moved 3.0, 19.3 and 0.5 ps less than the clock's delay at tt, ss and ff (`trim_delay_error_ps`), because the flop's aperture follows the slope of its clock, so the printed steps are of the delay and stand about 10 % above the flip's at ss. The largest steps fall at the carries into bits 4 and 5 (2.70 ps against about 1.8 at tt, 6.49 against about 3 at ss), where the upper bits weigh a little more than binary. The bench took 72, 80 and 78 CPU s at tt, ss and ff on commit e864af5, against about 10 s before the trim, with other runs sharing the machine. The characterisation searches the flip at codes 0 and 63 as well, five steps each in a window of a fifth of the mid-code trim's delay, and gives the model the mean step below and above mid-code and the sign. With the longer flip runs that the trim needs, its BBPD searches took 33.6, 37.0 and 31.3 CPU s at tt, ss and ff against 14.5 s at tt before the trim (hand runs of `characterise.bbpd_offset` on the cells of commit e864af5 and the searches of the commit after it), about 20 s more in each of the six characterisations of the sign-off run. They gave steps of 1.77 ps below mid-code and 1.92 ps above at tt, 2.74 and 3.32 ps at ss, and 1.06 and 1.05 ps at ff.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -312,7 +319,7 @@ The plots are generated by `python3 doc/plots.py build/signoff/pll` from the sig
 
 ### Model
 
-The real-number model (`model/`) is SystemVerilog, one module a block, closed around the real `pll_ctrl` and built from source by Verilator (`--binary --timing`, 1 fs time unit) when its runner `model/run.py` first needs it. The PFD and pump give one charge per comparison from the up and down currents and the net charge at zero phase error, each interpolated in vctrl, and the first comparison after the pump turns on adds the measured enable charge. The loop filter integrates its R1, C1, C2 equations exactly between charges, with the preset switch to vmid. The oscillator integrates phase over the band curves, behind the replica-bias pole, and runs slow after power-up as its quiet supply settles. The MMD, retimer and prescaler are the behavioural divider of the settling run. The delay line's delay is delay0 + full scale x (code + INL[code]) / 64, interpolated in gain within each range, and the BBPD decides against its measured flip point moved by the skew trim. Noise enters as four seeded sources, sized from the noise budget at the corner (below, under Noise budget), which bench model measures after its characterisation. The edges, the reference and the pump are white once a reference cycle in the budget as in the model, so their sizes are the budget's own: the edges' jitter at the PFD goes on every feedback edge, the reference floor becomes an edge jitter of sqrt(2 L f_ref / 2) / (2 pi f_ref), and the pump's current noise with both switches on, averaged over 1 to 125 MHz, becomes a charge of sqrt(S_I t_on / 2) a comparison. The ring, ring rail, oscillator bias and R1 lines reach the output through the oscillator, with flicker and the filter's C2 pole in their shapes that a white period jitter cannot carry, so the oscillator's period jitter is sized to give their root sum of squares at the output from 1 to 125 MHz through the model's closed loop. The quantisation line has no source, because the model's own modulator and delay line make it.
+The real-number model (`model/`) is SystemVerilog, one module a block, closed around the real `pll_ctrl` and built from source by Verilator (`--binary --timing`, 1 fs time unit) when its runner `model/run.py` first needs it. The PFD and pump give one charge per comparison from the up and down currents and the net charge at zero phase error, each interpolated in vctrl, and the first comparison after the pump turns on adds the measured enable charge. The loop filter integrates its R1, C1, C2 equations exactly between charges, with the preset switch to vmid. The oscillator integrates phase over the band curves, behind the replica-bias pole, and runs slow after power-up as its quiet supply settles. The MMD, retimer and prescaler are the behavioural divider of the settling run. The delay line's delay is delay0 + full scale x (code + INL[code]) / 64, interpolated in gain within each range, and the BBPD decides against its measured flip point moved by the skew trim, at its measured step below or above mid-code and in its measured direction. Noise enters as four seeded sources, sized from the noise budget at the corner (below, under Noise budget), which bench model measures after its characterisation. The edges, the reference and the pump are white once a reference cycle in the budget as in the model, so their sizes are the budget's own: the edges' jitter at the PFD goes on every feedback edge, the reference floor becomes an edge jitter of sqrt(2 L f_ref / 2) / (2 pi f_ref), and the pump's current noise with both switches on, averaged over 1 to 125 MHz, becomes a charge of sqrt(S_I t_on / 2) a comparison. The ring, ring rail, oscillator bias and R1 lines reach the output through the oscillator, with flicker and the filter's C2 pole in their shapes that a white period jitter cannot carry, so the oscillator's period jitter is sized to give their root sum of squares at the output from 1 to 125 MHz through the model's closed loop. The quantisation line has no source, because the model's own modulator and delay line make it.
 
 Bench `model` measures every parameter at its corner from short transistor decks, writes `model_params.json` in its run folder and runs the model's rows:
 
@@ -322,6 +329,7 @@ Bench `model` measures every parameter at its corner from short transistor decks
 | quiet-supply settling | the quiet supply run for 3 us from a supply ramp with the ring still, then the ring's frequency at the supply of 1.0, 1.5, 2.0 and 2.5 us |
 | pump currents, net charge at zero error, enable charge | the whole analog cell driven as in the loop (reference through 1 kohm, ckdiv through the loop's two inverters into the delay line at the trim, 4 ns cycles) with vctrl held at 0.22, 0.31 and 0.40 V: a cycle whose reference edge raises the enable through the logic's bridges, the comparison at +20 ps that the PFD then passes first, and comparisons at 0, +-20 and +-10 ps. Each deck takes the skew between ckdiv and the reference that the deck before it measured |
 | BBPD flip point and window edges | bench bbpd's bisections, the flip point to 0.25 ps and each window edge to 2 ps |
+| skew trim's steps and sign | the flip bisected at codes 0 and 63, to 1/160 of the mid-code trim's delay (about 1 ps at tt), each span over its 32 or 31 codes |
 | R1, C1, C2 | the lf cell's impedance from 10 kHz to 1 GHz, fitted |
 | delay-line tables and INL | the line driven as the loop drives it, ends and middle of every range, the gains around the trim, and all 64 codes at the trim |
 
@@ -380,8 +388,8 @@ The signs of both loops are one table, `rtl/pll_signs.svh`, which the gain and o
 | early = 1 means ckfb late | 1 | bench bbpd, decision sense |
 | full scale grows with the gain code | 1 | bench dcdl, full scale against gain |
 | full scale grows with the range code | 1 | bench dcdl, full scale against range |
-| a higher skew code makes early = 1 more likely | 1 | not measured: the BBPD's trim is not built, so this is the plan's value |
-| skew trim's mid-code and step | 32, 1.5 ps | not measured: the plan's mid-code and the trim's planned step |
+| a higher skew code makes early = 1 more likely | 1 | bench bbpd, trim_sign (`signoff sim signoff/pll.toml bbpd --corner tt` on commit e864af5) |
+| skew trim's mid-code and step | 32, 1.835 ps | the plan's mid-code, and the mean step of bench bbpd at tt on commit e864af5 (115.6 ps over 63 steps), which the logic keeps as a nominal only |
 
 | address | register | access | bits |
 |---|---|---|---|
