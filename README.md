@@ -47,7 +47,7 @@ Every block is drawn at transistor level, the kit's cells included, and no deck 
 
 The BBPD's skew trim (`spice/bbpd_trim.sp`) delays the decision flop's clock by a binary-weighted switched load on a node driven by a one-fin inverter, 63 units of 0.26 fF, each with its switch to vdd and its plate wire, merged into one node a bit. Two inverters square the edge up again before the flop. A copy of the trim held at mid-code delays the flop's data, so the decision still flips at the PFD's zero at mid-code, and the window flops, which take the untrimmed clocks, do not move with the code. The dummy gate on the reference buffer is kept at 9 fins, which holds the window where it was, and a 3-fin dummy gate on the trimmed clock brings the flip back within 0.4 ps of the PFD's zero. The trim more than doubles the BBPD's power (2.33 uW at tt before it). A higher code delays the clock and lowers the flip point, so early = 1 comes more often, as the logic's sign table assumes.
 
-Bench bbpd bisects the flip at mid-code to 0.25 ps and the window's edges to 2 ps. For the trim it reads the delay from fbs to the decision flop's clock at each of the 64 codes, one short run a code at 3 ps steps, which agreed within about 0.1 ps with runs at 1 ps. These delays give the steps and their signs. It then bisects the flip at codes 0 and 63 to 0.25 ps in windows placed by the delays, which gives the spans. A bisection at every code would take about 64 x 6 runs of about 1.2 CPU s. Over the whole range the flip moved 3.0, 19.3 and 0.5 ps less than the clock's delay at tt, ss and ff (`trim_delay_error_ps`), because the flop's aperture follows the slope of its clock, so the printed steps are of the delay and stand about 10 % above the flip's at ss. The largest steps fall at the carries into bits 4 and 5 (2.70 ps against about 1.8 at tt, 6.49 against about 3 at ss), where the upper bits weigh a little more than binary. The bench took 72, 80 and 78 CPU s at tt, ss and ff on commit e864af5, against about 10 s before the trim, with other runs sharing the machine. The characterisation searches the flip at codes 0 and 63 as well, five steps each in a window of a fifth of the mid-code trim's delay, and gives the model the mean step below and above mid-code and the sign. With the longer flip runs that the trim needs, its BBPD searches took 33.6, 37.0 and 31.3 CPU s at tt, ss and ff against 14.5 s at tt before the trim (hand runs of `characterise.bbpd_offset` on the cells of commit e864af5 and the searches of the commit after it), about 20 s more in each of the six characterisations of the sign-off run. They gave steps of 1.77 ps below mid-code and 1.92 ps above at tt, 2.74 and 3.32 ps at ss, and 1.06 and 1.05 ps at ff.
+Bench bbpd bisects the flip at mid-code to 0.25 ps and the window's edges to 2 ps. For the trim it reads the delay from fbs to the decision flop's clock at each of the 64 codes, one short run a code at 3 ps steps, which agreed within about 0.1 ps with runs at 1 ps. These delays give the steps and their signs. It then bisects the flip at codes 0 and 63 to 0.25 ps in windows placed by the delays, which gives the spans. A bisection at every code would take about 64 x 6 runs of about 1.2 CPU s. Over the whole range the flip moved 3.0, 19.3 and 0.5 ps less than the clock's delay at tt, ss and ff (`trim_delay_error_ps`), because the flop's aperture follows the slope of its clock, so the printed steps are of the delay and stand about 10 % above the flip's at ss. The largest steps fall at the carries into bits 4 and 5 (2.70 ps against about 1.8 at tt, 6.49 against about 3 at ss), where the upper bits weigh a little more than binary. The bench took 72, 80 and 78 CPU s at tt, ss and ff on commit e864af5, against about 10 s before the trim, with other runs sharing the machine. The characterisation searches the flip at codes 0 and 63 as well, five steps each in a window of a fifth of the mid-code trim's delay, and gives the model the mean step below and above mid-code and the sign. With the longer flip runs that the trim needs, its BBPD searches took 33.6, 37.0 and 31.3 CPU s at tt, ss and ff against 14.5 s at tt before the trim (hand runs of `characterise.bbpd_offset` on the cells of commit e864af5 and the searches of the commit after it), about 20 s more in each of the six characterisations of the sign-off run. They gave steps of 1.77 ps below mid-code and 1.92 ps above at tt, 2.74 and 3.32 ps at ss, and 1.06 and 1.05 ps at ff. With the steps of tt on the parameters of bench model at tt on commit 1ba96a9, every model row held (`python3 model/run.py --test all` on commit 6fe01d8: spur_1_64 -45.3, spur_7_16 -57.4 and spur_near_whole -37.7 dBc, no offset_reach, cold_converge or rate_change failure, the skew settling at 44 and 23 with the flip point moved +20 and -20 ps). The settling run now carries the logic's skew bits through bridges into the BBPD, and bench loop at tt on commit 4946b96 met lock (0.642 ps), pfd_lock_pp (0.744 ps) and model_agreement (1.508 %) in 11.6 CPU minutes.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
