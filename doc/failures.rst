@@ -45,6 +45,9 @@ BBPD skew trim driving the flop's clock from its load node
 BBPD offset balanced on the reference buffer's dummy gate
    With the trim and its mid-code copy in place the decision flipped 3.7 ps towards a late ckfb at tt. Cutting the dummy gate on the reference buffer from 9 to 5 fins brought the flip to +0.13 ps (with units of 0.22 fF, a working tree of commit 1ba96a9) but moved the window flops' edges by 5 to 6 ps (92.6 and 92.2 ps against 98.7 and 86.2 ps at tt), since they share that buffer. The dummy gate stays at 9 fins, and a 3-fin dummy gate on the trimmed clock, which only the decision flop sees, brings the flip to +0.34, -0.12 and -0.10 ps at tt, ss and ff with the window where it was.
 
+Unloaded dummy gate on the trimmed clock
+   The 3-fin dummy gate on the trimmed clock drove only its wire, and at ff its output switched in well under a picosecond. The delay line's decks, which load ckfb with the BBPD, then stopped with a time step too small at every shifted start, and benches model and loop failed at ff in the clean-clone sign-off run of commit 2cbaa14. The dummy's output now carries 1 fF for its missing next stage. The line's delays at codes 1 and 63 came out the same to the femtosecond, and bench bbpd at ff gave an offset of +0.35 ps against -0.10 ps, with the trim's span at 32.7 ps (commit 2cbaa14 with the change).
+
 Gain DAC compressed at ss
    With the DAC on the diode side behind cascodes, the cascodes carried unequal currents and the span fell to x1.29 at ss. The DAC legs now sit on the mirror output at one drain voltage.
 

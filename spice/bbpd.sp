@@ -15,6 +15,9 @@ xbuffb2 fbn fbs vdd vss inverter nfn=4 nfp=4
 xtrimfb fbs fbt skew0 skew1 skew2 skew3 skew4 skew5 vdd vss bbpd_trim
 xtrimref refs reft vss vss vss vss vss vdd vdd vss bbpd_trim
 xloadfbt fbt loadfbt vdd vss inverter nfn=3 nfp=3
+* the dummy's output stands in for a next stage: left at its wire alone it switched in well under a
+* picosecond at ff and stopped the delay line's decks with a time step too small
+cload_loadfbt loadfbt vss 1f
 
 * early = 1 when ckref rose before ckfb
 xffearly fbt reft earlyn vdd vss bbpd_flop
