@@ -27,6 +27,9 @@ Delays lost in the model under Verilator
 Cold start judged one cycle short
    The model's cold start ran 256 cycles after lock and then checked lock and frequency over the last 256 logged rows, but the row of the cycle that set lock still read it low, so a locked run at FCW 18.53 failed the check (bench model at tt on the working tree of commit afa8f88). One more cycle is run after lock.
 
+Spur near a whole-number FCW with the measured trim step
+   With the skew trim's steps measured on transistors (2.74 and 3.32 ps below and above mid-code at ss, against the planned 1.5 ps) the spur at 20+1/128 rose at ss from -35.6 to -34.64 dBc against -35, with the gain resting 1.3 codes above its trim (sign-off run of commit bf73fa1). On the same parameters the planned 1.5 ps step gave -35.87 dBc, and an offset loop slowed by one fraction bit gave -34.58 dBc, so the loop's speed is not the cause. Not fixed yet: the row stands in the pending list.
+
 Gain loop near a whole-number FCW
    Near a whole-number FCW the residue ramps slowly and wraps once in hundreds of edges, and the loop follows the ramp, so the decisions carry the gain error only in the few edges after each wrap. The first attempt put a fixed centre in place of the running mean. The gain then stayed at mid-code at 20 + 2^-10 and 20.001 at tt, 9 codes above its trim (-24.5 and -26.3 dBc), and a one-window gap in the activity test fell on the wraps at 2^-10, because the lagging mean crossed the ramp there. The activity test now reads the residue's span over the window. The second attempt added a vote at each wrap weighted by the edges since the last one, and stopped the centre vote once wraps came 128 edges or more apart. The gain then settled 1 to 5 codes long (-31.4 dBc at 20 + 2^-10 at tt, -30.4 at ss), because the loop's lag on the ramp holds the edges before a wrap off centre. The third attempt votes at a wrap only when the decision changes across it, which gave -33.8, -33.9 and -33.5 dBc at tt, ss and ff (commit 3ea6fbd), the worst at 20 + 2^-10 (tt, gain 26.9 against its trim of 23) and at 22 - 2^-9 (ss and ff). A double weight made the gain wander 5 codes at 20 + 2^-10 under the model's 10 ps of edge noise. Runs with the gain held at fixed codes at 20 + 2^-10 and 22 - 2^-9 at tt then showed that sign(r' - 31.5) gives no gradient there, and that sign(r' - s), with s a 16-edge mean of r' and a dead zone of 16 codes, crosses zero within a code of the trim. The fourth attempt uses that vote on a slow residue, with the slow state held across DSM2's flips at a wrap. The gain then settled within 1.3 codes of its trim at every corner and FCW, and the row read -34.13, -35.78 and -34.86 dBc at tt, ss and ff (commit fd21a95). The largest tone left is at 977 kHz (the fourth harmonic at 20 + 2^-10, the second at 22 - 2^-9 at ff). At 20 + 2^-10 at tt it reads -33.5 and -33.8 dBc with the gain held at 23 and at 19, and -34.0 dBc with the dither on, so the gain loop does not set it. That design is kept. The tone was the reading's own noise. With the model's noise off the same run read -46.0 dBc at 20 + 2^-10, and with the oscillator's period jitter alone -35.0 dBc, because near 1 MHz, about the loop's natural frequency, the loop barely suppresses the oscillator's noise, and a 16,384-cycle window (30 kHz of noise bandwidth through its Blackman-Harris window) reads that noise as a tone. The window is now 65,536 cycles, 64 periods of the slowest tone, and the case prints the noise read half a tone's spacing either side of the largest tone. The row then read -37.9, -35.6 and -38.3 dBc at tt, ss and ff, each at 20 + 1/128, with the noise beside the tone 4.4 dB lower at tt and 10.4 dB lower at ss (hand runs on the parameters of the sign-off run of commit 8cc7ce1 with the measured BBPD window and the 6-bit skew trim, and at tt bench model on commit 33bde4f, which gave the same figures).
 

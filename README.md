@@ -92,7 +92,7 @@ Bench `model` characterises its corner, measures the noise budget there (below, 
 | rate_change_lock, fine commits of +2^-20, +0.05 %, +0.9 % and -0.9 % in lock after which lock fell or the monitor flagged (project row) | 0 | 0 | 0 | 0 |
 | offset_reach, runs with the BBPD's flip point moved by +-20 ps that rail the skew or miss the spur limit (project row) | 0 | 0 | 0 | 0 |
 | cold_start_converge, cold starts at FCW 16.3, 18.2, 20.4375, 22.3, 23.7 ending with cal_fail, a railed or moving gain, or a full scale over 2 % from one period (project row) | 0 | 0 | 0 | 0 |
-| spur_near_whole, largest spur at 20 + 2^-10, 20.001, 22 - 2^-9 and 20 + 1/128 after STATUS reports convergence, dBc (project row) | -35 or less | -37.9 | -35.6 | -38.2 |
+| spur_near_whole, largest spur at 20 + 2^-10, 20.001, 22 - 2^-9 and 20 + 1/128 after STATUS reports convergence, dBc (project row) | -35 or less | -37.9 (-37.7) | -35.6 (-34.6, missed) | -38.2 (-38.2) |
 | the model's integrated jitter, 1 to 125 MHz, at FCW 20.4375, ps | | 4.000 | 4.340 | 3.643 |
 | the noise budget's total at the same corner, ps | | 3.956 | 4.337 | 3.577 |
 | converged gain and skew codes at 20+1/64 | | 23, 34 | 35, 35 | 37, 33 |
@@ -124,7 +124,7 @@ The project's row cold_start_converge (design review, findings 22 and 38) starts
 | 22.3 | 0, 54.0 (53.7), +0.19 % | 1, 11.1 (12.6), -0.70 % | 1, 16.0 (15.6), +0.19 % |
 | 23.7 | 0, 43.0 (43.3), -0.17 % | 0, 52.4 (53.4), -0.50 % | 0, 57.0 (56.5), +0.29 % |
 
-The project's row spur_near_whole (design review, finding 24) reads the largest spur at four FCWs near a whole number over 65,536 cycles, once STATUS[13] reports a converged gain. The case prints the noise read half a tone's spacing either side of the largest tone, to show what each reading stands on. In the same run:
+The project's row spur_near_whole (design review, finding 24) reads the largest spur at four FCWs near a whole number over 65,536 cycles, once STATUS[13] reports a converged gain. The case prints the noise read half a tone's spacing either side of the largest tone, to show what each reading stands on. In the same run: With the skew trim's measured steps in the model (the sign-off run of commit bf73fa1, in brackets in the table) the row misses at ss by 0.36 dB, where the trim's steps of 2.7 to 3.3 ps leave the gain 1.3 codes above its trim at 20+1/128, and it stands in the pending list (Design failures).
 
 | FCW | tt spur, noise beside it, dBc; gain (trim) | ss | ff |
 |---|---|---|---|
@@ -302,6 +302,8 @@ The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` 
 | power | 8.2 (10.2) | | |
 | budget | 3.4 (4.0) | 3.3 (3.8) | 3.7 (4.0) |
 | tie | 5.9 (7.9) | 5.7 (7.1) | 6.2 (7.8) |
+
+The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Its benches took 12.1, 12.2 and 12.6 CPU minutes for loop, 11.7, 9.5 and 16.1 for top, 11.0, 10.8 and 11.5 for model at tt, ss and ff, 9.8 for power at tt and 3.4 for budget at ss. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
 
 The machine ran faster than for the run of 8cc7ce1. The settling run of bench loop, whose deck is unchanged, took 6.18, 6.06 and 6.30 CPU minutes at tt, ss and ff against 7.24, 7.48 and 7.56, about 17 % less, and bench tie's unchanged ripple run about 22 % less. Scaled by the settling run, the run of 8cc7ce1 would have taken about 147 CPU minutes at this speed, so this landing added about 5. The logic's repairs add four model cases at every corner, which took the model's rows from 0.20 to 1.31 CPU minutes at tt (model runs of 2.5 s for rate_change, 6.5 s for offset_reach, 11 s for cold_converge and 23 s for spur_near_whole a corner, and about 18 s of Python reading spur_near_whole's tones), and the BBPD's window search adds about 8 s to each characterisation, six in the run (benches model and loop). The logic bench runs six more cases, under a minute in all. On a machine of 2 cores the run needs about 76 minutes at this run's speed and about 100 at that of the run of 5168a48, before the installs and pytest.
 
