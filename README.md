@@ -292,20 +292,20 @@ The figures come from the sign-off run of commit 6d33ef2, where bench budget pri
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 151.6 CPU minutes (9,049 s user and 47 s system), with the machine to itself. That of 8cc7ce1 took 26.7 minutes and 176.5 CPU minutes, that of 5168a48 31.0 minutes and 204.9 CPU minutes, that of 5cdaf43 26.8 minutes and 180.9, and that of 6d33ef2 22.3 minutes and 130.5. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of 63c14cf, with the run of 8cc7ce1 in brackets.
+The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 151.6 CPU minutes (9,049 s user and 47 s system), with the machine to itself. That of 8cc7ce1 took 26.7 minutes and 176.5 CPU minutes, that of 5168a48 31.0 minutes and 204.9 CPU minutes, that of 5cdaf43 26.8 minutes and 180.9, and that of 6d33ef2 22.3 minutes and 130.5. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of bf73fa1, with the run of 63c14cf in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 10.2 (12.0) | 10.3 (12.0) | 10.7 (12.4) |
-| top | 11.0 (13.6) | 8.9 (10.9) | 14.9 (17.7) |
-| model | 9.5 (9.7) | 9.5 (9.4) | 10.1 (9.8) |
-| power | 8.2 (10.2) | | |
-| budget | 3.4 (4.0) | 3.3 (3.8) | 3.7 (4.0) |
-| tie | 5.9 (7.9) | 5.7 (7.1) | 6.2 (7.8) |
+| loop | 12.1 (10.2) | 12.2 (10.3) | 12.6 (10.7) |
+| top | 11.7 (11.0) | 9.5 (8.9) | 16.1 (14.9) |
+| model | 11.0 (9.5) | 10.8 (9.5) | 11.5 (10.1) |
+| power | 9.8 (8.2) | | |
+| budget | not run (3.4) | 3.4 (3.3) | not run (3.7) |
+| tie | 5.9 (5.9) | 5.8 (5.7) | 6.1 (6.2) |
 
-The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Its benches took 12.1, 12.2 and 12.6 CPU minutes for loop, 11.7, 9.5 and 16.1 for top, 11.0, 10.8 and 11.5 for model at tt, ss and ff, 9.8 for power at tt and 3.4 for budget at ss. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
+The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
 
-The machine ran faster than for the run of 8cc7ce1. The settling run of bench loop, whose deck is unchanged, took 6.18, 6.06 and 6.30 CPU minutes at tt, ss and ff against 7.24, 7.48 and 7.56, about 17 % less, and bench tie's unchanged ripple run about 22 % less. Scaled by the settling run, the run of 8cc7ce1 would have taken about 147 CPU minutes at this speed, so this landing added about 5. The logic's repairs add four model cases at every corner, which took the model's rows from 0.20 to 1.31 CPU minutes at tt (model runs of 2.5 s for rate_change, 6.5 s for offset_reach, 11 s for cold_converge and 23 s for spur_near_whole a corner, and about 18 s of Python reading spur_near_whole's tones), and the BBPD's window search adds about 8 s to each characterisation, six in the run (benches model and loop). The logic bench runs six more cases, under a minute in all. On a machine of 2 cores the run needs about 76 minutes at this run's speed and about 100 at that of the run of 5168a48, before the installs and pytest.
+In the run of 63c14cf the machine ran faster than for the run of 8cc7ce1. The settling run of bench loop, whose deck is unchanged, took 6.18, 6.06 and 6.30 CPU minutes at tt, ss and ff against 7.24, 7.48 and 7.56, about 17 % less, and bench tie's unchanged ripple run about 22 % less. Scaled by the settling run, the run of 8cc7ce1 would have taken about 147 CPU minutes at this speed, so this landing added about 5. The logic's repairs add four model cases at every corner, which took the model's rows from 0.20 to 1.31 CPU minutes at tt (model runs of 2.5 s for rate_change, 6.5 s for offset_reach, 11 s for cold_converge and 23 s for spur_near_whole a corner, and about 18 s of Python reading spur_near_whole's tones), and the BBPD's window search adds about 8 s to each characterisation, six in the run (benches model and loop). The logic bench runs six more cases, under a minute in all. On a machine of 2 cores the run needs about 76 minutes at this run's speed and about 100 at that of the run of 5168a48, before the installs and pytest.
 
 A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, gave every figure to the last digit and took 26.8 minutes and 180.9 CPU minutes (10,802 s user and 50 s system) on the same 8 cores with the machine to itself but for a 25 s hand run. Every command bench took 10 to 28 % more CPU than in the run of 702c766 (bench tie 8.0, 7.5 and 8.4 CPU minutes), so this machine's speed moves by about an eighth from run to run, and a 2-core machine at the slower speed needs about 90 minutes for the run, before the installs and pytest.
 
