@@ -1149,6 +1149,21 @@ def bbpd_trial(var, stop_ns, last_ns, indent):
 
 # bench bbpd's search for the decision's flip and the window's two edges, without its power run, on
 # bench bbpd's circuit
+# the bisection step that the window and trim searches share, after each trial
+BBPD_BISECT = """    if late
+      let hi = mid
+      let pinhi = pin
+    else
+      let lo = mid
+      let pinlo = pin
+    end
+    let n = n + 1
+  end
+  if pinlo = 0 | pinhi = 0
+    let nbad = nbad + 1
+  end
+"""
+
 BBPD_SEARCH_STEPS = """
 .save v(ckref) v(ckfb) v(early) v(xbbpd.laten) v(xbbpd.soonn) v(xbbpd.fbs) v(xbbpd.fbt)
 .control
@@ -1224,19 +1239,7 @@ while side < 2
     end
     setplot const
     echo window search side $&side step $&n: skew $&skew ps, pin offset $&pin ps, outside $&late
-    if late
-      let hi = mid
-      let pinhi = pin
-    else
-      let lo = mid
-      let pinlo = pin
-    end
-    let n = n + 1
-  end
-  if pinlo = 0 | pinhi = 0
-    let nbad = nbad + 1
-  end
-  if side = 0
+{bisect}  if side = 0
     let wlate = (pinlo + pinhi)/2
   else
     let wsoon = 0 - (pinlo + pinhi)/2
@@ -1268,19 +1271,7 @@ while side < 2
 {ends_trial}    let const.late = v(early)[length(v(early))-1] gt const.vhalf
     setplot const
     echo trim search side $&side step $&n: skew $&mid ps, pin offset $&pin ps, early $&late
-    if late
-      let hi = mid
-      let pinhi = pin
-    else
-      let lo = mid
-      let pinlo = pin
-    end
-    let n = n + 1
-  end
-  if pinlo = 0 | pinhi = 0
-    let nbad = nbad + 1
-  end
-  if side = 0
+{bisect}  if side = 0
     let flip0 = (pinlo + pinhi)/2
   else
     let flip63 = (pinlo + pinhi)/2
@@ -1309,7 +1300,7 @@ BBPD_ENDS_TRIAL = "".join("    " + line + "\n" for line in BBPD_TRIAL.format(var
 
 BBPD_SEARCH = BBPD_SEARCH_STEPS.format(flip_trial=bbpd_trial("mid", "0.7", "0.69", "  "),
                                        window_trial=bbpd_trial("skew", "0.6", "0.59", "    "),
-                                       ends_trial=BBPD_ENDS_TRIAL)
+                                       ends_trial=BBPD_ENDS_TRIAL, bisect=BBPD_BISECT)
 
 BBPD_STEP = "2p"
 

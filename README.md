@@ -303,7 +303,7 @@ The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` 
 | budget | not run (3.4) | 3.4 (3.3) | not run (3.7) |
 | tie | 5.9 (5.9) | 5.8 (5.7) | 6.1 (6.2) |
 
-The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
+The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. On a machine of 2 cores the run of bf73fa1 needs about 81 minutes before the installs and pytest, and the clean-clone run of 9471ab8, whose decks and figures are the same, took 25.0 minutes and 157.7 CPU minutes on the same 8 cores. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
 
 In the run of 63c14cf the machine ran faster than for the run of 8cc7ce1. The settling run of bench loop, whose deck is unchanged, took 6.18, 6.06 and 6.30 CPU minutes at tt, ss and ff against 7.24, 7.48 and 7.56, about 17 % less, and bench tie's unchanged ripple run about 22 % less. Scaled by the settling run, the run of 8cc7ce1 would have taken about 147 CPU minutes at this speed, so this landing added about 5. The logic's repairs add four model cases at every corner, which took the model's rows from 0.20 to 1.31 CPU minutes at tt (model runs of 2.5 s for rate_change, 6.5 s for offset_reach, 11 s for cold_converge and 23 s for spur_near_whole a corner, and about 18 s of Python reading spur_near_whole's tones), and the BBPD's window search adds about 8 s to each characterisation, six in the run (benches model and loop). The logic bench runs six more cases, under a minute in all. On a machine of 2 cores the run needs about 76 minutes at this run's speed and about 100 at that of the run of 5168a48, before the installs and pytest.
 
