@@ -1,4 +1,4 @@
-mmd: ratios 15 to 25 and a cycle-by-cycle ratio sequence at 6.25 GHz and at the top frequency, power at 5 GHz
+mmd: ratios 15 to 25 and a cycle-by-cycle ratio sequence at 6.25 GHz and at the top frequency, the sequence and static ratios from the supply ramp at 4.0 and 5.0 GHz, power at 5 GHz
 .param tv=160p tw=0.75n e1=1 s0=1 s1=1 s2=1 s3=1 s4=0
 
 * top period, chosen from the supply of the corner
@@ -80,23 +80,40 @@ cw_lastload lastload vss {1f*wire}
 
 .control
 set fail = 0
+set slow_sequence_errors = 0
+set slow_static_errors = 0
 
-* 6.25 GHz, then the top period
-foreach run 1 2
+* 6.25 GHz and the top period over the whole sequence, then 4.0 and 5.0 GHz over its first seven cycles
+* The slow runs step at most 4 ps, because at ff the 4 GHz run stopped at 5 ps with a time step too small.
+foreach run 1 2 3 4
   if $run = 1
     let tv = 160p
-  else
+  end
+  if $run = 2
     let tv = ttop
+  end
+  if $run = 3
+    let tv = 250p
+  end
+  if $run = 4
+    let tv = 200p
   end
   set tvs = "$&tv"
   let tmax = tv/50
+  if $run > 2
+    let tmax = 4p
+  end
   set tmax = "$&tmax"
   alterparam tv = $tvs
   alterparam e1 = 1
 
 * first ckmod edge with the ratio held at 15
+  let tpre = 0.4n+18*tv
+  if tpre < 3.2n
+    let tpre = 3.2n
+  end
   reset
-  tran $tmax 3.2n 0 $tmax
+  tran $tmax $&tpre 0 $tmax
   let vh = vecmax(v(vdd))/2
   let e1 = -1
   meas tran e1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
@@ -108,12 +125,19 @@ foreach run 1 2
 
 * the sequence 15 16 17 16 15 25 15, then ratios 18 to 24, one cycle each
   alterparam e1 = $e1
-  reset
   let tstop = $e1 + 268*tv
+  if $run > 2
+    let tstop = $e1 + 121*tv
+  end
+  reset
   tran $tmax $&tstop 0 $tmax
+  let tv = $tvs
   let vh = vecmax(v(vdd))/2
   compose expect values 15 16 17 16 15 25 15 18 19 20 21 22 23 24
   let ncyc = length(expect)
+  if $run > 2
+    let ncyc = 7
+  end
   let edges = vector(ncyc+1)
   let m = 0
   while m <= ncyc
@@ -129,13 +153,18 @@ foreach run 1 2
   let m = 0
   while m < ncyc
     if edges[m] <= 0 | edges[m+1] <= edges[m]
-      set fail = 1
-    end
-    if abs((edges[m+1]-edges[m])/tv-expect[m]) > 0.25
-      let cerr[m] = 1
-      if m < 7
-        let sequence_errors = sequence_errors+1
+      if $run > 2
+        let cerr[m] = 1
+      else
+        set fail = 1
       end
+    else
+      if abs((edges[m+1]-edges[m])/tv-expect[m]) > 0.25
+        let cerr[m] = 1
+      end
+    end
+    if m < 7 & cerr[m] > 0
+      let sequence_errors = sequence_errors+1
     end
     let m = m+1
   end
@@ -156,9 +185,57 @@ foreach run 1 2
   if $run = 1
     set ratio_errors = "$&ratio_errors"
     set sequence_errors = "$&sequence_errors"
-  else
+  end
+  if $run = 2
     set top_ratio_errors = "$&ratio_errors"
     set top_sequence_errors = "$&sequence_errors"
+  end
+  if $run > 2
+    let total = $slow_sequence_errors+sequence_errors
+    set slow_sequence_errors = "$&total"
+  end
+end
+
+* static ratios 16, 17, 20 and 21 at 4.0 and 5.0 GHz, each from the supply ramp over two periods
+* A period whose closing edge is missing counts as wrong.
+alterparam e1 = 1
+foreach tvs 250p 200p
+  alterparam tv = $tvs
+  foreach ratio 16 17 20 21
+    let k = 0
+    while k < 5
+      let bit = floor($ratio/2^k) - 2*floor($ratio/2^(k+1))
+      set bit = "$&bit"
+      set k = "$&k"
+      alterparam s$k = $bit
+      let k = k+1
+    end
+    reset
+    let tstop = 0.4n + 3.2*$ratio*$tvs
+    tran 4p $&tstop 0 4p
+    let tv = $tvs
+    let vh = vecmax(v(vdd))/2
+    let wrong = 0
+    let tlast = -1
+    let m = 1
+    while m <= 3
+      set m = "$&m"
+      let te = -1
+      meas tran te when v(ckmod)=$&vh rise=$m td=0.4n > /dev/null
+      if m > 1
+        if te <= 0 | tlast <= 0
+          let wrong = wrong+1
+        else
+          if abs((te-tlast)/tv-$ratio) > 0.25
+            let wrong = wrong+1
+          end
+        end
+      end
+      let tlast = te
+      let m = m+1
+    end
+    let total = $slow_static_errors+wrong
+    set slow_static_errors = "$&total"
   end
 end
 
@@ -194,6 +271,8 @@ if $fail = 0
   echo power_uw = $power_uw
   echo top_ratio_errors = $top_ratio_errors
   echo top_sequence_errors = $top_sequence_errors
+  echo slow_sequence_errors = $slow_sequence_errors
+  echo slow_static_errors = $slow_static_errors
 else
   echo mmd bench: a measurement was not found
 end
