@@ -58,11 +58,14 @@ Nr4kp ratio4 ratiob4 vdd vdd pmos_rvt l=80n nfin=1 $ weak keeper
 * divide-by-2/3 cells, out = nor(out, mod and ratio), mod = out and next mod
 * Weak keepers hold the flop outputs through the long clock-low phases of the
 * slow cells and let the chain come up from a supply ramp.
+* In each pull-down stack the ratio bit's device sits next to the dynamic node, so
+* a stack whose bit is 0 has no charged middle node to share onto it while the clock
+* is high, when a floating-low node that rises can toggle a slow cell twice.
 
 * first cell, on ckvco
 Nc0a c0x1 c0out vss vss nmos_rvt l=20n nfin=2 $ next state
-Nc0b c0x1 c0mod c0d1 vss nmos_rvt l=20n nfin=2 $ swallow
-Nc0c c0d1 ratio0 vss vss nmos_rvt l=20n nfin=2 $ swallow
+Nc0b c0x1 ratio0 c0d1 vss nmos_rvt l=20n nfin=2 $ swallow
+Nc0c c0d1 c0mod vss vss nmos_rvt l=20n nfin=2 $ swallow
 Nc0d c0u2 c0out vdd vdd pmos_rvt l=20n nfin=3 $ series pullup
 Nc0e c0u1 c0mod c0u2 vdd pmos_rvt l=20n nfin=3 $ series pullup
 Nc0f c0u1 ratio0 c0u2 vdd pmos_rvt l=20n nfin=3 $ series pullup
@@ -99,8 +102,8 @@ Nckmodp ckmod c0modb vdd vdd pmos_rvt l=20n nfin=3 $ drives the retimer
 
 * second cell
 Nc1a c1x1 c1out vss vss nmos_rvt l=20n nfin=2 $ next state
-Nc1b c1x1 c1mod c1d1 vss nmos_rvt l=20n nfin=2 $ swallow
-Nc1c c1d1 ratio1 vss vss nmos_rvt l=20n nfin=2 $ swallow
+Nc1b c1x1 ratio1 c1d1 vss nmos_rvt l=20n nfin=2 $ swallow
+Nc1c c1d1 c1mod vss vss nmos_rvt l=20n nfin=2 $ swallow
 Nc1d c1u2 c1out vdd vdd pmos_rvt l=20n nfin=2 $ series pullup
 Nc1e c1u1 c1mod c1u2 vdd pmos_rvt l=20n nfin=2 $ series pullup
 Nc1f c1u1 ratio1 c1u2 vdd pmos_rvt l=20n nfin=2 $ series pullup
@@ -135,8 +138,8 @@ Nc1vp ck2 c1outb vdd vdd pmos_rvt l=20n nfin=1 $ drives the next clock
 
 * third cell
 Nc2a c2x1 c2out vss vss nmos_rvt l=20n nfin=1 $ next state
-Nc2b c2x1 c2mod c2d1 vss nmos_rvt l=20n nfin=1 $ swallow
-Nc2c c2d1 ratio2 vss vss nmos_rvt l=20n nfin=1 $ swallow
+Nc2b c2x1 ratio2 c2d1 vss nmos_rvt l=20n nfin=1 $ swallow
+Nc2c c2d1 c2mod vss vss nmos_rvt l=20n nfin=1 $ swallow
 Nc2d c2u2 c2out vdd vdd pmos_rvt l=20n nfin=1 $ series pullup
 Nc2e c2u1 c2mod c2u2 vdd pmos_rvt l=20n nfin=1 $ series pullup
 Nc2f c2u1 ratio2 c2u2 vdd pmos_rvt l=20n nfin=1 $ series pullup
@@ -176,8 +179,8 @@ Nrclkp rclk c2modb vdd vdd pmos_rvt l=20n nfin=2 $ five register clocks
 * modulus edge and its swallow decision, so the cell leaves and enters
 * the bypass on a well-defined edge and the first divide by 16 is whole.
 Nc3a c3x1 c3out vss vss nmos_rvt l=20n nfin=1 $ next state
-Nc3b c3x1 c3mod c3d1 vss nmos_rvt l=20n nfin=1 $ swallow
-Nc3c c3d1 ratio3 vss vss nmos_rvt l=20n nfin=1 $ swallow
+Nc3b c3x1 ratio3 c3d1 vss nmos_rvt l=20n nfin=1 $ swallow
+Nc3c c3d1 c3mod vss vss nmos_rvt l=20n nfin=1 $ swallow
 Nc3d c3u2 c3out vdd vdd pmos_rvt l=20n nfin=1 $ series pullup
 Nc3e c3u1 c3mod c3u2 vdd pmos_rvt l=20n nfin=1 $ series pullup
 Nc3f c3u1 ratio3 c3u2 vdd pmos_rvt l=20n nfin=1 $ series pullup
@@ -194,8 +197,8 @@ Nc3jn c3outb c3out vss vss nmos_rvt l=20n nfin=1 $ local inverse
 Nc3jp c3outb c3out vdd vdd pmos_rvt l=20n nfin=1 $ local inverse
 Nc3kn c3out c3outb vss vss nmos_rvt l=80n nfin=1 $ weak keeper
 Nc3kp c3out c3outb vdd vdd pmos_rvt l=80n nfin=1 $ weak keeper
-Nc3l c3x2 c3outb c3d2 vss nmos_rvt l=20n nfin=1 $ modulus
-Nc3m c3d2 ratio4 vss vss nmos_rvt l=20n nfin=1 $ modulus
+Nc3l c3x2 ratio4 c3d2 vss nmos_rvt l=20n nfin=1 $ modulus
+Nc3m c3d2 c3outb vss vss nmos_rvt l=20n nfin=1 $ modulus
 Nc3n c3u4 c3outb vdd vdd pmos_rvt l=20n nfin=1 $ modulus
 Nc3o c3u4 ratio4 vdd vdd pmos_rvt l=20n nfin=1 $ bypass holds mod high
 Nc3q c3x2 ck3 c3u4 vdd pmos_rvt l=20n nfin=1 $ modulus
