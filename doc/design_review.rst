@@ -299,3 +299,8 @@ The landings of the circuit as drawn and of the noise budget were read with a cl
      - medium
      - The amplifier's current and input devices were among the levers of the five redesigns (Design failures), and the amplifier's part fell from 1.75 to 0.32 ps at ss at 640 uA. That design is not kept (finding 33).
      - Bench ``budget``: ``jitter_bias_replica_amplifier_ps`` at every corner.
+   * - 40
+     - At 125 C the MMD divided 16 as 16, 8, 16, 8 at 4 GHz from a supply ramp.
+     - high
+     - The ratio bit's device sits next to each stack's dynamic node.
+     - Bench ``mmd``: rows mmd_slow_sequence and mmd_slow_static at every corner.

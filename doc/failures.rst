@@ -69,6 +69,9 @@ Floating divider cell outputs
 Ratio register too slow to simulate
    Kit flip-flops and then TSPC flops as the ratio register cost over 10 minutes for 20 ns. Pulsed transmission-gate latches replaced them, with pulses long enough to overwrite the keepers.
 
+Divider miscounting at 125 C
+   Each cell's swallow stack had the modulus device next to the first stage's dynamic node and the ratio device to ground. With the ratio bit at 0 the stack's middle node floated, charged whenever the modulus and the dynamic node were high together, and shared that charge onto the dynamic node when the modulus rose while the node floated low in a clock-high phase. At 125 C the node's rise let the evaluate device discharge the second stage, so the fourth cell, whose clock stays high for four VCO periods, toggled twice in a period. A static 16 at 4 GHz at ss counted 16, 8, 16, 8 from the supply ramp. Bench mmd ran only at 6.25 GHz and above, where the clock-high phase is too short, and bench top starts the divider from the whole deck's operating point, not from a ramp, and its count at ss was right (row loop_count). The ratio device now sits next to the dynamic node in every swallow stack and in the fourth cell's modulus stack, and bench mmd runs the switched sequence and static ratios 16, 17, 20 and 21 from the supply ramp at 4.0 and 5.0 GHz (rows mmd_slow_sequence and mmd_slow_static). On the old stacks those runs counted 2 wrong cycles and 7 wrong periods at ss, and at ff, 125 C and 0.665 V the divider failed at 6.25 GHz and at the top of band 7 as well. On the new ones every row of bench mmd reads 0 at tt, ss and ff and at that crossing (commits 96b6ddf and ee12fca). At a 5 ps step the 4 GHz runs stopped at ff with a time step too small on the old stacks and the new alike, so the slow runs step at most 4 ps. The new stacks moved the retimer's setup margin by under 0.0002 of a VCO period and its delay by under 0.01 ps at every corner (bench retime on commits 96b6ddf and ee12fca), so the behavioural divider of the settling run, which counts whole VCO periods, is unchanged.
+
 Down current of the pump at half value
    The replica amplifier's fixed share was an NMOS sink that pulled current out of the down diode. It is now a PMOS source from the up bias.
 

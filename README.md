@@ -14,7 +14,7 @@ tacit-stride is a charge-pump fractional-N PLL for the forwarded clock of a die-
 
 ## Results
 
-Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit 9da741f in a clean clone (`.ci/run`), with the sign-off run of commit 5570b9a in brackets where the figure moved. The block figures without a row come from `signoff sim signoff/pll.toml NAME --corner X` on commit 9da741f (bbpd, cp) or 55bfabc (outbuf, divider chain and oscillator power), and from `make bench BLOCK=NAME CORNER=X` on commit 6c389db (bias, retime), whose circuits are unchanged since but for the bias cell's input buffer, which bench bias reads the same through at the precision shown.
+Every figure below is from the schematic (pre-layout) netlists with estimated wire loads, at the corners tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives +15 %) and ff (0.735 V, -40 C, passives -15 %). The rows of the specification are judged by `signoff run signoff/pll.toml`, and every row that is not met stands in `signoff/pending` with its reason. Unless a figure names another run, it comes from the sign-off run of commit 9da741f in a clean clone (`.ci/run`), with the sign-off run of commit 5570b9a in brackets where the figure moved. The block figures without a row come from `signoff sim signoff/pll.toml NAME --corner X` on commit 9da741f (bbpd, cp), 55bfabc (outbuf, prescaler and oscillator power) or ee12fca (mmd, retime), and from `make bench BLOCK=NAME CORNER=X` on commit 6c389db (bias), whose circuit is unchanged since but for its input buffer, which bench bias reads the same through at the precision shown.
 
 | block | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -38,12 +38,16 @@ Every figure below is from the schematic (pre-layout) netlists with estimated wi
 | bias | vmid, V | 0.307 | 0.310 | 0.303 |
 | mmd | wrong ratios of 15 to 25 at 6.25 GHz, and wrong cycles in a 15-16-17-16-15-25-15 sequence (row mmd_sequence) | 0, 0 | 0, 0 | 0, 0 |
 | mmd | the same at the top of band 7: 8.0, 6.7, 9.5 GHz (rows mmd_top_ratios, mmd_top_sequence) | 0, 0 | 0, 0 | 0, 0 |
-| retime | setup margin, share of T_VCO | 0.656 | 0.503 | 0.718 |
+| mmd | wrong cycles of the same sequence, and wrong periods among the first two of static ratios 16, 17, 20 and 21, at 4.0 and 5.0 GHz, each run from the supply ramp (rows mmd_slow_sequence, mmd_slow_static) | 0, 0 | 0, 0 | 0, 0 |
+| mmd | supply power at 5 GHz, ratio 20, uW | 11.76 | 9.90 | 14.73 |
+| retime | setup margin, share of T_VCO | 0.655 | 0.503 | 0.717 |
 | retime | ckdiv periods off their ckmod periods at the top of band 7 (row retime_top) | 0 | 0 | 0 |
 | prescaler | ratio at 6.25 GHz, at 4 GHz and at the top of band 7 (row prescaler_top) | 8, 8, 8 | 8, 8, 8 | 8, 8, 8 |
 | outbuf | 20 to 80 % rise and fall into 20 fF, ps | 9.28, 8.90 | 13.99, 12.47 | 6.43, 6.51 |
 
 Every block is drawn at transistor level, the kit's cells included, and no deck carries a node capacitance beyond the wire loads. The delay line's figures are therefore of the circuit that the loop runs, whose full scale is 12 to 16 % longer than with the 0.1 fF node capacitance of earlier runs. The PFD's reset pulse misses its 30 to 50 ps target at ss, because the reset loop is a chain of gate delays that spreads 1.84 times from ff to ss where the window allows 1.67 times, and the sizing that keeps both pulses at the rails at ff is kept (Design failures). The BBPD's window spreads from about 65 to 135 ps, from ff to ss, because its delay chains are not biased. The skew trim's step spreads the same way, from about 1 ps at ff to about 3 ps at ss. The retimer's setup margin misses 0.6 T_VCO at ss. The pump's up/down ratio varied by 8.7 % (one sigma) under mismatch at tt in a 30-seed hand run of the pump before its enable was redesigned, and has not been run again since.
+
+The MMD is a chain of four TSPC divide-by-2/3 cells, and the fourth is bypassed for ratio 15. Its dynamic flops have no unique operating point, so bench mmd starts every run from a supply ramp. The fourth cell's clock stays high for four VCO periods, a nanosecond at 4 GHz, and a dynamic node left floating low through that phase must stay low at 125 C. In every pull-down stack the ratio bit's device therefore sits next to the dynamic node, so a stack whose bit is 0 holds no charge that could raise it (Design failures).
 
 The BBPD's skew trim (`spice/bbpd_trim.sp`) delays the decision flop's clock by a binary-weighted switched load on a node driven by a one-fin inverter, 63 units of 0.26 fF, each with its switch to vdd and its plate wire, merged into one node a bit. Two inverters square the edge up again before the flop. A copy of the trim held at mid-code delays the flop's data, so the decision still flips at the PFD's zero at mid-code, and the window flops, which take the untrimmed clocks, do not move with the code. The dummy gate on the reference buffer is kept at 9 fins, which holds the window where it was, and a 3-fin dummy gate on the trimmed clock brings the flip back within 0.4 ps of the PFD's zero. The trim more than doubles the BBPD's power (2.33 uW at tt before it). A higher code delays the clock and lowers the flip point, so early = 1 comes more often, as the logic's sign table assumes.
 
@@ -51,9 +55,9 @@ Bench bbpd bisects the flip at mid-code to 0.25 ps and the window's edges to 2 p
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| vco_low, lowest frequency, GHz | 4.0 or less | 3.43 | 3.08 | 3.64 |
-| vco_high, highest frequency, GHz | 6.0 or more | 7.91 | 6.58 | 9.34 |
-| vco_overlap, smallest band overlap, % (sign-off run of commit 5168a48) | 15 or more | 28.7 | 36.2 | 22.4 |
+| vco_low, lowest frequency over vctrl 0.22 to 0.40 V, GHz | 4.0 or less | 3.43 | 3.08 | 3.64 |
+| vco_high, highest frequency over vctrl 0.22 to 0.40 V, GHz | 6.0 or more | 7.91 | 6.58 | 9.34 |
+| vco_overlap, smallest overlap of adjacent bands over vctrl 0.22 to 0.40 V, % of the narrower band (sign-off run of commit 5168a48) | 15 or more | 28.7 | 36.2 | 22.4 |
 | Kvco / f at band 3 mid-range, 1/V (sign-off run of commit 5168a48) | | 0.92 | 0.88 | 1.02 |
 | control pole from vctrl to the ring rail, MHz | | 337 | 260 | 348 |
 | oscillator power at band 3, vctrl 0.31 V, mW | | 3.39 | 2.15 | 5.19 |
@@ -72,7 +76,7 @@ Bench `tie` runs the oscillator with its bias, the output buffer into 20 fF and 
 
 The figures come from the sign-off run of commit 702c766. The output buffer adds 0.37 to 0.84 ps to the ring's TIE. At ff the bench took 6.64 CPU minutes against the 6 that it was allowed, and the ripple run alone took about nine tenths of the bench in hand runs at tt, ss and the crossings.
 
-At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings.
+At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings. At ss and -40 C the delay line's shortest setting is longer than one period at 6 GHz, and at ff, 125 C and 0.665 V its longest is shorter than one period at 4 GHz, so dcdl_fs_6g and dcdl_fs_4g fail at those crossings. Bench mmd at ff, 125 C and 0.665 V read 0 on every row (hand run on commit ee12fca). The other blocks' crossings have not been run.
 
 ### Model rows
 
