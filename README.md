@@ -76,7 +76,7 @@ Bench `tie` runs the oscillator with its bias, the output buffer into 20 fF and 
 
 The figures come from the sign-off run of commit 702c766. The output buffer adds 0.37 to 0.84 ps to the ring's TIE. At ff the bench took 6.64 CPU minutes against the 6 that it was allowed, and the ripple run alone took about nine tenths of the bench in hand runs at tt, ss and the crossings.
 
-At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings. At ss and -40 C the delay line's shortest setting is longer than one period at 6 GHz, and at ff, 125 C and 0.665 V its longest is shorter than one period at 4 GHz, so dcdl_fs_6g and dcdl_fs_4g fail at those crossings. Bench mmd at ff, 125 C and 0.665 V read 0 on every row (hand run on commit ee12fca). The other blocks' crossings have not been run.
+At the oscillator's two crossings, bench tie read 4.09 ps at ss and -40 C (pushing 3.84 %/V) and 10.37 ps at ff, 125 C and 0.665 V (pushing 15.2 %/V, ckvco 9.97 ps), so the fast, hot, low-supply crossing leaves 1.6 ps of margin. Bench vco there read 3.32 to 8.12 GHz with the smallest overlap 21.4 % and the control pole at 175 MHz at ff, 125 C and 0.665 V. At ss and -40 C two points of its sweep converged only at their retry, which signoff reads as a failure, although every point gave a frequency, from 3.25 to 6.94 GHz. These are `signoff sim ... --at` hand runs on the circuits of commit 702c766, and the retry stands in `signoff/pending` under crossings. At ss and -40 C the delay line's shortest setting is longer than one period at 6 GHz, and at ff, 125 C and 0.665 V its longest is shorter than one period at 4 GHz, so dcdl_fs_6g and dcdl_fs_4g fail at those crossings. Bench mmd read 0 on every row at both crossings (hand runs on commit ee12fca). The other blocks' crossings have not been run.
 
 ### Model rows
 
@@ -149,24 +149,24 @@ Every deck runs the circuit as drawn, with the specification's wire loads and no
 
 The start voltage of every whole-loop deck comes from its own dry run. The band curve's lock voltage is only the first guess, because the curve is measured with bench vco's lighter load. Each dry run measures ckvco over its last whole divider cycle, which begins after 4 ns, with the pump off. The ring starts from its operating point about a quarter slow and settles within about 3.5 ns. A run of the same deck for 5 ps first gives its own operating point of the oscillator's quiet supply. When the ring starts, the capacitors that couple its nodes to the quiet supply pull it down by about 2 mV, and it would then recover over microseconds with the ring's frequency, so every dry run and the main run start the supply above its operating point by the offset that leaves it settled once the ring runs. That offset comes from two 12 ns runs of bench vco's circuit at the lock point (`characterise.quiet_running`, printed as `quiet_offset_v`). After each dry run, the start voltage is moved by the frequency error over the curve's local slope, the derivative of the parabola through the curve's three points nearest the start voltage, until ckvco lies within 0.005 % of its target (row start_error on bench top), in at most five dry runs. The PFD takes the pump's enable only on ckref's low phase, so the first comparison pumped is the one after the reference edge that raises it. Reset is released just before the reference edge ahead of the preset comparison, so that the enable rises there and the preset comparison is pumped first.
 
-The figures below are from the sign-off run of commit 5168a48 in a clean clone, with the sign-off run of commit 5570b9a in brackets. Every figure of bench loop but the pump's and model_agreement's, and every figure of benches top and power, is the same as in the sign-off runs of commits 947e0ee and 702c766, whose circuits are unchanged since.
+The figures below are from the sign-off run of commit dc3d4cc in a clean clone, after the divider's repair, with the sign-off run of commit 5168a48 in brackets where the figure moved. At ss, hand runs of benches top and loop on commit ee12fca gave the same figures to the last digit. Bench loop's dividers are behavioural, so its figures moved with the changes since commit 5168a48 and not with the divider's repair.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.659 (0.609) | 1.369 (0.717) | 1.358 (1.506) |
-| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.762 (1.111) | 2.085 (1.727) | 1.400 (1.878) |
-| loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 (-2.0) | -1.2 (+7.7) | -2.6 (-8.4) |
-| loop: frequency error over the first 10 cycles, % | 0.05 | 0.036 (0.033) | 0.029 (0.016) | 0.033 (0.040) |
-| loop: model_error_pct (row model_agreement) | 20 | 1.7 (3.5) | 1.2 (7.9) | 1.6 (3.9) |
-| loop: the model's settled PFD phase error, ps |  | -2.7 (-2.0) | -1.0 (+8.1) | -2.6 (-8.5) |
-| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.41 | 0.14 | 0.22 |
-| loop: the same pump's lock offset, ps |  | -1.5 (-0.9) | -0.2 (+8.5) | -1.0 (-6.6) |
-| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.00075 | 0.00174 | 0.00047 |
-| top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 (0) | 0 (0) | 0 (0) |
-| top: correction flag (row loop_correction) | 1 | 1 (1) | 1 (1) | 1 (1) |
-| top: pump balance over the first two comparisons, ps |  | 26.0 (11.2) | 29.5 (8.7) | 24.5 (10.8) |
-| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 (3.87) | n/a | n/a |
-| loop: pump at the lock voltage, up and down current, uA | | 21.30, 21.21 | 24.12, 24.09 | 19.73, 19.68 |
+| loop: output TIE over the last 32 cycles, ps p-p (rows lock_typical, lock) | 10 | 0.624 (0.659) | 1.341 (1.369) | 1.283 (1.358) |
+| loop: PFD phase error over the last 32 cycles, ps p-p (project row pfd_lock_pp) | 2.6 | 0.724 (0.762) | 2.057 (2.085) | 1.350 (1.400) |
+| loop: settled PFD phase error, ckfb minus ckref, ps |  | -2.7 | -1.2 | -2.6 |
+| loop: frequency error over the first 10 cycles, % | 0.05 | 0.036 | 0.029 | 0.034 (0.033) |
+| loop: model_error_pct (row model_agreement) | 20 | 1.0 (1.7) | 1.4 (1.2) | 1.6 |
+| loop: the model's settled PFD phase error, ps |  | -2.7 | -1.1 (-1.0) | -2.6 |
+| loop: the pump's up and down currents as the loop drives them, larger over smaller, % (project row pump_updn_match) | 3 | 0.40 (0.41) | 0.17 (0.14) | 0.32 (0.22) |
+| loop: the same pump's lock offset, ps |  | -1.5 | -0.2 | -1.0 |
+| top: start error of the whole loop's dry run, % (project row start_error) | 0.005 | 0.00066 (0.00075) | 0.00103 (0.00174) | 0.00054 (0.00047) |
+| top: wrong VCO counts in 10 cycles (row loop_count) | 0 | 0 | 0 | 0 |
+| top: correction flag (row loop_correction) | 1 | 1 | 1 | 1 |
+| top: pump balance over the first two comparisons, ps |  | 26.1 (26.0) | 29.5 | 24.4 (24.5) |
+| power: supply power in lock at 5 GHz, mW (row power) | 32 | 3.84 | n/a | n/a |
+| loop: pump at the lock voltage, up and down current, uA | | 21.30, 21.21 | 24.13, 24.08 (24.12, 24.09) | 19.73, 19.67 (19.73, 19.68) |
 | loop: preset band, range, gain; lock voltage, V | | 4, 1, 19; 0.276 | 5, 1, 33; 0.342 | 3, 1, 34; 0.274 |
 | top: start voltage at the curve and after refinement, V | | 0.2759, 0.2756 | 0.3419, 0.3405 | 0.2743, 0.2734 |
 | top: the quiet supply's start above its operating point, mV | | 1.87 | 1.15 | 2.69 |
@@ -296,16 +296,18 @@ The figures come from the sign-off run of commit 6d33ef2, where bench budget pri
 
 ### Cost of the sign-off run
 
-The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 151.6 CPU minutes (9,049 s user and 47 s system), with the machine to itself. That of 8cc7ce1 took 26.7 minutes and 176.5 CPU minutes, that of 5168a48 31.0 minutes and 204.9 CPU minutes, that of 5cdaf43 26.8 minutes and 180.9, and that of 6d33ef2 22.3 minutes and 130.5. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of bf73fa1, with the run of 63c14cf in brackets.
+The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` in a clean clone on a machine of 8 cores, and 151.6 CPU minutes (9,049 s user and 47 s system), with the machine to itself. That of 8cc7ce1 took 26.7 minutes and 176.5 CPU minutes, that of 5168a48 31.0 minutes and 204.9 CPU minutes, that of 5cdaf43 26.8 minutes and 180.9, and that of 6d33ef2 22.3 minutes and 130.5. The CPU minutes of the command benches are their own (`bench_cpu_min`) in the run of dc3d4cc, with the run of bf73fa1 in brackets.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| loop | 12.1 (10.2) | 12.2 (10.3) | 12.6 (10.7) |
-| top | 11.7 (11.0) | 9.5 (8.9) | 16.1 (14.9) |
-| model | 11.0 (9.5) | 10.8 (9.5) | 11.5 (10.1) |
-| power | 9.8 (8.2) | | |
-| budget | not run (3.4) | 3.4 (3.3) | not run (3.7) |
-| tie | 5.9 (5.9) | 5.8 (5.7) | 6.1 (6.2) |
+| loop | 13.8 (12.1) | 14.4 (12.2) | 14.7 (12.6) |
+| top | 12.9 (11.7) | 10.9 (9.5) | 19.1 (16.1) |
+| model | 11.8 (11.0) | 11.6 (10.8) | 12.3 (11.5) |
+| power | 10.1 (9.8) | | |
+| budget | not run | 3.4 (3.4) | not run |
+| tie | 6.8 (5.9) | 6.7 (5.8) | 6.8 (6.1) |
+
+The sign-off run of commit dc3d4cc (the divider's repair and bench mmd's slow runs) took 29.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 191.4 CPU minutes (11,428 s user and 55 s system), with one hand run of bench mmd sharing the machine for its first 6 minutes. Bench mmd's single ngspice process ran 294, 294 and 335 s at tt, ss and ff, against 121 s for the bench before its slow runs at ss on an idle machine (hand run on commit c18ada7), so the slow runs add about 3 CPU minutes a corner. The command benches, whose decks hold the same devices as before, took 7 to 19 % more CPU than in the run of bf73fa1 (bench loop 14 to 17 %, bench tie 11 to 16 %), so the machine ran slower. Scaled by bench loop and bench tie, the run would have taken about 165 to 168 CPU minutes at the speed of the run of bf73fa1, within the 170 that the whole specification may take, which leaves almost nothing for the benches still to come. On a machine of 2 cores it needs about 96 minutes at this run's speed, before the installs and pytest.
 
 The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. On a machine of 2 cores the run of bf73fa1 needs about 81 minutes before the installs and pytest, and the clean-clone run of 9471ab8, whose decks and figures are the same, took 25.0 minutes and 157.7 CPU minutes on the same 8 cores. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
 
@@ -315,7 +317,7 @@ A second clean-clone run, of commit 5cdaf43, whose decks are those of 702c766, g
 
 Bench model grew by the noise budget that it now measures (4.0, 4.1 and 4.5 CPU minutes of the bench at tt, ss and ff), and bench tie is new (19.0 CPU minutes). Against them the run saved one dry run of bench power and one of bench top at ff, because the start voltage is refined on the curve's local slope and a whole loop's quiet-supply operating point now comes from a 5 ps run of its deck in place of a first dry run. It also stopped the whole-loop runs a tenth of a period past the last edge they read, stopped bench retime's runs after their last edge and started bench dcdl's operating points at gmin stepping. Without bench tie, the run came to 140.7 CPU minutes, within the noise budget's allowance of 5 CPU minutes a corner over the run before it (b7b6510 less bench budget at ss, 130.1), and with it the run stays within the 170 CPU minutes that the whole specification may take.
 
-The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together take under 10 CPU minutes a corner. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (Design failures).
+The deck benches (dcdl, vco, mmd, retime, prescaler, lf, and pfd, which joined the run for the row pump_gain_near_zero at about 1.2 CPU minutes a corner in hand runs) run one ngspice process each, and together took 10.6, 10.8 and 11.5 minutes of wall time at tt, ss and ff in the run of dc3d4cc, bench mmd about half of it. The run costs 37 % less CPU than that of 5570b9a (255.5 CPU minutes), mostly because the kit cells' extracted networks are gone from the closed-loop decks. Bench budget runs at ss alone, for the rows jitter and jitter_stretch. The project's row jitter_every_corner reads the same budget from bench model, which measures it at every corner with the same code (`budget.measure`) to size the model's noise, so bench budget no longer repeats it at tt and ff. Bench budget took 4.07 CPU minutes at ss in a hand run on commit 8c25f85 before it joined the run. Its transients of the impulse sensitivity took about three quarters of it while they were two of twenty slots; they are now three of ten slots, 17 % less simulated time. Each whole-loop bench runs a 5 ps run for the quiet supply's operating point, two or three dry runs to refine its start voltage and two short runs of bench vco's circuit for the quiet supply's offset, and every line, pump and closed-loop deck runs at reltol 1e-4 (Design failures).
 
 The closed-loop and delay-line decks keep their 4 ps maximum step. At tt the settling run missed its dry run's ckfb edge at 8 ps and its figures moved at 6 ps, and the delay line's decks stopped with a time step too small at 8 ps and moved the INL by 0.09 LSB at 6 ps. The whole loop's transistor ring holds its own step below 4 ps, so bench top took the same number of time points at 8 and 16 ps (runs on the working tree of commit a0a6f36, Design failures, under Closed-loop benches).
 
