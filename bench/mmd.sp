@@ -85,6 +85,7 @@ set slow_static_errors = 0
 
 * 6.25 GHz and the top period over the whole sequence, then 4.0 and 5.0 GHz over its first seven cycles
 * The slow runs step at most 4 ps, because at ff the 4 GHz run stopped at 5 ps with a time step too small.
+* In the slow runs a cycle whose closing edge is missing counts as wrong.
 foreach run 1 2 3 4
   if $run = 1
     let tv = 160p
@@ -196,9 +197,10 @@ foreach run 1 2 3 4
   end
 end
 
-* static ratios 16, 17, 20 and 21 at 4.0 and 5.0 GHz, each from the supply ramp over two periods
-* A period whose closing edge is missing counts as wrong.
+* static ratios 16, 17, 20 and 21 at 4.0 and 5.0 GHz, each from the supply ramp over two periods,
+* and the power at 5 GHz and ratio 20 over the first of them
 alterparam e1 = 1
+set power_uw = 0
 foreach tvs 250p 200p
   alterparam tv = $tvs
   foreach ratio 16 17 20 21
@@ -228,6 +230,13 @@ foreach tvs 250p 200p
         else
           if abs((te-tlast)/tv-$ratio) > 0.25
             let wrong = wrong+1
+          else
+            if m = 2 & $ratio = 20 & tv < 225p
+              let iavg = 0
+              meas tran iavg avg i(vdut) from=$&tlast to=$&te > /dev/null
+              let power = -iavg*vecmax(v(vdut))*1e6
+              set power_uw = "$&power"
+            end
           end
         end
       end
@@ -238,30 +247,7 @@ foreach tvs 250p 200p
     set slow_static_errors = "$&total"
   end
 end
-
-* power at 5 GHz, ratio 20, over one output period
-alterparam tv = 200p
-alterparam e1 = 1
-alterparam s0 = 0
-alterparam s1 = 0
-alterparam s2 = 1
-alterparam s3 = 0
-alterparam s4 = 1
-reset
-tran 4p 9n 0 4p
-let vh = vecmax(v(vdd))/2
-let t1 = -1
-let t2 = -1
-meas tran t1 when v(ckmod)=$&vh rise=1 td=0.4n > /dev/null
-meas tran t2 when v(ckmod)=$&vh rise=2 td=0.4n > /dev/null
-let iavg = 0
-if t1 > 0 & abs((t2-t1)/200p-20) < 0.25
-  meas tran iavg avg i(vdut) from=$&t1 to=$&t2 > /dev/null
-end
-let power = -iavg*vecmax(v(vdut))*1e6
-if power > 0
-  set power_uw = "$&power"
-else
+if $power_uw <= 0
   set fail = 1
 end
 
