@@ -307,7 +307,7 @@ The sign-off run of commit 63c14cf took 23.1 minutes of wall time for `.ci/run` 
 | budget | not run | 3.4 (3.4) | not run |
 | tie | 6.8 (5.9) | 6.7 (5.8) | 6.8 (6.1) |
 
-The sign-off run of commit dc3d4cc (the divider's repair and bench mmd's slow runs) took 29.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 191.4 CPU minutes (11,428 s user and 55 s system), with one hand run of bench mmd sharing the machine for its first 6 minutes. Bench mmd's single ngspice process ran 294, 294 and 335 s at tt, ss and ff, against 121 s for the bench before its slow runs at ss on an idle machine (hand run on commit c18ada7), so the slow runs add about 3 CPU minutes a corner. The bench now reads the divider's power from its static run at 5 GHz and ratio 20, the same deck as the separate 9 ns run that it replaced, and gives the same power to the last digit. It then took 284, 277 and 284 CPU s at tt, ss and ff (hand runs on the bench of commit 519009a). The clean-clone run of commit 4224df7, which holds that bench, took 29.3 minutes of wall time and 191.9 CPU minutes (11,459 s user and 58 s system) on the same 8 cores with the machine to itself, with bench mmd's process at 296, 291 and 288 s, and gave every row the figure of the run of dc3d4cc. The command benches, whose decks hold the same devices as before, took 7 to 19 % more CPU than in the run of bf73fa1 (bench loop 14 to 17 %, bench tie 11 to 16 %), so the machine ran slower. Scaled by bench loop and bench tie, the run would have taken about 165 to 168 CPU minutes at the speed of the run of bf73fa1, within the 170 that the whole specification may take, which leaves almost nothing for the benches still to come. On a machine of 2 cores it needs about 96 minutes at this run's speed, before the installs and pytest.
+The sign-off run of commit dc3d4cc (the divider's repair and bench mmd's slow runs) took 29.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 191.4 CPU minutes (11,428 s user and 55 s system), with one hand run of bench mmd sharing the machine for its first 6 minutes. Bench mmd's single ngspice process ran 294, 294 and 335 s at tt, ss and ff, against 121 s for the bench before its slow runs at ss on an idle machine (hand run on commit c18ada7), so the slow runs add about 3 CPU minutes a corner. The bench now reads the divider's power from its static run at 5 GHz and ratio 20, the same deck as the separate 9 ns run that it replaced, and gives the same power to the last digit. It then took 284, 277 and 284 CPU s at tt, ss and ff (hand runs on the bench of commit 519009a). The clean-clone run of commit 4224df7, which holds that bench, took 29.3 minutes of wall time and 191.9 CPU minutes (11,459 s user and 58 s system) on the same 8 cores with the machine to itself, with bench mmd's process at 296, 291 and 288 s. Its closed-loop figures above and its divider rows are the same as in the run of dc3d4cc. The command benches, whose decks hold the same devices as before, took 7 to 19 % more CPU than in the run of bf73fa1 (bench loop 14 to 17 %, bench tie 11 to 16 %), so the machine ran slower. Scaled by bench loop and bench tie, the run would have taken about 165 to 168 CPU minutes at the speed of the run of bf73fa1, within the 170 that the whole specification may take, which leaves almost nothing for the benches still to come. On a machine of 2 cores it needs about 96 minutes at this run's speed, before the installs and pytest.
 
 The sign-off run of commit bf73fa1 (the skew trim, the control pole and bench budget at ss alone) took 25.6 minutes of wall time for `.ci/run` in a clean clone on the same machine of 8 cores, and 162.1 CPU minutes (9,682 s user and 47 s system), 10.5 more than the run of 63c14cf. The machine ran at the same speed, since bench tie's unchanged decks took 5.88, 5.81 and 6.15 CPU minutes against 5.9, 5.7 and 6.2. Running bench budget at ss alone saved its 7.1 CPU minutes at tt and ff. Against that, bench bbpd's trim search adds about 65 CPU s a corner, the characterisation's flip searches at codes 0 and 63 about 20 s each of its six runs, and bench loop's pole run under a second. The trim's two switched loads and their inverters also enter every deck that holds the analog cell, and those decks ran 10 to 20 % longer: at tt the settling run took 414 CPU s against 370 s in a hand run on commit 7ef891b, the delay line's code deck 94 s against 77 to 85 s, and each pump deck about 50 s against 41 to 45 s. The characterisation came to 6.3 CPU minutes at tt against 5.3 in a hand run of bench model on commit 1ba96a9. On a machine of 2 cores the run of bf73fa1 needs about 81 minutes before the installs and pytest, and the clean-clone run of 9471ab8, whose decks and figures are the same, took 25.0 minutes and 157.7 CPU minutes on the same 8 cores. The circuit fault of bench model, which would rerun it at three corners for about 33 CPU minutes, has not joined the run, since no saving of that size has been found (the maximum-step trials below found none).
 
